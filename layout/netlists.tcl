@@ -1,0 +1,15 @@
+# PRIMITIVE SCHEMATICS
+# tclsh layout/netlists.tcl, from the project root; writes build/spice/CELL.spice.
+
+lappend auto_path [file normalize lib]
+source lib/bayquench/netlist.tcl
+source layout/sizes.tcl
+
+file mkdir build/spice
+foreach {cell params} $sizes::primitives {
+    set kind [lindex [split $cell _] 0]
+    set handle [open build/spice/$cell.spice w]
+    puts -nonewline $handle [bq::${kind}_netlist $cell $params]
+    close $handle
+    puts "wrote build/spice/$cell.spice"
+}

@@ -1,0 +1,13 @@
+# Layout primitives for SKY130, drawn in Magic with the kit's device generators.
+
+package provide bayquench 0.1
+
+namespace eval bq {
+    variable libdir [file dirname [file normalize [info script]]]
+    variable grid 0.005
+}
+
+source [file join $bq::libdir geometry.tcl]
+source [file join $bq::libdir netlist.tcl]
+source [file join $bq::libdir guard.tcl]
+source [file join $bq::libdir ccpair.tcl]

@@ -1,0 +1,110 @@
+# DRAWING HELPERS
+# Every coordinate is in microns and snapped to the 5 nm grid before it reaches Magic.
+
+proc bq::on_grid {value} {
+    variable grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc bq::set_box {x1 y1 x2 y2} {
+    set left [bq::on_grid [expr {min($x1, $x2)}]]
+    set right [bq::on_grid [expr {max($x1, $x2)}]]
+    set bottom [bq::on_grid [expr {min($y1, $y2)}]]
+    set top [bq::on_grid [expr {max($y1, $y2)}]]
+    magic::box values ${left}um ${bottom}um ${right}um ${top}um
+}
+
+proc bq::rect {layer x1 y1 x2 y2} {
+    bq::set_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Via centred on (x, y); the kit's draw procedures add the metal enclosures.
+proc bq::via {kind x y {width 0} {height 0}} {
+    set minimum [dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32} $kind]
+    if {$width < $minimum} { set width $minimum }
+    if {$height < $minimum} { set height $minimum }
+    bq::set_box [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+    switch $kind {
+        mcon { sky130::mcon_draw }
+        via1 { sky130::via1_draw }
+        via2 { sky130::via2_draw }
+        via3 { sky130::via3_draw }
+    }
+}
+
+# Port label on metal, in the current edit cell.
+proc bq::pin {name layer x1 y1 x2 y2 {index ""}} {
+    bq::set_box $x1 $y1 $x2 $y2
+    paint $layer
+    label $name FreeSans 0.2 0 0 0 c $layer
+    magic::select area label
+    port make {*}$index
+    magic::select clear
+}
+
+proc bq::bbox_um {} {
+    set scale [cif scale out]
+    return [lmap value [magic::box values] { expr {$value * $scale} }]
+}
+
+# Starts an empty cell and makes it the edit cell. Magic's cellname list self
+# follows the selection, so the selection is cleared first.
+proc bq::new_cell {name} {
+    magic::select clear
+    load $name
+    if {[cellname list window] ne $name} { error "bq::new_cell: could not open $name for editing" }
+}
+
+# UNIT DEVICES
+# Makes one kit device cell; returns its name. The generator draws it centred on
+# its own origin, so every copy is placed by its lower-left corner.
+proc bq::device_cell {device args} {
+    magic::select clear
+    set parent [cellname list window]
+    set cellname [magic::gencell_makecell sky130::$device {*}$args]
+    load $parent
+    return $cellname
+}
+
+# Places a cell with its own origin at (x, y), so its pin coordinates shift by (x, y).
+proc bq::place_origin {cellname x y} {
+    bq::set_box $x $y $x $y
+    getcell $cellname child 0 0 parent [bq::on_grid $x]um [bq::on_grid $y]um
+    set bbox [bq::bbox_um]
+    magic::select clear
+    return $bbox
+}
+
+proc bq::place {cellname x y} {
+    bq::set_box $x $y $x $y
+    getcell $cellname child ll parent [bq::on_grid $x]um [bq::on_grid $y]um
+    set bbox [bq::bbox_um]
+    magic::select clear
+    return $bbox
+}
+
+# Column, gate and gate-contact positions of a multi-finger MOS placed with the
+# bounding box given, drawn by the kit's generator with guard 0. One finger is the
+# core width at nf = 1, and neighbours share a contact column of 0.29 um.
+proc bq::mos_geometry {bbox w nf} {
+    lassign $bbox left bottom right top
+    set shared 0.29
+    set core [expr {$right - $left}]
+    set finger [expr {($core + ($nf - 1) * $shared) / $nf}]
+    set pitch [expr {$finger - $shared}]
+    set first [expr {$left + $shared / 2.0}]
+    set columns {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend columns [bq::on_grid [expr {$first + $k * $pitch}]]
+    }
+    set gates {}
+    for {set j 0} {$j < $nf} {incr j} {
+        lappend gates [bq::on_grid [expr {$first + ($j + 0.5) * $pitch}]]
+    }
+    set centre [expr {($bottom + $top) / 2.0}]
+    return [dict create columns $columns gates $gates pitch $pitch centre $centre \
+        diff_top [expr {$centre + $w / 2.0}] diff_bottom [expr {$centre - $w / 2.0}] \
+        pad_top [expr {$centre + $w / 2.0 + 0.275}] pad_bottom [expr {$centre - $w / 2.0 - 0.275}]]
+}
