@@ -2,16 +2,13 @@
 # One place for every drawn size. The layouts and the primitive schematics both read it.
 
 namespace eval sizes {
-    variable primitives {
-        ccpair_small  {w 2 l 0.15 nf 2 units 2}
-        ccpair_medium {w 3 l 0.15 nf 4 units 2}
-        ccpair_large  {w 5 l 0.15 nf 10 units 2}
-    }
-}
-
-namespace eval sizes {
-    variable pair {w 5 l 0.15 nf 10 units 2}
+    variable pair {w 6 l 0.15 nf 24 units 2}
     variable tail {w 10 l 0.35 nf 32}
     variable tank_unit {w 27 l 27}
     variable tank_pattern {X Y Y X}          ;# X: top plate on TANKP, Y: top plate on TANKN
+
+    variable primitives [list \
+        ccpair_small  {w 2 l 0.15 nf 2 units 2} \
+        ccpair_medium {w 3 l 0.15 nf 4 units 2} \
+        ccpair_large  $pair]
 }

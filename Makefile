@@ -1,0 +1,62 @@
+# bayquench build, tests and sign-off. Run from the project root.
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+export PDK_ROOT
+
+LIBRARY := $(wildcard lib/bayquench/*.tcl)
+PRIMITIVES := ccpair_small ccpair_medium ccpair_large
+PRIMITIVE_GDS := $(PRIMITIVES:%=build/gds/%.gds)
+PRIMITIVE_SPICE := $(PRIMITIVES:%=build/spice/%.spice)
+CONFIGS := primitives sro_core
+
+.PHONY: all layout netlists test unit signoff lock clean $(CONFIGS:%=signoff-%)
+
+all: layout netlists
+
+layout: $(PRIMITIVE_GDS) build/gds/sro_core.gds
+
+netlists: $(PRIMITIVE_SPICE) build/xschem/sro_core.spice
+
+# LAYOUT
+$(PRIMITIVE_GDS) &: layout/primitives.tcl layout/sizes.tcl $(LIBRARY)
+	@mkdir -p build/log
+	$(MAGIC) layout/primitives.tcl </dev/null >build/log/primitives.magic.txt 2>&1 || { tail -20 build/log/primitives.magic.txt; exit 1; }
+	@for cell in $(PRIMITIVES); do test -s build/gds/$$cell.gds || { echo "no GDS for $$cell"; exit 1; }; done
+
+build/gds/sro_core.gds: layout/sro_core.tcl layout/sizes.tcl $(LIBRARY)
+	@mkdir -p build/log
+	@rm -f $@
+	$(MAGIC) layout/sro_core.tcl </dev/null >build/log/sro_core.magic.txt 2>&1 || { tail -20 build/log/sro_core.magic.txt; exit 1; }
+	@test -s $@ || { tail -20 build/log/sro_core.magic.txt; exit 1; }
+
+# NETLISTS
+$(PRIMITIVE_SPICE) &: layout/netlists.tcl layout/sizes.tcl lib/bayquench/netlist.tcl
+	tclsh layout/netlists.tcl
+
+build/xschem/sro_core.spice: xschem/sro_core.sch xschem/sro_core.sym xschem/xschemrc xschem/netlist.tcl
+	tclsh xschem/netlist.tcl xschem/sro_core.sch build/xschem
+
+# TESTS AND SIGN-OFF
+test: all
+	$(MAKE) --no-print-directory unit
+	status=0; for config in $(CONFIGS); do $(MAKE) --no-print-directory signoff-$$config || status=1; done; \
+	echo "== signoff/pending"; grep -v '^#' signoff/pending; exit $$status
+
+unit:
+	tclsh tests/run.tcl
+
+$(CONFIGS:%=signoff-%): signoff-%: all
+	@mkdir -p build/log
+	signoff run signoff/$*.toml >build/log/signoff-$*.txt 2>&1; status=$$?; \
+	cat build/log/signoff-$*.txt; exit $$status
+
+signoff: $(CONFIGS:%=signoff-%)
+
+# Developers only: copies the locked specification in. CI never reads ../shared.
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

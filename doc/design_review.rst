@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan in the bayquench architecture note was reviewed once, before any design work started. The three reviewers had no part in the plan and were given only the bayquench statement of work and the architecture note. One looked for faults in normal operation, one at limits, errors and mode changes, and one recomputed the budgets. Each finding is a concrete case worked by hand from the PDK model files, and no simulation was run for the review. The findings were checked against the plan and the PDK, and the plan was then fixed as given in the Fix column. No requirement of the statement of work was eased (bayquench statement of work, section Design review).
+
+The last column names the test or run that covers each finding. In this first cut only the following exist:
+
+- the hand-sizing script ``sizing/hand_sizing.tcl`` with its tests in ``tests/hand_sizing.test``, which prints the ramp, average-current and bank-range budgets at ss, 0.70 V, 70 C and at ss, 0.70 V, 0 C
+- the tank bench ``benches/tank.sp``, with the fixed tank only and no bank yet
+- DRC, LVS and extraction by ``signoff run`` in CI on ``signoff/sro_core.toml`` and ``signoff/primitives.toml``
+- the CI wall and CPU time that ``.ci/run`` prints at each landing
+
+Everything else in that column is planned, and is named with the part of the work it lands with.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 32 30 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - **Ramp, window and average current do not close at the slow corner.** At ss, 0.70 V, 70 C a ramp from I_crit (142 uA for the coil alone, about 160 uA with bank and pair loss) to 1.15 x 224 uA over T_on = 650 ns averages 130 to 156 uA in the tail alone, before any bias branch, against the 150 uA row. At tt a ramp to 2 I_crit (210 uA) never reaches 200 mV, because the current-limited swing is (2/pi) R_p I times 0.92 for weak-inversion switching.
+     - The ramp ends at an absolute current of 1.15 x 200 mV / ((2/pi) R_p,eff 0.92), about 300 to 335 uA. Start-up is held to 400 ns and T_on to 450 ns. The average, (T_on/T)(I_crit + I_end)/2 plus all bias branches, is budgeted at 125 uA or less at ss (architecture note, section Budgets).
+     - The hand-sizing script exists and prints these budgets. The startup and supply benches at the three sign-off corners and at ss, 0.70 V, 0 C are planned with ramp and start-up.
+   * - 2
+     - serious
+     - **A measure that finds nothing voids the run.** Under ``ramp_grounded`` the tail stays one code below I_crit, the 1 mV kick decays and ``t_swing_ns`` is never measured. Under ``cg_open`` the tail settles close to the end of the 400 ns window, where the settling measure can find no crossing. With I_crit interpolated between the bracketing codes, the span figures are non-negative by construction, so a DAC that misses I_crit prints nothing. A voided run catches no fault.
+     - Each figure prints a number in all cases. Start-up is one edge with a 1.2 us window and prints 1200 when 200 mV is not reached. Settling is judged over the whole active window and prints the window length when the band is never held. Where G keeps one sign over the DAC range, the I_crit line is extrapolated, so a DAC that misses I_crit gives a negative span (architecture note, sections Calibration and Figures).
+     - The ``ramp_grounded`` fault (planned, ramp and start-up) and the ``cg_open`` fault (planned, fast start-up with C_G). Tests that feed a measurement script a waveform that never crosses are planned with the bench that uses it.
+   * - 3
+     - serious
+     - **The half-width pair is caught by no row.** Halving the pair width doubles its inversion coefficient and raises I_crit by about 5% at tt and 14% at ss. The bank search re-tunes the 1.7 MHz shift, code 31 at 1.5 x nominal still spans the faulted ss I_crit of about 1.32 x nominal, and start-up moves by 7%.
+     - The fault entry names the row expected to catch it, with the hand margin showing that the shift exceeds the margin of that row. If no row catches it, the fault stays pending with its analysis. The design is not weakened to catch it.
+     - The ``pair_half_width`` fault in ``signoff/sro_core.toml``, planned with the cross-coupled pair of the primitive library.
+   * - 4
+     - serious
+     - **The C_G switch cannot finish charge sharing at 0.70 to 0.75 V.** At VG = V_crit (about 0.37 V at tt) an lvt nfet pass device has Vgs = 0.38 V against a threshold of about 0.43 V plus body effect, and a pfet has Vsg = 0.37 V against 0.47 V. A transmission gate therefore has a dead band around V_crit. VG lands 75 to 120 mV short at tt and about 0.25 V short at ss, 0.70 V, 0 C, and settling is left to the diode.
+     - Each switch on the C_G, VG and bank paths has Vgs - Vth of 100 mV or more at its final node voltage at ss, 0.70 V, 0 C. Two styles are accepted, bootstrapped switch gates or C_G switched by its far plate from rail-referenced drivers.
+     - The settle bench at the three corners and at ss, 0.70 V, 0 C, and an operating-point list of Vgs - Vth for each switch in the hand-sizing or characterisation report, both planned with fast start-up with C_G.
+   * - 5
+     - serious
+     - **The worst case for V_pre and tail headroom is cold.** The lvt threshold at ss, 0 C is about 60 mV above ss, 70 C, so V_crit is about 18% higher. A pre-charge ratio sized at ss, 70 C puts V_pre near 0.73 V, above the 0.70 V supply, and leaves about 0.09 V of tail headroom, under 4 kT/q.
+     - All budgets are set at ss, 0.70 V, 0 C as well as at the three sign-off corners. C_G / C_VG is about 2 or more.
+     - The corner-crossing run at ss, 0.70 V, 0 C from the first schematic of the bias generator, planned with fast start-up with C_G.
+   * - 6
+     - serious
+     - **VG lands too far from V_crit for the diode to finish in 100 ns.** With a resistive ratio, C_G (MiM, -11.6% at low caps) and C_VG (MOS gate) drift apart over corners. At C_G / C_VG = 3, VG lands 13 mV low at ff (-34% current) and takes about 2 residual time constants, 180 to 215 ns, to settle.
+     - The landing ratio is taken against a MOS replica of the tail gate and a copy of any VG filter capacitor. VG lands within -5 mV and +10 mV of V_crit, and (C_G + C_VG)/g_m,diode is at most 45 ns. A short boost of DAC and diode at equal current density is allowed. Without C_G settling is expected near 130 to 150 ns.
+     - The settle bench with CG at its nominal code and with CG = 0 at all corners, planned with fast start-up with C_G.
+   * - 7
+     - serious
+     - **The bank range leaves out the MiM edge term and the switch off-capacitance.** The PDK moves each MiM edge by 95 nm besides the 11.5% area term, so a 6 um unit moves by +15% and -14%. The off-state capacitance of lvt switches sized for the loss budget is 15 to 25% of each unit. 2.2 pF of on-capacitance then gives only 1.7 to 1.9 pF of range, and all bits on at ff with low caps land near 406.8 MHz.
+     - The on-minus-off range covers 0.80 to 1.20 of the MiM nominal (about 3 pF of on-capacitance, 6 bits, about 1.1 MHz per step). The hand-sizing script derives it from the PDK area and edge terms at the drawn unit size, the junction corners and the off-state residual. Switches are lvt, and bottom-plate bias resistors of 1 Mohm or more are counted in the loss at each code.
+     - The hand-sizing script exists and prints the bank-range budget, and ``benches/tank.sp`` exists for the fixed tank. The tank bench over all BANK codes and the passives-against-transistors crossings are planned with the tuning bank.
+   * - 8
+     - serious
+     - **CI does not fit 60 minutes on a 2-core machine.** Start-up, supply, model, select and settle transients of about 30 to 50 us in all at 40 points per carrier period, with each fault simulated again, need far more than the roughly 100 CPU-minutes that 60 minutes on 2 cores allow.
+     - A CI run is held to 100 CPU-minutes and timed at each landing. Transients are a quenched pre-roll plus one period, the Verilog-A model runs beside the netlist in the same deck, informative variants stay out of the CI short form, and each fault uses its cheapest catching row.
+     - The CI wall and CPU time printed by ``.ci/run`` at each landing, which exists.
+   * - 9
+     - minor
+     - **Power-down with the reference on.** A clamp on IREF would sink 1 uA, five times the 200 nA row, and the figure left it out.
+     - The IREF source is off in power-down, and all bench sources are counted.
+     - The powerdown bench, planned with the critical-current DAC.
+   * - 10
+     - minor
+     - **Kick below the charge tolerance.** The 8.4 fC kick is under the 10 fC default of ngspice, so step control misses the early growth.
+     - Transient benches set a maximum step of 25 ps and a smaller ``chgtol``.
+     - The kick check (core off, first ring peak within 5% of 1 mV), planned with ramp and start-up.
+   * - 11
+     - minor
+     - **Equation (11) with length quantization.** The statement of work allows for width quantization only (bayquench statement of work, use case 2).
+     - The whole triode array uses one gate length.
+     - The equation (11) test, planned with the primitive library.
+   * - 12
+     - minor
+     - **Residual row against the locked pending list.** A row added by the project could not be listed as pending while unmet.
+     - The residual row (``quench_residual``) is in the locked specification, with its pending row.
+     - The supply bench, planned with ramp and start-up.
+   * - 13
+     - minor
+     - **Average current in a period without a kick.** Such a period leaves out a received bit, which is the worst case.
+     - The supply bench kicks at each edge.
+     - The supply bench, planned with ramp and start-up.
+   * - 14
+     - minor
+     - **Common-mode ringing on the tap current.** Ringing of the coil halves shows on the tap current that the settling band is tested against.
+     - The tap current is averaged over 5 ns before the band test, and this is confirmed once on the extracted netlist.
+     - The settle bench, planned with fast start-up with C_G.
+   * - 15
+     - minor
+     - **DAC carry under mismatch.** The step from code 15 to 16 adds the errors of 31 units.
+     - Each unit has a threshold sigma near 1.2 mV (about 7 um2 of nfet gate), or the top bits are segmented.
+     - The ``dac_step_mc`` row of the dac bench, planned with the critical-current DAC.
+   * - 16
+     - minor
+     - **Guard-ring check passing on an empty reading.** A check that reads nothing finds no open ring.
+     - The check fails when it finds no device diffusion or cannot read a subcell.
+     - ``checks/guard_ring.tcl`` with tests on an empty cell and an unreadable subcell, and the ``ring_side_deleted`` fault, planned with the primitive library.
+   * - 17
+     - minor
+     - **Ramp state carried across the quench.** A slow path left charged starts the next edge above I_crit.
+     - The slow path is reset at each quench entry.
+     - The second edge of the supply bench, planned with ramp and start-up.
+   * - 18
+     - minor
+     - **DAC current into the VG clamp while quenched.** With VG held at VSS the DAC current flows into the clamp for the whole quenched time.
+     - The DAC and diode branch are gated off during quench, and what remains is budgeted.
+     - The supply bench, planned with ramp and start-up.
+   * - 19
+     - minor
+     - **Area without a breakdown.** The 40,000 um2 stretch row had no breakdown behind it.
+     - The plan now budgets about 30,000 um2. The fixed tank MiM takes about 3,000, the bank about 6,000, C_G and the VG filter about 4,000 and the devices about 4,000, with routing and rings in the rest.
+     - The ``area`` stretch row, planned once the block is laid out.
+   * - 20
+     - minor
+     - **Own checks reading report.json before it is written.** A check run ahead of ``signoff run`` reads a missing or stale report.
+     - ``make test`` runs these checks after ``signoff run``.
+     - The order of ``make test`` as called by ``.ci/run``, planned with the first check that reads report.json (the nominal I_crit test of the critical-current DAC).

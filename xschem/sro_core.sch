@@ -1,0 +1,93 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {PAIR} 140 -400 0 0 0.4 0.4 {}
+T {TAIL} 140 -20 0 0 0.4 0.4 {}
+T {FIXED TANK} 660 -400 0 0 0.4 0.4 {}
+T {VDD has no load in this cut. The coil's centre tap
+brings the drains to VDD off chip.} -60 -460 0 0 0.25 0.25 {}
+N 180 -230 180 -280 {lab=TANKP}
+N 180 -280 180 -340 {lab=TANKP}
+N 180 -280 360 -280 {lab=TANKP}
+N 360 -280 360 -200 {lab=TANKP}
+N 360 -200 420 -200 {lab=TANKP}
+N 460 -230 460 -260 {lab=TANKN}
+N 460 -260 460 -340 {lab=TANKN}
+N 280 -260 460 -260 {lab=TANKN}
+N 280 -260 280 -200 {lab=TANKN}
+N 220 -200 280 -200 {lab=TANKN}
+N 180 -200 100 -200 {lab=VSS}
+N 460 -200 570 -200 {lab=VSS}
+N 180 -170 180 -140 {lab=TAIL}
+N 180 -140 320 -140 {lab=TAIL}
+N 460 -170 460 -140 {lab=TAIL}
+N 320 -140 460 -140 {lab=TAIL}
+N 320 -140 320 -90 {lab=TAIL}
+N 280 -60 240 -60 {lab=VG}
+N 320 -60 420 -60 {lab=VSS}
+N 320 -30 320 0 {lab=VSS}
+N 700 -230 700 -260 {lab=TANKP}
+N 700 -170 700 -140 {lab=TANKN}
+N 860 -230 860 -260 {lab=TANKN}
+N 860 -170 860 -140 {lab=TANKP}
+C {devices/iopin.sym} -40 -400 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} 320 0 1 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} 180 -340 3 0 {name=p3 lab=TANKP}
+C {devices/iopin.sym} 460 -340 3 0 {name=p4 lab=TANKN}
+C {devices/ipin.sym} 240 -60 0 0 {name=p5 lab=VG}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 1 {name=M1
+L=0.15
+W=288
+nf=48
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 -200 0 0 {name=M2
+L=0.15
+W=288
+nf=48
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -60 0 0 {name=M3
+L=0.35
+W=320
+nf=32
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -200 0 0 {name=C1 model=cap_mim_m3_1 W=27 L=27 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 -200 0 0 {name=C2 model=cap_mim_m3_1 W=27 L=27 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 100 -200 0 0 {name=p6 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 570 -200 0 1 {name=p7 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 180 -140 0 0 {name=p8 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 420 -60 0 1 {name=p9 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 700 -260 0 0 {name=p10 sig_type=std_logic lab=TANKP}
+C {devices/lab_pin.sym} 700 -140 0 0 {name=p11 sig_type=std_logic lab=TANKN}
+C {devices/lab_pin.sym} 860 -260 0 1 {name=p12 sig_type=std_logic lab=TANKN}
+C {devices/lab_pin.sym} 860 -140 0 1 {name=p13 sig_type=std_logic lab=TANKP}

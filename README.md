@@ -1,0 +1,55 @@
+# bayquench
+
+bayquench is the quench-biased super-regenerative oscillator core (`sro_core`) of a near-threshold MICS receiver (402 to 405 MHz) on SKY130 at 0.75 V, and the Magic Tcl library of layout primitives it is drawn with. The receiver follows *A Near-Threshold, 0.16 nJ/b OOK-Transmitter With 0.18 nJ/b Noise-Cancelling Super-Regenerative Receiver for the Medical Implant Communications Service*.
+
+The core is a cross-coupled `nfet_01v8_lvt` pair on an off-chip coil (18.5 nH, Q of 30 at 403 MHz, centre tap on VDD), a tail device, and a tank of `cap_mim_m3_1` capacitors. The tuning bank, the critical-current DAC, the ramp and the pre-charged gate capacitor C_G follow in later issues.
+
+## Ports of the first cut
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | 0.75 V core supply; nothing inside connects to it yet |
+| VSS | supply | ground and substrate |
+| TANKP, TANKN | analog | tank nodes, to the off-chip coil |
+| VG | analog input | tail gate, biased from outside until the bias generator exists |
+
+## Set-up on a fresh machine
+
+```
+make          # builds every layout, netlist and view from source into build/
+make test     # unit tests, then signoff run on every configuration, then the pending list
+```
+
+`make test` needs `HOME/.xschem` to exist (`.ci/run` makes it). `make lock` copies the locked specification from `../shared/lock` and is run by developers only.
+
+## Sign-off
+
+Sign-off is the `signoff` command installed on the machine, configured by `signoff/sro_core.toml` and `signoff/primitives.toml`. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of what is not met or not built yet.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Magic 8.3 with the kit's magicrc | layout generators, DRC and extraction (through `signoff`) |
+| netgen | LVS (through `signoff`) |
+| KLayout | DRC with the kit's deck (through `signoff`) |
+| xschem | schematic and symbol of `sro_core` |
+| ngspice | testbenches |
+| OpenVAF | the Verilog-A model (a later issue) |
+| tclsh 8.6 with tcllib | hand sizing, netlist procedures, own checks and the test runner |
+| signoff | the project's sign-off |
+
+The kit is sky130A under `PDK_ROOT` (default `/opt/pdk`).
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| lib/bayquench | the primitive library (`package require bayquench` in Magic) |
+| layout | one script per cell, and `sizes.tcl`, the only place where sizes are set |
+| xschem | schematic and symbol of `sro_core`, the project's xschemrc, the netlist wrapper |
+| sizing | hand-sizing script |
+| benches | ngspice testbenches |
+| signoff | configurations, locked limits, pending list |
+| tests | runner, cases, fixtures, fault patches |
+| doc | design notes and the design review table |
