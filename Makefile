@@ -3,7 +3,8 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-export PDK_ROOT
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT PYTHON_EXE
 
 LIBRARY := $(wildcard lib/bayquench/*.tcl)
 PRIMITIVES := ccpair_small ccpair_medium ccpair_large

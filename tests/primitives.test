@@ -1,0 +1,91 @@
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
+
+set root $harness::root
+source [file join $root lib bayquench netlist.tcl]
+source [file join $root layout sizes.tcl]
+set work [harness::scratch primitives]
+
+# NETLIST PROCEDURE
+case ccpair_netlist_devices {
+    set text [bq::ccpair_netlist pair_test {w 6 l 0.15 nf 24 units 2}]
+    expect {[regexp -line {^\.subckt pair_test P N S VSS$} $text]} "subckt line: $text"
+    expect {[regexp -line {^XA P N S VSS sky130_fd_pr__nfet_01v8_lvt L=0\.15 W=144 nf=24 m=2$} $text]} "device A: $text"
+    expect {[regexp -line {^XB N P S VSS sky130_fd_pr__nfet_01v8_lvt L=0\.15 W=144 nf=24 m=2$} $text]} "device B: $text"
+    expect {[regexp -line {^\.ends pair_test$} $text]}
+}
+
+# Total width per side is w x nf x units, the figure the hand sizing checks.
+case ccpair_netlist_total_width {
+    set text [bq::ccpair_netlist pair_test $sizes::pair]
+    regexp -line {^XA .* W=(\S+) nf=\S+ m=(\S+)$} $text -> width multiplier
+    dict with sizes::pair {
+        expect {abs($width * $multiplier - $w * $nf * $units) < 1e-9} "W x m = [expr {$width * $multiplier}]"
+    }
+}
+
+case ccpair_width_at_limit {
+    bq::ccpair_netlist pair_test {w 2.0 l 0.15 nf 2 units 2}
+}
+
+case ccpair_width_past_limit {
+    expect_error { bq::ccpair_netlist pair_test {w 1.995 l 0.15 nf 2 units 2} } "*leaves no room*"
+}
+
+case ccpair_length_past_limit {
+    expect_error { bq::ccpair_netlist pair_test {w 2 l 0.145 nf 2 units 2} } "*under the nfet_01v8_lvt minimum*"
+}
+
+case ccpair_odd_fingers {
+    expect_error { bq::ccpair_netlist pair_test {w 2 l 0.15 nf 3 units 2} } "*nf = 3 must be even*"
+}
+
+case ccpair_odd_units {
+    expect_error { bq::ccpair_netlist pair_test {w 2 l 0.15 nf 2 units 3} } "*units = 3 must be even*"
+}
+
+case ccpair_missing_parameter {
+    expect_error { bq::ccpair_netlist pair_test {w 2 l 0.15 nf 2} } "*missing size parameter units*"
+}
+
+case ccpair_garbled_parameter {
+    expect_error { bq::ccpair_netlist pair_test {w 2u l 0.15 nf 2 units 2} } "*w is not a number*"
+}
+
+# DRAWING IN MAGIC
+# The smallest pair is drawn in a scratch folder and its GDS read back for the four pins.
+set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+proc magic_run {script} {
+    global root work magicrc
+    set file [file join $work run.tcl]
+    set handle [open $file w]
+    puts $handle "cd [list $root]\nlappend auto_path [list [file join $root lib]]\npackage require bayquench"
+    puts $handle "if {\[catch {$script} message\]} { puts \"SCRIPT ERROR: \$message\" }"
+    puts $handle "quit -noprompt"
+    close $handle
+    return [run_command magic -dnull -noconsole -rcfile $magicrc $file < /dev/null]
+}
+
+case ccpair_draws_pins {
+    set gds [file join $work ccpair_test.gds]
+    lassign [magic_run "bq::ccpair ccpair_test {w 2 l 0.15 nf 2 units 2}; load ccpair_test; gds write [list $gds]"] code output
+    expect {$code == 0 && ![string match "*SCRIPT ERROR*" $output]} "magic: [string range $output end-400 end]"
+    lassign [run_command $::env(PYTHON_EXE) -c "
+import klayout.db as db, sys
+layout = db.Layout(); layout.read(sys.argv\[1\])
+top = layout.cell('ccpair_test')
+names = set()
+for index in layout.layer_indexes():
+    for shape in top.shapes(index).each():
+        if shape.is_text(): names.add(shape.text_string)
+print(' '.join(sorted(names)))
+" $gds] code labels
+    expect {$code == 0} "klayout: $labels"
+    expect {$labels eq "N P S VSS"} "labels: $labels"
+}
+
+case ccpair_draw_rejects_bad_size {
+    lassign [magic_run "bq::ccpair ccpair_bad {w 2 l 0.15 nf 3 units 2}"] code output
+    expect {[string match "*SCRIPT ERROR*nf = 3 must be even*" $output]} "magic: [string range $output end-400 end]"
+}
+
+finish
