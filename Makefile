@@ -41,9 +41,9 @@ build/xschem/sro_core.spice: xschem/sro_core.sch xschem/sro_core.sym xschem/xsch
 
 # TESTS AND SIGN-OFF
 test: all
-	$(MAKE) --no-print-directory unit
-	status=0; for config in $(CONFIGS); do $(MAKE) --no-print-directory signoff-$$config || status=1; done; \
-	echo "== signoff/pending"; grep -v '^#' signoff/pending; exit $$status
+	@status=0; $(MAKE) --no-print-directory unit || status=1; \
+	for config in $(CONFIGS); do $(MAKE) --no-print-directory signoff-$$config || status=1; done; \
+	exit $$status
 
 unit:
 	tclsh tests/run.tcl

@@ -1,5 +1,4 @@
 sro_core tank resonance
-.param vdd=0.75
 .param bank=0
 
 * SUPPLIES

@@ -19,7 +19,7 @@ set env(SPICE_USERINIT_DIR) $scratch
 proc kit_models {} {
     if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
     set folder [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
-    set lines {".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"}
+    set lines {".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1" ".param vdd=0.75"}
     foreach name {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet} {
         set path [file join $folder $name.spice]
         if {![file readable $path]} { error "kit model file $path is missing" }
@@ -82,6 +82,16 @@ proc tank_figures {name core {codes 1}} {
         if {![string is double -strict [dict get $figures $name]]} { error "$name is not a number" }
     }
     return $figures
+}
+
+# SUPPLY
+# signoff places its corner's .param vdd ahead of the deck, so a .param vdd in the deck
+# would override it and run every corner at the same supply.
+case deck_leaves_vdd_to_signoff {
+    set handle [open $::deck]
+    set text [read $handle]
+    close $handle
+    expect {![regexp -line -nocase {^\s*\.param\s+vdd\s*=} $text]} "the deck sets vdd itself"
 }
 
 # RESONANCE
