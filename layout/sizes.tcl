@@ -2,8 +2,8 @@
 # One place for every drawn size. The layouts and the primitive schematics both read it.
 
 namespace eval sizes {
-    variable pair {w 6 l 0.15 nf 24 units 2}
-    variable tail {w 10 l 0.35 nf 32}
+    variable pair {w 8 l 0.15 nf 38 units 2}
+    variable tail {w 10 l 0.35 nf 48}
     variable tank_unit {w 27 l 27}
     variable tank_pattern {X Y Y X}          ;# X: top plate on TANKP, Y: top plate on TANKN
 

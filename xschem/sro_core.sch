@@ -41,8 +41,8 @@ C {devices/iopin.sym} 460 -340 3 0 {name=p4 lab=TANKN}
 C {devices/ipin.sym} 240 -60 0 0 {name=p5 lab=VG}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 1 {name=M1
 L=0.15
-W=288
-nf=48
+W=608
+nf=76
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -55,8 +55,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 -200 0 0 {name=M2
 L=0.15
-W=288
-nf=48
+W=608
+nf=76
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -69,8 +69,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -60 0 0 {name=M3
 L=0.35
-W=320
-nf=32
+W=480
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

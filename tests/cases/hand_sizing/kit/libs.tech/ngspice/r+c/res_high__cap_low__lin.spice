@@ -1,0 +1,5 @@
+* Stand-in corner file for the hand-sizing tests
+.param
++ camimc=  1.8e-15  ; Units: farad/micrometer^2
++ cpmimc = 0.05e-15 ; Units: farad/micrometer
++ cvpp_cor = 1.00

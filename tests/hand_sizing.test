@@ -1,0 +1,542 @@
+source [file join [file dirname [info script]] harness.tcl]
+
+set script [file join $harness::root sizing hand_sizing.tcl]
+set inputs_dir [file join $harness::root tests cases hand_sizing]
+set standin [file join $inputs_dir kit libs.tech ngspice]
+source $script
+source [file join $harness::root sizing lvt_dc.tcl]
+
+set pi [expr {acos(-1.0)}]
+set coil 18.5e-9
+
+# HELPERS
+
+# Figures by name as {value unit op limit verdict}, the last three empty on plain lines
+proc figures {lines} {
+    set result {}
+    foreach line $lines {
+        if {[string index $line 0] eq "#"} continue
+        if {[regexp {^(\S+) = (\S+) ?(.*?) (<=|>=) (\S+) (pass|miss)$} $line -> name value unit op limit verdict]} {
+            dict set result $name [list $value $unit $op $limit $verdict]
+        } elseif {[regexp {^(\S+) = (\S+) ?(.*)$} $line -> name value unit]} {
+            dict set result $name [list $value $unit {} {} {}]
+        } else {
+            error "unparsed line: $line"
+        }
+    }
+    if {[dict size $result] == 0} { error "no figures" }
+    return $result
+}
+
+proc field {figures name index} {
+    if {![dict exists $figures $name]} { error "no line $name" }
+    return [lindex [dict get $figures $name] $index]
+}
+proc value {figures name} { field $figures $name 0 }
+proc verdict {figures name} { field $figures $name 4 }
+
+proc standin_run {{overrides {}} {kit ""}} {
+    if {$kit eq ""} { set kit $::standin }
+    return [figures [sizing::run $kit $overrides]]
+}
+
+proc cli {args} {
+    return [run_command [info nameofexecutable] $::script {*}$args]
+}
+
+# Stand-in kit copy with files replaced or removed
+proc variant {name replacements {removals {}}} {
+    set root [harness::scratch hand_sizing_$name]
+    file copy [file join $::inputs_dir kit] [file join $root kit]
+    set kit [file join $root kit libs.tech ngspice]
+    foreach {source target} $replacements {
+        file copy -force [file join $::inputs_dir $source] [file join $root kit $target]
+    }
+    foreach target $removals {
+        file delete [file join $root kit $target]
+    }
+    return $kit
+}
+
+proc expect_failure {result pattern} {
+    lassign $result code output
+    expect {$code != 0} {exit code 0 for a broken input: $output}
+    expect {[string match -nocase $pattern $output]} {message '$output' does not match '$pattern'}
+    expect {![string match *tank_capacitance* $output]} "figures printed before the error"
+}
+
+# Pass with the input at inside, miss at past
+proc expect_edge {line input inside past {base {}}} {
+    set at_inside [standin_run [dict merge $base [list $input $inside]]]
+    set at_past [standin_run [dict merge $base [list $input $past]]]
+    expect {[verdict $at_inside $line] eq "pass"} {$line with $input = $inside: [dict get $at_inside $line]}
+    expect {[verdict $at_past $line] eq "miss"} {$line with $input = $past: [dict get $at_past $line]}
+}
+
+# HAND NUMBERS
+
+case hand_numbers {
+    set figures [standin_run]
+    foreach {name mhz} {tank_capacitance_402mhz 402 tank_capacitance_403p5mhz 403.5 tank_capacitance_405mhz 405} {
+        set expected [expr {1e12 / ((2 * $pi * $mhz * 1e6) ** 2 * $coil)}]
+        expect_near [value $figures $name] $expected 0.01 $name
+    }
+    expect_near [value $figures tank_capacitance_403p5mhz] 8.41 0.01 "tank capacitance"
+
+    set reactance [expr {2 * $pi * 403e6 * $coil}]
+    set parallel [expr {30 * $reactance}]
+    expect_near [value $figures coil_reactance] $reactance 0.01 reactance
+    expect_near [value $figures parallel_resistance] $parallel 0.01 R_p
+    expect_near [value $figures parallel_resistance] 1405 0.01 R_p
+    expect_near [value $figures series_resistance_per_half] [expr {2 * $pi * 403e6 * 9.25e-9 / 30}] 0.01 "series R"
+    expect_near [value $figures critical_gm_per_device] [expr {2 / $parallel * 1e3}] 0.01 g_m
+    expect_near [value $figures critical_gm_per_device] 1.42 0.01 g_m
+    expect_near [value $figures icrit_gmid_27] [expr {2 * 2 / $parallel / 27 * 1e6}] 0.01 "I_crit at 27"
+    expect_near [value $figures icrit_gmid_20] [expr {2 * 2 / $parallel / 20 * 1e6}] 0.01 "I_crit at 20"
+    set full [expr {0.2 / (2 / $pi * $parallel) * 1e6}]
+    expect_near [value $figures tail_full_switching] $full 0.01 "full switching"
+    expect_near [value $figures tail_weak_inversion] [expr {$full / 0.92}] 0.01 "weak inversion"
+    expect_near [value $figures decay_time_constant] [expr {2 * $parallel * 8.41e-12 * 1e9}] 0.01 decay
+}
+
+case loss_budget_hand {
+    set figures [standin_run]
+    set coil_g [expr {1 / (30 * 2 * $pi * 403e6 * $coil)}]
+    expect_near [value $figures bank_conductance_allowed] [expr {0.1 * $coil_g * 1e6}] 0.01 "allowed G"
+    set effective [expr {1 / (1.1 * $coil_g)}]
+    expect_near [value $figures parallel_resistance_with_bank] $effective 0.01 R_p,eff
+    expect_near [value $figures icrit_with_bank_gmid_20] [expr {4 / $effective / 20 * 1e6}] 0.01 "I_crit with loss"
+    expect_near [value $figures ramp_end_needed] [expr {1.15 * 0.2 / (2 / $pi * $effective * 0.92) * 1e6}] 0.01 "end of ramp"
+}
+
+# Stand-in terms (fF/um2, fF/um, tol_m3) are 2.0, 0.2 and 0 at typical, 2.2, 0.3 and +0.06 um
+# for res_low__cap_high, and 1.8, 0.05 and -0.06 um for res_high__cap_low. m3_dw is -0.02 um.
+case mim_terms_hand {
+    set figures [standin_run]
+    set side [expr {27 - 0.02}]
+    set unit [expr {2.0 * $side * $side + 0.2 * 4 * $side}]
+    expect_near [value $figures fixed_typical] [expr {4 * $unit * 1e-3}] 0.005 "fixed typical"
+    set side [expr {6.9 - 0.02 + 0.06}]
+    expect_near [value $figures bank_unit_high] [expr {2.2 * $side * $side + 0.3 * 4 * $side}] 0.005 "unit high"
+    set side [expr {6.9 - 0.02 - 0.06}]
+    expect_near [value $figures bank_unit_low] [expr {1.8 * $side * $side + 0.05 * 4 * $side}] 0.005 "unit low"
+    set side [expr {6.9 - 0.02}]
+    set on [expr {63 * (2.0 * $side * $side + 0.2 * 4 * $side) / 2 * 1e-3}]
+    expect_near [value $figures bank_on_capacitance] $on 0.005 "bank on"
+}
+
+case bank_and_fixed_hand {
+    set figures [standin_run]
+    set frequency [list apply {{pf} { expr {1e-6 / (2 * acos(-1.0) * sqrt($pf * 1e-12 * 18.5e-9))} }}]
+    set parasitic [value $figures tank_parasitic]
+    expect_near $parasitic [expr {0.10 + 1.1e-3 * 100}] 0.001 "parasitic"
+    set typical [value $figures bank_unit_typical]
+    set high [value $figures bank_unit_high]
+    set low [value $figures bank_unit_low]
+    set lsb [expr {$typical / 2 * 1e-3}]
+    set on [expr {63 * $lsb}]
+    set off [expr {0.2 * $on}]
+    expect_near [value $figures bank_off_capacitance] $off 0.005 "off-state capacitance"
+
+    set fixed [value $figures fixed_typical]
+    set band_low [value $figures tank_capacitance_402mhz]
+    set band_high [value $figures tank_capacitance_405mhz]
+    expect_near [value $figures bank_on_capacitance_needed] [expr {($band_low - $parasitic) / 0.8 - $fixed}] 0.005 \
+        "on-capacitance for the 0.8 to 1.2 window"
+    expect_near [value $figures window_all_off_frequency] [{*}$frequency [expr {$parasitic + 1.2 * $fixed + $off}]] 0.001 \
+        "window all-off"
+
+    set nominal [expr {[{*}$frequency 8.40957] - [{*}$frequency [expr {8.40957 + 0.8 * $on / 63}]]}]
+    expect_near [value $figures bank_step_nominal] $nominal 0.01 "nominal step"
+    set start [expr {max($parasitic + [value $figures fixed_high] + $off, $band_high)}]
+    set step [expr {$lsb * ($high / $typical - 0.2)}]
+    expect_near [value $figures bank_step_worst] \
+        [expr {[{*}$frequency $start] - [{*}$frequency [expr {$start + $step}]]}] 0.01 "worst step"
+
+    set off_high [expr {$parasitic + [value $figures fixed_high] + $off}]
+    set on_low [expr {$parasitic + [value $figures fixed_low] + $on * $low / $typical}]
+    expect_near [value $figures all_off_cap_high_frequency] [{*}$frequency $off_high] 0.001 "all off, cap high"
+    expect_near [value $figures all_on_cap_low_frequency] [{*}$frequency $on_low] 0.001 "all on, cap low"
+}
+
+case real_kit {
+    lassign [cli] code output
+    expect {$code == 0} {exit $code: $output}
+    set figures [figures [split [string trim $output] \n]]
+    set side [expr {27 - 0.025}]
+    expect_near [value $figures fixed_typical] [expr {4 * (2.00 * $side * $side + 0.19 * 4 * $side) * 1e-3}] 0.005 \
+        "fixed typical from the kit"
+    expect {[value $figures bank_unit_high_corner] eq "res_low__cap_high"}
+    expect {[value $figures bank_unit_low_corner] eq "res_high__cap_low"}
+}
+
+# WORST PICKS
+
+case greatest_least_both_orders {
+    expect {[sizing::greatest {a 1.0 b 2.0}] eq {b 2.0}}
+    expect {[sizing::greatest {a 2.0 b 1.0}] eq {a 2.0}}
+    expect {[sizing::least {a 1.0 b 2.0}] eq {a 1.0}}
+    expect {[lindex [sizing::least {a 2.0 b 1.0}] 0] eq "b"}
+    expect {[lindex [sizing::greatest {a -3.0 b -1.0 c -2.0}] 0] eq "b"}
+    expect_error {sizing::greatest {a 1.0 b x}} "*b has no number*"
+    expect_error {sizing::least {}} "*nothing to choose*"
+}
+
+case mim_corner_both_orders {
+    set figures [standin_run]
+    expect {[value $figures bank_unit_high_corner] eq "res_low__cap_high"}
+    expect {[value $figures bank_unit_low_corner] eq "res_high__cap_low"}
+    set kit [variant swapped {
+        swapped/res_high__cap_high.spice libs.tech/ngspice/r+c/res_high__cap_high.spice
+        swapped/res_low__cap_high.spice libs.tech/ngspice/r+c/res_low__cap_high.spice
+        swapped/res_high__cap_low.spice libs.tech/ngspice/r+c/res_high__cap_low.spice
+        swapped/res_low__cap_low.spice libs.tech/ngspice/r+c/res_low__cap_low.spice
+    }]
+    set swapped [standin_run {} $kit]
+    expect {[value $swapped bank_unit_high_corner] eq "res_high__cap_high"}
+    expect {[value $swapped bank_unit_low_corner] eq "res_low__cap_low"}
+    expect_near [value $swapped bank_unit_high] [value $figures bank_unit_high] 0.001 "same extreme"
+}
+
+case pair_width_corner_both_orders {
+    set figures [standin_run]
+    expect {[value $figures pair_width_worst_corner] eq "ss_70c"}
+    set ut [expr {8.617333e-5 * 343.15}]
+    set n [dict get $sizing::defaults ss_70c_n]
+    set ic [expr {((2 / (20 * $n * $ut) - 1) ** 2 - 1) / 4}]
+    set width [expr {[dict get $sizing::defaults ramp_end_ua] / 2.0 * 0.15 / ([dict get $sizing::defaults ss_70c_ispec_pair_ua] * $ic)}]
+    expect_near [value $figures pair_width_for_gmid] $width 0.005 "pair width"
+
+    set cold [standin_run {ss_0c_ispec_pair_ua 0.2}]
+    expect {[value $cold pair_width_worst_corner] eq "ss_0c"}
+}
+
+case pair_conductance_corner_both_orders {
+    set figures [standin_run]
+    expect {[value $figures pair_output_conductance_corner] eq "ss_0c"}
+    set hot [standin_run {ss_70c_gds_us 90}]
+    expect {[value $hot pair_output_conductance_corner] eq "ss_70c"}
+    expect_near [value $hot pair_output_conductance] 90 0.001 "chosen conductance"
+}
+
+# BUDGET EDGES
+
+case verdict_edges {
+    expect {[sizing::verdict 1.5 <= 1.5] eq "pass"}
+    expect {[sizing::verdict 1.5001 <= 1.5] eq "miss"}
+    expect {[sizing::verdict 405 >= 405] eq "pass"}
+    expect {[sizing::verdict 404.99 >= 405] eq "miss"}
+    expect_error {sizing::verdict abc <= 1} "*cannot judge*"
+    expect_error {sizing::verdict 1 < 2} "*unknown comparison*"
+}
+
+case every_budget_line_is_covered {
+    set covered {
+        bank_unit_spread_high bank_unit_spread_low bank_on_capacitance_needed window_all_off_frequency
+        bank_step_worst all_off_cap_high_frequency all_on_cap_low_frequency ramp_end_needed
+        ramp_end_needed_with_pair startup_ss_70c startup_ss_0c average_formula_ss_70c
+        average_ramp_shape_ss_70c average_formula_ss_0c average_ramp_shape_ss_0c pair_width_for_gmid
+        tail_drain_ss_0c tail_saturation_ss_0c tail_ratio_for_target pair_width_for_target
+    }
+    dict for {name fields} [standin_run] {
+        if {[lindex $fields 4] ne ""} {
+            expect {$name in $covered} {budget line $name has no edge case}
+        }
+    }
+}
+
+case edge_limits {
+    set figures [standin_run]
+    foreach {line input} {
+        bank_step_worst limit_bank_step_mhz
+        startup_ss_70c limit_startup_ns
+        startup_ss_0c limit_startup_ns
+        average_formula_ss_70c limit_average_ua
+        average_ramp_shape_ss_70c limit_average_ua
+        average_formula_ss_0c limit_average_ua
+        average_ramp_shape_ss_0c limit_average_ua
+    } {
+        set value [value $figures $line]
+        expect_edge $line $input [expr {$value * 1.01}] [expr {$value * 0.99}]
+    }
+    set spread [value $figures bank_unit_spread_high]
+    expect_edge bank_unit_spread_high limit_spread_pct [expr {$spread * 1.01}] [expr {$spread * 0.99}]
+    set spread [expr {-[value $figures bank_unit_spread_low]}]
+    expect_edge bank_unit_spread_low limit_spread_pct [expr {$spread * 1.01}] [expr {$spread * 0.99}]
+}
+
+case edge_frequencies {
+    set figures [standin_run]
+    foreach line {window_all_off_frequency all_off_cap_high_frequency} {
+        set value [value $figures $line]
+        expect_edge $line band_high_mhz [expr {$value * 0.999}] [expr {$value * 1.001}]
+    }
+    set value [value $figures all_on_cap_low_frequency]
+    set base {bank_bits 7 bank_unit_um 5.85}
+    set value [value [standin_run $base] all_on_cap_low_frequency]
+    expect_edge all_on_cap_low_frequency band_low_mhz [expr {$value * 1.001}] [expr {$value * 0.999}] $base
+}
+
+case edge_bank_range {
+    set figures [standin_run]
+    set window [expr {([value $figures tank_capacitance_402mhz] - [value $figures tank_parasitic]) \
+        / ([value $figures bank_on_capacitance] + [value $figures fixed_typical])}]
+    expect_edge bank_on_capacitance_needed mim_window_low [expr {$window * 1.01}] [expr {$window * 0.99}]
+}
+
+case edge_ramp_end {
+    set figures [standin_run]
+    foreach line {ramp_end_needed ramp_end_needed_with_pair} {
+        set value [value $figures $line]
+        expect_edge $line ramp_end_ua [expr {$value * 1.01}] [expr {$value * 0.99}]
+    }
+}
+
+case edge_average_by_bias {
+    set figures [standin_run {bias_branches_ua 0}]
+    set tail [value $figures average_ramp_shape_ss_70c]
+    expect_edge average_ramp_shape_ss_70c bias_branches_ua [expr {125 - $tail - 0.5}] [expr {125 - $tail + 0.5}]
+}
+
+case edge_pair_and_tail {
+    set figures [standin_run]
+    foreach line {pair_width_for_gmid pair_width_for_target} {
+        set value [value $figures $line]
+        expect_edge $line pair_width_um [expr {$value * 1.01}] [expr {$value * 0.99}]
+    }
+    set ratio [value $figures tail_ratio_for_target]
+    expect_edge tail_ratio_for_target tail_width_um [expr {$ratio * 0.35 * 1.01}] [expr {$ratio * 0.35 * 0.99}]
+
+    set ut [expr {[value $figures thermal_voltage_ss_0c] * 1e-3}]
+    set drain [expr {[value $figures tail_drain_ss_0c] * 1e-3}]
+    expect_edge tail_drain_ss_0c headroom_ut [expr {$drain / $ut * 0.99}] [expr {$drain / $ut * 1.01}]
+
+    set vx [dict get $sizing::defaults ss_0c_vx_mv]
+    set gap [expr {[value $figures tail_saturation_ss_0c] - [value $figures tail_drain_ss_0c]}]
+    expect_edge tail_saturation_ss_0c ss_0c_vx_mv [expr {$vx + $gap + 1.0}] [expr {$vx + $gap - 1.0}]
+}
+
+case edge_weak_inversion_limits {
+    set figures [standin_run {tail_target_ut 3.99}]
+    expect {[value $figures tail_ratio_for_target] eq "inf"} "a tail under 4 kT/q cannot be sized"
+    expect {[verdict $figures tail_ratio_for_target] eq "miss"}
+    set figures [standin_run {tail_target_ut 4.01}]
+    expect {[string is double -strict [value $figures tail_ratio_for_target]]}
+
+    set ut [expr {8.617333e-5 * 343.15}]
+    set ceiling [expr {1 / ([dict get $sizing::defaults ss_70c_n] * $ut)}]
+    set figures [standin_run [list limit_gmid [expr {$ceiling * 1.001}]]]
+    expect {[value $figures pair_width_for_gmid_ss_70c] eq "inf"} "gm/Id above the weak-inversion ceiling"
+    expect {[verdict $figures pair_width_for_gmid] eq "miss"}
+    set figures [standin_run [list limit_gmid [expr {$ceiling * 0.999}]]]
+    expect {[string is double -strict [value $figures pair_width_for_gmid_ss_70c]]}
+}
+
+# START-UP AND LOSS PROCEDURES
+
+case startup_closed_form {
+    set conductance [expr {1 / 1278.0}]
+    set capacitance 8.41e-12
+    set corner [dict create n 1.5 ut 0.025 ispec_pair_ua 1e12]
+    set inputs [dict merge $sizing::defaults {ramp_end_ua 320.0 ramp_ns 350.0}]
+    set icrit [expr {4 * $conductance * 1.5 * 0.025 * 1e6}]
+    set ratio [expr {320.0 / $icrit}]
+    set expected [expr {sqrt(4 * $capacitance / $conductance * 1e9 * 350 * log(200) / ($ratio - 1))}]
+    expect {$expected < 350} "closed form needs the swing inside the ramp"
+    set time [sizing::startup $corner $inputs $icrit $conductance $capacitance]
+    expect_near $time $expected 0.01 "start-up time"
+
+    set short [dict merge $inputs [list ramp_end_ua [expr {$icrit * 0.9}]]]
+    expect {[sizing::startup $corner $short $icrit $conductance $capacitance] == 1200} "no growth must give the window"
+}
+
+case ramp_average_closed_form {
+    set inputs [dict merge $sizing::defaults {ramp_end_ua 320.0 ramp_ns 350.0 t_on_ns 450.0 period_ns 1000.0}]
+    set expected [expr {(350 * (150 + 320) / 2.0 + 100 * 320) / 1000.0}]
+    expect_near [sizing::ramp_average $inputs 150.0] $expected 0.001 "ramp average"
+}
+
+case lsb_resistance_edges {
+    set omega [expr {2 * $pi * 405e6}]
+    set lsb 50e-15
+    set allowed 71e-6
+    set resistance [sizing::lsb_resistance 6 $omega $lsb 1e15 $allowed]
+    expect_near $resistance [expr {$allowed / ($omega ** 2 * 63 * $lsb * $lsb)}] 0.001 "LSB resistance"
+    expect {[sizing::bank_loss 6 $omega $lsb [expr {$resistance * 1.01}] 1e15] > $allowed}
+    expect {[sizing::bank_loss 6 $omega $lsb [expr {$resistance * 0.99}] 1e15] < $allowed}
+    expect {[sizing::lsb_resistance 6 $omega $lsb 1e4 $allowed] == 0} "bias resistors alone over budget"
+}
+
+# KIT FILE ERRORS
+
+case number_parser {
+    expect_near [sizing::number 0.0455u] 4.55e-8 1e-9 tol
+    expect_near [sizing::number 2.00e-15] 2e-15 1e-9 area
+    expect_near [sizing::number -0.025U] -2.5e-8 1e-9 dw
+    expect_near [sizing::number 1meg] 1e6 1e-9 meg
+    expect_near [sizing::number .5] 0.5 1e-9 point
+    foreach bad {-0.04.5u 2.0x 1e {} --1 0.19e-15fF} {
+        expect_error [list sizing::number $bad] "*not a number*"
+    }
+}
+
+case missing_kit_directory {
+    expect_failure [cli -kit [file join $inputs_dir nokit libs.tech ngspice]] "*kit directory not found*"
+    expect_failure [cli -kit [file join $harness::root build nokit]] "*kit directory not found*"
+}
+
+case missing_parameter {
+    set kit [variant missing_area {missing/res_typical__cap_typical__lin.spice
+        libs.tech/ngspice/r+c/res_typical__cap_typical__lin.spice}]
+    expect_failure [cli -kit $kit] "*parameter cpmimc not found*res_typical__cap_typical__lin.spice*"
+}
+
+case missing_edge_shift {
+    set kit [variant missing_dw {missing/sky130_fd_pr__model__r+c.model.spice
+        libs.tech/ngspice/sky130_fd_pr__model__r+c.model.spice}]
+    expect_failure [cli -kit $kit] "*parameter m3_dw not found*"
+}
+
+case garbled_number {
+    set kit [variant garbled {garbled/res_high__cap_high.spice libs.tech/ngspice/r+c/res_high__cap_high.spice}]
+    expect_failure [cli -kit $kit] "*parameter tol_m3 in *res_high__cap_high.spice is not a number*-0.04.5u*"
+}
+
+case missing_corner_file {
+    set kit [variant missing_file {} {libs.tech/ngspice/r+c/res_low__cap_low.spice}]
+    expect_failure [cli -kit $kit] "*kit file not found*res_low__cap_low.spice*"
+}
+
+case changed_mim_model {
+    set kit [variant changed {changed/sky130_fd_pr__cap_mim_m3_1.model.spice
+        libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_mim_m3_1.model.spice}]
+    expect_failure [cli -kit $kit] "*cperim*expected*"
+}
+
+case command_line_errors {
+    expect_failure [cli -kit $standin -width 3] "*unknown option*-width*"
+    expect_failure [cli -kit $standin -set nosuch=1] "*unknown input nosuch*"
+    expect_failure [cli -kit $standin -set bank_unit_um=6.9x] "*not a number*"
+    expect_failure [cli -kit $standin -set bank_bits=6.5] "*whole number*"
+    expect_failure [cli -kit $standin -set] "*-set needs*"
+    expect_failure [cli -kit] "*-kit needs*"
+    expect_failure [run_command env -u PDK_ROOT [info nameofexecutable] $script] "*PDK_ROOT is not set*"
+}
+
+case standin_run_exits_zero_with_misses {
+    lassign [cli -kit $standin] code output
+    expect {$code == 0} {exit $code: $output}
+    expect {[string match "* miss*" $output]} "the first-cut sizes are expected to miss"
+}
+
+# DEVICE FITS
+
+# EKV interpolation voltage from inversion coefficient 1, in n kT/q
+proc ekv_offset {ic} {
+    set root [expr {sqrt(1 + 4 * $ic)}]
+    set unity [expr {sqrt(5)}]
+    return [expr {$root - 2 + log(($root - 1) / 2) - ($unity - 2 + log(($unity - 1) / 2))}]
+}
+
+case lvt_gate_fit {
+    set ut 0.0257
+    set volts {}
+    set currents {}
+    for {set step 0} {$step <= 400} {incr step} {
+        set ic [expr {10 ** (-5 + $step * 0.02)}]
+        lappend volts [expr {0.45 + 1.5 * $ut * [ekv_offset $ic]}]
+        lappend currents [expr {1.2e-6 * 5 / 0.15 * $ic}]
+    }
+    set fit [lvt::fit_gate $volts $currents $ut 5 0.15]
+    expect_near [dict get $fit n] 1.5 0.01 n
+    expect_near [dict get $fit ispec] 1.2e-6 0.01 I_spec
+}
+
+case lvt_source_fit {
+    set ut 0.0236
+    set volts {}
+    set currents {}
+    for {set step 400} {$step >= 0} {incr step -1} {
+        set ic [expr {10 ** (-5 + $step * 0.02)}]
+        lappend volts [expr {0.02 - 1.25 * $ut * [ekv_offset $ic]}]
+        lappend currents [expr {1.2e-6 * 5 / 0.15 * $ic}]
+    }
+    set fit [lvt::fit_source $volts $currents $ut 1.2e-6 5 0.15]
+    expect_near [dict get $fit ns] 1.25 0.01 n_s
+    expect_near [dict get $fit vx] 0.02 0.01 V_X
+}
+
+case pair_source_hand {
+    set corner [dict create vx_mv 20.0 ns 1.25 ut 0.0236]
+    foreach ic {0.05 0.2 1.0 3.0} {
+        set expected [expr {0.02 - 1.25 * 0.0236 * [ekv_offset $ic]}]
+        expect_near [sizing::pair_source $corner $ic] $expected 1e-6 "source at $ic"
+        expect_near [sizing::ic_for_source $corner $expected] $ic 1e-4 "inverse at $ic"
+    }
+}
+
+case lvt_sweep_files {
+    set dir [harness::scratch hand_sizing_sweeps]
+    set path [file join $dir gate.txt]
+    set handle [open $path w]
+    for {set step 0} {$step < 12} {incr step} { puts $handle "[expr {$step * 0.01}] 1e-9 2e-9" }
+    puts $handle "0.12 abc 2e-9"
+    close $handle
+    expect_error {lvt::columns $path 3} "*not a number*abc*"
+    expect_error {lvt::columns [file join $dir none.txt] 3} "*not found*"
+    expect_error {lvt::columns $path 2} "*expected 2 columns*"
+    set path [file join $dir check.txt]
+    set handle [open $path w]
+    puts $handle "source = 0.05\ngm = 0.003"
+    close $handle
+    expect_error {lvt::check_values $path} "*no number for gds*"
+}
+
+case lvt_command_line_errors {
+    set characterise [file join $harness::root sizing lvt_dc.tcl]
+    lassign [run_command [info nameofexecutable] $characterise -kit [file join $inputs_dir nokit]] code output
+    expect {$code != 0 && [string match "*kit directory not found*nokit*" $output]} {exit $code: $output}
+    lassign [run_command [info nameofexecutable] $characterise -corner ss] code output
+    expect {$code != 0 && [string match "*unknown option*-corner*" $output]} {exit $code: $output}
+}
+
+# DRAWN SIZES
+set sizes_dir [file join $inputs_dir sizes]
+
+case drawn_sizes_from_file {
+    set drawn [sizing::drawn [file join $sizes_dir good.tcl]]
+    expect_near [dict get $drawn pair_width_um] 200 1e-9 "pair width"
+    expect_near [dict get $drawn tail_width_um] 200 1e-9 "tail width"
+    expect_near [dict get $drawn tail_length_um] 0.35 1e-9 "tail length"
+    expect {[dict get $drawn fixed_units] == 6} "fixed units [dict get $drawn fixed_units]"
+}
+
+case drawn_sizes_of_the_layout {
+    set drawn [sizing::drawn [file join $harness::root layout sizes.tcl]]
+    source [file join $harness::root layout sizes.tcl]
+    dict with sizes::pair {
+        expect_near [dict get $drawn pair_width_um] [expr {$w * $nf * $units}] 1e-9 "pair width"
+    }
+}
+
+case drawn_sizes_missing_file {
+    expect_error {sizing::drawn [file join $sizes_dir none.tcl]} "*sizes file not found*"
+}
+
+case drawn_sizes_missing_device {
+    expect_error {sizing::drawn [file join $sizes_dir no_tail.tcl]} "*no sizes::tail*"
+}
+
+case drawn_sizes_garbled {
+    expect_error {sizing::drawn [file join $sizes_dir garbled.tcl]} "*sizes::pair*no numeric w*"
+}
+
+case command_line_reads_drawn_sizes {
+    lassign [cli -kit $::standin -sizes [file join $sizes_dir good.tcl]] code output
+    expect {$code == 0} "exit $code: $output"
+    expect {[regexp -line {^pair_width_for_gmid = \S+ um <= 200 } $output]} "no drawn width 200 in the output"
+    lassign [cli -kit $::standin -sizes [file join $sizes_dir garbled.tcl]] code output
+    expect {$code != 0 && [string match "*no numeric w*" $output]} "exit $code: $output"
+}
+
+finish

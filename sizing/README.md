@@ -1,0 +1,50 @@
+# Hand sizing
+
+`hand_sizing.tcl` starts from the coil (18.5 nH, Q of 30 at 403 MHz) and prints the hand numbers and the budgets of the architecture note that can be worked by hand. The MiM terms are read from the PDK's model parameter files on every run, and the lvt device figures are stated inputs taken from one ngspice characterisation (below).
+
+```
+tclsh sizing/hand_sizing.tcl [-kit DIR] [-sizes FILE] [-set NAME=VALUE ...]
+```
+
+`-kit` defaults to `$PDK_ROOT/sky130A/libs.tech/ngspice`. The drawn pair, tail and fixed tank sizes are read from `-sizes`, by default `layout/sizes.tcl`, the file the layout and the schematics are built from, so the budgets always speak of what is drawn. Every input in the `defaults` list of the script can be overridden with `-set`, limits included. Each output line has the form `name = value unit`, and a budget line adds the comparison, the limit and `pass` or `miss`. Lines starting with `#` are section headings. The script exits with 0 when it ran, whatever the verdicts, and with 1 and a message on stderr for a missing kit directory or file, a parameter that is missing or not a plain SPICE number, a MiM subcircuit whose capacitance expressions differ from the ones the script computes, or a bad option.
+
+## Models
+
+- **MiM.** A unit of side w is camimc wc^2 + 4 cpmimc wc with wc = w + m3_dw + tol_m3, exactly as in the PDK's `cap_mim_m3_1` subcircuit. camimc and cpmimc come from the `__lin` corner files, tol_m3 from the plain corner files, and m3_dw from the file that those include. The high corner is the larger of `res_high__cap_high` and `res_low__cap_high` at the drawn size, and the low corner the smaller of the two `cap_low` files. Note that the physically consistent pairs (`res_low__cap_high`, `res_high__cap_low`) are the extremes, and they lie outside the sign-off pairs hh and ll.
+- **Bank.** A bit of n units is n series pairs of MiM units, so one LSB is half a unit. The off-state residual of every bit is a fixed fraction of its on-capacitance and does not scale with the MiM corner. The loss at the worst code counts each bit either on (switch resistance, scaled as 1/2^b) or off (two bias resistors that each see half the differential swing), and the LSB switch resistance is solved so that this loss equals the budget at 405 MHz with the high-corner capacitance.
+- **Bank range.** The needed on-capacitance is the one that still reaches 402 MHz when every MiM in the tank (fixed part and bank) sits at 0.80 of nominal. The same fixed part with all MiM at 1.20 must still reach 405 MHz with the bank off. The worst step is taken at 405 MHz, or at the all-off frequency when that is lower, at each kit corner.
+- **Pair and tail.** gm/Id = 2 / (n kT/q (1 + sqrt(1 + 4 IC))), with IC = I_D / (I_spec W/L). The source of a pair device with gate and drain at VDD follows the same interpolation, V_S = V_X - n_s kT/q F(IC), where F is the EKV gate voltage in units of n kT/q taken from IC = 1. The tail saturates at 2 kT/q sqrt(IC + 1/4) + 3 kT/q.
+- **Start-up.** The amplitude grows at (g_m/2 - G)/(2 C), with g_m per device from the pair model at half the tail current, G the coil and the bank loss budget, and C the tank at 403.5 MHz. The tail ramps linearly from the corner's I_crit to the end-of-ramp current in 300 ns and then holds, inside an active window of 400 ns. The growth is integrated in 50 ps steps until ln(200 mV / 1 mV). Where it is never reached the window length (1200 ns) is printed.
+
+## Stated inputs
+
+| Input | Value | Reason |
+|---|---|---|
+| `switch_off_fraction` | 0.20 | middle of the 15 to 25% range of the architecture note for lvt switches sized to the loss budget |
+| `wiring_pf` | 0.10 pF | TANKP and TANKN routing and the fixed MiM bottom plates (0.0126 fF/um2 for metal3 to field), differential |
+| `pair_ff_per_um` | 1.1 fF/um | differential tank capacitance of the pair from the operating point below (1.04 to 1.10 fF/um) |
+| `ramp_end_ua` | 340 uA | just above the 338 uA that the end-of-ramp budget asks for at ss, 0.70 V, 0 C once the pair's output conductance is counted |
+| `ramp_ns`, `t_on_ns` | 300 ns, 400 ns | the ramp and active window the sizes are worked to; with 350 ns and 450 ns the average with the real ramp shape misses 125 uA at ss, 70 C |
+| `bias_branches_ua` | 10 uA | allowance for the DAC, diode, pre-charge replica, C_G recharge and logic, averaged over the period, none of which is sized yet |
+| `tail_target_ut` | 4.5 | tail drain voltage the sizes are worked to, in kT/q, above the 4 kT/q budget |
+| `ss_*_gds_us` | 67.4, 78.3 uS | differential output conductance of the 100 um pair at 160 uA per device, from the operating point below |
+
+## Device characterisation
+
+`lvt_dc.tcl` runs ngspice once per corner (single-threaded, in parallel, about 45 s) and prints the figures that are copied into the script's defaults. Each deck sweeps the gate of a 5/0.15 um and a 10/0.35 um `nfet_01v8_lvt` at V_DS = 0.5 V, sweeps the source of a 5/0.15 um device with gate and drain at the corner supply, and takes the operating point of a 100 um pair half (20 x 5/0.15 um, the size first proposed) with gate and drain at the supply and 160 uA pulled from its source. The slope factor comes from the steepest subthreshold slope, I_spec from the current at which gm/Id has fallen to 0.618 of that slope (IC = 1), and V_X from the source voltage at IC = 1.
+
+| Corner | n | I_spec, L 0.15 (uA) | I_spec, L 0.35 (uA) | V_X (mV) | n_s |
+|---|---|---|---|---|---|
+| ss, 0.70 V, 70 C | 1.546 | 1.645 | 1.176 | -8.9 | 1.273 |
+| ss, 0.70 V, 0 C | 1.526 | 1.179 | 0.799 | -13.6 | 1.254 |
+| tt, 0.75 V, 27 C | 1.492 | 1.434 | 0.980 | 75.9 | 1.266 |
+
+The operating point of the drawn pair half checks the hand model against BSIM at 160 uA per device:
+
+| Corner | V_S simulated (mV) | V_S hand (mV) | gm/Id simulated | gm/Id hand |
+|---|---|---|---|---|
+| ss, 0.70 V, 70 C | 90.8 | 86.8 | 18.7 | 19.4 |
+| ss, 0.70 V, 0 C | 53.5 | 50.1 | 22.4 | 23.7 |
+| tt, 0.75 V, 27 C | 155.4 | 154.0 | 21.5 | 22.6 |
+
+The hand model reads the tail headroom 1 to 4 mV low and gm/Id 3 to 6% high. The pair widths that the script asks for at gm/Id of 20 are therefore a lower bound. The coil-only I_crit of that 100 um pair from this model (138 uA at ss, 70 C and 109 uA at ss, 0 C) lies within 3 and 5% of the feasibility probe's 141 and 114 uA.
