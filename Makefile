@@ -1,5 +1,3 @@
-# bayquench build, tests and sign-off. Run from the project root.
-
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)

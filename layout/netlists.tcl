@@ -1,5 +1,4 @@
 # PRIMITIVE SCHEMATICS
-# tclsh layout/netlists.tcl, from the project root; writes build/spice/CELL.spice.
 
 lappend auto_path [file normalize lib]
 source lib/bayquench/netlist.tcl

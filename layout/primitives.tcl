@@ -1,6 +1,4 @@
 # PRIMITIVE CELLS
-# Run by Magic in batch with the kit's magicrc, from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/primitives.tcl
 
 lappend auto_path [file normalize lib]
 package require bayquench

@@ -1,5 +1,5 @@
 # SIZES
-# One place for every drawn size. The layouts and the primitive schematics both read it.
+# Every drawn size, read by the layouts, the primitive schematics and the hand sizing.
 
 namespace eval sizes {
     variable pair {w 8 l 0.15 nf 38 units 2}

@@ -1,6 +1,4 @@
 # CASES
-# Each test file sources this, then calls case for every check. A case passes when its
-# body returns without error. Results go to stdout as PASS/FAIL lines for tests/run.tcl.
 
 namespace eval harness {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -50,6 +48,7 @@ proc run_command {args} {
     if {$code == 0} { return [list 0 $output] }
     set status [lindex [dict get $options -errorcode] 0]
     if {$status eq "CHILDSTATUS"} {
+        regsub {\n?child process exited abnormally$} $output {} output
         return [list [lindex [dict get $options -errorcode] 2] $output]
     }
     return [list 255 $output]

@@ -1,14 +1,25 @@
 #!/usr/bin/env tclsh
-# RUNNER
-# Runs every tests/*.test in its own tclsh, collects PASS/FAIL lines, and holds each
-# failure against tests/known_misses. Only an unlisted failure fails the run.
 
-set here [file dirname [file normalize [info script]]]
-cd [file dirname $here]
+# OPTIONS
 
+set folder [file dirname [file normalize [info script]]]
+if {[lindex $argv 0] eq "-dir"} {
+    set folder [file normalize [lindex $argv 1]]
+    set argv [lrange $argv 2 end]
+}
+if {![file isdirectory $folder]} {
+    puts "no test folder $folder"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+cd [file dirname [file normalize [file join [file dirname [file normalize [info script]]] ..]]]
+
+# KNOWN MISSES
+# A failure listed in known_misses is printed and does not fail the run.
 set known {}
-if {[file exists tests/known_misses]} {
-    set handle [open tests/known_misses]
+set known_file [file join $folder known_misses]
+if {[file exists $known_file]} {
+    set handle [open $known_file]
     foreach line [split [read $handle] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
@@ -17,19 +28,29 @@ if {[file exists tests/known_misses]} {
     close $handle
 }
 
-set files [lsort [glob -nocomplain tests/*.test]]
+set files [lsort [glob -nocomplain -directory $folder *.test]]
 if {[llength $argv] > 0} {
-    set files [lmap pattern $argv { lindex [glob tests/$pattern.test] 0 }]
+    set files [lmap name $argv { file join $folder $name.test }]
 }
 
 set passed 0
 set failed 0
 set misses {}
 set unexpected {}
+if {[llength $files] == 0} {
+    puts "no test file in $folder"
+    incr failed
+}
 
+# TEST FILES
 foreach file $files {
     set name [file rootname [file tail $file]]
     puts "== $name"
+    if {![file isfile $file]} {
+        incr failed
+        puts "  FAIL $name: no such test file"
+        continue
+    }
     set code [catch {exec [info nameofexecutable] $file 2>@1} output]
     foreach line [split $output \n] {
         if {[regexp {^PASS (\S+)} $line -> case]} {

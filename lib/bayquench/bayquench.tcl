@@ -1,5 +1,3 @@
-# Layout primitives for SKY130, drawn in Magic with the kit's device generators.
-
 package provide bayquench 0.1
 
 namespace eval bq {

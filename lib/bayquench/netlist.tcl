@@ -1,6 +1,6 @@
 # SCHEMATIC NETLISTS
-# Each primitive's SPICE schematic is written here from the same size parameters that
-# the drawing procedure takes, never read back from a layout. Runs in plain tclsh.
+# Written from the size parameters alone, never read back from a layout, and free of
+# Magic commands so that plain tclsh can run them.
 
 namespace eval bq {}
 
