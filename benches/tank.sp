@@ -47,7 +47,27 @@ print i_tail_ua
 while code < codes
   alterparam bank = $&code
   reset
-  ac lin 3001 300meg 600meg
+* coarse sweep in 2 MHz steps, then a fine one across the step where Im(Z) falls through zero
+  ac lin 151 300meg 600meg
+  let zi = imag(v(TANKP) - v(TANKN))
+  let freq = real(frequency)
+  let points = length(zi)
+  let f_lo = 0
+  let f_hi = 0
+  let k = 1
+  while k < points
+    if zi[k - 1] > 0 and zi[k] <= 0
+      let f_lo = freq[k - 1]
+      let f_hi = freq[k]
+      break
+    end
+    let k = k + 1
+  end
+  if f_lo > 0
+    ac lin 101 $&f_lo $&f_hi
+  else
+    ac lin 151 300meg 600meg
+  end
   let z = v(TANKP) - v(TANKN)
   let zi = imag(z)
   let yr = real(1 / z)

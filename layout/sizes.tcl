@@ -2,7 +2,7 @@
 # Every drawn size, read by the layouts, the primitive schematics and the hand sizing.
 
 namespace eval sizes {
-    variable pair {w 8 l 0.15 nf 38 units 2}
+    variable pair {w 4 l 0.15 nf 76 units 2}
     variable tail {w 10 l 0.35 nf 48}
     variable tank_unit {w 27 l 27}
     variable tank_pattern {X Y Y X}          ;# X: top plate on TANKP, Y: top plate on TANKN

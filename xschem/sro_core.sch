@@ -42,7 +42,7 @@ C {devices/ipin.sym} 240 -60 0 0 {name=p5 lab=VG}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 1 {name=M1
 L=0.15
 W=608
-nf=76
+nf=152
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -56,7 +56,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 -200 0 0 {name=M2
 L=0.15
 W=608
-nf=76
+nf=152
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

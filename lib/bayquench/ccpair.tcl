@@ -4,12 +4,37 @@
 #
 #   metal 1  device stripes, gate straps, dummy shorts, ring
 #   metal 2  P, N and S tracks over the row, gate rails above and below it
-#   metal 3  P and N bars at both row ends, joining tracks to rails
+#   metal 3  stripes over every unit, joining its tracks and rails to the buses
+#   metal 4  P and N buses above the ring, S bus below it (with metal 3)
+#
+# Each unit reaches the buses through its own metal 3 stripes, so no RF current runs
+# along the row in thin metal 2. The cross-coupling is made at every unit, where a
+# drain stripe crosses the gate rail of its own net.
 
 proc bq::ccpair_pattern {units} {
     set pattern {}
     for {set i 0} {$i < $units / 2} {incr i} { lappend pattern A B B A }
     return [list D {*}$pattern D]
+}
+
+# Stripe centres over a unit, alternating drain and source, at least one of each.
+proc bq::ccpair_stripes {left right} {
+    set span [expr {$right - $left}]
+    if {$span >= 4.0} {
+        set width 1.0
+        set pitch 2.4
+    } else {
+        set width 0.4
+        set pitch 0.8
+    }
+    set count [expr {int(floor(($span - $width) / $pitch)) + 1}]
+    if {$count < 2} { error "bq::ccpair: a unit $span um wide has no room for two metal 3 stripes" }
+    set first [expr {($left + $right) / 2.0 - ($count - 1) * $pitch / 2.0}]
+    set stripes {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend stripes [list [expr {$i % 2 ? "S" : "D"}] [expr {$first + $i * $pitch}]]
+    }
+    return [list $width $stripes]
 }
 
 proc bq::ccpair {name params} {
@@ -27,10 +52,7 @@ proc bq::ccpair {name params} {
     set spare [bq::device_cell $device w $w l $l nf $dummy_fingers m 1 guard 0 full_metal 1]
 
     # PLACEMENT
-    set bar_width 0.5
-    set bar_space 0.4
-    set bars_left [list 0.0 [expr {$bar_width + $bar_space}]]
-    set x [expr {2 * $bar_width + $bar_space + 0.8}]
+    set x 0.0
     set units_placed {}
     foreach role [bq::ccpair_pattern $units] {
         if {$role eq "D"} {
@@ -44,36 +66,48 @@ proc bq::ccpair {name params} {
         set x [expr {[lindex $bbox 2] + $gap}]
     }
     set row_right [expr {$x - $gap}]
-    set bars_right [list [expr {$row_right + 0.8}] [expr {$row_right + 0.8 + $bar_width + $bar_space}]]
     set geometry [lindex $units_placed 0 2]
     set centre [dict get $geometry centre]
     set pad_top [dict get $geometry pad_top]
     set pad_bottom [dict get $geometry pad_bottom]
 
-    # TRACK AND RAIL LEVELS
+    # LEVELS
     set track [expr {$w >= 3.0 ? 0.5 : 0.36}]
     set step [expr {max($track + 0.14, min(1.0, $w / 2.0 - $track / 2.0 - 0.1))}]
     set level(S) [expr {$centre + $step}]
     set level(P) $centre
     set level(N) [expr {$centre - $step}]
-    set rail 0.4
-    set near_top [expr {$pad_top + 0.115 + 0.5}]
-    set far_top [expr {$near_top + 0.75}]
-    set near_bottom [expr {$pad_bottom - 0.115 - 0.5}]
-    set far_bottom [expr {$near_bottom - 0.75}]
+    set rail 0.6
+    set near_top [expr {$pad_top + 0.115 + 0.6}]
+    set far_top [expr {$near_top + 1.0}]
+    set near_bottom [expr {$pad_bottom - 0.115 - 0.6}]
+    set far_bottom [expr {$near_bottom - 1.0}]
     set rail_y [dict create N [list $near_top $near_bottom] P [list $far_top $far_bottom]]
 
-    set x_first [lindex $bars_left 0]
-    set x_last [expr {[lindex $bars_right 1] + $bar_width}]
+    set ring_inner [list -0.8 [expr {$far_bottom - $rail / 2 - 0.8}] \
+                        [expr {$row_right + 0.8}] [expr {$far_top + $rail / 2 + 0.8}]]
+    set ring_width 0.6
+    set bus 2.0
+    set bus_space 1.0
+    set bus_y(P) [expr {[lindex $ring_inner 3] + $ring_width + $bus_space}]
+    set bus_y(N) [expr {$bus_y(P) + $bus + $bus_space}]
+    set bus_y(S) [expr {[lindex $ring_inner 1] - $ring_width - $bus_space - $bus}]
+    set row_left [lindex $units_placed 0 1 0]
+
+    # TRACKS, RAILS AND BUSES
+    foreach net {P N S} {
+        bq::rect m2 $row_left [expr {$level($net) - $track / 2}] $row_right [expr {$level($net) + $track / 2}]
+        bq::rect m4 $row_left $bus_y($net) $row_right [expr {$bus_y($net) + $bus}]
+    }
+
+    # Only source stripes reach the S bus, so it is doubled in metal 3, which also lets
+    # a tail below land its own stripes anywhere on it.
+    bq::rect m3 $row_left $bus_y(S) $row_right [expr {$bus_y(S) + $bus}]
     foreach net {P N} {
-        bq::rect m2 $x_first [expr {$level($net) - $track / 2}] $x_last [expr {$level($net) + $track / 2}]
         foreach y [dict get $rail_y $net] {
-            bq::rect m2 $x_first [expr {$y - $rail / 2}] $x_last [expr {$y + $rail / 2}]
+            bq::rect m2 $row_left [expr {$y - $rail / 2}] $row_right [expr {$y + $rail / 2}]
         }
     }
-    set first_unit [lindex $units_placed 1 1]
-    bq::rect m2 [lindex $first_unit 0] [expr {$level(S) - $track / 2}] \
-        [expr {$x_last + 3.0}] [expr {$level(S) + $track / 2}]
 
     # UNITS
     foreach unit $units_placed {
@@ -99,32 +133,43 @@ proc bq::ccpair {name params} {
             if {$j % 2 || $l >= 0.26} { lappend top_gates [lindex $gates $j] }
             if {$j % 2 == 0 || $l >= 0.26} { lappend bottom_gates [lindex $gates $j] }
         }
-        foreach side {top bottom} pad [list $pad_top $pad_bottom] list [list $top_gates $bottom_gates] \
+        foreach pad [list $pad_top $pad_bottom] list [list $top_gates $bottom_gates] \
                 target [dict get $rail_y $gate_net] {
             set xa [expr {[lindex $list 0] - 0.145}]
             set xb [expr {[lindex $list end] + 0.145}]
             bq::rect m1 $xa [expr {$pad - 0.115}] $xb [expr {$pad + 0.115}]
-            set stub [lindex $list [expr {[llength $list] / 2}]]
-            bq::rect m1 [expr {$stub - 0.13}] $pad [expr {$stub + 0.13}] $target
-            bq::via via1 $stub $target
+            foreach stub [list [lindex $list 0] [lindex $list end]] {
+                bq::rect m1 [expr {$stub - 0.13}] $pad [expr {$stub + 0.13}] $target
+                bq::via via1 $stub $target
+            }
         }
-    }
 
-    # BARS
-    set bar_bottom [expr {$far_bottom - $rail / 2}]
-    set bar_top [expr {$far_top + $rail / 2}]
-    foreach {net left} [list P [lindex $bars_left 0] N [lindex $bars_left 1] \
-                            N [lindex $bars_right 0] P [lindex $bars_right 1]] {
-        set middle [expr {$left + $bar_width / 2}]
-        bq::rect m3 $left $bar_bottom [expr {$left + $bar_width}] $bar_top
-        foreach y [list $level($net) {*}[dict get $rail_y $net]] {
-            bq::via via2 $middle $y
+        # Stripes. A drain stripe runs from its own bottom gate rail to its bus and
+        # takes a via at each crossing of its own net; a source stripe runs down to S.
+        lassign [bq::ccpair_stripes [lindex $bbox 0] [lindex $bbox 2]] width stripes
+        set half [expr {$width / 2.0}]
+        foreach stripe $stripes {
+            lassign $stripe kind middle
+            if {$kind eq "D"} {
+                set rails [dict get $rail_y $drain]
+                set bottom [expr {[lindex $rails 1] - $rail / 2}]
+                set top [expr {$bus_y($drain) + $bus}]
+                bq::rect m3 [expr {$middle - $half}] $bottom [expr {$middle + $half}] $top
+                foreach y [list $level($drain) {*}$rails] {
+                    bq::via via2 $middle $y [expr {$width - 0.1}]
+                }
+                bq::via via3 $middle [expr {$bus_y($drain) + $bus / 2}] [expr {$width - 0.1}] [expr {$bus - 0.2}]
+            } else {
+                set top [expr {$level(S) + $track / 2}]
+                bq::rect m3 [expr {$middle - $half}] $bus_y(S) [expr {$middle + $half}] $top
+                bq::via via2 $middle $level(S) [expr {$width - 0.1}]
+                bq::via via3 $middle [expr {$bus_y(S) + $bus / 2}] [expr {$width - 0.1}] [expr {$bus - 0.2}]
+            }
         }
     }
 
     # RING
-    set ring [bq::guard [expr {$x_first - 0.6}] [expr {$bar_bottom - 0.6}] \
-                        [expr {$x_last + 0.6}] [expr {$bar_top + 0.6}] -width 0.6]
+    set ring [bq::guard {*}$ring_inner -width $ring_width]
     lassign [dict get $ring outer] ox1 oy1 ox2 oy2
     lassign [dict get $ring inner] ix1 iy1 ix2 iy2
     foreach unit $units_placed {
@@ -137,21 +182,16 @@ proc bq::ccpair {name params} {
     }
 
     # PINS
-    set pin_top [expr {$oy2 + 1.0}]
-    foreach net {P N} left [lrange $bars_left 0 1] index {1 2} {
-        bq::rect m3 $left $bar_top [expr {$left + $bar_width}] $pin_top
-        bq::pin $net m3 $left [expr {$pin_top - 0.5}] [expr {$left + $bar_width}] $pin_top $index
+    set pins {}
+    foreach net {P N S} index {1 2 3} {
+        set pin [list $row_left $bus_y($net) [expr {$row_left + 2.0}] [expr {$bus_y($net) + $bus}]]
+        bq::pin $net m4 {*}$pin $index
+        dict set pins $net [list m4 $row_left $bus_y($net) $row_right [expr {$bus_y($net) + $bus}]]
     }
-    bq::pin S m2 [expr {$x_last + 2.5}] [expr {$level(S) - $track / 2}] \
-        [expr {$x_last + 3.0}] [expr {$level(S) + $track / 2}] 3
     bq::pin VSS m1 $ox1 $oy1 $ix1 $oy2 4
+    dict set pins VSS [list m1 $ox1 $oy1 $ix1 $oy2]
 
     tech revert
-    set pins [dict create \
-        P [list m3 [lindex $bars_left 0] [expr {$pin_top - 0.5}] [expr {[lindex $bars_left 0] + $bar_width}] $pin_top] \
-        N [list m3 [lindex $bars_left 1] [expr {$pin_top - 0.5}] [expr {[lindex $bars_left 1] + $bar_width}] $pin_top] \
-        S [list m2 [expr {$x_last + 2.5}] [expr {$level(S) - $track / 2}] [expr {$x_last + 3.0}] [expr {$level(S) + $track / 2}]] \
-        VSS [list m1 $ox1 $oy1 $ix1 $oy2]]
     return [dict create cell $name pins $pins ring [dict get $ring outer] \
-        bbox [list $ox1 $oy1 [expr {$x_last + 3.0}] $pin_top]]
+        bbox [list $ox1 $bus_y(S) $ox2 [expr {$bus_y(N) + $bus}]]]
 }

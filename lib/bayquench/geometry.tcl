@@ -21,7 +21,7 @@ proc bq::rect {layer x1 y1 x2 y2} {
 
 # Via centred on (x, y); the kit's draw procedures add the metal enclosures.
 proc bq::via {kind x y {width 0} {height 0}} {
-    set minimum [dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32} $kind]
+    set minimum [dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32 via4 1.18} $kind]
     if {$width < $minimum} { set width $minimum }
     if {$height < $minimum} { set height $minimum }
     bq::set_box [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
@@ -31,6 +31,7 @@ proc bq::via {kind x y {width 0} {height 0}} {
         via1 { sky130::via1_draw }
         via2 { sky130::via2_draw }
         via3 { sky130::via3_draw }
+        via4 { sky130::via4_draw }
     }
 }
 
@@ -66,6 +67,17 @@ proc bq::device_cell {device args} {
     set cellname [magic::gencell_makecell sky130::$device {*}$args]
     load $parent
     return $cellname
+}
+
+# Bounding box of a cell about its own origin, read from a copy placed in a scratch cell.
+proc bq::cell_bbox {cellname} {
+    set parent [cellname list window]
+    bq::new_cell bq_scratch
+    set bbox [bq::place_origin $cellname 0 0]
+    magic::select clear
+    bq::new_cell $parent
+    cellname delete bq_scratch
+    return $bbox
 }
 
 # Places a cell with its own origin at (x, y), so its pin coordinates shift by (x, y).
