@@ -20,7 +20,7 @@ make          # builds every layout, netlist and view from source into build/
 make test     # unit tests, then signoff run on every configuration, then the pending list
 ```
 
-`make test` needs `HOME/.xschem` to exist (`.ci/run` makes it). `make lock` copies the locked specification from `../shared/lock` and is run by developers only.
+`make test` needs `HOME/.xschem` to exist (`.ci/run` makes it). `make lock` copies the locked specification from `../shared/lock` and is run by developers only. `tclsh sizing/hand_sizing.tcl` prints the hand numbers and budgets for the sizes in `layout/sizes.tcl`, and `doc/sro_core.md` records the first cut and its figures.
 
 ## Sign-off
 
