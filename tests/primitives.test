@@ -88,4 +88,66 @@ case ccpair_draw_rejects_bad_size {
     expect {[string match "*SCRIPT ERROR*nf = 3 must be even*" $output]} "magic: [string range $output end-400 end]"
 }
 
+# GENERATOR GEOMETRY
+# bq::mos_geometry infers contact columns and gate pads from the generated cell's size.
+# The drawn metal 1 of the kit's cell is read back here and must sit where it says.
+proc geometry_case {name w l nf} {
+    global work
+    set gds [file join $work $name.gds]
+    set expected [file join $work $name.txt]
+    set script "
+        bq::new_cell $name
+        set cell \[bq::device_cell sky130_fd_pr__nfet_01v8_lvt w $w l $l nf $nf m 1 guard 0 full_metal 1\]
+        set bbox \[bq::place \$cell 3.0 -2.0\]
+        set geometry \[bq::mos_geometry \$bbox $w $nf\]
+        set handle \[open [list $expected] w\]
+        puts \$handle \[dict get \$geometry columns\]
+        puts \$handle \[dict get \$geometry pad_top\]
+        puts \$handle \[dict get \$geometry pad_bottom\]
+        close \$handle
+        gds write [list $gds]"
+    lassign [magic_run $script] code output
+    if {$code != 0 || [string match "*SCRIPT ERROR*" $output]} { error "magic: [string range $output end-400 end]" }
+    lassign [run_command $::env(PYTHON_EXE) -c "
+import klayout.db as db, sys
+layout = db.Layout(); layout.read(sys.argv\[1\])
+top = layout.cell(sys.argv\[2\])
+metal1 = layout.find_layer(68, 20)
+region = db.Region(top.begin_shapes_rec(metal1)).merged()
+for box in region.each():
+    b = box.bbox()
+    print(b.left * layout.dbu, b.bottom * layout.dbu, b.right * layout.dbu, b.top * layout.dbu)
+" $gds $name] code shapes
+    if {$code != 0} { error "klayout: $shapes" }
+    set handle [open $expected]
+    lassign [split [string trim [read $handle]] \n] columns pad_top pad_bottom
+    close $handle
+    set stripes {}
+    set pads {}
+    foreach line [split [string trim $shapes] \n] {
+        lassign $line x1 y1 x2 y2
+        if {$y2 - $y1 > $w * 0.9} {
+            lappend stripes [expr {($x1 + $x2) / 2.0}]
+        } else {
+            lappend pads [expr {($y1 + $y2) / 2.0}]
+        }
+    }
+    set stripes [lsort -real $stripes]
+    expect {[llength $stripes] == [llength $columns]} "[llength $stripes] stripes drawn, [llength $columns] columns computed"
+    foreach drawn $stripes computed $columns {
+        expect {abs($drawn - $computed) < 0.006} "stripe at $drawn, column computed at $computed"
+    }
+    foreach pad [lsort -unique -real $pads] {
+        expect {abs($pad - $pad_top) < 0.006 || abs($pad - $pad_bottom) < 0.006} "gate pad at $pad, computed $pad_top and $pad_bottom"
+    }
+}
+
+case geometry_short_gate {
+    geometry_case geometry_short 4 0.15 6
+}
+
+case geometry_long_gate {
+    geometry_case geometry_long 10 0.35 4
+}
+
 finish
