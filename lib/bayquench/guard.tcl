@@ -1,6 +1,6 @@
 # GUARD RING
 # A closed substrate-tap loop around the box (x1 y1 x2 y2), which is its inner edge.
-# Tap diffusion, local interconnect and metal 1 each form a full loop; contacts stop
+# Tap diffusion, local interconnect and metal 1 each form a full loop. Contacts stop
 # short of the corners so that the licon and mcon arrays never meet at an angle.
 
 proc bq::guard {x1 y1 x2 y2 args} {
@@ -39,8 +39,26 @@ proc bq::guard {x1 y1 x2 y2 args} {
         [expr {$ox1 + $corner}] [expr {$yp - $half}] [expr {$ox2 - $corner}] [expr {$yp + $half}] \
         [expr {$xm - $half}] [expr {$oy1 + $corner}] [expr {$xm + $half}] [expr {$oy2 - $corner}] \
         [expr {$xp - $half}] [expr {$oy1 + $corner}] [expr {$xp + $half}] [expr {$oy2 - $corner}]] {
-        bq::rect psc $xa $ya $xb $yb
+        bq::ring_segments psc $xa $ya $xb $yb
         bq::rect mcon $xa $ya $xb $yb
     }
     return [dict create outer $outer inner [list $x1 $y1 $x2 $y2] width $width]
+}
+
+# Tap contacts in 2 um segments every 4 um. Full-length licon stripes give the resistance
+# extraction a node at every cut, thousands on a large ring, which slows every bench
+# that simulates the cell; half the cuts at most double the ring's tap resistance.
+proc bq::ring_segments {layer xa ya xb yb} {
+    set horizontal [expr {($xb - $xa) > ($yb - $ya)}]
+    set start [expr {$horizontal ? $xa : $ya}]
+    set stop [expr {$horizontal ? $xb : $yb}]
+    for {set at $start} {$at < $stop} {set at [expr {$at + 4.0}]} {
+        set end [expr {min($at + 2.0, $stop)}]
+        if {$end - $at < 0.17} break
+        if {$horizontal} {
+            bq::rect $layer $at $ya $end $yb
+        } else {
+            bq::rect $layer $xa $at $xb $end
+        }
+    }
 }

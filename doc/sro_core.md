@@ -12,7 +12,7 @@ Every drawn size is set once, in `layout/sizes.tcl`. The layout, the primitive s
 | Tail | `nfet_01v8_lvt`, 48 fingers x 10 um = 480 um, L = 0.35 um | W/L of 1371 against the 1361 that holds the tail in saturation at that drain voltage |
 | Fixed tank | 4 x `cap_mim_m3_1`, 27 x 27 um, two in each direction (5.90 pF differential at typical) | inside the 5.81 to 6.15 pF that the script allows with a 6-bit bank |
 
-The 4 um finger width is a layout choice. Below 0.26 um of length the generator alternates the gate contacts, so each finger has one, and its poly resistance loads the tank. Going from 8 um to 4 um fingers lowered the extracted tank conductance at tt by about 40 uS. If that part scales with the square of the finger width, about 15 uS of gate loss is left.
+The 4 um finger width is a layout choice. Below 0.26 um of length the generator alternates the gate contacts, so each finger has one, and its poly resistance loads the tank. Going from 8 um to 4 um fingers lowered the extracted tank conductance at tt by about 40 uS.
 
 A plain ngspice DC run of a 416 um pair and the 480 um tail at ss, 0.70 V, 0 C, with the drains at VDD and 340 uA in the tail, put the tail drain at 106.6 mV (4.5 kT/q is 106 mV there). The hand model therefore reads about 10 mV low at this size, and its 604 um carries some margin. We kept the script's width.
 
@@ -20,9 +20,21 @@ A plain ngspice DC run of a 416 um pair and the 480 um tail at ss, 0.70 V, 0 C, 
 
 The pair is drawn by `bq::ccpair`. Its units sit in one row in ABBA order between two dummies, inside a substrate ring. Metal 3 stripes over every unit carry the drains up to the P and N buses (metal 4, above the ring) and the sources down to the S bus (metal 3 and 4, below the ring). A drain stripe takes a via wherever it crosses the gate rail of its own net, so the cross-coupling is made at every unit and no RF current runs along the row in thin metal 2.
 
+The substrate rings carry their tap contacts in 2 um segments every 4 um. Full-length contact stripes gave the extraction a node at every cut and 7,300 resistors on VSS in the large pair cell alone, against 4,800 now, and every bench that simulates the cell pays for them.
+
 The tail sits under the S bus. Its drains reach the bus through their own stripes, its sources go to its ring, and the two rings are joined in metal 1. The tank rails are 8 um of metal 4 doubled in metal 5, with TANKP and TANKN at the middle of the rails. The N rail lies on the pair's N bus, and the P bus climbs to the P rail in metal 5 left of the row.
 
-The first floorplan routed the pair along the row in metal 2 and the tank in 2 um rails, with the pins at one end. Its extracted tank conductance at tt was about 1.0 mS against 0.24 mS on the schematic. With the present wiring it is 0.34 mS. Setting every extracted resistor to 0.1 mohm in the tt tank run gives 0.28 mS, so the wiring still adds about 64 uS, 9% of the coil's conductance, which raises I_crit by as much.
+The first floorplan routed the pair along the row in metal 2 and the tank in 2 um rails, with the pins at one end. Its extracted tank conductance at tt was about 1.0 mS against 0.24 mS on the schematic. With the present wiring it is 0.34 mS. We reran the tt tank deck of that signoff run in ngspice with groups of extracted resistors set to 0.1 mohm:
+
+| Resistors set to 0.1 mohm | Tank conductance (uS) |
+|---|---|
+| none | 341 |
+| all | 277 |
+| all on TANKP and TANKN | 283 |
+| those of 5 ohm or more on TANKP and TANKN (the gate poly) | 286 |
+| those under 5 ohm on TANKP and TANKN (the metal) | 300 |
+
+The extracted wiring therefore adds about 60 uS, 8% of the coil's conductance, which raises I_crit by as much, and most of it is the gate poly of the pair. Shorter fingers or a second row of units would cut it, at the cost of a longer or taller pair.
 
 ## Results
 
@@ -51,4 +63,4 @@ Everything not met or not built stands in `signoff/pending`. For this block:
 
 - the tank row, until the switched MiM bank exists (the hand-sizing script already shows that a 6-bit bank of 6.9 um units misses the 0.80 to 1.20 window, and suggests 7 bits)
 - the DAC, settling, start-up, supply, power-down and model rows, until their circuits and benches exist
-- the residual 64 uS of wiring loss, which the bank issue should weigh against its own 10% switch budget
+- the residual 60 uS of wiring loss, mostly the pair's gate poly, which the bank issue should weigh against its own 10% switch budget
