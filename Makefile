@@ -19,16 +19,20 @@ layout: $(PRIMITIVE_GDS) build/gds/sro_core.gds
 netlists: $(PRIMITIVE_SPICE) build/xschem/sro_core.spice
 
 # LAYOUT
-$(PRIMITIVE_GDS) &: layout/primitives.tcl layout/sizes.tcl $(LIBRARY)
+# Magic exits 0 when a script stops on an error, so its log is read for one.
+define run_magic
 	@mkdir -p build/log
-	$(MAGIC) layout/primitives.tcl </dev/null >build/log/primitives.magic.txt 2>&1 || { tail -20 build/log/primitives.magic.txt; exit 1; }
-	@for cell in $(PRIMITIVES); do test -s build/gds/$$cell.gds || { echo "no GDS for $$cell"; exit 1; }; done
+	@rm -f $(2)
+	$(MAGIC) $(1) </dev/null >build/log/$(notdir $(1)).txt 2>&1 || { tail -20 build/log/$(notdir $(1)).txt; exit 1; }
+	@! grep -A3 '^Error parsing' build/log/$(notdir $(1)).txt
+	@for file in $(2); do test -s $$file || { echo "no $$file"; exit 1; }; done
+endef
+
+$(PRIMITIVE_GDS) &: layout/primitives.tcl layout/sizes.tcl $(LIBRARY)
+	$(call run_magic,layout/primitives.tcl,$(PRIMITIVE_GDS))
 
 build/gds/sro_core.gds: layout/sro_core.tcl layout/sizes.tcl $(LIBRARY)
-	@mkdir -p build/log
-	@rm -f $@
-	$(MAGIC) layout/sro_core.tcl </dev/null >build/log/sro_core.magic.txt 2>&1 || { tail -20 build/log/sro_core.magic.txt; exit 1; }
-	@test -s $@ || { tail -20 build/log/sro_core.magic.txt; exit 1; }
+	$(call run_magic,layout/sro_core.tcl,$@)
 
 # NETLISTS
 $(PRIMITIVE_SPICE) &: layout/netlists.tcl layout/sizes.tcl lib/bayquench/netlist.tcl

@@ -164,7 +164,7 @@ proc sizing::mim_model_path {kit} {
         sky130_fd_pr__cap_mim_m3_1.model.spice]]
 }
 
-# The capacitance below is computed by hand, so the kit subcircuit must still use exactly
+# The capacitance below is computed here in closed form, so the kit subcircuit must still use exactly
 # these expressions. A changed model stops the script instead of giving stale figures.
 proc sizing::check_mim_model {kit} {
     set path [mim_model_path $kit]
