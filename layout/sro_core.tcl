@@ -27,14 +27,12 @@ dict with sizes::tail {
 }
 lassign [bq::cell_bbox $tail_cell] probe_x1 probe_y1 probe_x2 probe_y2
 set half_width [expr {($probe_x2 - $probe_x1) / 2.0}]
-set half_height [expr {($probe_y2 - $probe_y1) / 2.0}]
 set ring_left 2.0
 set ring_right 1.0
 set ring_top 1.0
 set ring_bottom 1.4
-set pad_reach [expr {$tail_w / 2.0 + 0.39}]
 set tail_x [expr {$pair_x1 + 0.6 + $ring_left + $half_width}]
-set tail_y [expr {$s_y1 - 1.5 - 0.6 - $ring_top - $pad_reach}]
+set tail_y [expr {$s_y1 - 1.5 - 0.6 - $ring_top - [bq::mos_reach $tail_w]}]
 set tail_box [bq::place_origin $tail_cell $tail_x $tail_y]
 lassign $tail_box dev_x1 dev_y1 dev_x2 dev_y2
 set tail_geometry [bq::mos_geometry $tail_box $tail_w $tail_nf]
@@ -54,9 +52,7 @@ lassign [dict get $ring inner] tail_ix1 tail_iy1 tail_ix2 tail_iy2
 # drains to TAIL, sources to VSS
 bq::rect m2 [lindex $columns 0] [expr {$tail_track_y - $track / 2}] [lindex $columns end] [expr {$tail_track_y + $track / 2}]
 bq::rect m2 [lindex $columns 0] [expr {$vss_track_y - $track / 2}] [expr {$tail_ox2 - 0.1}] [expr {$vss_track_y + $track / 2}]
-for {set k 0} {$k < [llength $columns]} {incr k} {
-    bq::via via1 [lindex $columns $k] [expr {$k % 2 ? $vss_track_y : $tail_track_y}]
-}
+bq::column_vias $columns $tail_track_y $vss_track_y
 bq::via via1 [expr {$tail_ox2 - 0.3}] $vss_track_y
 
 # TAIL stripes up to the pair's S bus
@@ -69,9 +65,9 @@ for {set xs [expr {$dev_x1 + 1.0}]} {$xs < $dev_x2 - 0.5} {set xs [expr {$xs + 2
 # gate straps and the VG spine
 set vg_x [expr {$dev_x1 - 1.0}]
 foreach pad [list $pad_top $pad_bottom] {
-    bq::rect m1 [expr {$vg_x - 0.2}] [expr {$pad - 0.115}] [expr {[lindex $gates end] + 0.155}] [expr {$pad + 0.115}]
+    bq::gate_strap [expr {$vg_x - 0.2}] [expr {[lindex $gates end] + 0.155}] $pad
 }
-bq::rect m1 [expr {$vg_x - 0.2}] [expr {$pad_bottom - 0.115}] [expr {$vg_x + 0.2}] [expr {$pad_top + 0.115}]
+bq::rect m1 [expr {$vg_x - 0.2}] [dict get $tail_geometry reach_bottom] [expr {$vg_x + 0.2}] [dict get $tail_geometry reach_top]
 bq::rect m1 [expr {$vg_x - 0.2}] [expr {$pad_bottom - 0.65}] [expr {$vg_x + 0.2}] $pad_bottom
 bq::via via1 $vg_x [expr {$pad_bottom - 0.5}]
 set vg_bottom [expr {$tail_oy1 - 1.5}]

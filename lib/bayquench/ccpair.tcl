@@ -70,6 +70,8 @@ proc bq::ccpair {name params} {
     set centre [dict get $geometry centre]
     set pad_top [dict get $geometry pad_top]
     set pad_bottom [dict get $geometry pad_bottom]
+    set reach_top [dict get $geometry reach_top]
+    set reach_bottom [dict get $geometry reach_bottom]
 
     # LEVELS
     set track [expr {$w >= 3.0 ? 0.5 : 0.36}]
@@ -78,9 +80,9 @@ proc bq::ccpair {name params} {
     set level(P) $centre
     set level(N) [expr {$centre - $step}]
     set rail 0.6
-    set near_top [expr {$pad_top + 0.115 + 0.6}]
+    set near_top [expr {$reach_top + 0.6}]
     set far_top [expr {$near_top + 1.0}]
-    set near_bottom [expr {$pad_bottom - 0.115 - 0.6}]
+    set near_bottom [expr {$reach_bottom - 0.6}]
     set far_bottom [expr {$near_bottom - 1.0}]
     set rail_y [dict create N [list $near_top $near_bottom] P [list $far_top $far_bottom]]
 
@@ -115,15 +117,12 @@ proc bq::ccpair {name params} {
         set columns [dict get $geometry columns]
         set gates [dict get $geometry gates]
         if {$role eq "D"} {
-            bq::rect m1 [lindex $bbox 0] [expr {$pad_bottom - 0.115}] [lindex $bbox 2] [expr {$pad_top + 0.115}]
+            bq::rect m1 [lindex $bbox 0] $reach_bottom [lindex $bbox 2] $reach_top
             continue
         }
         set drain [expr {$role eq "A" ? "P" : "N"}]
         set gate_net [expr {$role eq "A" ? "N" : "P"}]
-        for {set k 0} {$k < [llength $columns]} {incr k} {
-            set net [expr {$k % 2 ? "S" : $drain}]
-            bq::via via1 [lindex $columns $k] $level($net)
-        }
+        bq::column_vias $columns $level($drain) $level(S)
 
         # Gate straps. Under 0.26 um of length the generator alternates the gate
         # contacts, even fingers below and odd fingers above.
@@ -135,9 +134,7 @@ proc bq::ccpair {name params} {
         }
         foreach pad [list $pad_top $pad_bottom] list [list $top_gates $bottom_gates] \
                 target [dict get $rail_y $gate_net] {
-            set xa [expr {[lindex $list 0] - 0.145}]
-            set xb [expr {[lindex $list end] + 0.145}]
-            bq::rect m1 $xa [expr {$pad - 0.115}] $xb [expr {$pad + 0.115}]
+            bq::gate_strap [expr {[lindex $list 0] - 0.145}] [expr {[lindex $list end] + 0.145}] $pad
             foreach stub [list [lindex $list 0] [lindex $list end]] {
                 bq::rect m1 [expr {$stub - 0.13}] $pad [expr {$stub + 0.13}] $target
                 bq::via via1 $stub $target
@@ -177,8 +174,8 @@ proc bq::ccpair {name params} {
         if {$role ne "D"} continue
         set xa [expr {[lindex $bbox 0] + 0.1}]
         set xb [expr {[lindex $bbox 2] - 0.1}]
-        bq::rect m1 $xa $iy1 $xb [expr {$pad_bottom - 0.115}]
-        bq::rect m1 $xa [expr {$pad_top + 0.115}] $xb $iy2
+        bq::rect m1 $xa $iy1 $xb $reach_bottom
+        bq::rect m1 $xa $reach_top $xb $iy2
     }
 
     # PINS

@@ -97,6 +97,18 @@ proc bq::place {cellname x y} {
     return $bbox
 }
 
+# Gate contact pads of the kit's MOS generator: centred this far beyond the diffusion edge,
+# with metal 1 this far either side of the centre.
+namespace eval bq {
+    variable pad_offset 0.275
+    variable pad_half 0.115
+}
+
+# Distance from a MOS centre to the outer edge of its gate-pad metal.
+proc bq::mos_reach {w} {
+    return [expr {$w / 2.0 + $bq::pad_offset + $bq::pad_half}]
+}
+
 # Column, gate and gate-contact positions of a multi-finger MOS placed with the
 # bounding box given, drawn by the kit's generator with guard 0. One finger is the
 # core width at nf = 1, and neighbours share a contact column of 0.29 um.
@@ -118,5 +130,19 @@ proc bq::mos_geometry {bbox w nf} {
     set centre [expr {($bottom + $top) / 2.0}]
     return [dict create columns $columns gates $gates pitch $pitch centre $centre \
         diff_top [expr {$centre + $w / 2.0}] diff_bottom [expr {$centre - $w / 2.0}] \
-        pad_top [expr {$centre + $w / 2.0 + 0.275}] pad_bottom [expr {$centre - $w / 2.0 - 0.275}]]
+        pad_top [expr {$centre + $w / 2.0 + $bq::pad_offset}] \
+        pad_bottom [expr {$centre - $w / 2.0 - $bq::pad_offset}] \
+        reach_top [expr {$centre + [bq::mos_reach $w]}] reach_bottom [expr {$centre - [bq::mos_reach $w]}]]
+}
+
+# Via 1 on every contact column: even columns land on the track at even_y, odd ones at odd_y.
+proc bq::column_vias {columns even_y odd_y} {
+    for {set k 0} {$k < [llength $columns]} {incr k} {
+        bq::via via1 [lindex $columns $k] [expr {$k % 2 ? $odd_y : $even_y}]
+    }
+}
+
+# Metal 1 strap over a row of gate pads centred at pad, from x1 to x2.
+proc bq::gate_strap {x1 x2 pad} {
+    bq::rect m1 $x1 [expr {$pad - $bq::pad_half}] $x2 [expr {$pad + $bq::pad_half}]
 }
