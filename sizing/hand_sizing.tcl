@@ -24,13 +24,14 @@ namespace eval sizing {
 
         bank_loss_fraction      0.10
         bias_resistor_mohm      1.0
-        bank_bits               6
-        bank_unit_um            6.9
-        switch_off_fraction     0.20
+        bank_bits               7
+        bank_unit_um            6.5
+        switch_width_um         95
         mim_window_low          0.80
         mim_window_high         1.20
         wiring_pf               0.10
         pair_ff_per_um          1.1
+        extraction_extra_pf     0.6
 
         fixed_unit_um           27
         fixed_units             4
@@ -64,6 +65,15 @@ namespace eval sizing {
         ss_0c_ns                1.254
         ss_0c_gds_us            78.3
 
+        tt_switch_ron_kohm_um       5.119
+        tt_switch_off_ff_per_um     0.4844
+        ss_70c_switch_ron_kohm_um   13.76
+        ss_70c_switch_off_ff_per_um 0.5312
+        ss_0c_switch_ron_kohm_um    17.96
+        ss_0c_switch_off_ff_per_um  0.5241
+        ff_0c_switch_ron_kohm_um    2.302
+        ff_0c_switch_off_ff_per_um  0.4406
+
         limit_spread_pct        20
         limit_bank_step_mhz     1.5
         limit_startup_ns        400
@@ -72,6 +82,9 @@ namespace eval sizing {
     }
 
     variable corners {ss_70c ss_0c}
+
+    # Bank corners with the MiM corner each is paired with
+    variable bank_corners {tt typical ss_70c high ss_0c typical ff_0c low}
 }
 
 # KIT PARAMETER FILES
@@ -420,6 +433,38 @@ proc sizing::lsb_resistance {bits omega lsb_f bias_ohm allowed} {
     return $low
 }
 
+# Differential unit of the bank: on, the series pair of MiM units; off, the same pair with the
+# switch's node capacitance between the bottom plates, half of each side in series.
+proc sizing::bank_unit {unit_ff width ron_kohm_um off_ff_per_um} {
+    set middle [expr {$off_ff_per_um * $width / 2.0}]
+    return [dict create on [expr {$unit_ff / 2.0}] off [series_off $unit_ff $middle] middle $middle \
+        ohm [expr {$ron_kohm_um * 1e3 / $width}]]
+}
+
+proc sizing::series_off {unit_ff middle_ff} {
+    return [expr {1.0 / (2.0 / $unit_ff + 1.0 / $middle_ff)}]
+}
+
+# Loss at one code, each bit on or off
+proc sizing::code_loss {code bits omega lsb_f lsb_ohm bias_ohm} {
+    set total 0.0
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        if {($code >> $bit) & 1} {
+            set total [expr {$total + (2 ** $bit) * $omega * $omega * $lsb_f * $lsb_f * $lsb_ohm}]
+        } else {
+            set total [expr {$total + 1.0 / (2.0 * $bias_ohm)}]
+        }
+    }
+    return $total
+}
+
+# Code whose capacitance base + code x step lies nearest the target, inside 0 to last
+proc sizing::nearest_code {target base step last} {
+    if {$step <= 0} { error "bank step $step pF is not positive" }
+    set code [expr {round(($target - $base) / $step)}]
+    return [expr {max(0, min($last, $code))}]
+}
+
 # REPORT
 
 proc sizing::verdict {value op limit} {
@@ -463,6 +508,7 @@ proc sizing::heading {text} {
 proc sizing::run {kit overrides} {
     variable defaults
     variable corners
+    variable bank_corners
     variable pi
     variable lines {}
 
@@ -516,7 +562,8 @@ proc sizing::run {kit overrides} {
     line decay_time_constant $decay ns
 
     # BANK SIZE
-    set steps [expr {2 ** int($bank_bits) - 1}]
+    set bits [expr {int($bank_bits)}]
+    set steps [expr {2 ** $bits - 1}]
     set unit_typical [mim_unit [dict get $bank_mim typical] $bank_unit_um]
     set unit_high [mim_unit [dict get $bank_mim high] $bank_unit_um]
     set unit_low [mim_unit [dict get $bank_mim low] $bank_unit_um]
@@ -524,12 +571,23 @@ proc sizing::run {kit overrides} {
     set scale_low [expr {$unit_low / $unit_typical}]
     set lsb_on [expr {$unit_typical / 2.0 * 1e-3}]
     set bank_on [expr {$steps * $lsb_on}]
-    set bank_off [expr {$switch_off_fraction * $bank_on}]
+    set units [dict create typical $unit_typical high $unit_high low $unit_low]
 
     set fixed_unit [mim_unit [dict get $fixed_mim typical] $fixed_unit_um]
     set fixed_typical [expr {$fixed_units * $fixed_unit * 1e-3}]
     set fixed_high [expr {$fixed_units * [mim_unit [dict get $fixed_mim high] $fixed_unit_um] * 1e-3}]
     set fixed_low [expr {$fixed_units * [mim_unit [dict get $fixed_mim low] $fixed_unit_um] * 1e-3}]
+    set fixed [dict create typical $fixed_typical high $fixed_high low $fixed_low]
+
+    # One unit per bank corner: its MiM corner, the switch's on resistance and off capacitance there
+    set bank {}
+    dict for {name mim} $bank_corners {
+        set unit [bank_unit [dict get $units $mim] $switch_width_um \
+            [dict get $inputs ${name}_switch_ron_kohm_um] [dict get $inputs ${name}_switch_off_ff_per_um]]
+        dict set unit mim $mim
+        dict set unit fixed [dict get $fixed $mim]
+        dict set bank $name $unit
+    }
 
     # LOSS BUDGET
     set g_coil [expr {1.0 / $r_parallel}]
@@ -544,36 +602,35 @@ proc sizing::run {kit overrides} {
     heading "LOSS BUDGET"
     line coil_conductance [expr {$g_coil * 1e6}] uS
     line bank_conductance_allowed [expr {$g_allowed * 1e6}] uS
-    line bank_bias_resistor_loss [expr {int($bank_bits) / (2.0 * $bias_ohm) * 1e6}] uS
+    line bank_bias_resistor_loss [expr {$bits / (2.0 * $bias_ohm) * 1e6}] uS
     line switch_lsb_resistance_max $lsb_ohm ohm
     line parallel_resistance_with_bank $r_effective ohm
     line icrit_with_bank_gmid_[show $gmid_weak] [expr {2.0 * $gm_effective / $gmid_weak * 1e6}] uA
     line icrit_with_bank_gmid_[show $gmid_moderate] [expr {2.0 * $gm_effective / $gmid_moderate * 1e6}] uA
 
     # BANK RANGE
-    set range [expr {$bank_on - $bank_off}]
+    set parasitic_extracted [expr {$parasitic_pf + $extraction_extra_pf}]
     set needed_on [expr {($c_low - $parasitic_pf) / $mim_window_low - $fixed_typical}]
-    set window_off [expr {$parasitic_pf + $mim_window_high * $fixed_typical + $bank_off}]
-    set nominal_step [expr {[resonance_mhz $c_centre $coil_nh] \
-        - [resonance_mhz [expr {$c_centre + $range / $steps}] $coil_nh]}]
 
-    # Worst in-band step over the kit corners
-    set corner_steps {}
-    foreach {label scale fixed} [list typical 1.0 $fixed_typical high $scale_high $fixed_high \
-            low $scale_low $fixed_low] {
-        set all_off [expr {$parasitic_pf + $fixed + $bank_off}]
-        set start [expr {max($all_off, $c_high)}]
-        set step_f [expr {$lsb_on * ($scale - $switch_off_fraction)}]
-        lappend corner_steps $label [expr {[resonance_mhz $start $coil_nh] \
-            - [resonance_mhz [expr {$start + $step_f}] $coil_nh]}]
+    # The window's all-off end takes the largest switch capacitance of any corner.
+    set middles {}
+    dict for {name unit} $bank {
+        lappend middles $name [dict get $unit middle]
     }
-    lassign [greatest $corner_steps] step_corner worst_step
+    lassign [greatest $middles] middle_corner middle_worst
+    set window_unit [expr {$mim_window_high * $unit_typical}]
+    set window_off [expr {$steps * [series_off $window_unit $middle_worst] * 1e-3}]
+    set window_total [expr {$parasitic_extracted + $mim_window_high * $fixed_typical + $window_off}]
+    set nominal_range [expr {$bank_on - $steps * [dict get $bank tt off] * 1e-3}]
+    set nominal_step [expr {[resonance_mhz $c_centre $coil_nh] \
+        - [resonance_mhz [expr {$c_centre + $nominal_range / $steps}] $coil_nh]}]
 
     heading "BANK RANGE"
-    line assumed_switch_off_fraction $switch_off_fraction ""
     line assumed_wiring $wiring_pf pF
     line assumed_pair_capacitance $pair_ff_per_um fF/um
+    line assumed_extraction_extra $extraction_extra_pf pF
     line tank_parasitic $parasitic_pf pF
+    line tank_parasitic_extracted $parasitic_extracted pF
     line bank_unit_side $bank_unit_um um
     line bank_unit_typical $unit_typical fF
     line bank_unit_high $unit_high fF
@@ -582,22 +639,43 @@ proc sizing::run {kit overrides} {
     note bank_unit_low_corner [dict get $bank_mim low corner]
     budget bank_unit_spread_high [expr {($scale_high - 1.0) * 100}] % <= $limit_spread_pct
     budget bank_unit_spread_low [expr {($scale_low - 1.0) * 100}] % >= [expr {-$limit_spread_pct}]
+    line switch_width_per_unit $switch_width_um um
     line bank_on_capacitance $bank_on pF
-    line bank_off_capacitance $bank_off pF
-    line bank_range $range pF
+    dict for {name unit} $bank {
+        set off [expr {$steps * [dict get $unit off] * 1e-3}]
+        line bank_off_capacitance_$name $off pF
+        line bank_off_fraction_$name [expr {[dict get $unit off] / [dict get $unit on]}] ""
+    }
     budget bank_on_capacitance_needed $needed_on pF <= $bank_on
-    budget window_all_off_frequency [resonance_mhz $window_off $coil_nh] MHz >= $band_high_mhz
+    note window_switch_corner $middle_corner
+    budget window_all_off_frequency [resonance_mhz $window_total $coil_nh] MHz >= $band_high_mhz
     line bank_step_nominal $nominal_step MHz
+
+    # Worst in-band step, at 405 MHz or at the all-off end where that is lower
+    set corner_steps {}
+    dict for {name unit} $bank {
+        set all_off [expr {$parasitic_pf + [dict get $unit fixed] + $steps * [dict get $unit off] * 1e-3}]
+        set start [expr {max($all_off, $c_high)}]
+        set step_f [expr {([dict get $unit on] - [dict get $unit off]) * 1e-3}]
+        lappend corner_steps $name [expr {[resonance_mhz $start $coil_nh] \
+            - [resonance_mhz [expr {$start + $step_f}] $coil_nh]}]
+    }
+    lassign [greatest $corner_steps] step_corner worst_step
     note bank_step_worst_corner $step_corner
     budget bank_step_worst $worst_step MHz <= $limit_bank_step_mhz
 
     # FIXED TANK
-    set off_high [expr {$parasitic_pf + $fixed_high + $bank_off}]
-    set on_low [expr {$parasitic_pf + $fixed_low + $bank_on * $scale_low}]
+    # The all-off end is worst with the extracted parasitic at high MiM, the all-on end with
+    # the schematic's at low MiM.
+    set high_unit [dict get $bank ss_70c]
+    set low_unit [dict get $bank ff_0c]
+    set off_high [expr {$parasitic_extracted + $fixed_high + $steps * [dict get $high_unit off] * 1e-3}]
+    set bank_on_low [expr {$steps * [dict get $low_unit on] * 1e-3}]
+    set on_low [expr {$parasitic_pf + $fixed_low + $bank_on_low}]
     set fixed_scale_high [expr {$fixed_high / $fixed_typical}]
     set fixed_scale_low [expr {$fixed_low / $fixed_typical}]
-    set fixed_max [expr {($c_high - $parasitic_pf - $bank_off) / $fixed_scale_high}]
-    set fixed_min [expr {($c_low - $parasitic_pf - $bank_on * $scale_low) / $fixed_scale_low}]
+    set fixed_max [expr {($c_high - $off_high + $fixed_high) / $fixed_scale_high}]
+    set fixed_min [expr {($c_low - $on_low + $fixed_low) / $fixed_scale_low}]
     set fixed_centre [expr {($fixed_max + $fixed_min) / 2.0}]
     set side_centre [mim_side [dict get $fixed_mim typical] [expr {$fixed_centre / $fixed_units * 1e3}]]
 
@@ -614,6 +692,23 @@ proc sizing::run {kit overrides} {
     line fixed_allowed_min $fixed_min pF
     line fixed_allowed_max $fixed_max pF
     line fixed_unit_side_centred $side_centre um
+
+    # BANK LOSS
+    # Worst code at 405 MHz, and the code nearest 403.5 MHz with the extracted parasitic.
+    heading "BANK LOSS"
+    set w_centre [omega $band_centre_mhz]
+    dict for {name unit} $bank {
+        set lsb_f [expr {[dict get $unit on] * 1e-15}]
+        set ohm [dict get $unit ohm]
+        line switch_lsb_resistance_$name $ohm ohm
+        budget bank_loss_worst_code_$name [expr {[bank_loss $bits $w_top $lsb_f $ohm $bias_ohm] * 1e6}] uS \
+            <= [expr {$g_allowed * 1e6}]
+        set base [expr {$parasitic_extracted + [dict get $unit fixed] + $steps * [dict get $unit off] * 1e-3}]
+        set code [nearest_code $c_centre $base [expr {([dict get $unit on] - [dict get $unit off]) * 1e-3}] $steps]
+        line bank_code_$name $code ""
+        budget bank_loss_tuned_code_$name [expr {[code_loss $code $bits $w_centre $lsb_f $ohm $bias_ohm] * 1e6}] uS \
+            <= [expr {$g_allowed * 1e6}]
+    }
 
     # END OF RAMP
     set end_needed [expr {$ramp_margin * $amplitude / (2.0 / $pi * $r_effective * $drive_factor) * 1e6}]
@@ -706,7 +801,8 @@ proc sizing::drawn {path} {
         error "cannot read sizes file $path: $message"
     }
     set drawn {}
-    foreach {variable keys} {pair {w l nf units} tail {w l nf} tank_unit {w l} tank_pattern {}} {
+    foreach {variable keys} {pair {w l nf units} tail {w l nf} tank_unit {w l} tank_pattern {}
+            bank {unit bits finger fingers bias}} {
         if {[catch {$child eval [list set sizes::$variable]} value]} {
             interp delete $child
             error "sizes file $path has no sizes::$variable"
@@ -727,6 +823,9 @@ proc sizing::drawn {path} {
     if {[dict get $tank_unit w] != [dict get $tank_unit l]} { error "tank units must be square" }
     dict set drawn fixed_unit_um [dict get $tank_unit w]
     dict set drawn fixed_units [llength $tank_pattern]
+    dict set drawn bank_unit_um [dict get $bank unit]
+    dict set drawn bank_bits [dict get $bank bits]
+    dict set drawn switch_width_um [expr {[dict get $bank finger] * [dict get $bank fingers]}]
     return $drawn
 }
 

@@ -8,9 +8,11 @@ namespace eval lvt {
         ss_70c {ss 0.70 70}
         ss_0c  {ss 0.70 0}
         tt_27c {tt 0.75 27}
+        ff_0c  {ff 0.80 0}
     }
     variable pair {5 0.15}
     variable tail {10 0.35}
+    variable bank_switch {100 20}
     variable drawn_pair_fingers 20
     variable check_current_ua 160
     variable folder ""
@@ -107,7 +109,7 @@ proc lvt::check_values {path} {
     set text [read $handle]
     close $handle
     set values {}
-    foreach name {source gm gds cgdo cgd cgs cgso cgb capbd} {
+    foreach name {source gm gds cgdo cgd cgs cgso cgb capbd switch_on switch_off} {
         if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
             error "$path: no number for $name"
         }
@@ -121,11 +123,13 @@ proc lvt::deck {kit process vdd temp folder} {
     variable tail
     variable drawn_pair_fingers
     variable check_current_ua
+    variable bank_switch
     lassign $pair pair_w pair_l
     lassign $tail tail_w tail_l
+    lassign $bank_switch switch_w switch_nf
     return [string map [list @KIT@ $kit @PROCESS@ $process @VDD@ $vdd @TEMP@ $temp @DIR@ $folder \
         @PW@ $pair_w @PL@ $pair_l @TW@ $tail_w @TL@ $tail_l @M@ $drawn_pair_fingers \
-        @I@ ${check_current_ua}u] {lvt characterisation @PROCESS@ @VDD@ V @TEMP@ C
+        @I@ ${check_current_ua}u @SW@ $switch_w @SNF@ $switch_nf] {lvt characterisation @PROCESS@ @VDD@ V @TEMP@ C
 .lib "@KIT@/sky130.lib.spice" @PROCESS@
 .temp @TEMP@
 
@@ -146,6 +150,18 @@ vcheck topc 0 @VDD@
 xcheck topc topc sc 0 sky130_fd_pr__nfet_01v8_lvt w=@PW@ l=@PL@ nf=1 m=@M@
 isink sc 0 @I@
 
+* BANK SWITCH
+* Junction areas follow the multi-finger layout: every inner diffusion is shared by two fingers.
+.param sw=@SW@ snf=@SNF@
+.param sad='int((snf+1)/2) * sw/snf * 0.29' sas='int((snf+2)/2) * sw/snf * 0.29'
+.param spd='2*int((snf+1)/2) * (sw/snf + 0.29)' sps='2*int((snf+2)/2) * (sw/snf + 0.29)'
+vgon gon 0 @VDD@
+vdon don 0 0.01
+xon don gon 0 0 sky130_fd_pr__nfet_01v8_lvt w={sw} l=0.15 nf={snf} ad={sad} as={sas} pd={spd} ps={sps}
+vdoff doff 0 dc @VDD@ ac 1
+vsoff soff 0 @VDD@
+xoff doff 0 soff 0 sky130_fd_pr__nfet_01v8_lvt w={sw} l=0.15 nf={snf} ad={sad} as={sas} pd={spd} ps={sps}
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -159,6 +175,10 @@ echo "cgs = $&@m.xcheck.msky130_fd_pr__nfet_01v8_lvt[cgs]" >> @DIR@/check.txt
 echo "cgso = $&@m.xcheck.msky130_fd_pr__nfet_01v8_lvt[cgso]" >> @DIR@/check.txt
 echo "cgb = $&@m.xcheck.msky130_fd_pr__nfet_01v8_lvt[cgb]" >> @DIR@/check.txt
 echo "capbd = $&@m.xcheck.msky130_fd_pr__nfet_01v8_lvt[capbd]" >> @DIR@/check.txt
+echo "switch_on = $&i(vdon)" >> @DIR@/check.txt
+ac lin 1 403.5meg 403.5meg
+let switch_off = imag(i(vdoff)) / (2 * pi * 403.5e6)
+echo "switch_off = $&switch_off" >> @DIR@/check.txt
 dc vg 0 0.8 0.002
 let ipair = -i(vpair)
 let itail = -i(vtail)
@@ -242,6 +262,7 @@ proc lvt::characterise {kit folder} {
         set ground [expr {abs([dict get $check capbd]) + abs([dict get $check cgs]) \
             + abs([dict get $check cgso]) + abs([dict get $check cgb])}]
         set pair_width [expr {$drawn_pair_fingers * $pair_w}]
+        set switch_width [lindex $lvt::bank_switch 0]
 
         dict set results $name [dict create \
             n [dict get $gate_pair n] \
@@ -254,7 +275,9 @@ proc lvt::characterise {kit folder} {
             gmid_simulated [expr {[dict get $check gm] / $current}] \
             gmid_estimate $gmid \
             gds_differential_us [expr {[dict get $check gds] / 2.0 * 1e6}] \
-            pair_ff_per_um [expr {($across + $ground / 2.0) * 1e15 / $pair_width}]]
+            pair_ff_per_um [expr {($across + $ground / 2.0) * 1e15 / $pair_width}] \
+            switch_ron_kohm_um [expr {0.01 / abs([dict get $check switch_on]) * $switch_width * 1e-3}] \
+            switch_off_ff_per_um [expr {abs([dict get $check switch_off]) * 1e15 / $switch_width}]]
     }
     return $results
 }

@@ -116,55 +116,113 @@ case mim_terms_hand {
     set side [expr {27 - 0.02}]
     set unit [expr {2.0 * $side * $side + 0.2 * 4 * $side}]
     expect_near [value $figures fixed_typical] [expr {4 * $unit * 1e-3}] 0.005 "fixed typical"
-    set side [expr {6.9 - 0.02 + 0.06}]
+    set side [expr {6.5 - 0.02 + 0.06}]
     expect_near [value $figures bank_unit_high] [expr {2.2 * $side * $side + 0.3 * 4 * $side}] 0.005 "unit high"
-    set side [expr {6.9 - 0.02 - 0.06}]
+    set side [expr {6.5 - 0.02 - 0.06}]
     expect_near [value $figures bank_unit_low] [expr {1.8 * $side * $side + 0.05 * 4 * $side}] 0.005 "unit low"
-    set side [expr {6.9 - 0.02}]
-    set on [expr {63 * (2.0 * $side * $side + 0.2 * 4 * $side) / 2 * 1e-3}]
+    set side [expr {6.5 - 0.02}]
+    set on [expr {127 * (2.0 * $side * $side + 0.2 * 4 * $side) / 2 * 1e-3}]
     expect_near [value $figures bank_on_capacitance] $on 0.005 "bank on"
+}
+
+# An off unit is the two MiM units in series with half of each switch node's capacitance.
+case bank_unit_hand {
+    set unit [sizing::bank_unit 100.0 80.0 10.0 0.5]
+    expect_near [dict get $unit on] 50.0 1e-9 "on"
+    expect_near [dict get $unit middle] 20.0 1e-9 "middle"
+    expect_near [dict get $unit off] [expr {1 / (2 / 100.0 + 1 / 20.0)}] 1e-9 "off"
+    expect_near [dict get $unit ohm] 125.0 1e-9 "switch resistance"
+    expect_near [sizing::series_off 100.0 20.0] 14.2857 1e-4 "series"
 }
 
 case bank_and_fixed_hand {
     set figures [standin_run]
+    set inputs $sizing::defaults
     set frequency [list apply {{pf} { expr {1e-6 / (2 * acos(-1.0) * sqrt($pf * 1e-12 * 18.5e-9))} }}]
     set parasitic [value $figures tank_parasitic]
     expect_near $parasitic [expr {0.10 + 1.1e-3 * 100}] 0.001 "parasitic"
+    set extracted [value $figures tank_parasitic_extracted]
+    expect_near $extracted [expr {$parasitic + 0.6}] 0.001 "extracted parasitic"
     set typical [value $figures bank_unit_typical]
     set high [value $figures bank_unit_high]
     set low [value $figures bank_unit_low]
-    set lsb [expr {$typical / 2 * 1e-3}]
-    set on [expr {63 * $lsb}]
-    set off [expr {0.2 * $on}]
-    expect_near [value $figures bank_off_capacitance] $off 0.005 "off-state capacitance"
+    set width [dict get $inputs switch_width_um]
+
+    # switch capacitance per corner from the stated inputs
+    foreach {corner unit} [list tt $typical ss_70c $high ss_0c $typical ff_0c $low] {
+        set middle [expr {[dict get $inputs ${corner}_switch_off_ff_per_um] * $width / 2}]
+        set off [expr {127 / (2 / $unit + 1 / $middle) * 1e-3}]
+        expect_near [value $figures bank_off_capacitance_$corner] $off 0.005 "off capacitance at $corner"
+        expect_near [value $figures bank_off_fraction_$corner] [expr {$off / (127 * $unit / 2e3)}] 0.005 \
+            "off fraction at $corner"
+        set off_$corner $off
+    }
 
     set fixed [value $figures fixed_typical]
     set band_low [value $figures tank_capacitance_402mhz]
     set band_high [value $figures tank_capacitance_405mhz]
+    set on [value $figures bank_on_capacitance]
     expect_near [value $figures bank_on_capacitance_needed] [expr {($band_low - $parasitic) / 0.8 - $fixed}] 0.005 \
         "on-capacitance for the 0.8 to 1.2 window"
-    expect_near [value $figures window_all_off_frequency] [{*}$frequency [expr {$parasitic + 1.2 * $fixed + $off}]] 0.001 \
-        "window all-off"
+    expect {[value $figures window_switch_corner] eq "ss_70c"}
+    set middle [expr {[dict get $inputs ss_70c_switch_off_ff_per_um] * $width / 2}]
+    set window_off [expr {127 / (2 / (1.2 * $typical) + 1 / $middle) * 1e-3}]
+    expect_near [value $figures window_all_off_frequency] \
+        [{*}$frequency [expr {$extracted + 1.2 * $fixed + $window_off}]] 0.001 "window all-off"
 
-    set nominal [expr {[{*}$frequency 8.40957] - [{*}$frequency [expr {8.40957 + 0.8 * $on / 63}]]}]
-    expect_near [value $figures bank_step_nominal] $nominal 0.01 "nominal step"
-    set start [expr {max($parasitic + [value $figures fixed_high] + $off, $band_high)}]
-    set step [expr {$lsb * ($high / $typical - 0.2)}]
-    expect_near [value $figures bank_step_worst] \
-        [expr {[{*}$frequency $start] - [{*}$frequency [expr {$start + $step}]]}] 0.01 "worst step"
-
-    set off_high [expr {$parasitic + [value $figures fixed_high] + $off}]
-    set on_low [expr {$parasitic + [value $figures fixed_low] + $on * $low / $typical}]
+    set off_high [expr {$extracted + [value $figures fixed_high] + $off_ss_70c}]
+    set on_low [expr {$parasitic + [value $figures fixed_low] + 127 * $low / 2e3}]
     expect_near [value $figures all_off_cap_high_frequency] [{*}$frequency $off_high] 0.001 "all off, cap high"
     expect_near [value $figures all_on_cap_low_frequency] [{*}$frequency $on_low] 0.001 "all on, cap low"
+
+    # worst step: at the all-off end or 405 MHz, whichever is lower in frequency
+    set worst 0
+    foreach {corner unit fixed_corner} [list tt $typical $fixed ss_70c $high [value $figures fixed_high] \
+            ss_0c $typical $fixed ff_0c $low [value $figures fixed_low]] {
+        set start [expr {max($parasitic + $fixed_corner + [set off_$corner], $band_high)}]
+        set step [expr {$unit / 2e3 - [set off_$corner] / 127}]
+        set worst [expr {max($worst, [{*}$frequency $start] - [{*}$frequency [expr {$start + $step}]])}]
+    }
+    expect_near [value $figures bank_step_worst] $worst 0.005 "worst step"
+}
+
+# The LSB of 50 fF with 100 ohm at 400 MHz loses w^2 C^2 R = 1.58 uS; a 1 Mohm pair on an off bit 0.5 uS.
+case bank_loss_hand {
+    set omega [expr {2 * $pi * 400e6}]
+    set lsb [expr {$omega ** 2 * (50e-15) ** 2 * 100}]
+    expect_near $lsb 1.579e-6 0.001 "LSB loss"
+    expect_near [sizing::code_loss 5 3 $omega 50e-15 100 1e6] [expr {5 * $lsb + 0.5e-6}] 1e-6 "code 5 of 3 bits"
+    expect_near [sizing::code_loss 0 3 $omega 50e-15 100 1e6] 1.5e-6 1e-6 "all off"
+    expect_near [sizing::code_loss 7 3 $omega 50e-15 100 1e6] [expr {7 * $lsb}] 1e-6 "all on"
+    expect_near [sizing::bank_loss 3 $omega 50e-15 100 1e6] [expr {7 * $lsb}] 1e-6 "worst code"
+
+    set figures [standin_run]
+    set inputs $sizing::defaults
+    set unit [value $figures bank_unit_typical]
+    set ohm [expr {[dict get $inputs tt_switch_ron_kohm_um] * 1e3 / [dict get $inputs switch_width_um]}]
+    expect_near [value $figures switch_lsb_resistance_tt] $ohm 0.001 "LSB switch at tt"
+    set omega [expr {2 * $pi * 405e6}]
+    expect_near [value $figures bank_loss_worst_code_tt] \
+        [expr {127 * $omega ** 2 * ($unit / 2 * 1e-15) ** 2 * $ohm * 1e6}] 0.005 "worst code at tt"
+}
+
+case nearest_code_edges {
+    expect {[sizing::nearest_code 10.0 5.0 1.0 127] == 5}
+    expect {[sizing::nearest_code 10.49 5.0 1.0 127] == 5}
+    expect {[sizing::nearest_code 10.51 5.0 1.0 127] == 6}
+    expect {[sizing::nearest_code 4.0 5.0 1.0 127] == 0} "below the bank"
+    expect {[sizing::nearest_code 400.0 5.0 1.0 127] == 127} "above the bank"
+    expect_error {sizing::nearest_code 10.0 5.0 0.0 127} "*not positive*"
 }
 
 case real_kit {
     lassign [cli] code output
     expect {$code == 0} {exit $code: $output}
     set figures [figures [split [string trim $output] \n]]
-    set side [expr {27 - 0.025}]
-    expect_near [value $figures fixed_typical] [expr {4 * (2.00 * $side * $side + 0.19 * 4 * $side) * 1e-3}] 0.005 \
+    source [file join $harness::root layout sizes.tcl]
+    set side [expr {[dict get $sizes::tank_unit w] - 0.025}]
+    set units [llength $sizes::tank_pattern]
+    expect_near [value $figures fixed_typical] [expr {$units * (2.00 * $side * $side + 0.19 * 4 * $side) * 1e-3}] 0.005 \
         "fixed typical from the kit"
     expect {[value $figures bank_unit_high_corner] eq "res_low__cap_high"}
     expect {[value $figures bank_unit_low_corner] eq "res_high__cap_low"}
@@ -238,6 +296,9 @@ case every_budget_line_is_covered {
         average_ramp_shape_ss_70c average_formula_ss_0c average_ramp_shape_ss_0c pair_width_for_gmid
         tail_drain_ss_0c tail_saturation_ss_0c tail_ratio_for_target pair_width_for_target
     }
+    foreach corner {tt ss_70c ss_0c ff_0c} {
+        lappend covered bank_loss_worst_code_$corner bank_loss_tuned_code_$corner
+    }
     dict for {name fields} [standin_run] {
         if {[lindex $fields 4] ne ""} {
             expect {$name in $covered} {budget line $name has no edge case}
@@ -282,6 +343,34 @@ case edge_bank_range {
     set window [expr {([value $figures tank_capacitance_402mhz] - [value $figures tank_parasitic]) \
         / ([value $figures bank_on_capacitance] + [value $figures fixed_typical])}]
     expect_edge bank_on_capacitance_needed mim_window_low [expr {$window * 1.01}] [expr {$window * 0.99}]
+}
+
+case edge_bank_loss {
+    set figures [standin_run]
+    set coil [value $figures coil_conductance]
+    foreach corner {tt ss_70c ss_0c ff_0c} {
+        foreach line [list bank_loss_worst_code_$corner bank_loss_tuned_code_$corner] {
+            set fraction [expr {[value $figures $line] / $coil}]
+            expect_edge $line bank_loss_fraction [expr {$fraction * 1.01}] [expr {$fraction * 0.99}]
+        }
+    }
+}
+
+case window_switch_corner_both_orders {
+    set figures [standin_run]
+    expect {[value $figures window_switch_corner] eq "ss_70c"}
+    set other [standin_run {tt_switch_off_ff_per_um 0.6}]
+    expect {[value $other window_switch_corner] eq "tt"}
+    expect {[value $other window_all_off_frequency] < [value $figures window_all_off_frequency]} \
+        "a larger switch capacitance must lower the all-off end"
+}
+
+case step_corner_both_orders {
+    set figures [standin_run]
+    set first [value $figures bank_step_worst_corner]
+    expect {$first eq "ss_70c"} "worst step at $first"
+    set other [standin_run {ff_0c_switch_off_ff_per_um 0.01}]
+    expect {[value $other bank_step_worst_corner] eq "ff_0c"} "worst step at [value $other bank_step_worst_corner]"
 }
 
 case edge_ramp_end {

@@ -11,8 +11,8 @@ tclsh sizing/hand_sizing.tcl [-kit DIR] [-sizes FILE] [-set NAME=VALUE ...]
 ## Models
 
 - **MiM.** A unit of side w is camimc wc^2 + 4 cpmimc wc with wc = w + m3_dw + tol_m3, exactly as in the PDK's `cap_mim_m3_1` subcircuit. camimc and cpmimc come from the `__lin` corner files, tol_m3 from the plain corner files, and m3_dw from the file that those include. The high corner is the larger of `res_high__cap_high` and `res_low__cap_high` at the drawn size, and the low corner the smaller of the two `cap_low` files. Note that the physically consistent pairs (`res_low__cap_high`, `res_high__cap_low`) are the extremes, and they lie outside the sign-off pairs hh and ll.
-- **Bank.** A bit of n units is n series pairs of MiM units, so one LSB is half a unit. The off-state residual of every bit is a fixed fraction of its on-capacitance and does not scale with the MiM corner. The loss at the worst code counts each bit either on (switch resistance, scaled as 1/2^b) or off (two bias resistors that each see half the differential swing), and the LSB switch resistance is solved so that this loss equals the budget at 405 MHz with the high-corner capacitance.
-- **Bank range.** The needed on-capacitance is the one that still reaches 402 MHz when every MiM in the tank (fixed part and bank) sits at 0.80 of nominal. The same fixed part with all MiM at 1.20 must still reach 405 MHz with the bank off. The worst step is taken at 405 MHz, or at the all-off frequency when that is lower, at each kit corner.
+- **Bank.** A bit of n units is n series pairs of MiM units, so one LSB is half a unit. Every unit has its share of the bit's lvt switch (`switch_width_um`, finger width times fingers per unit). When the bit is off, the switch's drain and source capacitance to ground (including its gate overlap) sits between the two bottom plates, half of it in series, so the off unit is the two MiM units in series with that half. The on resistance and the off capacitance per micron come from the characterisation below, at each of tt, ss 0.70 V 70 C, ss 0.70 V 0 C and ff 0.80 V 0 C, paired with the typical, high, typical and low MiM corner. A bit that is on loses w^2 C^2 R in its switch, a bit that is off loses 1/(2 R_bias) in its two bias resistors. The worst code is judged at 405 MHz with the high-corner LSB, and the code nearest 403.5 MHz at each corner with the extracted parasitic.
+- **Bank range.** The needed on-capacitance is the one that still reaches 402 MHz when every MiM in the tank (fixed part and bank) sits at 0.80 of nominal and the parasitic is the schematic's. With every MiM at 1.20, the extracted parasitic and the largest switch capacitance of any corner, the same fixed part must still reach 405 MHz with the bank off. The worst step is taken at 405 MHz, or at the all-off frequency when that is lower, at each corner.
 - **Pair and tail.** gm/Id = 2 / (n kT/q (1 + sqrt(1 + 4 IC))), with IC = I_D / (I_spec W/L). The source of a pair device with gate and drain at VDD follows the same interpolation, V_S = V_X - n_s kT/q F(IC), where F is the EKV gate voltage in units of n kT/q taken from IC = 1. The tail saturates at 2 kT/q sqrt(IC + 1/4) + 3 kT/q.
 - **Start-up.** The amplitude grows at (g_m/2 - G)/(2 C), with g_m per device from the pair model at half the tail current, G the coil and the bank loss budget, and C the tank at 403.5 MHz. The tail ramps linearly from the corner's I_crit to the end-of-ramp current in 300 ns and then holds, inside an active window of 400 ns. The growth is integrated in 50 ps steps until ln(200 mV / 1 mV). Where it is never reached the window length (1200 ns) is printed.
 
@@ -20,7 +20,7 @@ tclsh sizing/hand_sizing.tcl [-kit DIR] [-sizes FILE] [-set NAME=VALUE ...]
 
 | Input | Value | Reason |
 |---|---|---|
-| `switch_off_fraction` | 0.20 | middle of the 15 to 25% range of the architecture note for lvt switches sized to the loss budget |
+| `extraction_extra_pf` | 0.6 pF | tank capacitance that extraction adds to the schematic: 0.53 pF in the first cut (resonance 440.1 MHz extracted against 457.6 MHz on the schematic at tt), rounded up for the bank's own wiring |
 | `wiring_pf` | 0.10 pF | TANKP and TANKN routing and the fixed MiM bottom plates (0.0126 fF/um2 for metal3 to field), differential |
 | `pair_ff_per_um` | 1.1 fF/um | differential tank capacitance of the pair from the operating point below (1.04 to 1.10 fF/um) |
 | `ramp_end_ua` | 340 uA | just above the 338 uA that the end-of-ramp budget asks for at ss, 0.70 V, 0 C once the pair's output conductance is counted |
@@ -46,5 +46,14 @@ The operating point of the drawn pair half checks the hand model against BSIM at
 | ss, 0.70 V, 70 C | 90.8 | 86.8 | 18.7 | 19.4 |
 | ss, 0.70 V, 0 C | 53.5 | 50.1 | 22.4 | 23.7 |
 | tt, 0.75 V, 27 C | 155.4 | 154.0 | 21.5 | 22.6 |
+
+The same decks take a 100 um bank switch (20 fingers of 5 um, junction areas of the multi-finger layout): its on resistance with the gate at the corner supply and both sides at 0 V, and the capacitance of one side at 403.5 MHz with the gate at 0 V and both sides at the supply, as when the bit is off.
+
+| Corner | Switch on resistance (kohm um) | Switch off capacitance (fF/um) |
+|---|---|---|
+| tt, 0.75 V, 27 C | 5.12 | 0.484 |
+| ss, 0.70 V, 70 C | 13.76 | 0.531 |
+| ss, 0.70 V, 0 C | 17.96 | 0.524 |
+| ff, 0.80 V, 0 C | 2.30 | 0.441 |
 
 The hand model reads the tail headroom 1 to 4 mV low and gm/Id 3 to 6% high. The pair widths that the script asks for at gm/Id of 20 are therefore a lower bound. The coil-only I_crit of that 100 um pair from this model (138 uA at ss, 70 C and 109 uA at ss, 0 C) lies within 3 and 5% of the feasibility probe's 141 and 114 uA.
