@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT PYTHON_EXE
 
 LIBRARY := $(wildcard lib/bayquench/*.tcl)
-PRIMITIVES := ccpair_small ccpair_medium ccpair_large
+PRIMITIVES := ccpair_small ccpair_medium ccpair_large capbank_small capbank_medium capbank_large
 PRIMITIVE_GDS := $(PRIMITIVES:%=build/gds/%.gds)
 PRIMITIVE_SPICE := $(PRIMITIVES:%=build/spice/%.spice)
 CONFIGS := primitives sro_core
@@ -38,7 +38,8 @@ build/gds/sro_core.gds: layout/sro_core.tcl layout/sizes.tcl $(LIBRARY)
 $(PRIMITIVE_SPICE) &: layout/netlists.tcl layout/sizes.tcl lib/bayquench/netlist.tcl
 	tclsh layout/netlists.tcl
 
-build/xschem/sro_core.spice: xschem/sro_core.sch xschem/sro_core.sym xschem/xschemrc xschem/netlist.tcl
+build/xschem/sro_core.spice: xschem/sro_core.sch $(wildcard xschem/*.sym) xschem/xschemrc xschem/netlist.tcl \
+		build/spice/capbank_large.spice
 	tclsh xschem/netlist.tcl xschem/sro_core.sch build/xschem
 
 # TESTS AND SIGN-OFF

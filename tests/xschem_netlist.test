@@ -40,7 +40,8 @@ case block_header {
     lassign [netlist [file join $root xschem sro_core.sch] $work/block] code output
     expect {$code == 0} "exit $code: $output"
     set text [read_text $work/block/sro_core.spice]
-    expect {[regexp -line {^\.subckt sro_core VDD VSS TANKP TANKN VG$} $text]} "header: $text"
+    set bank_ports "BANK\\\[6\\\] BANK\\\[5\\\] BANK\\\[4\\\] BANK\\\[3\\\] BANK\\\[2\\\] BANK\\\[1\\\] BANK\\\[0\\\]"
+    expect {[regexp -line "^\\.subckt sro_core VDD VSS TANKP TANKN VG $bank_ports\$" $text]} "header: $text"
     expect {[regexp -line {^\.ends$} $text]}
     expect {[glob -nocomplain -directory $work/block .netlist-*] eq ""} "scratch folder left behind"
 }
@@ -64,6 +65,26 @@ case block_devices {
     expect {[regexp -line "^XM3 TAIL VG VSS VSS sky130_fd_pr__nfet_01v8_lvt $tail" $text]} "tail is not $tail"
     expect {[regexp -line "^XC1 TANKP TANKN sky130_fd_pr__cap_mim_m3_1 $tank\$" $text]} "C1 is not $tank"
     expect {[regexp -line "^XC2 TANKN TANKP sky130_fd_pr__cap_mim_m3_1 $tank\$" $text]} "C2 is not $tank"
+    expect {[regexp -line {^x1 TANKP TANKN VDD VSS BANK\[0\] BANK\[1\] BANK\[2\] BANK\[3\] BANK\[4\] BANK\[5\] BANK\[6\] capbank_large$} $text]} \
+        "bank instance"
+}
+
+# The bank's netlist is inlined from the primitive's own netlist file.
+case bank_subcircuit_inlined {
+    set text [read_text $work/block/sro_core.spice]
+    expect {![regexp -line -nocase {^\s*\.include} $text]} "an .include is left in the netlist"
+    set bank [read_text [file join $root build spice capbank_large.spice]]
+    expect {[string first [string trim $bank] $text] >= 0} "capbank_large.spice is not inlined whole"
+}
+
+case missing_bank_netlist_fails {
+    set schematic [copy_block $work/nobank [list {C {capbank_large.sym}} "C {$work/nobank/capbank_gone.sym}"]]
+    set symbol [read_text [file join $root xschem capbank_large.sym]]
+    write_text $work/nobank/capbank_gone.sym [string map {build/spice/capbank_large.spice build/spice/nosuch.spice} $symbol]
+    lassign [netlist $schematic $work/nobank_out] code output
+    expect {$code != 0} "passed: $output"
+    expect {[string match "*cannot read included netlist build/spice/nosuch.spice*" $output]} $output
+    expect {![file exists $work/nobank_out/sro_core.spice]}
 }
 
 case empty_home {

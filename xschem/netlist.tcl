@@ -5,6 +5,12 @@ proc fail {message} {
     exit 1
 }
 
+proc write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
 proc read_text {path} {
     set handle [open $path]
     set text [read $handle]
@@ -85,6 +91,29 @@ if {![file exists $written]} {
 }
 set text [read_text $written]
 
+# PRIMITIVE SUBCIRCUITS
+# A symbol of a library primitive names its netlist by a project-relative .include, which is
+# inlined here so that LVS and the benches read one self-contained file.
+set project [file dirname [file dirname [file normalize [info script]]]]
+set lines {}
+foreach line [split $text \n] {
+    if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
+        set included [file join $project $path]
+        if {![file readable $included]} {
+            lappend problems "cannot read included netlist $path"
+            continue
+        }
+        set body [read_text $included]
+        if {![regexp -line -nocase {^\.subckt\s} $body]} {
+            lappend problems "included netlist $path has no .subckt"
+        }
+        lappend lines "* $path" [string trimright $body \n]
+    } else {
+        lappend lines $line
+    }
+}
+set text [join $lines \n]
+
 # CHECKS
 foreach line [split $text \n] {
     if {[string match "*IS MISSING*" $line]} {
@@ -109,6 +138,6 @@ if {[llength $problems] > 0} {
     fail "$schematic: [join $problems {; }]"
 }
 
-file rename -force $written $target
+write_text $target $text
 file delete -force $scratch
 puts "netlist: $target"

@@ -8,8 +8,9 @@ E {}
 T {PAIR} 140 -400 0 0 0.4 0.4 {}
 T {TAIL} 140 -20 0 0 0.4 0.4 {}
 T {FIXED TANK} 660 -400 0 0 0.4 0.4 {}
-T {VDD has no load in this cut. The coil's centre tap
-brings the drains to VDD off chip.} -60 -460 0 0 0.25 0.25 {}
+T {The coil's centre tap brings the drains to VDD off chip.
+VDD feeds the bank's logic and bias only.} -60 -460 0 0 0.25 0.25 {}
+T {TUNING BANK} 1100 -400 0 0 0.4 0.4 {}
 N 180 -230 180 -280 {lab=TANKP}
 N 180 -280 180 -340 {lab=TANKP}
 N 180 -280 360 -280 {lab=TANKP}
@@ -81,8 +82,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -200 0 0 {name=C1 model=cap_mim_m3_1 W=27 L=27 MF=2 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 860 -200 0 0 {name=C2 model=cap_mim_m3_1 W=27 L=27 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -200 0 0 {name=C1 model=cap_mim_m3_1 W=20.5 L=20.5 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 -200 0 0 {name=C2 model=cap_mim_m3_1 W=20.5 L=20.5 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -200 0 0 {name=p6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 570 -200 0 1 {name=p7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 180 -140 0 0 {name=p8 sig_type=std_logic lab=TAIL}
@@ -91,3 +92,22 @@ C {devices/lab_pin.sym} 700 -260 0 0 {name=p10 sig_type=std_logic lab=TANKP}
 C {devices/lab_pin.sym} 700 -140 0 0 {name=p11 sig_type=std_logic lab=TANKN}
 C {devices/lab_pin.sym} 860 -260 0 1 {name=p12 sig_type=std_logic lab=TANKN}
 C {devices/lab_pin.sym} 860 -140 0 1 {name=p13 sig_type=std_logic lab=TANKP}
+C {capbank_large.sym} 1200 -200 0 0 {name=x1}
+C {devices/lab_pin.sym} 1300 -240 0 1 {name=p14 sig_type=std_logic lab=TANKP}
+C {devices/lab_pin.sym} 1300 -160 0 1 {name=p15 sig_type=std_logic lab=TANKN}
+C {devices/lab_pin.sym} 1200 -320 3 0 {name=p16 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1200 -80 1 0 {name=p17 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1100 -260 0 0 {name=p18 sig_type=std_logic lab=BANK[0]}
+C {devices/lab_pin.sym} 1100 -240 0 0 {name=p19 sig_type=std_logic lab=BANK[1]}
+C {devices/lab_pin.sym} 1100 -220 0 0 {name=p20 sig_type=std_logic lab=BANK[2]}
+C {devices/lab_pin.sym} 1100 -200 0 0 {name=p21 sig_type=std_logic lab=BANK[3]}
+C {devices/lab_pin.sym} 1100 -180 0 0 {name=p22 sig_type=std_logic lab=BANK[4]}
+C {devices/lab_pin.sym} 1100 -160 0 0 {name=p23 sig_type=std_logic lab=BANK[5]}
+C {devices/lab_pin.sym} 1100 -140 0 0 {name=p24 sig_type=std_logic lab=BANK[6]}
+C {devices/ipin.sym} 980 -300 0 0 {name=p25 lab=BANK[6]}
+C {devices/ipin.sym} 980 -280 0 0 {name=p26 lab=BANK[5]}
+C {devices/ipin.sym} 980 -260 0 0 {name=p27 lab=BANK[4]}
+C {devices/ipin.sym} 980 -240 0 0 {name=p28 lab=BANK[3]}
+C {devices/ipin.sym} 980 -220 0 0 {name=p29 lab=BANK[2]}
+C {devices/ipin.sym} 980 -200 0 0 {name=p30 lab=BANK[1]}
+C {devices/ipin.sym} 980 -180 0 0 {name=p31 lab=BANK[0]}
