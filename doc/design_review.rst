@@ -15,6 +15,8 @@ Everything else in that column is planned, and is named with the part of the wor
 Findings
 --------
 
+Findings 1 to 20 come from the first review of the plan. Findings 21 and 22 were raised later against the same plan, from reading the plan and the specification, and both held.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 8 32 30 26
@@ -124,3 +126,14 @@ Findings
      - **Own checks reading report.json before it is written.** A check run ahead of ``signoff run`` reads a missing or stale report.
      - ``make test`` runs these checks after ``signoff run``.
      - The order of ``make test`` as called by ``.ci/run``, planned with the first check that reads report.json (the nominal I_crit test of the critical-current DAC).
+   * - 21
+     - serious
+     - **Start-up and supply rows saw different active windows.** At ss, 0.70 V, 70 C take a tail ramping from 141 uA to 270 uA over 800 ns. It passes the 243 uA that a 200 mV swing needs near 630 ns, so the startup bench, with QUENCH low for 1.2 us, meets its 1000 ns row. The supply bench quenches at T_on = 450 ns with the tail at 214 uA, so the swing never reaches 200 mV, and both its average (about 80 uA plus bias) and its residual pass. A T_on long enough for the swing (750 ns) averages about 151 uA before any bias branch.
+     - T_on and the RAMP code are committed once, in the bench parameter include, and every transient bench reads them. The supply bench prints ``swing_mv``, the peak swing inside its measured active window, which the locked row ``operating_swing`` holds to 200 mV or more.
+     - The ``operating_swing`` row of the supply bench at the three corners, planned with ramp and start-up. The row stands in ``signoff/pending`` until then.
+   * - 22
+     - serious
+     - **Only the first quench edge was measured.** Every transient bench started from a quenched operating point, where C_G is fully pre-charged. In operation C_G has about 550 ns to recharge. With V_crit = 0.35 V, C_G = 2 C_VG and a V_pre generator of 500 ns time constant, C_G rises from about 0.38 V toward 0.525 V and ends 48 mV short. VG then lands 32 mV low, the tail starts near 45% of I_crit and needs about 110 ns to come within 10%, yet every row passes. A ramp path that does not reset in time is hidden the same way.
+     - Each transient bench runs one full operating period with the ramp on, quenches for 1 us minus T_on and measures from the second edge. The settle bench sets RAMP to 0 during that quench. C_G, V_pre and the ramp path must be back within 1 mV of their quenched state inside the shortest quench.
+     - The settle, startup and supply benches, all judged at the second edge, planned with fast start-up with C_G and with ramp and start-up. The pending rows of ``tail_settle``, ``startup_swing`` and ``supply_average`` name this rule.
+

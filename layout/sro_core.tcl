@@ -6,8 +6,9 @@ source layout/sizes.tcl
 file mkdir build/gds
 drc off
 
-# PAIR
+# PAIR AND BANK
 set pair [bq::ccpair sro_pair $sizes::pair]
+set bank [bq::capbank sro_bank $sizes::bank]
 bq::new_cell sro_core
 tech unlock *
 snap internal
@@ -77,12 +78,12 @@ bq::rect m2 [expr {$vg_x - 0.25}] $vg_bottom [expr {$vg_x + 0.25}] [expr {$pad_b
 bq::rect m1 $tail_ox1 $tail_oy2 [expr {$tail_ox1 + 0.6}] $pair_y1
 
 # TANK CAPACITORS
-# The whole tank current runs in the rails, so they are wide metal 4 doubled in metal 5,
-# with the pins at the middle of the row. The N rail lies on the pair's N bus. The P bus
-# climbs to the P rail in metal 5 left of the row, where the N rail has no metal 5.
-# Each unit reaches its rails with wide bands: the top plate on metal 4, the bottom
-# plate on metal 3 with a via 3 array under the rail. A bottom-plate band stops clear
-# of the pair's N bus, which lies under the N rail too.
+# The bank sits right of the fixed tank, with its N bus on the pair's N bus level. Its own
+# P and N buses, extended left as wide metal 4 doubled in metal 5, are the tank rails, so the
+# bank's current never leaves them. The P bus of the pair climbs to the P rail in metal 5
+# left of the row, where the N rail has no metal 5. Each fixed unit reaches its rails with
+# wide bands: the top plate on metal 4, the bottom plate on metal 3 with a via 3 array under
+# the rail. A bottom-plate band stops clear of the pair's N bus, which lies under the N rail too.
 set rail 8.0
 set band_gap 3.0
 set strap_x1 [expr {$p_x1 - 6.0}]
@@ -101,14 +102,33 @@ foreach role $sizes::tank_pattern {
     set x [expr {[lindex $bbox 2] + $unit_gap}]
 }
 set cap_right [expr {$x - $unit_gap}]
-set rail_right [expr {max($cap_right, $p_x2)}]
 set cap_top [lindex $units 0 1 3]
-set p_rail_y1 [expr {$cap_top + $band_gap}]
-set p_rail_y2 [expr {$p_rail_y1 + $rail}]
+
+# BANK
+set bank_pins [dict get $bank pins]
+lassign [dict get $bank bbox] bank_bx1 bank_by1 bank_bx2 bank_by2
+set bank_dx [expr {max($cap_right, $p_x2) + 6.0 - $bank_bx1}]
+set bank_dy [expr {$n_rail_y1 - [lindex [dict get $bank_pins N] 2]}]
+bq::place_origin sro_bank $bank_dx $bank_dy
+proc bank_pin {name} {
+    global bank_pins bank_dx bank_dy
+    lassign [dict get $bank_pins $name] layer x1 y1 x2 y2
+    return [list $layer [expr {$x1 + $bank_dx}] [expr {$y1 + $bank_dy}] [expr {$x2 + $bank_dx}] [expr {$y2 + $bank_dy}]]
+}
+set bank_left [expr {$bank_bx1 + $bank_dx}]
+lassign [bank_pin P] - bank_p_x1 bank_p_y1 bank_p_x2 bank_p_y2
+lassign [bank_pin N] - bank_n_x1 bank_n_y1 bank_n_x2 bank_n_y2
+
+set p_rail_y2 $bank_p_y2
+set p_rail_y1 [expr {$p_rail_y2 - $rail}]
+if {$p_rail_y1 < $cap_top + $band_gap} { error "sro_core: the bank is too low for the fixed tank row" }
+set rail_right [expr {$bank_left - 1.0}]
 
 bq::rect m4 $n_x1 $n_rail_y1 $rail_right $n_rail_y2
+bq::rect m4 $rail_right $bank_n_y1 [expr {$bank_n_x1 + 2.0}] $bank_n_y2
 bq::rect m5 [expr {$strap_x2 + 2.0}] $n_rail_y1 $rail_right $n_rail_y2
 bq::rect m4 $strap_x1 $p_rail_y1 $rail_right $p_rail_y2
+bq::rect m4 $rail_right $bank_p_y1 [expr {$bank_p_x1 + 2.0}] $bank_p_y2
 bq::rect m5 $strap_x1 $p_rail_y1 $rail_right $p_rail_y2
 foreach {y1 x1} [list $n_rail_y1 [expr {$strap_x2 + 2.0}] $p_rail_y1 $strap_x1] {
     set y2 [expr {$y1 + $rail}]
@@ -143,12 +163,16 @@ bq::rect m5 $strap_x1 $p_y1 $strap_x2 $p_rail_y2
 bq::via via4 [expr {($strap_x1 + $strap_x2) / 2.0}] [expr {($p_y1 + $p_y2) / 2.0 - 0.2}] 3.2 1.18
 
 # PINS
-set middle [expr {($cap_x + $cap_right) / 2.0}]
-bq::pin VDD m2 [expr {$tail_ox2 + 2.0}] [expr {$tail_oy1}] [expr {$tail_ox2 + 5.0}] [expr {$tail_oy1 + 1.0}] 1
+# The tank pins sit where the rails meet the bank, which holds most of the tank capacitance.
+set pin_x [expr {$rail_right - 6.0}]
 bq::pin VSS m1 $tail_ox1 $tail_oy1 [expr {$tail_ox1 + 0.6}] $tail_oy2 2
-bq::pin TANKP m5 [expr {$middle - 2.0}] $p_rail_y1 [expr {$middle + 2.0}] $p_rail_y2 3
-bq::pin TANKN m5 [expr {$middle - 2.0}] $n_rail_y1 [expr {$middle + 2.0}] $n_rail_y2 4
+bq::pin TANKP m5 [expr {$pin_x - 2.0}] $p_rail_y1 [expr {$pin_x + 2.0}] $p_rail_y2 3
+bq::pin TANKN m5 [expr {$pin_x - 2.0}] $n_rail_y1 [expr {$pin_x + 2.0}] $n_rail_y2 4
 bq::pin VG m2 [expr {$vg_x - 0.25}] $vg_bottom [expr {$vg_x + 0.25}] [expr {$vg_bottom + 0.5}] 5
+bq::pin VDD {*}[bank_pin VDD] 1
+for {set bit 6} {$bit >= 0} {incr bit -1} {
+    bq::pin BANK\[$bit\] {*}[bank_pin B$bit] [expr {12 - $bit}]
+}
 
 tech revert
 select top cell
