@@ -1,0 +1,148 @@
+namespace eval tank {
+    variable deck [file join $harness::root benches tank.sp]
+    variable include [file join $harness::root benches calibrate.inc]
+    variable coil_henry 18.5e-9
+    variable coil_ohm 1.56
+    variable target_mhz 403.5
+    variable pi [expr {acos(-1)}]
+    variable ports "VDD VSS TANKP TANKN VG BANK\[6\] BANK\[5\] BANK\[4\] BANK\[3\] BANK\[2\] BANK\[1\] BANK\[0\]"
+    variable scratch ""
+}
+
+# NGSPICE SET-UP
+# The project root goes on the sourcepath, as signoff puts it there, so that the deck's
+# include and the scripts it sources are found from any folder.
+proc tank::setup {name} {
+    variable scratch [harness::scratch $name]
+    set handle [open [file join $scratch .spiceinit] w]
+    puts $handle "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10"
+    puts $handle "setcs sourcepath = ( \$sourcepath '$harness::root' )"
+    close $handle
+    set ::env(SPICE_USERINIT_DIR) $scratch
+}
+
+# The bench diode needs the kit's transistor models. The continuous models load in well under a
+# second, where the whole tt section of the combined library takes about 8 s for each run.
+proc tank::kit_models {{vdd 0.75}} {
+    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+    set folder [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
+    set lines [list ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1" ".param vdd=$vdd"]
+    foreach name {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet models_capacitors} {
+        set path [file join $folder $name.spice]
+        if {![file readable $path]} { error "kit model file $path is missing" }
+        lappend lines ".include $path"
+    }
+    return [join $lines \n]
+}
+
+# STAND-IN CORES
+# The stand-in reads its code from the BANK nets, as the bank will. Its capacitance puts Im(Z) = 0
+# at exactly the given frequency with the bench coil, the coil resistance included.
+proc tank::bank_core {mhz {loss_ohm ""}} {
+    variable ports
+    variable coil_henry
+    variable coil_ohm
+    variable pi
+    regsub -all {\mcode\M} $mhz {v(code)} mhz
+    set lines [list ".subckt sro_core $ports"]
+    lappend lines "bcode code 0 V=\{(v(BANK\[0\]) + 2*v(BANK\[1\]) + 4*v(BANK\[2\]) + 8*v(BANK\[3\]) + 16*v(BANK\[4\]) + 32*v(BANK\[5\]) + 64*v(BANK\[6\])) / v(VDD)\}"
+    lappend lines "ctank TANKP TANKN C=\{$coil_henry / ($coil_ohm**2 + (2*$pi*($mhz)*1e6*$coil_henry)**2)\}"
+    if {$loss_ohm ne ""} { lappend lines "rloss TANKP TANKN $loss_ohm" }
+    lappend lines ".ends"
+    return [join $lines \n]
+}
+
+# Resonances listed for codes 0, 1, 2 and so on; later codes keep the last one.
+proc tank::listed {mhz_list} {
+    set last [expr {[llength $mhz_list] - 1}]
+    set choice [lindex $mhz_list end]
+    for {set index [expr {$last - 1}]} {$index >= 0} {incr index -1} {
+        set choice "code < [expr {$index + 0.5}] ? [lindex $mhz_list $index] : ($choice)"
+    }
+    return $choice
+}
+
+proc tank::fixed_core {farad} {
+    variable ports
+    return ".subckt sro_core $ports\nctank TANKP TANKN $farad\n.ends"
+}
+
+proc tank::exact_cap {mhz} {
+    variable coil_henry
+    variable coil_ohm
+    variable pi
+    set omega [expr {2 * $pi * $mhz * 1e6}]
+    return [expr {$coil_henry / ($coil_ohm ** 2 + ($omega * $coil_henry) ** 2)}]
+}
+
+proc tank::formula_mhz {farad} {
+    variable coil_henry
+    variable pi
+    return [expr {1e-6 / (2 * $pi * sqrt($coil_henry * $farad))}]
+}
+
+# DECKS
+proc tank::text {path} {
+    if {![file readable $path]} { error "no file $path" }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# The bench without its title and its control block: supplies, coil, bias, core and calibration.
+proc tank::circuit {} {
+    variable deck
+    set lines [lrange [split [tank::text $deck] \n] 1 end]
+    set end [lsearch -exact $lines .control]
+    if {$end < 0} { error "the deck has no .control line" }
+    return [join [lrange $lines 0 [expr {$end - 1}]] \n]
+}
+
+# The whole bench, sweeping only the first codes when a count is given.
+proc tank::bench {{codes ""}} {
+    variable deck
+    set body [join [lrange [split [tank::text $deck] \n] 1 end] \n]
+    if {$codes ne "" && [regsub -line {^let codes = 128$} $body "let codes = $codes" body] != 1} {
+        error "the deck has no single 'let codes = 128' line"
+    }
+    return $body
+}
+
+proc tank::run {name core body {vdd 0.75}} {
+    variable scratch
+    set path [file join $scratch $name.sp]
+    set handle [open $path w]
+    puts $handle [join [list "$name deck" [tank::kit_models $vdd] $core $body] \n]
+    close $handle
+    set started [clock milliseconds]
+    lassign [run_command ngspice -b $path] status output
+    set handle [open [file join $scratch $name.log] w]
+    puts $handle $output
+    close $handle
+    return [list $status $output [expr {[clock milliseconds] - $started}]]
+}
+
+# Every named figure must be printed as a number, and an ngspice error voids the run.
+proc tank::figures {output names} {
+    if {[regexp -line -nocase {^\s*error.*$} $output line]} { error "ngspice: $line" }
+    set figures {}
+    foreach {whole name value} [regexp -all -inline -line {^\s*(?:\w+\.)?(\w+) = (\S+)\s*$} $output] {
+        dict set figures $name $value
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} { error "$name is not printed" }
+        if {![string is double -strict [dict get $figures $name]]} { error "$name is not a number" }
+    }
+    return $figures
+}
+
+proc tank::checked_run {name core body names {vdd 0.75}} {
+    lassign [tank::run $name $core $body $vdd] status output
+    if {$status != 0} {
+        set reason [string range $output end-300 end]
+        regexp -line {^.*(?:error|too many|too few).*$} $output reason
+        error "ngspice exit $status: [string trim $reason]"
+    }
+    return [tank::figures $output $names]
+}
