@@ -26,6 +26,19 @@ make test     # unit tests, then signoff run on every configuration, then the pe
 
 Sign-off is the `signoff` command installed on the machine, configured by `signoff/sro_core.toml` and `signoff/primitives.toml`. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of what is not met or not built yet.
 
+## Benches
+
+Every bench includes `benches/calibrate.inc` after its circuit. The include drives the BANK nets from seven sources set by one `bank` parameter, places the differential AC probe across the tank and selects the KLU solver. Its control block runs ahead of the bench's own and leaves the core at the code nearest 403.5 MHz, found by a binary search over the 128 codes at the bench's tail bias.
+
+| Vector | Contents |
+|---|---|
+| `cal_code` | the code nearest 403.5 MHz, also when none lies in the band |
+| `cal_mhz` | its resonance, 0 when no sweep held a crossing |
+| `cal_offset_mhz` | distance of `cal_mhz` from 403.5 MHz |
+| `cal_table` | resonance of every code the search measured, -1 for the others |
+
+A bench moves to another code by setting `bank_code` and sourcing `benches/bank.ngs`. It measures the resonance at the present code by setting `res_guess` (in Hz, 0 for the wide sweep) and sourcing `benches/resonance.ngs`, which leaves `res_mhz` and the tank conductance `res_g` (in S). The scripts are found through ngspice's sourcepath, which signoff sets to the project root, and the tests set it the same way. Note that the codes are stepped with `alter`, so a core must read its code from the BANK nets, and the `bank` parameter only follows at the next reset.
+
 ## Tools
 
 | Tool | Used for |
@@ -49,7 +62,7 @@ The kit is sky130A under `PDK_ROOT` (default `/opt/pdk`).
 | layout | one script per cell, and `sizes.tcl`, the only place where sizes are set |
 | xschem | schematic and symbol of `sro_core`, the project's xschemrc, the netlist wrapper |
 | sizing | hand-sizing script |
-| benches | ngspice testbenches |
+| benches | ngspice testbenches, the calibration include and its scripts |
 | signoff | configurations, locked limits, pending list |
 | tests | runner, cases, fixtures, fault patches |
 | doc | design notes and the design review table |
