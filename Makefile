@@ -42,8 +42,15 @@ build/xschem/sro_core.spice: xschem/sro_core.sch $(wildcard xschem/*.sym) xschem
 		build/spice/capbank_large.spice
 	tclsh xschem/netlist.tcl xschem/sro_core.sch build/xschem
 
+# EXTRACTED CORE
+# The unit tests compare the tank bench with the extracted netlist, so it is written before them.
+build/extracted/sro_core.spice: build/gds/sro_core.gds build/xschem/sro_core.spice signoff/sro_core.toml
+	@mkdir -p build/log
+	signoff extract signoff/sro_core.toml sro_core >build/log/extract-sro_core.txt 2>&1 || { tail -20 build/log/extract-sro_core.txt; exit 1; }
+	@test -s $@ || { echo "no $@"; exit 1; }
+
 # TESTS AND SIGN-OFF
-test: all
+test: all build/extracted/sro_core.spice
 	@status=0; $(MAKE) --no-print-directory unit || status=1; \
 	for config in $(CONFIGS); do $(MAKE) --no-print-directory signoff-$$config || status=1; done; \
 	exit $$status
