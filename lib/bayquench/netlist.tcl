@@ -35,3 +35,50 @@ proc bq::ccpair_netlist {name params} {
     lappend lines ".ends $name"
     return "[join $lines \n]\n"
 }
+
+# SWITCHED MIM BANK
+proc bq::capbank_check {params} {
+    foreach key {unit bits finger fingers bias} {
+        if {![dict exists $params $key]} { error "bq::capbank: missing size parameter $key" }
+        if {![string is double -strict [dict get $params $key]]} {
+            error "bq::capbank: $key is not a number: [dict get $params $key]"
+        }
+    }
+    dict with params {
+        if {$unit < 2.0 || $unit > 30.0} { error "bq::capbank: unit = $unit um is outside the cap_mim_m3_1 range of 2 to 30 um" }
+        if {$bits != int($bits) || $bits < 1 || $bits > 8} { error "bq::capbank: bits = $bits must be a whole number from 1 to 8" }
+        if {$finger < 1.0 || $finger > 10.0} { error "bq::capbank: finger = $finger um is outside 1 to 10 um (two metal 2 tracks per switch)" }
+        if {$fingers != int($fingers) || $fingers < 1 || $fingers > 64} { error "bq::capbank: fingers = $fingers must be a whole number from 1 to 64" }
+        if {$bias < 10.0 || $bias > 2000.0} { error "bq::capbank: bias = $bias um is outside 10 to 2000 um" }
+    }
+    return $params
+}
+
+proc bq::capbank_netlist {name params} {
+    set params [bq::capbank_check $params]
+    dict with params {}
+    set bits [expr {int($bits)}]
+    set fingers [expr {int($fingers)}]
+    set cap sky130_fd_pr__cap_mim_m3_1
+    set switch sky130_fd_pr__nfet_01v8_lvt
+    set resistor sky130_fd_pr__res_xhigh_po_0p35
+    set ports [list P N VDD VSS]
+    for {set b 0} {$b < $bits} {incr b} { lappend ports B$b }
+    set lines [list ".subckt $name [join $ports]"]
+    set side [bq::spice_number $unit]
+    for {set b 0} {$b < $bits} {incr b} {
+        set units [expr {1 << $b}]
+        set width [bq::spice_number [expr {$finger * $fingers * $units}]]
+        lappend lines "XCP$b P BP$b $cap W=$side L=$side m=$units"
+        lappend lines "XCN$b N BN$b $cap W=$side L=$side m=$units"
+        lappend lines "XS$b BP$b G$b BN$b VSS $switch L=0.15 W=$width nf=[expr {$fingers * $units}]"
+        lappend lines "XRP$b BP$b D$b VSS $resistor L=[bq::spice_number $bias] mult=1"
+        lappend lines "XRN$b BN$b D$b VSS $resistor L=[bq::spice_number $bias] mult=1"
+        lappend lines "XI${b}N D$b B$b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1"
+        lappend lines "XI${b}P D$b B$b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1"
+        lappend lines "XG${b}N G$b D$b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1"
+        lappend lines "XG${b}P G$b D$b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1"
+    }
+    lappend lines ".ends $name"
+    return "[join $lines \n]\n"
+}
