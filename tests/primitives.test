@@ -88,6 +88,75 @@ case ccpair_draw_rejects_bad_size {
     expect {[string match "*SCRIPT ERROR*nf = 3 must be even*" $output]} "magic: [string range $output end-400 end]"
 }
 
+# BANK NETLIST
+case capbank_netlist_devices {
+    set text [bq::capbank_netlist bank_test {unit 4 bits 2 finger 2 fingers 4 bias 40}]
+    expect {[regexp -line {^\.subckt bank_test P N VDD VSS B0 B1$} $text]} "subckt line: $text"
+    expect {[regexp -line {^XCP1 P BP1 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 m=2$} $text]} "P array of bit 1: $text"
+    expect {[regexp -line {^XCN1 N BN1 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 m=2$} $text]} "N array of bit 1: $text"
+    expect {[regexp -line {^XS1 BP1 G1 BN1 VSS sky130_fd_pr__nfet_01v8_lvt L=0\.15 W=16 nf=8$} $text]} "switch of bit 1: $text"
+    expect {[regexp -line {^XRP0 BP0 D0 VSS sky130_fd_pr__res_xhigh_po_0p35 L=40 mult=1$} $text]} "RP of bit 0: $text"
+    expect {[regexp -line {^XRN0 BN0 D0 VSS sky130_fd_pr__res_xhigh_po_0p35 L=40 mult=1$} $text]} "RN of bit 0: $text"
+    expect {[regexp -line {^XI0P D0 B0 VDD VDD sky130_fd_pr__pfet_01v8 } $text]} "first inverter of bit 0: $text"
+    expect {[regexp -line {^XG0N G0 D0 VSS VSS sky130_fd_pr__nfet_01v8 } $text]} "second inverter of bit 0: $text"
+    expect {[llength [regexp -all -inline -line {^X} $text]] == 18} "device count: $text"
+    expect {[regexp -line {^\.ends bank_test$} $text]}
+}
+
+case capbank_at_limits {
+    bq::capbank_netlist bank_test {unit 2 bits 1 finger 1 fingers 1 bias 10}
+    bq::capbank_netlist bank_test {unit 30 bits 8 finger 10 fingers 64 bias 2000}
+}
+
+foreach {label params pattern} {
+    unit_low      {unit 1.995 bits 2 finger 2 fingers 4 bias 40}  "*unit = 1.995 um is outside*"
+    unit_high     {unit 30.005 bits 2 finger 2 fingers 4 bias 40} "*unit = 30.005 um is outside*"
+    bits_low      {unit 4 bits 0 finger 2 fingers 4 bias 40}      "*bits = 0 must be*"
+    bits_high     {unit 4 bits 9 finger 2 fingers 4 bias 40}      "*bits = 9 must be*"
+    bits_fraction {unit 4 bits 2.5 finger 2 fingers 4 bias 40}    "*bits = 2.5 must be*"
+    finger_low    {unit 4 bits 2 finger 0.995 fingers 4 bias 40}  "*finger = 0.995 um is outside*"
+    finger_high   {unit 4 bits 2 finger 10.005 fingers 4 bias 40} "*finger = 10.005 um is outside*"
+    fingers_low   {unit 4 bits 2 finger 2 fingers 0 bias 40}      "*fingers = 0 must be*"
+    fingers_high  {unit 4 bits 2 finger 2 fingers 65 bias 40}     "*fingers = 65 must be*"
+    bias_low      {unit 4 bits 2 finger 2 fingers 4 bias 9.995}   "*bias = 9.995 um is outside*"
+    bias_high     {unit 4 bits 2 finger 2 fingers 4 bias 2000.5}  "*bias = 2000.5 um is outside*"
+} {
+    case capbank_${label}_past_limit [list expect_error [list bq::capbank_netlist bank_test $params] $pattern]
+}
+
+case capbank_missing_parameter {
+    expect_error { bq::capbank_netlist bank_test {unit 4 bits 2 finger 2 fingers 4} } "*missing size parameter bias*"
+}
+
+case capbank_garbled_parameter {
+    expect_error { bq::capbank_netlist bank_test {unit 4um bits 2 finger 2 fingers 4 bias 40} } "*unit is not a number*"
+}
+
+# The smallest bank is drawn in a scratch folder and its GDS read back for every port label.
+case capbank_draws_pins {
+    set gds [file join $work capbank_test.gds]
+    set script "set result \[bq::capbank capbank_test {unit 4 bits 2 finger 2 fingers 4 bias 40}\]
+        puts \"PINS \[dict keys \[dict get \$result pins\]\]\"
+        load capbank_test; gds write [list $gds]"
+    lassign [magic_run $script] code output
+    expect {$code == 0 && ![string match "*SCRIPT ERROR*" $output]} "magic: [string range $output end-400 end]"
+    expect {[regexp {PINS ([^\n]*)} $output -> returned]} "no pin list: [string range $output end-400 end]"
+    expect {[lsort $returned] eq "B0 B1 N P VDD VSS"} "returned pins: $returned"
+    lassign [run_command $::env(PYTHON_EXE) -c "
+import klayout.db as db, sys
+layout = db.Layout(); layout.read(sys.argv\[1\])
+top = layout.cell('capbank_test')
+names = {}
+for index in layout.layer_indexes():
+    info = layout.get_info(index)
+    for shape in top.shapes(index).each():
+        if shape.is_text(): names\[shape.text_string\] = info.layer
+print(' '.join(name + ':' + str(names\[name\]) for name in sorted(names)))
+" $gds] code labels
+    expect {$code == 0} "klayout: $labels"
+    expect {$labels eq "B0:69 B1:69 N:71 P:71 VDD:68 VSS:68"} "labels: $labels"
+}
+
 # GENERATOR GEOMETRY
 # bq::mos_geometry infers contact columns and gate pads from the generated cell's size.
 # The drawn metal 1 of the kit's cell is read back here and must sit where it says.
