@@ -107,7 +107,7 @@ set cap_top [lindex $units 0 1 3]
 # BANK
 set bank_pins [dict get $bank pins]
 lassign [dict get $bank bbox] bank_bx1 bank_by1 bank_bx2 bank_by2
-set bank_dx [expr {max($cap_right, $p_x2) + 6.0 - $bank_bx1}]
+set bank_dx [expr {$cap_right + 6.0 - $bank_bx1}]
 set bank_dy [expr {$n_rail_y1 - [lindex [dict get $bank_pins N] 2]}]
 bq::place_origin sro_bank $bank_dx $bank_dy
 proc bank_pin {name} {
