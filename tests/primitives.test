@@ -94,7 +94,8 @@ case capbank_netlist_devices {
     expect {[regexp -line {^\.subckt bank_test P N VDD VSS B0 B1$} $text]} "subckt line: $text"
     expect {[regexp -line {^XCP1 P BP1 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 m=2$} $text]} "P array of bit 1: $text"
     expect {[regexp -line {^XCN1 N BN1 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 m=2$} $text]} "N array of bit 1: $text"
-    expect {[regexp -line {^XS1 BP1 G1 BN1 VSS sky130_fd_pr__nfet_01v8_lvt L=0\.15 W=16 nf=8$} $text]} "switch of bit 1: $text"
+    expect {[regexp -line {^XS1 BP1 G1 BN1 VSS sky130_fd_pr__nfet_01v8_lvt L=0\.15 W=16 nf=8 ad=2\.32 as=2\.9 pd=18\.32 ps=22\.9$} $text]} \
+        "switch of bit 1: $text"
     expect {[regexp -line {^XRP0 BP0 D0 VSS sky130_fd_pr__res_xhigh_po_0p35 L=40 mult=1$} $text]} "RP of bit 0: $text"
     expect {[regexp -line {^XRN0 BN0 D0 VSS sky130_fd_pr__res_xhigh_po_0p35 L=40 mult=1$} $text]} "RN of bit 0: $text"
     expect {[regexp -line {^XI0P D0 B0 VDD VDD sky130_fd_pr__pfet_01v8 } $text]} "first inverter of bit 0: $text"

@@ -8,6 +8,19 @@ proc bq::spice_number {value} {
     return [string trimright [string trimright [format %.4f $value] 0] .]
 }
 
+# Drain and source areas and perimeters of a multi-finger device whose inner diffusions are
+# shared, as the kit's generator draws it with 0.29 um contact columns. The bank's off-state
+# capacitance is mostly these junctions, so the schematic must carry them.
+proc bq::junctions {finger count} {
+    set column 0.29
+    set drains [expr {($count + 1) / 2}]
+    set sources [expr {($count + 2) / 2}]
+    set values [list \
+        ad [expr {$drains * $finger * $column}] as [expr {$sources * $finger * $column}] \
+        pd [expr {2 * $drains * ($finger + $column)}] ps [expr {2 * $sources * ($finger + $column)}]]
+    return [join [lmap {name value} $values { string cat $name = [bq::spice_number $value] }]]
+}
+
 proc bq::ccpair_check {params} {
     foreach key {w l nf units} {
         if {![dict exists $params $key]} { error "bq::ccpair: missing size parameter $key" }
@@ -71,7 +84,8 @@ proc bq::capbank_netlist {name params} {
         set width [bq::spice_number [expr {$finger * $fingers * $units}]]
         lappend lines "XCP$b P BP$b $cap W=$side L=$side m=$units"
         lappend lines "XCN$b N BN$b $cap W=$side L=$side m=$units"
-        lappend lines "XS$b BP$b G$b BN$b VSS $switch L=0.15 W=$width nf=[expr {$fingers * $units}]"
+        set count [expr {$fingers * $units}]
+        lappend lines "XS$b BP$b G$b BN$b VSS $switch L=0.15 W=$width nf=$count [bq::junctions $finger $count]"
         lappend lines "XRP$b BP$b D$b VSS $resistor L=[bq::spice_number $bias] mult=1"
         lappend lines "XRN$b BN$b D$b VSS $resistor L=[bq::spice_number $bias] mult=1"
         lappend lines "XI${b}N D$b B$b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1"
