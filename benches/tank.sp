@@ -28,40 +28,19 @@ xdut VDD VSS TANKP TANKN VG BANK6 BANK5 BANK4 BANK3 BANK2 BANK1 BANK0 sro_core
 set num_threads=1
 
 * FIGURES
-let codes = 128
-let code = 0
-let best_offset_mhz = 1e3
-let best_code = 0
+* The row is the measured distance of the nearest code. The range and the steps are read from the
+* resonances that the calibration adds up bit by bit, and the all-on code is measured once to show
+* how far that sum strays.
+setplot const
 let f_min_mhz = 1e6
 let f_max_mhz = 0
 let max_step_mhz = 0
-let previous_mhz = 0
-let g_best_us = 0
 let missed = 0
-
-op
-let i_tail_ua = i(vtap) * 1e6
-print i_tail_ua
-setplot const
-
-* EVERY CODE
-* Each code is swept just below the resonance of the code before it. The resonance routine falls
-* back to the wide sweep when that window holds no crossing.
-while code < codes
-  let bank_code = code
-  source benches/bank.ngs
-  let res_guess = previous_mhz * 1e6
-  source benches/resonance.ngs
-  let f_mhz = res_mhz
+let index = 0
+while index < cal_codes
+  let f_mhz = cal_predicted[index]
   if f_mhz = 0
     let missed = missed + 1
-  end
-
-  let offset = abs(f_mhz - cal_target_mhz)
-  if offset < best_offset_mhz
-    let best_offset_mhz = offset
-    let best_code = code
-    let g_best_us = res_g * 1e6
   end
   if f_mhz < f_min_mhz
     let f_min_mhz = f_mhz
@@ -69,24 +48,30 @@ while code < codes
   if f_mhz > f_max_mhz
     let f_max_mhz = f_mhz
   end
-  if code > 0
-    let step = abs(f_mhz - previous_mhz)
+  if index > 0
+    let step = abs(f_mhz - cal_predicted[index - 1])
     if step > max_step_mhz
       let max_step_mhz = step
     end
   end
-  let previous_mhz = f_mhz
-  let code = code + 1
+  let index = index + 1
 end
 
+let bank_code = cal_codes - 1
+source benches/bank.ngs
+let res_guess = cal_predicted[cal_codes - 1] * 1e6
+source benches/resonance.ngs
+let sum_error_khz = abs(res_mhz - cal_predicted[cal_codes - 1]) * 1e3
+
 * A code without a crossing may hide the nearest one, so the row then reads the whole 403.5 MHz.
+let best_offset_mhz = cal_offset_mhz
 if missed > 0
   let best_offset_mhz = cal_target_mhz
 end
 
-let code = best_code
-let g_tank_us = g_best_us
-print best_offset_mhz f_min_mhz f_max_mhz max_step_mhz code g_tank_us
+let code = cal_code
+let g_tank_us = cal_g * 1e6
+print best_offset_mhz f_min_mhz f_max_mhz max_step_mhz code g_tank_us sum_error_khz
 .endc
 
 .end

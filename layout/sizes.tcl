@@ -4,9 +4,9 @@
 namespace eval sizes {
     variable pair {w 4 l 0.15 nf 76 units 2}
     variable tail {w 10 l 0.35 nf 48}
-    variable tank_unit {w 20.5 l 20.5}
+    variable tank_unit {w 19 l 19}
     variable tank_pattern {X Y Y X}          ;# X: top plate on TANKP, Y: top plate on TANKN
-    variable bank {unit 7 bits 7 finger 5 fingers 19 bias 240}
+    variable bank {unit 7.2 bits 7 finger 5 fingers 19 bias 240}
 
     variable primitives [list \
         ccpair_small  {w 2 l 0.15 nf 2 units 2} \

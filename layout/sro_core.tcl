@@ -125,7 +125,8 @@ if {$p_rail_y1 < $cap_top + $band_gap} { error "sro_core: the bank is too low fo
 set rail_right [expr {$bank_left - 1.0}]
 
 # bank ring down to the pair's ring, clear of the rails' metal 4 and the stripes' metal 3
-bq::rect m1 $bank_left [expr {$pair_y2 - 0.6}] [expr {$bank_left + 0.6}] [expr {$bank_n_y2 + 0.6}]
+lassign [bank_pin VSS] - bank_vss_x1 bank_vss_y1 bank_vss_x2
+bq::rect m1 $bank_vss_x1 [expr {$pair_y2 - 0.6}] $bank_vss_x2 [expr {$bank_vss_y1 + 0.6}]
 
 bq::rect m4 $n_x1 $n_rail_y1 $rail_right $n_rail_y2
 bq::rect m4 $rail_right $bank_n_y1 [expr {$bank_n_x1 + 2.0}] $bank_n_y2

@@ -25,13 +25,13 @@ namespace eval sizing {
         bank_loss_fraction      0.10
         bias_resistor_mohm      1.0
         bank_bits               7
-        bank_unit_um            6.5
+        bank_unit_um            7.2
         switch_width_um         95
         mim_window_low          0.80
         mim_window_high         1.20
         wiring_pf               0.10
         pair_ff_per_um          1.1
-        extraction_extra_pf     0.6
+        extraction_extra_pf     1.5
 
         fixed_unit_um           27
         fixed_units             4

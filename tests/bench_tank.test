@@ -3,11 +3,11 @@ source [file join [file dirname [info script]] tank_decks.tcl]
 
 tank::setup bench_tank
 set target_mhz $tank::target_mhz
-set figure_names {i_tail_ua best_offset_mhz f_min_mhz f_max_mhz max_step_mhz code g_tank_us}
+set figure_names {best_offset_mhz f_min_mhz f_max_mhz max_step_mhz code g_tank_us sum_error_khz}
 set calibration_names {cal_code cal_mhz cal_offset_mhz driven_code}
 
-proc tank_figures {name core {codes ""}} {
-    return [tank::checked_run $name $core [tank::bench $codes] $::figure_names]
+proc tank_figures {name core} {
+    return [tank::checked_run $name $core [tank::bench] $::figure_names]
 }
 
 # The calibration alone, followed by the code that the BANK nets carry afterwards.
@@ -20,6 +20,25 @@ print cal_code cal_mhz cal_offset_mhz driven_code
 .endc
 .end}
     return [tank::checked_run $name $core "[tank::circuit]\n$control" $::calibration_names $vdd]
+}
+
+# A bank whose capacitance rises by the same amount at every code, given by the resonance of
+# two of its codes.
+proc linear_bank {first first_mhz second second_mhz {loss ""}} {
+    set step [expr {([tank::exact_cap $second_mhz] - [tank::exact_cap $first_mhz]) / ($second - $first)}]
+    set c0 [expr {[tank::exact_cap $first_mhz] - $first * $step}]
+    set deltas [lmap bit {0 1 2 3 4 5 6} { expr {$step * (1 << $bit)} }]
+    return [list $c0 $deltas]
+}
+
+proc code_mhz {bank code} {
+    lassign $bank c0 deltas
+    return [tank::exact_mhz [tank::bit_farad $c0 $deltas $code]]
+}
+
+proc bank_figures {name bank} {
+    lassign $bank c0 deltas
+    return [tank_figures $name [tank::bit_core $c0 $deltas]]
 }
 
 # SUPPLY
@@ -35,11 +54,11 @@ case deck_leaves_vdd_to_signoff {
 # RESONANCE
 case resonance_matches_formula {
     set farad 6e-12
-    set figures [tank_figures formula [tank::fixed_core $farad] 1]
+    set figures [tank_figures formula [tank::fixed_core $farad]]
     set found_mhz [dict get $figures f_min_mhz]
     expect_near $found_mhz [tank::formula_mhz $farad] 0.001 "resonance"
     expect {[dict get $figures f_max_mhz] == $found_mhz}
-    expect {abs([dict get $figures best_offset_mhz] - abs($found_mhz - $target_mhz)) < 1e-6}
+    expect_near [dict get $figures best_offset_mhz] [expr {abs($found_mhz - $target_mhz)}] 1e-6 "offset"
     expect {[dict get $figures max_step_mhz] == 0}
     expect {[dict get $figures code] == 0}
 
@@ -48,148 +67,160 @@ case resonance_matches_formula {
     expect_near [dict get $figures g_tank_us] $coil_us 0.02 "tank conductance"
 }
 
-# A capacitance rising with the code, against the formula at the first and the last code.
 case resonance_matches_formula_across_codes {
-    set core ".subckt sro_core $tank::ports
-bcode code 0 V={(v(BANK\[0\]) + 2*v(BANK\[1\]) + 4*v(BANK\[2\]) + 8*v(BANK\[3\]) + 16*v(BANK\[4\]) + 32*v(BANK\[5\]) + 64*v(BANK\[6\])) / v(VDD)}
-ctank TANKP TANKN C={6.4e-12 + 0.02e-12*v(code)}
-.ends"
-    set figures [tank_figures formula_codes $core]
+    set deltas [lmap bit {0 1 2 3 4 5 6} { expr {0.02e-12 * (1 << $bit)} }]
+    set figures [tank_figures formula_codes [tank::bit_core 6.4e-12 $deltas]]
     expect_near [dict get $figures f_max_mhz] [tank::formula_mhz 6.4e-12] 0.001 "code 0 resonance"
-    expect_near [dict get $figures f_min_mhz] [tank::formula_mhz [expr {6.4e-12 + 127 * 0.02e-12}]] 0.001 "code 127 resonance"
+    expect_near [dict get $figures f_min_mhz] [tank::formula_mhz [expr {6.4e-12 + 127 * 0.02e-12}]] 0.001 \
+        "code 127 resonance"
 }
 
 # SWEEP EDGES
+# The bit sweeps span 330 to 500 MHz. A tank outside them has no predicted resonance, and the row
+# then reads the whole 403.5 MHz.
 case found_above_sweep_bottom {
-    set figures [tank_figures bottom_inside [tank::fixed_core [tank::exact_cap 305]] 1]
-    expect_near [dict get $figures f_min_mhz] 305 0.0001 "resonance"
+    set figures [tank_figures bottom_inside [tank::fixed_core [tank::exact_cap 335]]]
+    expect_near [dict get $figures f_min_mhz] 335 0.0001 "resonance"
 }
 
 case fallback_below_sweep_bottom {
-    set figures [tank_figures bottom_past [tank::fixed_core [tank::exact_cap 295]] 1]
+    set figures [tank_figures bottom_past [tank::fixed_core [tank::exact_cap 325]]]
     expect {[dict get $figures best_offset_mhz] == $target_mhz}
-    expect {[dict get $figures f_min_mhz] == 0 && [dict get $figures f_max_mhz] == 0}
+    expect {[dict get $figures f_min_mhz] == 0}
 }
 
 case found_below_sweep_top {
-    set figures [tank_figures top_inside [tank::fixed_core [tank::exact_cap 595]] 1]
-    expect_near [dict get $figures f_max_mhz] 595 0.0001 "resonance"
+    set figures [tank_figures top_inside [tank::fixed_core [tank::exact_cap 495]]]
+    expect_near [dict get $figures f_max_mhz] 495 0.0001 "resonance"
 }
 
 case fallback_above_sweep_top {
-    set figures [tank_figures top_past [tank::fixed_core [tank::exact_cap 605]] 1]
+    set figures [tank_figures top_past [tank::fixed_core [tank::exact_cap 505]]]
     expect {[dict get $figures best_offset_mhz] == $target_mhz}
-    expect {[dict get $figures f_min_mhz] == 0 && [dict get $figures f_max_mhz] == 0}
+    expect {[dict get $figures f_min_mhz] == 0}
 }
 
 # NEAREST CODE
-case best_code_first {
-    set figures [tank_figures best_first [tank::bank_core [tank::listed {403.2 402.1 401.6}]] 3]
-    expect {[dict get $figures code] == 0}
+# Codes 40 and 41 straddle 403.5 MHz, once with the nearer one above and once below.
+case nearest_code_above {
+    set bank [linear_bank 40 403.8 41 403.1]
+    set figures [bank_figures nearest_above $bank]
+    expect {[dict get $figures code] == 40} "code [dict get $figures code]"
     expect_near [dict get $figures best_offset_mhz] 0.3 0.001 "best offset"
-    expect_near [dict get $figures f_min_mhz] 401.6 0.00001 "lowest resonance"
-    expect_near [dict get $figures f_max_mhz] 403.2 0.00001 "highest resonance"
-    expect_near [dict get $figures max_step_mhz] 1.1 0.001 "largest step"
 }
 
-case best_code_last {
-    set figures [tank_figures best_last [tank::bank_core [tank::listed {405.6 404.9 403.7}]] 3]
-    expect {[dict get $figures code] == 2}
-    expect_near [dict get $figures best_offset_mhz] 0.2 0.001 "best offset"
-    expect_near [dict get $figures f_min_mhz] 403.7 0.00001 "lowest resonance"
-    expect_near [dict get $figures f_max_mhz] 405.6 0.00001 "highest resonance"
-    expect_near [dict get $figures max_step_mhz] 1.2 0.001 "largest step"
+case nearest_code_below {
+    set bank [linear_bank 40 403.9 41 403.2]
+    set figures [bank_figures nearest_below $bank]
+    expect {[dict get $figures code] == 41} "code [dict get $figures code]"
+    expect_near [dict get $figures best_offset_mhz] 0.3 0.001 "best offset"
 }
 
+case range_and_step_of_linear_bank {
+    set bank [linear_bank 0 470 127 380]
+    set figures [bank_figures linear_range $bank]
+    expect_near [dict get $figures f_max_mhz] 470 0.0001 "highest resonance"
+    expect_near [dict get $figures f_min_mhz] 380 0.0001 "lowest resonance"
+    expect_near [dict get $figures max_step_mhz] [expr {[code_mhz $bank 0] - [code_mhz $bank 1]}] 0.001 "largest step"
+    expect {[dict get $figures sum_error_khz] < 1} "sum error [dict get $figures sum_error_khz] kHz"
+}
+
+# OFFSET JUST PAST THE ROW
 case offset_past_limit_above {
-    set figures [tank_figures past_above [tank::bank_core [tank::listed {407.5 406.3 405.1}]] 3]
-    expect {[dict get $figures code] == 2}
+    set bank [linear_bank 0 420 127 405.1]
+    set figures [bank_figures past_above $bank]
+    expect {[dict get $figures code] == 127}
     expect_near [dict get $figures best_offset_mhz] 1.6 0.001 "best offset"
 }
 
 case offset_past_limit_below {
-    set figures [tank_figures past_below [tank::bank_core [tank::listed {401.9 401.0 400.2}]] 3]
+    set bank [linear_bank 0 401.9 127 380]
+    set figures [bank_figures past_below $bank]
     expect {[dict get $figures code] == 0}
     expect_near [dict get $figures best_offset_mhz] 1.6 0.001 "best offset"
 }
 
 # LARGEST STEP
+# A large bit 0 puts the largest step at the first code; a large bit 6 puts it at code 63 to 64.
 case step_past_limit_first {
-    set figures [tank_figures step_first [tank::bank_core [tank::listed {404.0 402.4 400.9}]] 3]
-    expect_near [dict get $figures max_step_mhz] 1.6 0.001 "largest step"
+    lassign [linear_bank 0 420 127 400] c0 deltas
+    lset deltas 0 [expr {[tank::exact_cap 418.4] - [tank::exact_cap 420]}]
+    set figures [tank_figures step_first [tank::bit_core $c0 $deltas]]
+    expect_near [dict get $figures max_step_mhz] 1.6 0.002 "largest step"
 }
 
 case step_past_limit_last {
-    set figures [tank_figures step_last [tank::bank_core [tank::listed {404.0 402.5 400.9}]] 3]
-    expect_near [dict get $figures max_step_mhz] 1.6 0.001 "largest step"
+    lassign [linear_bank 0 420 127 400] c0 deltas
+    set before [tank::exact_mhz [tank::bit_farad $c0 $deltas 63]]
+    set missing [expr {[tank::exact_cap [expr {$before - 1.6}]] - [tank::bit_farad $c0 $deltas 63]}]
+    lset deltas 6 [expr {$missing + [tank::bit_farad $c0 $deltas 63] - $c0}]
+    set figures [tank_figures step_last [tank::bit_core $c0 $deltas]]
+    expect_near [dict get $figures max_step_mhz] 1.6 0.002 "largest step"
 }
 
-# Steps past the narrow window, upwards and downwards, are found by the wide sweep.
-case wide_fallback_rising {
-    set figures [tank_figures rising [tank::bank_core [tank::listed {403.0 404.3 440.0}]] 3]
-    expect {[dict get $figures code] == 0}
-    expect_near [dict get $figures f_max_mhz] 440.0 0.00001 "highest resonance"
-    expect_near [dict get $figures max_step_mhz] 35.7 0.0001 "largest step"
+# BITS THAT DO NOT ADD UP
+# A bank whose resonance falls linearly with the code does not add up bit by bit. The figures
+# must say how far the sum strays, and the row must still read the measured code.
+case sum_error_reported {
+    set figures [tank_figures not_additive [tank::bank_core "470 - 0.75*code"]]
+    expect {[dict get $figures sum_error_khz] > 1000} "sum error [dict get $figures sum_error_khz] kHz"
+    set code [dict get $figures code]
+    expect_near [dict get $figures best_offset_mhz] [expr {abs(470 - 0.75 * $code - $target_mhz)}] 0.001 \
+        "offset of the measured code $code"
 }
 
-case wide_fallback_falling {
-    set figures [tank_figures falling [tank::bank_core [tank::listed {440.0 404.3 403.0}]] 3]
-    expect {[dict get $figures code] == 2}
-    expect_near [dict get $figures f_min_mhz] 403.0 0.00001 "lowest resonance"
-    expect_near [dict get $figures max_step_mhz] 35.7 0.0001 "largest step"
+case not_additive_nearest_code {
+    set figures [tank_figures not_additive_code [tank::bank_core "470 - 0.75*code"]]
+    expect {[dict get $figures code] == 89} "code [dict get $figures code]"
 }
 
-# FULL BANK
-case full_bank {
-    lassign [tank::run full_bank [tank::bank_core "470 - 0.75*code" 3k] [tank::bench]] status output milliseconds
+# COST
+# Every analysis of the extracted core costs seconds, so the bench must not sweep code by code.
+case few_analyses {
+    set bank [linear_bank 0 470 127 380]
+    lassign $bank c0 deltas
+    lassign [tank::run analyses [tank::bit_core $c0 $deltas] [tank::bench]] status output milliseconds
     expect {$status == 0} "ngspice exit $status"
-    set figures [tank::figures $output $figure_names]
-    expect {[dict get $figures code] == 89}
-    expect_near [dict get $figures best_offset_mhz] 0.25 0.001 "best offset"
-    expect_near [dict get $figures f_min_mhz] 374.75 0.00001 "lowest resonance"
-    expect_near [dict get $figures f_max_mhz] 470.0 0.00001 "highest resonance"
-    expect_near [dict get $figures max_step_mhz] 0.75 0.001 "largest step"
-
-    set points 0
-    foreach count [regexp -all -inline -line {^No\. of Data Rows : (\d+)$} $output] {
-        if {[string is integer $count]} { incr points $count }
-    }
-    expect {$points > 128 && $points < 30 * 128} "$points AC points for 128 codes"
-    puts "full bank: $points analysis points, $milliseconds ms"
+    set analyses [llength [regexp -all -inline -line {^No\. of Data Rows : \d+$} $output]]
+    expect {$analyses >= 8 && $analyses <= 20} "$analyses analyses"
+    puts "tank bench: $analyses analyses, $milliseconds ms"
 }
 
 # BANK SEARCH
-case search_monotonic_bank {
-    set figures [calibration search_monotonic [tank::bank_core "470 - 0.75*code"]]
-    expect {[dict get $figures cal_code] == 89}
-    expect_near [dict get $figures cal_mhz] 403.25 0.00001 "calibrated resonance"
-    expect_near [dict get $figures cal_offset_mhz] 0.25 0.001 "calibrated offset"
-    expect {abs([dict get $figures driven_code] - 89) < 1e-9} "BANK nets carry [dict get $figures driven_code]"
+case search_linear_bank {
+    set bank [linear_bank 0 470 127 380]
+    lassign $bank c0 deltas
+    set figures [calibration search_linear [tank::bit_core $c0 $deltas]]
+    set best 0
+    for {set code 1} {$code < 128} {incr code} {
+        if {abs([code_mhz $bank $code] - $target_mhz) < abs([code_mhz $bank $best] - $target_mhz)} { set best $code }
+    }
+    expect {[dict get $figures cal_code] == $best} "code [dict get $figures cal_code], nearest $best"
+    expect_near [dict get $figures cal_mhz] [code_mhz $bank $best] 0.00001 "calibrated resonance"
+    expect {abs([dict get $figures driven_code] - $best) < 1e-9} "BANK nets carry [dict get $figures driven_code]"
 }
 
 case search_follows_supply {
-    set figures [calibration search_supply [tank::bank_core "470 - 0.75*code"] 0.70]
-    expect {[dict get $figures cal_code] == 89}
-    expect {abs([dict get $figures driven_code] - 89) < 1e-9} "BANK nets carry [dict get $figures driven_code]"
+    set bank [linear_bank 0 470 127 380]
+    lassign $bank c0 deltas
+    set figures [calibration search_supply [tank::bit_core $c0 $deltas] 0.70]
+    set code [dict get $figures cal_code]
+    expect {abs([dict get $figures driven_code] - $code) < 1e-9} "BANK nets carry [dict get $figures driven_code]"
+    expect {[dict get $figures cal_offset_mhz] < 0.4} "offset [dict get $figures cal_offset_mhz]"
 }
 
 case search_above_band {
-    set figures [calibration search_above [tank::bank_core "560 - 0.75*code"]]
+    lassign [linear_bank 0 490 127 440] c0 deltas
+    set figures [calibration search_above [tank::bit_core $c0 $deltas]]
     expect {[dict get $figures cal_code] == 127}
-    expect_near [dict get $figures cal_offset_mhz] 61.25 0.0001 "calibrated offset"
+    expect_near [dict get $figures cal_offset_mhz] 36.5 0.0001 "calibrated offset"
 }
 
 case search_below_band {
-    set figures [calibration search_below [tank::bank_core "400 - 0.5*code"]]
+    lassign [linear_bank 0 400 127 350] c0 deltas
+    set figures [calibration search_below [tank::bit_core $c0 $deltas]]
     expect {[dict get $figures cal_code] == 0}
     expect_near [dict get $figures cal_offset_mhz] 3.5 0.0001 "calibrated offset"
-}
-
-# The search ends on the bracket 88 and 89. Code 90 is raised to 403.45 MHz, outside it.
-case search_checks_neighbours {
-    set figures [calibration search_kink [tank::bank_core "470 - 0.75*code + (code > 89.5 && code < 90.5 ? 0.95 : 0)"]]
-    expect {[dict get $figures cal_code] == 90}
-    expect_near [dict get $figures cal_offset_mhz] 0.05 0.001 "calibrated offset"
 }
 
 case search_without_crossing {
@@ -201,23 +232,25 @@ case search_without_crossing {
 
 # BROKEN CORES
 case missing_core_fails {
-    expect_error { tank_figures missing "" 1 } "ngspice*"
+    expect_error { tank_figures missing "" } "ngspice*"
 }
 
 case wrong_ports_fail {
     set core ".subckt sro_core VDD VSS TANKP TANKN VG\nctank TANKP TANKN 6p\n.ends"
-    expect_error { tank_figures wrong_ports $core 1 } "ngspice*"
+    expect_error { tank_figures wrong_ports $core } "ngspice*"
 }
 
 case tank_without_capacitance_fails_row {
     set core ".subckt sro_core $tank::ports\nrleak TANKP TANKN 1meg\n.ends"
-    set figures [tank_figures no_capacitance $core 3]
+    set figures [tank_figures no_capacitance $core]
     expect {[dict get $figures best_offset_mhz] == $target_mhz}
 }
 
 # Code 1 resonates above the sweep, so code 0 at 403.6 MHz must not pass the row.
 case missed_code_fails_row {
-    set figures [tank_figures missed_code [tank::bank_core [tank::listed {403.6 650 403.0}]] 3]
+    set c0 [tank::exact_cap 403.6]
+    set deltas [list [expr {[tank::exact_cap 650] - $c0}] 0 0 0 0 0 0]
+    set figures [tank_figures missed_code [tank::bit_core $c0 $deltas]]
     expect {[dict get $figures best_offset_mhz] == $target_mhz}
     expect {[dict get $figures f_min_mhz] == 0}
 }

@@ -53,6 +53,37 @@ proc tank::bank_core {mhz {loss_ohm ""}} {
     return [join $lines \n]
 }
 
+# A bank whose bits add up, as the real bank's branches do: code 0 at c0 farads, and every bit
+# adding its own capacitance from the list (bit 0 first, missing bits add nothing).
+proc tank::bit_core {c0 deltas {loss_ohm ""}} {
+    variable ports
+    set terms [list $c0]
+    for {set bit 0} {$bit < [llength $deltas]} {incr bit} {
+        lappend terms "[lindex $deltas $bit] * v(BANK\[$bit\]) / v(VDD)"
+    }
+    set lines [list ".subckt sro_core $ports" "ctank TANKP TANKN C=\{[join $terms { + }]\}"]
+    if {$loss_ohm ne ""} { lappend lines "rloss TANKP TANKN $loss_ohm" }
+    lappend lines ".ends"
+    return [join $lines \n]
+}
+
+# Capacitance of a code of such a bank
+proc tank::bit_farad {c0 deltas code} {
+    set total $c0
+    for {set bit 0} {$bit < [llength $deltas]} {incr bit} {
+        if {($code >> $bit) & 1} { set total [expr {$total + [lindex $deltas $bit]}] }
+    }
+    return $total
+}
+
+# Resonance with the bench coil, its resistance included, of a capacitance across the tank
+proc tank::exact_mhz {farad} {
+    variable coil_henry
+    variable coil_ohm
+    variable pi
+    return [expr {sqrt($coil_henry / $farad - $coil_ohm ** 2) / $coil_henry / (2 * $pi) / 1e6}]
+}
+
 # Resonances listed for codes 0, 1, 2 and so on; later codes keep the last one.
 proc tank::listed {mhz_list} {
     set last [expr {[llength $mhz_list] - 1}]
@@ -100,14 +131,10 @@ proc tank::circuit {} {
     return [join [lrange $lines 0 [expr {$end - 1}]] \n]
 }
 
-# The whole bench, sweeping only the first codes when a count is given.
-proc tank::bench {{codes ""}} {
+# The whole bench without its title
+proc tank::bench {} {
     variable deck
-    set body [join [lrange [split [tank::text $deck] \n] 1 end] \n]
-    if {$codes ne "" && [regsub -line {^let codes = 128$} $body "let codes = $codes" body] != 1} {
-        error "the deck has no single 'let codes = 128' line"
-    }
-    return $body
+    return [join [lrange [split [tank::text $deck] \n] 1 end] \n]
 }
 
 proc tank::run {name core body {vdd 0.75}} {

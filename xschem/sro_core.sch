@@ -82,8 +82,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -200 0 0 {name=C1 model=cap_mim_m3_1 W=20.5 L=20.5 MF=2 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 860 -200 0 0 {name=C2 model=cap_mim_m3_1 W=20.5 L=20.5 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -200 0 0 {name=C1 model=cap_mim_m3_1 W=19 L=19 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 -200 0 0 {name=C2 model=cap_mim_m3_1 W=19 L=19 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -200 0 0 {name=p6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 570 -200 0 1 {name=p7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 180 -140 0 0 {name=p8 sig_type=std_logic lab=TAIL}
