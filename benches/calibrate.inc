@@ -36,10 +36,10 @@ let cal_table = vector(128) * 0 - 1
 * Every analysis of the extracted core costs several seconds whatever its points, so the codes
 * are not swept one by one. Each bit is a branch of its own across the tank, so the admittance of
 * a code is that of code 0 plus what each of its bits adds alone. Code 0 and the seven one-bit
-* codes are swept once over the whole range, and every other code is added up from them.
+* codes are swept once from 300 to 520 MHz, and every other code is added up from them.
 let bank_code = 0
 source benches/bank.ngs
-ac lin 69 330e6 500e6
+ac lin 89 300e6 520e6
 let cal_y = 1 / (v(TANKP) - v(TANKN))
 set cal_sweep = $curplot
 setplot const
@@ -51,7 +51,7 @@ let cal_bit = 0
 while cal_bit < 7
   let bank_code = 2 ^ cal_bit
   source benches/bank.ngs
-  ac lin 69 330e6 500e6
+  ac lin 89 300e6 520e6
   let cal_y = 1 / (v(TANKP) - v(TANKN)) - cal_base
   set cal_sweep = $curplot
   setplot const

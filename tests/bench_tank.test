@@ -76,26 +76,26 @@ case resonance_matches_formula_across_codes {
 }
 
 # SWEEP EDGES
-# The bit sweeps span 330 to 500 MHz. A tank outside them has no predicted resonance, and the row
+# The bit sweeps span 300 to 520 MHz. A tank outside them has no predicted resonance, and the row
 # then reads the whole 403.5 MHz.
 case found_above_sweep_bottom {
-    set figures [tank_figures bottom_inside [tank::fixed_core [tank::exact_cap 335]]]
-    expect_near [dict get $figures f_min_mhz] 335 0.0001 "resonance"
+    set figures [tank_figures bottom_inside [tank::fixed_core [tank::exact_cap 305]]]
+    expect_near [dict get $figures f_min_mhz] 305 0.0001 "resonance"
 }
 
 case fallback_below_sweep_bottom {
-    set figures [tank_figures bottom_past [tank::fixed_core [tank::exact_cap 325]]]
+    set figures [tank_figures bottom_past [tank::fixed_core [tank::exact_cap 295]]]
     expect {[dict get $figures best_offset_mhz] == $target_mhz}
     expect {[dict get $figures f_min_mhz] == 0}
 }
 
 case found_below_sweep_top {
-    set figures [tank_figures top_inside [tank::fixed_core [tank::exact_cap 495]]]
-    expect_near [dict get $figures f_max_mhz] 495 0.0001 "resonance"
+    set figures [tank_figures top_inside [tank::fixed_core [tank::exact_cap 515]]]
+    expect_near [dict get $figures f_max_mhz] 515 0.0001 "resonance"
 }
 
 case fallback_above_sweep_top {
-    set figures [tank_figures top_past [tank::fixed_core [tank::exact_cap 505]]]
+    set figures [tank_figures top_past [tank::fixed_core [tank::exact_cap 525]]]
     expect {[dict get $figures best_offset_mhz] == $target_mhz}
     expect {[dict get $figures f_min_mhz] == 0}
 }

@@ -116,11 +116,12 @@ case mim_terms_hand {
     set side [expr {27 - 0.02}]
     set unit [expr {2.0 * $side * $side + 0.2 * 4 * $side}]
     expect_near [value $figures fixed_typical] [expr {4 * $unit * 1e-3}] 0.005 "fixed typical"
-    set side [expr {6.5 - 0.02 + 0.06}]
+    set unit [dict get $sizing::defaults bank_unit_um]
+    set side [expr {$unit - 0.02 + 0.06}]
     expect_near [value $figures bank_unit_high] [expr {2.2 * $side * $side + 0.3 * 4 * $side}] 0.005 "unit high"
-    set side [expr {6.5 - 0.02 - 0.06}]
+    set side [expr {$unit - 0.02 - 0.06}]
     expect_near [value $figures bank_unit_low] [expr {1.8 * $side * $side + 0.05 * 4 * $side}] 0.005 "unit low"
-    set side [expr {6.5 - 0.02}]
+    set side [expr {$unit - 0.02}]
     set on [expr {127 * (2.0 * $side * $side + 0.2 * 4 * $side) / 2 * 1e-3}]
     expect_near [value $figures bank_on_capacitance] $on 0.005 "bank on"
 }
@@ -142,7 +143,7 @@ case bank_and_fixed_hand {
     set parasitic [value $figures tank_parasitic]
     expect_near $parasitic [expr {0.10 + 1.1e-3 * 100}] 0.001 "parasitic"
     set extracted [value $figures tank_parasitic_extracted]
-    expect_near $extracted [expr {$parasitic + 0.6}] 0.001 "extracted parasitic"
+    expect_near $extracted [expr {$parasitic + [dict get $inputs extraction_extra_pf]}] 0.001 "extracted parasitic"
     set typical [value $figures bank_unit_typical]
     set high [value $figures bank_unit_high]
     set low [value $figures bank_unit_low]
@@ -151,7 +152,7 @@ case bank_and_fixed_hand {
     # switch capacitance per corner from the stated inputs
     foreach {corner unit} [list tt $typical ss_70c $high ss_0c $typical ff_0c $low] {
         set middle [expr {[dict get $inputs ${corner}_switch_off_ff_per_um] * $width / 2}]
-        set off [expr {127 / (2 / $unit + 1 / $middle) * 1e-3}]
+        set off [expr {127 / (2.0 / $unit + 1.0 / $middle) * 1e-3}]
         expect_near [value $figures bank_off_capacitance_$corner] $off 0.005 "off capacitance at $corner"
         expect_near [value $figures bank_off_fraction_$corner] [expr {$off / (127 * $unit / 2e3)}] 0.005 \
             "off fraction at $corner"

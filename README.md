@@ -2,16 +2,17 @@
 
 bayquench is the quench-biased super-regenerative oscillator core (`sro_core`) of a near-threshold MICS receiver (402 to 405 MHz) on SKY130 at 0.75 V, and the Magic Tcl library of layout primitives it is drawn with. The receiver follows *A Near-Threshold, 0.16 nJ/b OOK-Transmitter With 0.18 nJ/b Noise-Cancelling Super-Regenerative Receiver for the Medical Implant Communications Service*.
 
-The core is a cross-coupled `nfet_01v8_lvt` pair on an off-chip coil (18.5 nH, Q of 30 at 403 MHz, centre tap on VDD), a tail device, and a tank of `cap_mim_m3_1` capacitors. The tuning bank, the critical-current DAC, the ramp and the pre-charged gate capacitor C_G follow in later issues.
+The core is a cross-coupled `nfet_01v8_lvt` pair on an off-chip coil (18.5 nH, Q of 30 at 403 MHz, centre tap on VDD), a tail device, a fixed tank of `cap_mim_m3_1` capacitors and a 7-bit switched MiM tuning bank. The critical-current DAC, the ramp and the pre-charged gate capacitor C_G follow in later issues.
 
-## Ports of the first cut
+## Ports
 
 | Port | Direction | Function |
 |---|---|---|
-| VDD | supply | 0.75 V core supply; nothing inside connects to it yet |
+| VDD | supply | 0.75 V core supply, for the bank's logic and bias only (the coil's centre tap feeds the drains) |
 | VSS | supply | ground and substrate |
 | TANKP, TANKN | analog | tank nodes, to the off-chip coil |
 | VG | analog input | tail gate, biased from outside until the bias generator exists |
+| BANK[6:0] | digital input | tuning bank code at VDD levels; a higher code adds capacitance and lowers the resonance |
 
 ## Set-up on a fresh machine
 
@@ -20,7 +21,7 @@ make          # builds every layout, netlist and view from source into build/
 make test     # unit tests, then signoff run on every configuration, then the pending list
 ```
 
-`make test` needs `HOME/.xschem` to exist (`.ci/run` makes it). `make lock` copies the locked specification from `../shared/lock` and is run by developers only. `tclsh sizing/hand_sizing.tcl` prints the hand numbers and budgets for the sizes in `layout/sizes.tcl`, and `doc/sro_core.md` records the first cut and its figures.
+`make test` needs `HOME/.xschem` to exist (`.ci/run` makes it). `make lock` copies the locked specification from `../shared/lock` and is run by developers only. `tclsh sizing/hand_sizing.tcl` prints the hand numbers and budgets for the sizes in `layout/sizes.tcl`, and `doc/sro_core.md` records the design and its figures.
 
 ## Sign-off
 
@@ -28,14 +29,18 @@ Sign-off is the `signoff` command installed on the machine, configured by `signo
 
 ## Benches
 
-Every bench includes `benches/calibrate.inc` after its circuit. The include drives the BANK nets from seven sources set by one `bank` parameter, places the differential AC probe across the tank and selects the KLU solver. Its control block runs ahead of the bench's own and leaves the core at the code nearest 403.5 MHz, found by a binary search over the 128 codes at the bench's tail bias.
+Every bench includes `benches/calibrate.inc` after its circuit. The include drives the BANK nets from seven sources set by one `bank` parameter, places the differential AC probe across the tank and selects the KLU solver. Its control block runs ahead of the bench's own and leaves the core at the code nearest 403.5 MHz at the bench's tail bias.
+
+Every analysis of the extracted core costs several seconds, whatever its number of points, so the include does not sweep the codes one by one. The bank's bits are separate branches across the tank, so the tank admittance of a code is that of code 0 plus what each of its bits adds alone. The include sweeps code 0 and the seven one-bit codes once from 300 to 520 MHz, adds up the resonance of every code from them, and then measures the predicted nearest code and its two neighbours directly. The tank bench measures code 127 as well and prints how far its sum strays (`sum_error_khz`).
 
 | Vector | Contents |
 |---|---|
 | `cal_code` | the code nearest 403.5 MHz, also when none lies in the band |
 | `cal_mhz` | its resonance, 0 when no sweep held a crossing |
 | `cal_offset_mhz` | distance of `cal_mhz` from 403.5 MHz |
-| `cal_table` | resonance of every code the search measured, -1 for the others |
+| `cal_predicted` | the added-up resonance of every code, 0 where it finds no crossing |
+| `cal_table` | resonance of every code measured directly, -1 for the others |
+| `cal_g` | tank conductance at `cal_code` (S) |
 
 A bench moves to another code by setting `bank_code` and sourcing `benches/bank.ngs`. It measures the resonance at the present code by setting `res_guess` (in Hz, 0 for the wide sweep) and sourcing `benches/resonance.ngs`, which leaves `res_mhz` and the tank conductance `res_g` (in S). The scripts are found through ngspice's sourcepath, which signoff sets to the project root, and the tests set it the same way. Note that the codes are stepped with `alter`, so a core must read its code from the BANK nets, and the `bank` parameter only follows at the next reset.
 
