@@ -30,11 +30,12 @@ set num_threads=1
 * FIGURES
 * The row is the measured distance of the nearest code. The range and the steps are read from the
 * resonances that the calibration adds up bit by bit, and the all-on code is measured once to show
-* how far that sum strays.
+* how far that sum strays. The band step is the largest step that touches 402 to 405 MHz.
 setplot const
 let f_min_mhz = 1e6
 let f_max_mhz = 0
 let max_step_mhz = 0
+let band_step_mhz = 0
 let missed = 0
 let index = 0
 while index < cal_codes
@@ -52,6 +53,13 @@ while index < cal_codes
     let step = abs(f_mhz - cal_predicted[index - 1])
     if step > max_step_mhz
       let max_step_mhz = step
+    end
+    if max(f_mhz, cal_predicted[index - 1]) >= 402
+      if min(f_mhz, cal_predicted[index - 1]) <= 405
+        if step > band_step_mhz
+          let band_step_mhz = step
+        end
+      end
     end
   end
   let index = index + 1
@@ -71,7 +79,7 @@ end
 
 let code = cal_code
 let g_tank_us = cal_g * 1e6
-print best_offset_mhz f_min_mhz f_max_mhz max_step_mhz code g_tank_us sum_error_khz
+print best_offset_mhz f_min_mhz f_max_mhz max_step_mhz band_step_mhz code g_tank_us sum_error_khz
 .endc
 
 .end

@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] tank_decks.tcl]
 
 tank::setup bench_tank
 set target_mhz $tank::target_mhz
-set figure_names {best_offset_mhz f_min_mhz f_max_mhz max_step_mhz code g_tank_us sum_error_khz}
+set figure_names {best_offset_mhz f_min_mhz f_max_mhz max_step_mhz band_step_mhz code g_tank_us sum_error_khz}
 set calibration_names {cal_code cal_mhz cal_offset_mhz driven_code}
 
 proc tank_figures {name core} {
@@ -156,6 +156,33 @@ case step_past_limit_last {
     lset deltas 6 [expr {$missing + [tank::bit_farad $c0 $deltas 63] - $c0}]
     set figures [tank_figures step_last [tank::bit_core $c0 $deltas]]
     expect_near [dict get $figures max_step_mhz] 1.6 0.002 "largest step"
+}
+
+# The largest step of a linear bank lies at its top, far above the band; the band step is the one
+# across 403.5 MHz, and a step that only reaches the band edge still counts.
+case band_step_apart_from_largest {
+    set bank [linear_bank 0 470 127 380]
+    set figures [bank_figures band_step $bank]
+    set code [dict get $figures code]
+    set steps {}
+    for {set index 1} {$index < 128} {incr index} {
+        set high [code_mhz $bank [expr {$index - 1}]]
+        set low [code_mhz $bank $index]
+        if {$high >= 402 && $low <= 405} { lappend steps [expr {$high - $low}] }
+    }
+    expect_near [dict get $figures band_step_mhz] [tcl::mathfunc::max {*}$steps] 0.001 "band step"
+    expect {[dict get $figures band_step_mhz] < [dict get $figures max_step_mhz]}
+}
+
+case band_step_past_limit {
+    lassign [linear_bank 63 404.5 127 395] c0 deltas
+    set high [tank::bit_farad $c0 $deltas 63]
+    set missing [expr {[tank::exact_cap [expr {[tank::exact_mhz $high] - 1.6}]] - $high}]
+    lset deltas 6 [expr {$missing + $high - $c0}]
+    set figures [tank_figures band_step_last [tank::bit_core $c0 $deltas]]
+    set before [tank::exact_mhz $high]
+    expect {$before >= 402 && $before - 1.6 <= 405} "the step from [format %.2f $before] MHz misses the band"
+    expect_near [dict get $figures band_step_mhz] 1.6 0.002 "band step"
 }
 
 # BITS THAT DO NOT ADD UP
