@@ -3,11 +3,11 @@ Design review
 
 The plan in the bayquench architecture note was reviewed once, before any design work started. The three reviewers had no part in the plan and were given only the bayquench statement of work and the architecture note. One looked for faults in normal operation, one at limits, errors and mode changes, and one recomputed the budgets. Each finding is a concrete case worked by hand from the PDK model files, and no simulation was run for the review. The findings were checked against the plan and the PDK, and the plan was then fixed as given in the Fix column. No requirement of the statement of work was eased (bayquench statement of work, section Design review).
 
-The last column names the test or run that covers each finding. In this first cut only the following exist:
+The last column names the test or run that covers each finding. So far the following exist:
 
-- the hand-sizing script ``sizing/hand_sizing.tcl`` with its tests in ``tests/hand_sizing.test``, which prints the ramp, average-current and bank-range budgets at ss, 0.70 V, 70 C and at ss, 0.70 V, 0 C
-- the tank bench ``benches/tank.sp``, with the fixed tank only and no bank yet
-- DRC, LVS and extraction by ``signoff run`` in CI on ``signoff/sro_core.toml`` and ``signoff/primitives.toml``
+- the hand-sizing script ``sizing/hand_sizing.tcl`` with its tests in ``tests/hand_sizing.test``, which prints the ramp, average-current, bank-range, bank-step and bank-loss budgets, the last three from the lvt switch figures of ``sizing/lvt_dc.tcl`` at tt, at ss, 0.70 V, 70 C, at ss, 0.70 V, 0 C and at ff, 0.80 V, 0 C
+- the calibration include ``benches/calibrate.inc`` and the tank bench ``benches/tank.sp`` over the 128 codes of the 7-bit bank, with their tests in ``tests/bench_tank.test`` and ``tests/tank_capacitance.test``
+- DRC, LVS, extraction and the tank row by ``signoff run`` in CI on ``signoff/sro_core.toml`` and ``signoff/primitives.toml``
 - the CI wall and CPU time that ``.ci/run`` prints at each landing
 
 Everything else in that column is planned, and is named with the part of the work it lands with.
@@ -35,7 +35,7 @@ Findings 1 to 20 come from the first review of the plan. Findings 21 and 22 were
      - serious
      - **A measure that finds nothing voids the run.** Under ``ramp_grounded`` the tail stays one code below I_crit, the 1 mV kick decays and ``t_swing_ns`` is never measured. Under ``cg_open`` the tail settles close to the end of the 400 ns window, where the settling measure can find no crossing. With I_crit interpolated between the bracketing codes, the span figures are non-negative by construction, so a DAC that misses I_crit prints nothing. A voided run catches no fault.
      - Each figure prints a number in all cases. Start-up is one edge with a 1.2 us window and prints 1200 when 200 mV is not reached. Settling is judged over the whole active window and prints the window length when the band is never held. Where G keeps one sign over the DAC range, the I_crit line is extrapolated, so a DAC that misses I_crit gives a negative span (architecture note, sections Calibration and Figures).
-     - The ``ramp_grounded`` fault (planned, ramp and start-up) and the ``cg_open`` fault (planned, fast start-up with C_G). Tests that feed a measurement script a waveform that never crosses are planned with the bench that uses it.
+     - For the tank: ``tests/bench_tank.test`` feeds the calibration and the tank bench a tank below and above the sweeps, a code whose resonance leaves the sweep, a core without capacitance and a bank wholly outside the band. Each prints a number, and the row then reads the whole 403.5 MHz or the nearest code's offset. The ``ramp_grounded`` fault (planned, ramp and start-up) and the ``cg_open`` fault (planned, fast start-up with C_G), and tests of their measurement scripts with a waveform that never crosses, are planned with the benches that use them.
    * - 3
      - serious
      - **The half-width pair is caught by no row.** Halving the pair width doubles its inversion coefficient and raises I_crit by about 5% at tt and 14% at ss. The bank search re-tunes the 1.7 MHz shift, code 31 at 1.5 x nominal still spans the faulted ss I_crit of about 1.32 x nominal, and start-up moves by 7%.
@@ -60,7 +60,7 @@ Findings 1 to 20 come from the first review of the plan. Findings 21 and 22 were
      - serious
      - **The bank range leaves out the MiM edge term and the switch off-capacitance.** The PDK moves each MiM edge by 95 nm besides the 11.5% area term, so a 6 um unit moves by +15% and -14%. The off-state capacitance of lvt switches sized for the loss budget is 15 to 25% of each unit. 2.2 pF of on-capacitance then gives only 1.7 to 1.9 pF of range, and all bits on at ff with low caps land near 406.8 MHz.
      - The on-minus-off range covers 0.80 to 1.20 of the MiM nominal (about 3 pF of on-capacitance, 6 bits, about 1.1 MHz per step). The hand-sizing script derives it from the PDK area and edge terms at the drawn unit size, the junction corners and the off-state residual. Switches are lvt, and bottom-plate bias resistors of 1 Mohm or more are counted in the loss at each code.
-     - The hand-sizing script exists and prints the bank-range budget, and ``benches/tank.sp`` exists for the fixed tank. The tank bench over all BANK codes and the passives-against-transistors crossings are planned with the tuning bank.
+     - The hand-sizing script prints the range, step and loss budgets of the drawn 7-bit bank (7.2 um units, 95 um of switch per unit) from the kit's area and edge terms and the switch's measured off capacitance. The window passes (6.88 pF of on-capacitance against 6.69 pF needed, all-off end at 411 MHz). The tank bench passes ``tank_in_band`` at the three corners on the extracted netlist, 0.02 to 0.43 MHz from 403.5 MHz, and on the schematic. The loss budget is missed at the worst code at tt and at both slow corners, because the lvt switch at 0.70 V cannot be both wide enough for that and small enough in off capacitance (``doc/sro_core.md``). The passives-against-transistors crossings are not run yet.
    * - 8
      - serious
      - **CI does not fit 60 minutes on a 2-core machine.** Start-up, supply, model, select and settle transients of about 30 to 50 us in all at 40 points per carrier period, with each fault simulated again, need far more than the roughly 100 CPU-minutes that 60 minutes on 2 cores allow.

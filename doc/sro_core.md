@@ -1,66 +1,83 @@
-# sro_core: first cut
+# sro_core: pair, tail and tank with the tuning bank
 
-The first cut of the core holds the cross-coupled pair, the tail device and the fixed part of the tank. VG is a port of its own until the quench bias generator exists, and VDD has nothing on it yet, because the coil's centre tap takes the supply to the drains off chip. The tuning bank, the critical-current DAC, the ramp and C_G come in later issues, so the tank row of the specification stays pending.
+The core holds the cross-coupled pair, the tail device and the whole tank: a fixed part of anti-parallel MiM units and a 7-bit switched MiM bank. VG is still a port of its own until the quench bias generator exists. VDD feeds only the bank's logic and bias, because the coil's centre tap takes the supply to the drains off chip. The critical-current DAC, the ramp and C_G come in later issues.
 
 ## Sizes
 
-Every drawn size is set once, in `layout/sizes.tcl`. The layout, the primitive schematics, the xschem schematic test and the hand-sizing script read it from there.
+Every drawn size is set once, in `layout/sizes.tcl`. The layout, the primitive netlists, the xschem schematic test and the hand-sizing script read it from there.
 
 | Device | Drawn | Why |
 |---|---|---|
 | Pair, each side | `nfet_01v8_lvt`, 2 units x 76 fingers x 4 um = 608 um, L = 0.15 um | the hand-sizing script asks for 604 um so that the tail drain stays at 4.5 kT/q at the 340 uA end-of-ramp current at ss, 0.70 V, 0 C; gm/Id of 20 alone would need 151 um |
 | Tail | `nfet_01v8_lvt`, 48 fingers x 10 um = 480 um, L = 0.35 um | W/L of 1371 against the 1361 that holds the tail in saturation at that drain voltage |
-| Fixed tank | 4 x `cap_mim_m3_1`, 27 x 27 um, two in each direction (5.90 pF differential at typical) | inside the 5.81 to 6.15 pF that the script allows with a 6-bit bank |
+| Fixed tank | 4 x `cap_mim_m3_1`, 19 x 19 um, two in each direction (2.94 pF differential at typical) | inside the 2.24 to 3.33 pF that the script allows for this bank, with the extracted parasitic |
+| Bank unit | two `cap_mim_m3_1` of 7.2 x 7.2 um in series, 54 fF differential at typical | 127 units give 6.88 pF of on-capacitance against the 6.69 pF that the 0.80 to 1.20 MiM window needs |
+| Bank switch | `nfet_01v8_lvt`, 19 fingers x 5 um = 95 um per unit, L = 0.15 um, bit b has 2^b units | balances the switch loss at the tuned code against the off-state residual (below) |
+| Bias resistors | `res_xhigh_po_0p35`, 240 um, about 1.4 Mohm, two per bit | hold the bottom plates at VSS (bit on) or VDD (bit off), 3.5 uS of loss for seven bits |
+| Bank logic | two inverters per bit, `nfet_01v8` 0.42/0.15 and `pfet_01v8` 0.84/0.15 | static, at VDD levels |
 
-The 4 um finger width is a layout choice. Below 0.26 um of length the generator alternates the gate contacts, so each finger has one, and its poly resistance loads the tank. Going from 8 um to 4 um fingers lowered the extracted tank conductance at tt by about 40 uS.
+## Tuning bank
 
-A plain ngspice DC run of a 416 um pair and the 480 um tail at ss, 0.70 V, 0 C, with the drains at VDD and 340 uA in the tail, put the tail drain at 106.6 mV (4.5 kT/q is 106 mV there). The hand model therefore reads about 10 mV low at this size, and its 604 um carries some margin. We kept the script's width.
+A bank unit is two MiM capacitors in series with an lvt switch between their bottom plates. Both bottom plates of a bit are tied through 1.4 Mohm to the inverted bit, so an enabled bit holds them at VSS with the switch gate at VDD, and a disabled bit pulls them to VDD with the gate at VSS. No plate floats, and the off switch sees its junctions reverse biased by the full supply.
+
+The switch sets a trade-off that the plan did not foresee. Its on resistance at 0.70 V is 13.8 kohm um at ss, 70 C and 18.0 kohm um at ss, 0 C (`sizing/lvt_dc.tcl`), and its off capacitance is about 0.5 fF/um. A switch wide enough to keep the loss of every code within 10% of the coil's conductance would put an off-state residual of over half the unit across the tank, and the bank would then need about 10 pF of on-capacitance to cover the MiM window. We therefore sized the switch for the code that each corner actually tunes to. At 95 um per unit the off residual is 28 to 32% of the on-capacitance, and the script gives:
+
+| Corner | Loss at the worst code (uS) | Tuned code (script) | Loss at the tuned code (uS) |
+|---|---|---|---|
+| tt, 0.75 V, 27 C | 130 (miss) | 30 | 32 |
+| ss, 0.70 V, 70 C | 481 (miss) | 11 | 43 |
+| ss, 0.70 V, 0 C | 457 (miss) | 28 | 102 (miss) |
+| ff, 0.80 V, 0 C | 41 | 57 | 20 |
+
+The budget is 71 uS (10% of the coil). The slow corners tune to low codes, because the MiM sits high there, so the loss that the core sees stays within budget at the three sign-off corners. The worst-code budget is missed at tt and at both slow corners, and at ss, 0.70 V, 0 C with typical MiM the tuned code misses by 43%. Note that this raises I_crit there by about 4% over the budgeted figure, which the DAC issue must carry.
 
 ## Layout
 
-The pair is drawn by `bq::ccpair`. Its units sit in one row in ABBA order between two dummies, inside a substrate ring. Metal 3 stripes over every unit carry the drains up to the P and N buses (metal 4, above the ring) and the sources down to the S bus (metal 3 and 4, below the ring). A drain stripe takes a via wherever it crosses the gate rail of its own net, so the cross-coupling is made at every unit and no RF current runs along the row in thin metal 2.
+The pair is drawn by `bq::ccpair` and the bank by `bq::capbank`. The bank stands right of the fixed tank, with its N bus on the level of the pair's N bus. Its own P and N buses, extended left as 8 um of metal 4 doubled in metal 5, are the tank rails, so the bank's current never leaves them. The fixed units sit in one row between the rails and reach them with wide bands. The pair's P bus climbs to the P rail in metal 5 left of the row. TANKP and TANKN are placed where the rails meet the bank.
 
-The substrate rings carry their tap contacts in 2 um segments every 4 um. Full-length contact stripes gave the extraction a node at every cut and 7,300 resistors on VSS in the large pair cell alone, against 4,800 now, and every bench that simulates the cell pays for them.
+Inside the bank every bit owns whole columns of units, with the P-side arrays above the centre line and the N-side arrays below it. The bottom plates of a bit are joined by metal 3 bars along the centre gap, and the switches lie under the arrays, turned on their side and reaching both bars through via 2. The bias resistors lie under the outer rows and the logic sits in the first column. Three DRC rules shaped it: no other metal 3 within 1.34 um of a MiM (capm.11), a p-tap within 15 um of every n-diffusion (LU.2, a tap stripe beside every switch), and 0.48 um from a resistor to diffusion (poly.9).
 
-The tail sits under the S bus. Its drains reach the bus through their own stripes, its sources go to its ring, and the two rings are joined in metal 1. The tank rails are 8 um of metal 4 doubled in metal 5, with TANKP and TANKN at the middle of the rails. The N rail lies on the pair's N bus, and the P bus climbs to the P rail in metal 5 left of the row.
-
-The first floorplan routed the pair along the row in metal 2 and the tank in 2 um rails, with the pins at one end. Its extracted tank conductance at tt was about 1.0 mS against 0.24 mS on the schematic. With the present wiring it is 0.34 mS. We reran the tt tank deck of that signoff run in ngspice with groups of extracted resistors set to 0.1 mohm:
-
-| Resistors set to 0.1 mohm | Tank conductance (uS) |
-|---|---|
-| none | 341 |
-| all | 277 |
-| all on TANKP and TANKN | 283 |
-| those of 5 ohm or more on TANKP and TANKN (the gate poly) | 286 |
-| those under 5 ohm on TANKP and TANKN (the metal) | 300 |
-
-The extracted wiring therefore adds about 60 uS, 8% of the coil's conductance, which raises I_crit by as much, and most of it is the gate poly of the pair. Shorter fingers or a second row of units would cut it, at the cost of a longer or taller pair.
+The bank's ring is joined to the pair's ring in metal 1, because signoff refuses a device that reaches its net only through the substrate.
 
 ## Results
 
-From `make test` at commit 4143a03, which runs `signoff run signoff/primitives.toml` and `signoff run signoff/sro_core.toml` (extracted netlists, `parasitics = "rc"`). The schematic column comes from `signoff sim signoff/sro_core.toml tank --schematic --corner CORNER` at the same commit. The tank bench biases the tail near 55 uA from a bench diode, below I_crit.
+From `signoff run signoff/sro_core.toml` at commit ab39c22 (extracted netlist, `parasitics = "rc"`) and `signoff sim signoff/sro_core.toml tank --schematic` at the same commit. The tank bench biases the tail near 60 uA from a bench diode, below I_crit. The table of the schematic run is kept in `doc/tank_schematic.md`.
 
 | Figure | tt | ss, 0.70 V, 70 C | ff, 0.80 V, 0 C |
 |---|---|---|---|
-| Tank resonance, extracted (MHz) | 440.1 | 419.1 | 463.3 |
-| Tank resonance, schematic (MHz) | 457.6 | 434.1 | 483.9 |
-| Distance from 403.5 MHz, extracted (MHz; row at most 1.5) | 36.6 | 15.6 | 59.8 |
-| Tank conductance at resonance, extracted (uS) | 341 | 441 | 251 |
-| Tank conductance at resonance, schematic (uS) | 235 | 332 | 149 |
-| Pair gm/Id at a 142 uA tail, extracted (row at least 20) | 24.0 | 21.1 | 26.1 |
+| Distance of the nearest code from 403.5 MHz, extracted (MHz; row at most 1.5) | 0.017 | 0.434 | 0.052 |
+| Nearest code, extracted | 39 | 16 | 69 |
+| Resonance range, extracted (MHz) | 348.9 to 437.4 | 329.7 to 419.4 | 370.4 to 457.2 |
+| Largest step touching the band, extracted (MHz; budget at most 1.5) | 0.81 | 0.96 | 0.67 |
+| Largest step over all codes, extracted (MHz) | 0.99 | 1.02 | 0.95 |
+| Code 127 measured against its bit-by-bit sum, extracted (kHz) | 112 | 129 | 107 |
+| Distance of the nearest code from 403.5 MHz, schematic (MHz) | 0.303 | 0.278 | 0.110 |
+| Nearest code, schematic | 73 | 50 | 103 |
+| Resonance range, schematic (MHz) | 362.1 to 493.4 | 340.6 to 470.3 | 386.3 to 518.9 |
+| Largest step touching the band, schematic (MHz) | 0.98 | 1.08 | 0.81 |
+| Largest step over all codes, schematic (MHz) | 1.65 | 1.67 | 1.63 |
 
 | Figure | Value |
 |---|---|
-| sro_core area | 13,616 um2 (stretch row at most 40,000) |
-| sro_core wiring capacitance | 1,059 fF |
-| DRC (Magic and KLayout), LVS, extraction | pass for sro_core and the three pair cells |
+| sro_core area | 52,878 um2 (stretch row at most 40,000, missed) |
+| capbank_large area | 27,509 um2 |
+| DRC (Magic and KLayout), LVS, extraction | pass for sro_core and the six primitive cells |
 
-Without the bank every corner resonates above the band, as expected. The extracted tank sits about 0.4 pF above the schematic, which the bank search of the next issue absorbs.
+The resonance that the calibration finds was checked against 1/(2 pi sqrt(L C)), with C the differential capacitance of the netlist alone at 403.5 MHz and the coil removed (`tclsh tests/tank_capacitance.test build/xschem/sro_core.spice build/extracted/sro_core.spice` at commit ab39c22, tt):
+
+| Netlist | Code | Bench resonance (MHz) | C (pF) | Off the formula |
+|---|---|---|---|---|
+| schematic | 73 | 403.803 | 8.3878 | -0.055% |
+| extracted | 39 | 403.476 | 8.4004 | -0.061% |
+
+The extracted tank holds about 1.5 pF more than the schematic with every bit off and 0.8 pF more with every bit on, so the off-state residual of the drawn bank is about 0.7 pF above the schematic's. The hand-sizing script takes the 1.5 pF as a stated input for the all-off end. The largest steps over all codes lie at the top of the range, far above the band.
+
+The area row is missed mainly by the bank (27,509 um2 against the 6,000 that the plan budgeted for 3 pF of on-capacitance) and by the fixed row left of it, whose height the bank sets.
 
 ## Open
 
 Everything not met or not built stands in `signoff/pending`. For this block:
 
-- the tank row, until the switched MiM bank exists (the hand-sizing script already shows that a 6-bit bank of 6.9 um units misses the 0.80 to 1.20 window, and suggests 7 bits)
 - the DAC, settling, start-up, supply, power-down and model rows, until their circuits and benches exist
-- the residual 60 uS of wiring loss, mostly the pair's gate poly, which the bank issue should weigh against its own 10% switch budget
+- the bank's loss at its worst code (table above), which the DAC range must carry
+- the area stretch row

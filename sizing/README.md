@@ -20,7 +20,7 @@ tclsh sizing/hand_sizing.tcl [-kit DIR] [-sizes FILE] [-set NAME=VALUE ...]
 
 | Input | Value | Reason |
 |---|---|---|
-| `extraction_extra_pf` | 0.6 pF | tank capacitance that extraction adds to the schematic: 0.53 pF in the first cut (resonance 440.1 MHz extracted against 457.6 MHz on the schematic at tt), rounded up for the bank's own wiring |
+| `extraction_extra_pf` | 1.5 pF | tank capacitance that extraction adds to the schematic with every bank bit off: 437.4 MHz extracted against 493.4 MHz on the schematic at tt (`signoff run` and `signoff sim --schematic` at commit ab39c22); with every bit on it adds 0.8 pF |
 | `wiring_pf` | 0.10 pF | TANKP and TANKN routing and the fixed MiM bottom plates (0.0126 fF/um2 for metal3 to field), differential |
 | `pair_ff_per_um` | 1.1 fF/um | differential tank capacitance of the pair from the operating point below (1.04 to 1.10 fF/um) |
 | `ramp_end_ua` | 340 uA | just above the 338 uA that the end-of-ramp budget asks for at ss, 0.70 V, 0 C once the pair's output conductance is counted |
