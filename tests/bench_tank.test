@@ -257,6 +257,28 @@ case search_without_crossing {
     expect {[dict get $figures cal_offset_mhz] == $target_mhz}
 }
 
+# KIT MODELS
+case models_for_a_crossing {
+    set header [models::header ss 0.70 0 low high]
+    expect {[string match "*parameters_fet_ss.spice*" $header]}
+    expect {[string match "*parameters_res_low.spice*" $header]}
+    expect {[string match "*parameters_cap_high.spice*" $header]}
+    expect {[string match "*rescap/res_low__cap_high__lin.spice*" $header]}
+    expect {[regexp -line {^\.temp 0$} $header] && [regexp -line {^\.param vdd=0\.70$} $header]}
+}
+
+case models_of_unknown_corner_fail {
+    expect_error { models::header nokit 0.75 27 } "*unknown process corner*"
+    expect_error { models::header tt 0.75 27 nominal typical } "*typical, high or low*"
+}
+
+case crossings_without_netlist_fail {
+    lassign [run_command [info nameofexecutable] [file join $harness::root benches crossings.tcl] \
+        [file join $tank::scratch absent.spice]] code output
+    expect {$code != 0} "exit 0: $output"
+    expect {[string match "*no netlist*absent.spice*" $output]} $output
+}
+
 # BROKEN CORES
 case missing_core_fails {
     expect_error { tank_figures missing "" } "ngspice*"

@@ -21,19 +21,11 @@ proc tank::setup {name} {
     set ::env(SPICE_USERINIT_DIR) $scratch
 }
 
-# The bench diode and the bank need the kit's transistor, MiM and resistor models. The continuous models load in well under a
-# second, where the whole tt section of the combined library takes about 8 s for each run.
+# The bench diode and the bank need the kit's transistor, MiM and resistor models.
+source [file join $harness::root benches models.tcl]
+
 proc tank::kit_models {{vdd 0.75}} {
-    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
-    set folder [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
-    set lines [list ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1" ".param vdd=$vdd"]
-    foreach name {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet models_capacitors
-            models_resistors ../rescap/res_typical__cap_typical ../rescap/res_typical__cap_typical__lin} {
-        set path [file normalize [file join $folder $name.spice]]
-        if {![file readable $path]} { error "kit model file $path is missing" }
-        lappend lines ".include $path"
-    }
-    return [join $lines \n]
+    return [models::header tt $vdd 27]
 }
 
 # STAND-IN CORES
