@@ -60,7 +60,7 @@ Findings 1 to 20 come from the first review of the plan. Findings 21 and 22 were
      - serious
      - **The bank range leaves out the MiM edge term and the switch off-capacitance.** The PDK moves each MiM edge by 95 nm besides the 11.5% area term, so a 6 um unit moves by +15% and -14%. The off-state capacitance of lvt switches sized for the loss budget is 15 to 25% of each unit. 2.2 pF of on-capacitance then gives only 1.7 to 1.9 pF of range, and all bits on at ff with low caps land near 406.8 MHz.
      - The on-minus-off range covers 0.80 to 1.20 of the MiM nominal (about 3 pF of on-capacitance, 6 bits, about 1.1 MHz per step). The hand-sizing script derives it from the PDK area and edge terms at the drawn unit size, the junction corners and the off-state residual. Switches are lvt, and bottom-plate bias resistors of 1 Mohm or more are counted in the loss at each code.
-     - The hand-sizing script prints the range, step and loss budgets of the drawn 7-bit bank (7.2 um units, 95 um of switch per unit) from the kit's area and edge terms and the switch's measured off capacitance. The window passes (6.88 pF of on-capacitance against 6.69 pF needed, all-off end at 411 MHz). The tank bench passes ``tank_in_band`` at the three corners on the extracted netlist, 0.02 to 0.43 MHz from 403.5 MHz, and on the schematic. The loss budget is missed at the worst code at tt and at both slow corners, because the lvt switch at 0.70 V cannot be both wide enough for that and small enough in off capacitance (``doc/sro_core.md``). The passives-against-transistors crossings are not run yet.
+     - The hand-sizing script prints the range, step and loss budgets of the drawn 7-bit bank (7.2 um units, 95 um of switch per unit) from the kit's area and edge terms and the switch's measured off capacitance. The window passes (6.88 pF of on-capacitance against 6.69 pF needed, all-off end at 411 MHz). The tank bench passes ``tank_in_band`` at the three corners on the extracted netlist, 0.02 to 0.43 MHz from 403.5 MHz, and on the schematic. The loss budget is missed at the worst code at tt and at both slow corners, because the lvt switch at 0.70 V cannot be both wide enough for that and small enough in off capacitance (``doc/sro_core.md``). The tank bench holds the row at the four crossings outside CI, ss and ff each with high and low passives (``benches/crossings.tcl``).
    * - 8
      - serious
      - **CI does not fit 60 minutes on a 2-core machine.** Start-up, supply, model, select and settle transients of about 30 to 50 us in all at 40 points per carrier period, with each fault simulated again, need far more than the roughly 100 CPU-minutes that 60 minutes on 2 cores allow.

@@ -74,10 +74,23 @@ The extracted tank holds about 1.5 pF more than the schematic with every bit off
 
 The area row is missed mainly by the bank (27,509 um2 against the 6,000 that the plan budgeted for 3 pF of on-capacitance) and by the fixed row left of it, whose height the bank sets.
 
+## Crossings
+
+We ran the tank bench once outside CI on the extracted netlist at the crossings that the ranges allow (`tclsh benches/crossings.tcl`, commit 88b9810, on the netlist of `signoff extract signoff/sro_core.toml sro_core`). IREF does not exist yet, so its crossing is left out.
+
+| Crossing | Distance from 403.5 MHz (MHz) | Code | Range (MHz) | Largest step touching the band (MHz) | Tank conductance (uS) |
+|---|---|---|---|---|---|
+| ss, 0.70 V, 0 C, high passives | 0.252 | 17 | 329.7 to 419.6 | 0.96 | 787 |
+| ff, 0.70 V, 70 C, low passives | 0.284 | 69 | 370.4 to 456.4 | 0.67 | 934 |
+| ss, 0.70 V, 70 C, low passives | 0.298 | 67 | 370.4 to 452.4 | 0.64 | 1014 |
+| ff, 0.80 V, 0 C, high passives | 0.285 | 20 | 329.6 to 424.1 | 0.97 | 686 |
+
+The row holds at every crossing. The tank conductance at the tuned code is highest with slow transistors and low passives, where the bank tunes to a high code through its most resistive switches. It reads 1014 uS there against 806 uS at tt, both with the pair biased near 60 uA, so the bank's loss at this crossing is some 200 uS above tt and I_crit will be correspondingly higher. The DAC issue must cover it.
+
 ## Open
 
 Everything not met or not built stands in `signoff/pending`. For this block:
 
 - the DAC, settling, start-up, supply, power-down and model rows, until their circuits and benches exist
-- the bank's loss at its worst code (table above), which the DAC range must carry
+- the bank's loss at its worst code and at slow transistors with low passives (tables above), which the DAC range must carry
 - the area stretch row
