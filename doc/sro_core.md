@@ -85,7 +85,7 @@ We ran the tank bench once outside CI on the extracted netlist at the crossings 
 | ss, 0.70 V, 70 C, low passives | 0.298 | 67 | 370.4 to 452.4 | 0.64 | 1014 |
 | ff, 0.80 V, 0 C, high passives | 0.285 | 20 | 329.6 to 424.1 | 0.97 | 686 |
 
-The row holds at every crossing. The tank conductance at the tuned code is highest with slow transistors and low passives, where the bank tunes to a high code through its most resistive switches. It reads 1014 uS there against 806 uS at tt, both with the pair biased near 60 uA, so the bank's loss at this crossing is some 200 uS above tt and I_crit will be correspondingly higher. The DAC issue must cover it.
+The row holds at every crossing. The tank conductance at the tuned code is highest with slow transistors and low passives, where the bank tunes to a high code through its most resistive switches. It reads 1014 uS there against 811 uS at the sign-off ss corner (high passives, code 16), with the same transistors and the same bench bias, so the bank's switches add some 200 uS at this crossing and I_crit will be correspondingly higher. The DAC issue must cover it.
 
 ## Open
 
