@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 
 source [file join [file dirname [file normalize [info script]]] hand_sizing.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib bayquench netlist.tcl]
 
 namespace eval lvt {
     variable k_over_q 8.617333e-5
@@ -127,9 +128,10 @@ proc lvt::deck {kit process vdd temp folder} {
     lassign $pair pair_w pair_l
     lassign $tail tail_w tail_l
     lassign $bank_switch switch_w switch_nf
+    set junctions [bq::junctions [expr {$switch_w / $switch_nf}] $switch_nf]
     return [string map [list @KIT@ $kit @PROCESS@ $process @VDD@ $vdd @TEMP@ $temp @DIR@ $folder \
         @PW@ $pair_w @PL@ $pair_l @TW@ $tail_w @TL@ $tail_l @M@ $drawn_pair_fingers \
-        @I@ ${check_current_ua}u @SW@ $switch_w @SNF@ $switch_nf] {lvt characterisation @PROCESS@ @VDD@ V @TEMP@ C
+        @I@ ${check_current_ua}u @SW@ $switch_w @SNF@ $switch_nf @J@ $junctions] {lvt characterisation @PROCESS@ @VDD@ V @TEMP@ C
 .lib "@KIT@/sky130.lib.spice" @PROCESS@
 .temp @TEMP@
 
@@ -151,16 +153,13 @@ xcheck topc topc sc 0 sky130_fd_pr__nfet_01v8_lvt w=@PW@ l=@PL@ nf=1 m=@M@
 isink sc 0 @I@
 
 * BANK SWITCH
-* Junction areas follow the multi-finger layout: every inner diffusion is shared by two fingers.
-.param sw=@SW@ snf=@SNF@
-.param sad='int((snf+1)/2) * sw/snf * 0.29' sas='int((snf+2)/2) * sw/snf * 0.29'
-.param spd='2*int((snf+1)/2) * (sw/snf + 0.29)' sps='2*int((snf+2)/2) * (sw/snf + 0.29)'
+* Junction areas as the bank's netlist gives them, every inner diffusion shared by two fingers.
 vgon gon 0 @VDD@
 vdon don 0 0.01
-xon don gon 0 0 sky130_fd_pr__nfet_01v8_lvt w={sw} l=0.15 nf={snf} ad={sad} as={sas} pd={spd} ps={sps}
+xon don gon 0 0 sky130_fd_pr__nfet_01v8_lvt w=@SW@ l=0.15 nf=@SNF@ @J@
 vdoff doff 0 dc @VDD@ ac 1
 vsoff soff 0 @VDD@
-xoff doff 0 soff 0 sky130_fd_pr__nfet_01v8_lvt w={sw} l=0.15 nf={snf} ad={sad} as={sas} pd={spd} ps={sps}
+xoff doff 0 soff 0 sky130_fd_pr__nfet_01v8_lvt w=@SW@ l=0.15 nf=@SNF@ @J@
 
 .control
 set num_threads=1

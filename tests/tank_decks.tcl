@@ -76,16 +76,6 @@ proc tank::exact_mhz {farad} {
     return [expr {sqrt($coil_henry / $farad - $coil_ohm ** 2) / $coil_henry / (2 * $pi) / 1e6}]
 }
 
-# Resonances listed for codes 0, 1, 2 and so on; later codes keep the last one.
-proc tank::listed {mhz_list} {
-    set last [expr {[llength $mhz_list] - 1}]
-    set choice [lindex $mhz_list end]
-    for {set index [expr {$last - 1}]} {$index >= 0} {incr index -1} {
-        set choice "code < [expr {$index + 0.5}] ? [lindex $mhz_list $index] : ($choice)"
-    }
-    return $choice
-}
-
 proc tank::fixed_core {farad} {
     variable ports
     return ".subckt sro_core $ports\nctank TANKP TANKN $farad\n.ends"
