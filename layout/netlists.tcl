@@ -12,3 +12,10 @@ foreach {cell params} $sizes::primitives {
     close $handle
     puts "wrote build/spice/$cell.spice"
 }
+
+# QUENCH BIAS GENERATOR
+source layout/bias_netlist.tcl
+set handle [open build/spice/sro_bias.spice w]
+puts -nonewline $handle [bias::netlist sro_bias]
+close $handle
+puts "wrote build/spice/sro_bias.spice"

@@ -8,6 +8,16 @@ namespace eval sizes {
     variable tank_pattern {X Y Y X}          ;# X: top plate on TANKP, Y: top plate on TANKN
     variable bank {unit 7.2 bits 7 finger 5 fingers 19 bias 240}
 
+    # QUENCH BIAS GENERATOR
+    # DAC units and their source switches (um per unit), counted in units of IREF / ref.
+    variable dac {w 2 l 16 ref 8 base 21 bits 5 switch 1}
+    # PMOS mirror from the DAC sum to VG: fingers of the diode and of the output, and the
+    # cascode that holds the diode's drain near VG (gate on VSS).
+    variable pmirror {w 5 l 1 diode 24 out 44}
+    variable cascode {w 5 l 0.5 nf 6}
+    # Replica of one pair device and of the tail: the tail mirrors it 48 : tail_nf.
+    variable replica {pair_w 4 pair_nf 12 tail_nf 2}
+
     variable primitives [list \
         ccpair_small  {w 2 l 0.15 nf 2 units 2} \
         ccpair_medium {w 3 l 0.15 nf 4 units 2} \
