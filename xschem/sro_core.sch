@@ -11,6 +11,7 @@ T {FIXED TANK} 660 -400 0 0 0.4 0.4 {}
 T {The coil's centre tap brings the drains to VDD off chip.
 VDD feeds the bank's logic and bias only.} -60 -460 0 0 0.25 0.25 {}
 T {TUNING BANK} 1100 -400 0 0 0.4 0.4 {}
+T {QUENCH BIAS GENERATOR} -520 -400 0 0 0.4 0.4 {}
 N 180 -230 180 -280 {lab=TANKP}
 N 180 -280 180 -340 {lab=TANKP}
 N 180 -280 360 -280 {lab=TANKP}
@@ -39,7 +40,7 @@ C {devices/iopin.sym} -40 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 320 0 1 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} 180 -340 3 0 {name=p3 lab=TANKP}
 C {devices/iopin.sym} 460 -340 3 0 {name=p4 lab=TANKN}
-C {devices/ipin.sym} 240 -60 0 0 {name=p5 lab=VG}
+C {devices/lab_pin.sym} 240 -60 0 0 {name=p5 sig_type=std_logic lab=VG}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 1 {name=M1
 L=0.15
 W=608
@@ -111,3 +112,23 @@ C {devices/ipin.sym} 980 -240 0 0 {name=p28 lab=BANK[3]}
 C {devices/ipin.sym} 980 -220 0 0 {name=p29 lab=BANK[2]}
 C {devices/ipin.sym} 980 -200 0 0 {name=p30 lab=BANK[1]}
 C {devices/ipin.sym} 980 -180 0 0 {name=p31 lab=BANK[0]}
+C {sro_bias.sym} -400 -200 0 0 {name=x2}
+C {devices/lab_pin.sym} -400 -340 3 0 {name=p40 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -400 -60 1 0 {name=p41 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -300 -200 0 1 {name=p42 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} -500 -280 0 0 {name=p43 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} -500 -260 0 0 {name=p44 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} -500 -240 0 0 {name=p45 sig_type=std_logic lab=QUENCH}
+C {devices/lab_pin.sym} -500 -220 0 0 {name=p46 sig_type=std_logic lab=ICRIT[4]}
+C {devices/lab_pin.sym} -500 -200 0 0 {name=p47 sig_type=std_logic lab=ICRIT[3]}
+C {devices/lab_pin.sym} -500 -180 0 0 {name=p48 sig_type=std_logic lab=ICRIT[2]}
+C {devices/lab_pin.sym} -500 -160 0 0 {name=p49 sig_type=std_logic lab=ICRIT[1]}
+C {devices/lab_pin.sym} -500 -140 0 0 {name=p50 sig_type=std_logic lab=ICRIT[0]}
+C {devices/ipin.sym} -640 -300 0 0 {name=p51 lab=IREF}
+C {devices/ipin.sym} -640 -280 0 0 {name=p52 lab=EN}
+C {devices/ipin.sym} -640 -260 0 0 {name=p53 lab=QUENCH}
+C {devices/ipin.sym} -640 -240 0 0 {name=p54 lab=ICRIT[4]}
+C {devices/ipin.sym} -640 -220 0 0 {name=p55 lab=ICRIT[3]}
+C {devices/ipin.sym} -640 -200 0 0 {name=p56 lab=ICRIT[2]}
+C {devices/ipin.sym} -640 -180 0 0 {name=p57 lab=ICRIT[1]}
+C {devices/ipin.sym} -640 -160 0 0 {name=p58 lab=ICRIT[0]}
