@@ -1,7 +1,7 @@
 * BANK DRIVE
 * Each source holds one bit of the bank parameter at the supply level. benches/bank.ngs moves them
 * with alter, because a reset reparses the whole deck, several seconds on the extracted core.
-.param bank=0
+.param bank=0 icrit=16
 vbank0 BANK0 0 {vdd*(floor(bank/1) - 2*floor(bank/2))}
 vbank1 BANK1 0 {vdd*(floor(bank/2) - 2*floor(bank/4))}
 vbank2 BANK2 0 {vdd*(floor(bank/4) - 2*floor(bank/8))}
@@ -10,6 +10,23 @@ vbank4 BANK4 0 {vdd*(floor(bank/16) - 2*floor(bank/32))}
 vbank5 BANK5 0 {vdd*(floor(bank/32) - 2*floor(bank/64))}
 vbank6 BANK6 0 {vdd*(floor(bank/64) - 2*floor(bank/128))}
 vbank_high bank_high 0 {vdd}
+
+* DAC DRIVE
+* One code voltage, decoded into the five bits, so that a single DC sweep visits every code. The
+* quarter code keeps floor() clear of its steps.
+vicrit icrit_code 0 {icrit + 0.25}
+bicrit0 ICRIT0 0 V = vdd * (floor(v(icrit_code)) - 2*floor(v(icrit_code)/2))
+bicrit1 ICRIT1 0 V = vdd * (floor(v(icrit_code)/2) - 2*floor(v(icrit_code)/4))
+bicrit2 ICRIT2 0 V = vdd * (floor(v(icrit_code)/4) - 2*floor(v(icrit_code)/8))
+bicrit3 ICRIT3 0 V = vdd * (floor(v(icrit_code)/8) - 2*floor(v(icrit_code)/16))
+bicrit4 ICRIT4 0 V = vdd * (floor(v(icrit_code)/16) - 2*floor(v(icrit_code)/32))
+
+* REFERENCE AND CONTROL
+* IREF comes from a supply of its own, so that its current is never counted as the block's.
+vref_supply iref_supply 0 {vdd}
+iref iref_supply IREF 1u
+ven EN 0 {vdd}
+vquench QUENCH 0 0
 
 * DIFFERENTIAL PROBE
 * Note that the probe's ac 1 drives the tank in every AC analysis of the bench.
@@ -31,6 +48,26 @@ let cal_target_mhz = 403.5
 let cal_codes = 128
 let cal_predicted = vector(128) * 0
 let cal_table = vector(128) * 0 - 1
+let cal_dac_codes = 32
+let cal_itap = vector(32) * 0
+let cal_gcode = vector(32) * 0 + 1e9
+let cal_icrit = 0
+let cal_icrit_code = 0
+let crit_code = 0
+
+* TAP CURRENTS
+* The first analysis of a run skips the device set-up that every later one repeats (several
+* seconds on the extracted core), so the 32-point sweep goes first. The tap current is the tail's.
+* A source switch that opens leaves its node nearly floating, and at the default reltol the sweep
+* takes a point before that node has settled, half a step off. The sweep alone runs tighter.
+option reltol=1e-5
+dc vicrit 0.25 31.25 1
+option reltol=1e-3
+let cal_sweep_itap = i(vtap)
+set cal_sweep = $curplot
+setplot const
+let cal_itap = {$cal_sweep}.cal_sweep_itap
+destroy $cal_sweep
 
 * BIT SWEEPS
 * Every analysis of the extracted core costs several seconds whatever its points, so the codes
@@ -47,17 +84,36 @@ let cal_freq = real({$cal_sweep}.frequency)
 let cal_base = {$cal_sweep}.cal_y
 destroy $cal_sweep
 
-let cal_bit = 0
-while cal_bit < 7
-  let bank_code = 2 ^ cal_bit
+* A bench that sets cal_fast sweeps the all-on code only and shares its admittance among the bits
+* by weight. Its nearest code may then be a code or two off, which moves a critical current by far
+* less than one DAC step.
+if $?cal_fast
+  let bank_code = cal_codes - 1
   source benches/bank.ngs
   ac lin 89 300e6 520e6
   let cal_y = 1 / (v(TANKP) - v(TANKN)) - cal_base
   set cal_sweep = $curplot
   setplot const
-  let cal_bit$&cal_bit = {$cal_sweep}.cal_y
+  let cal_all = {$cal_sweep}.cal_y
   destroy $cal_sweep
-  let cal_bit = cal_bit + 1
+  let cal_bit = 0
+  while cal_bit < 7
+    let cal_bit$&cal_bit = cal_all * 2 ^ cal_bit / (cal_codes - 1)
+    let cal_bit = cal_bit + 1
+  end
+else
+  let cal_bit = 0
+  while cal_bit < 7
+    let bank_code = 2 ^ cal_bit
+    source benches/bank.ngs
+    ac lin 89 300e6 520e6
+    let cal_y = 1 / (v(TANKP) - v(TANKN)) - cal_base
+    set cal_sweep = $curplot
+    setplot const
+    let cal_bit$&cal_bit = {$cal_sweep}.cal_y
+    destroy $cal_sweep
+    let cal_bit = cal_bit + 1
+  end
 end
 
 * PREDICTED RESONANCES
@@ -109,29 +165,120 @@ let cal_code = 0
 let cal_mhz = 0
 let cal_g = 0
 let cal_offset_mhz = 1e9
-let cal_candidate = cal_guess - 1
-if cal_candidate < 0
-  let cal_candidate = 0
-end
-let cal_last = cal_guess + 1
-if cal_last > cal_codes - 1
-  let cal_last = cal_codes - 1
-end
-while cal_candidate <= cal_last
-  let bank_code = cal_candidate
-  source benches/bank.ngs
-  let res_guess = cal_predicted[cal_candidate] * 1e6
-  source benches/resonance.ngs
-  let cal_table[cal_candidate] = res_mhz
-  if abs(res_mhz - cal_target_mhz) < cal_offset_mhz
-    let cal_code = cal_candidate
-    let cal_mhz = res_mhz
-    let cal_g = res_g
-    let cal_offset_mhz = abs(res_mhz - cal_target_mhz)
+if $?cal_fast
+  if cal_guess >= 0
+    let cal_code = cal_guess
+    let cal_mhz = cal_predicted[cal_guess]
+    let cal_offset_mhz = cal_distance
   end
-  let cal_candidate = cal_candidate + 1
+else
+  let cal_candidate = cal_guess - 1
+  if cal_candidate < 0
+    let cal_candidate = 0
+  end
+  let cal_last = cal_guess + 1
+  if cal_last > cal_codes - 1
+    let cal_last = cal_codes - 1
+  end
+  while cal_candidate <= cal_last
+    let bank_code = cal_candidate
+    source benches/bank.ngs
+    let res_guess = cal_predicted[cal_candidate] * 1e6
+    source benches/resonance.ngs
+    let cal_table[cal_candidate] = res_mhz
+    if abs(res_mhz - cal_target_mhz) < cal_offset_mhz
+      let cal_code = cal_candidate
+      let cal_mhz = res_mhz
+      let cal_g = res_g
+      let cal_offset_mhz = abs(res_mhz - cal_target_mhz)
+    end
+    let cal_candidate = cal_candidate + 1
+  end
 end
 
 let bank_code = cal_code
 source benches/bank.ngs
+
+* CRITICAL CURRENT
+* G = Re(1/Z) at resonance falls through zero as the tail current rises. It is measured at both end
+* codes, then at the two codes around the crossing that the end points predict, moving a code at a
+* time until the pair brackets the crossing. I_crit lies on the line through that pair, which is
+* extrapolated from the near end when G keeps its sign over the whole DAC, so a DAC that misses
+* I_crit still gives a figure, and a negative span. A bench that sets cal_no_icrit skips this.
+if $?cal_no_icrit
+else
+  let crit_code = 0
+  source benches/conductance.ngs
+  let crit_code = cal_dac_codes - 1
+  source benches/conductance.ngs
+  let crit_first = cal_gcode[0]
+  let crit_last = cal_gcode[cal_dac_codes - 1]
+  let crit_low = 0
+  if crit_first > 0 and crit_last > 0
+    let crit_low = cal_dac_codes - 2
+  end
+  if crit_first <= 0 and crit_last <= 0
+    let crit_low = 0
+  end
+  if (crit_first > 0) ne (crit_last > 0)
+    let crit_aim = cal_itap[0] + (cal_itap[cal_dac_codes - 1] - cal_itap[0]) * crit_first / (crit_first - crit_last)
+    let crit_low = 0
+    let crit_index = 0
+    while crit_index < cal_dac_codes - 1
+      if cal_itap[crit_index] <= crit_aim
+        let crit_low = crit_index
+      end
+      let crit_index = crit_index + 1
+    end
+    let crit_moves = 0
+    while crit_moves < 8
+      let crit_code = crit_low
+      source benches/conductance.ngs
+      let crit_code = crit_low + 1
+      source benches/conductance.ngs
+      if (cal_gcode[crit_low] > 0) ne (cal_gcode[crit_low + 1] > 0)
+        break
+      end
+      if (cal_gcode[crit_low + 1] > 0) eq (crit_first > 0)
+        let crit_low = crit_low + 1
+      else
+        let crit_low = crit_low - 1
+      end
+      let crit_low = max(0, min(cal_dac_codes - 2, crit_low))
+      let crit_moves = crit_moves + 1
+    end
+  else
+    let crit_code = crit_low
+    source benches/conductance.ngs
+    let crit_code = crit_low + 1
+    source benches/conductance.ngs
+  end
+
+  let crit_g1 = cal_gcode[crit_low]
+  let crit_g2 = cal_gcode[crit_low + 1]
+  let crit_i1 = cal_itap[crit_low]
+  let crit_i2 = cal_itap[crit_low + 1]
+  if crit_g1 = crit_g2
+    if crit_g1 > 0
+      let cal_icrit = 1
+    else
+      let cal_icrit = 1e-12
+    end
+  else
+    let cal_icrit = crit_i1 + (crit_i2 - crit_i1) * crit_g1 / (crit_g1 - crit_g2)
+  end
+
+* CALIBRATED CODE
+* The highest code whose tap current lies below I_crit, or code 0 when none does.
+  let cal_icrit_code = 0
+  let crit_index = 0
+  while crit_index < cal_dac_codes
+    if cal_itap[crit_index] < cal_icrit
+      let cal_icrit_code = crit_index
+    end
+    let crit_index = crit_index + 1
+  end
+  let crit_level = cal_icrit_code + 0.25
+  alter vicrit dc = $&crit_level
+end
 .endc

@@ -11,17 +11,14 @@ rp coilp TANKP 0.78
 ln tap coiln 9.25n
 rn coiln TANKN 0.78
 
-* TAIL BIAS
-* The tail mirrors the diode 48:1 and runs near 60 uA, below I_crit at every corner. Without the bank
-* the tank resonates far above the band, where the coil loss is lower, so a tail near 80 uA already
-* makes the tank conductance negative at ff.
-ibias VDD VG 1.25u
-xdiode VG VG VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
-
 * DEVICE UNDER TEST
-xdut VDD VSS TANKP TANKN VG BANK6 BANK5 BANK4 BANK3 BANK2 BANK1 BANK0 sro_core
+xdut VDD VSS TANKP TANKN IREF EN QUENCH ICRIT4 ICRIT3 ICRIT2 ICRIT1 ICRIT0 BANK6 BANK5 BANK4 BANK3 BANK2 BANK1 BANK0 sro_core
 
 * CALIBRATION
+* The tank bench runs at the mid DAC code and needs no critical current.
+.control
+set cal_no_icrit
+.endc
 .include benches/calibrate.inc
 
 .control
