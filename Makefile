@@ -51,9 +51,11 @@ build/extracted/sro_core.spice: build/gds/sro_core.gds build/xschem/sro_core.spi
 	@test -s $@ || { echo "no $@"; exit 1; }
 
 # TESTS AND SIGN-OFF
+# The checks in tests/after_signoff read the report of the signoff run before them.
 test: all build/extracted/sro_core.spice
 	@status=0; $(MAKE) --no-print-directory unit || status=1; \
 	for config in $(CONFIGS); do $(MAKE) --no-print-directory signoff-$$config || status=1; done; \
+	tclsh tests/run.tcl -dir tests/after_signoff || status=1; \
 	exit $$status
 
 unit:

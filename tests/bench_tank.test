@@ -251,7 +251,7 @@ case search_below_band {
 }
 
 case search_without_crossing {
-    set core ".subckt sro_core $tank::ports\nrleak TANKP TANKN 1meg\n.ends"
+    set core ".subckt sro_core $tank::ports\n$tank::reference_load\nrleak TANKP TANKN 1meg\n.ends"
     set figures [calibration search_none $core]
     expect {[dict get $figures cal_mhz] == 0}
     expect {[dict get $figures cal_offset_mhz] == $target_mhz}
@@ -290,7 +290,7 @@ case wrong_ports_fail {
 }
 
 case tank_without_capacitance_fails_row {
-    set core ".subckt sro_core $tank::ports\nrleak TANKP TANKN 1meg\n.ends"
+    set core ".subckt sro_core $tank::ports\n$tank::reference_load\nrleak TANKP TANKN 1meg\n.ends"
     set figures [tank_figures no_capacitance $core]
     expect {[dict get $figures best_offset_mhz] == $target_mhz}
 }

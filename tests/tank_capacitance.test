@@ -13,7 +13,7 @@ proc bench_resonance {name netlist} {
 }
 
 # DIFFERENTIAL CAPACITANCE
-# The bench circuit with the coil taken out. Two 1 H chokes hold the tank nodes at VDD, as the coil
+# The bench circuit with the coil taken out, at the calibration's mid DAC code. Two 1 H chokes hold the tank nodes at VDD, as the coil
 # does, so the core keeps its operating point, and add under 1e-19 F across the tank at 403.5 MHz.
 proc tank_farad {name netlist code} {
     set kept {}
@@ -33,6 +33,10 @@ proc tank_farad {name netlist code} {
     if {$included != 1} { error "the deck has $included includes, not the calibration alone" }
 
     lappend kept "lchokep VDD TANKP 1" "lchoken VDD TANKN 1" "iprobe TANKN TANKP dc 0 ac 1"
+    lappend kept "vref_supply iref_supply 0 {vdd}" "iref iref_supply IREF 1u" "ven EN 0 {vdd}" "vquench QUENCH 0 0"
+    foreach bit {0 1 2 3 4} {
+        lappend kept "vicrit$bit ICRIT$bit 0 {vdd*[expr {(16 >> $bit) & 1}]}"
+    }
     for {set bit 0} {$bit < 7} {incr bit} {
         lappend kept "vbank$bit BANK$bit 0 {vdd*[expr {($code >> $bit) & 1}]}"
     }
@@ -121,7 +125,7 @@ case wrong_ports_fail {
 case core_without_capacitance_fails {
     set path [file join $tank::scratch no_capacitance.spice]
     set handle [open $path w]
-    puts $handle ".subckt sro_core $tank::ports\nrleak TANKP TANKN 1meg\n.ends"
+    puts $handle ".subckt sro_core $tank::ports\n$tank::reference_load\nrleak TANKP TANKN 1meg\n.ends"
     close $handle
     expect_error { check_netlist no_capacitance $path } "*not positive*"
 }

@@ -5,8 +5,10 @@ namespace eval tank {
     variable coil_ohm 1.56
     variable target_mhz 403.5
     variable pi [expr {acos(-1)}]
-    variable ports "VDD VSS TANKP TANKN VG BANK\[6\] BANK\[5\] BANK\[4\] BANK\[3\] BANK\[2\] BANK\[1\] BANK\[0\]"
+    variable ports "VDD VSS TANKP TANKN IREF EN QUENCH ICRIT\[4\] ICRIT\[3\] ICRIT\[2\] ICRIT\[1\] ICRIT\[0\] BANK\[6\] BANK\[5\] BANK\[4\] BANK\[3\] BANK\[2\] BANK\[1\] BANK\[0\]"
     variable scratch ""
+    # IREF sinks its current in the real core, so every stand-in gives it a path to VSS.
+    variable reference_load "riref IREF VSS 500k"
 }
 
 # NGSPICE SET-UP
@@ -37,7 +39,8 @@ proc tank::bank_core {mhz {loss_ohm ""}} {
     variable coil_ohm
     variable pi
     regsub -all {\mcode\M} $mhz {v(code)} mhz
-    set lines [list ".subckt sro_core $ports"]
+    variable reference_load
+    set lines [list ".subckt sro_core $ports" $reference_load]
     lappend lines "bcode code 0 V=\{(v(BANK\[0\]) + 2*v(BANK\[1\]) + 4*v(BANK\[2\]) + 8*v(BANK\[3\]) + 16*v(BANK\[4\]) + 32*v(BANK\[5\]) + 64*v(BANK\[6\])) / v(VDD)\}"
     lappend lines "ctank TANKP TANKN C=\{$coil_henry / ($coil_ohm**2 + (2*$pi*($mhz)*1e6*$coil_henry)**2)\}"
     if {$loss_ohm ne ""} { lappend lines "rloss TANKP TANKN $loss_ohm" }
@@ -53,7 +56,8 @@ proc tank::bit_core {c0 deltas {loss_ohm ""}} {
     for {set bit 0} {$bit < [llength $deltas]} {incr bit} {
         lappend terms "[lindex $deltas $bit] * v(BANK\[$bit\]) / v(VDD)"
     }
-    set lines [list ".subckt sro_core $ports" "ctank TANKP TANKN C=\{[join $terms { + }]\}"]
+    variable reference_load
+    set lines [list ".subckt sro_core $ports" $reference_load "ctank TANKP TANKN C=\{[join $terms { + }]\}"]
     if {$loss_ohm ne ""} { lappend lines "rloss TANKP TANKN $loss_ohm" }
     lappend lines ".ends"
     return [join $lines \n]
@@ -78,7 +82,8 @@ proc tank::exact_mhz {farad} {
 
 proc tank::fixed_core {farad} {
     variable ports
-    return ".subckt sro_core $ports\nctank TANKP TANKN $farad\n.ends"
+    variable reference_load
+    return ".subckt sro_core $ports\n$reference_load\nctank TANKP TANKN $farad\n.ends"
 }
 
 proc tank::exact_cap {mhz} {
@@ -104,12 +109,12 @@ proc tank::text {path} {
     return $text
 }
 
-# The bench without its title and its control block: supplies, coil, bias, core and calibration.
+# The bench without its title and its own last control block: supplies, coil, core and calibration.
 proc tank::circuit {} {
     variable deck
     set lines [lrange [split [tank::text $deck] \n] 1 end]
-    set end [lsearch -exact $lines .control]
-    if {$end < 0} { error "the deck has no .control line" }
+    set end [lindex [lsearch -all -exact $lines .control] end]
+    if {$end eq ""} { error "the deck has no .control line" }
     return [join [lrange $lines 0 [expr {$end - 1}]] \n]
 }
 

@@ -40,8 +40,11 @@ case block_header {
     lassign [netlist [file join $root xschem sro_core.sch] $work/block] code output
     expect {$code == 0} "exit $code: $output"
     set text [read_text $work/block/sro_core.spice]
-    set bank_ports "BANK\\\[6\\\] BANK\\\[5\\\] BANK\\\[4\\\] BANK\\\[3\\\] BANK\\\[2\\\] BANK\\\[1\\\] BANK\\\[0\\\]"
-    expect {[regexp -line "^\\.subckt sro_core VDD VSS TANKP TANKN VG $bank_ports\$" $text]} "header: $text"
+    regexp {\n\.subckt [^\n]*(?:\n\+[^\n]*)*} $text header
+    regsub -all {\n\+?} $header { } header
+    set ports {VDD VSS TANKP TANKN IREF EN QUENCH ICRIT[4] ICRIT[3] ICRIT[2] ICRIT[1] ICRIT[0]
+        BANK[6] BANK[5] BANK[4] BANK[3] BANK[2] BANK[1] BANK[0]}
+    expect {[join $header] eq [join [list .subckt sro_core {*}$ports]]} "header: $header"
     expect {[regexp -line {^\.ends$} $text]}
     expect {[glob -nocomplain -directory $work/block .netlist-*] eq ""} "scratch folder left behind"
 }
@@ -141,7 +144,7 @@ case symbol_without_pins_fails {
 }
 
 case unnamed_pin_fails {
-    set schematic [copy_block $work/noname {} {"name=VG dir=in" "dir=in"}]
+    set schematic [copy_block $work/noname {} {"name=IREF dir=in" "dir=in"}]
     lassign [netlist $schematic $work/noname_out] code output
     expect {$code != 0} "passed: $output"
     expect {[string match "*pin without a name*" $output]} $output
@@ -155,7 +158,7 @@ case missing_schematic_fails {
 
 case stale_netlist_removed {
     file mkdir $work/stale
-    write_text $work/stale/sro_core.spice ".subckt sro_core VDD VSS TANKP TANKN VG\n.ends\n"
+    write_text $work/stale/sro_core.spice ".subckt sro_core VDD VSS TANKP TANKN\n.ends\n"
     lassign [netlist $work/none/sro_core.sch $work/stale] code output
     expect {$code != 0} "passed: $output"
     expect {![file exists $work/stale/sro_core.spice]} "stale netlist left in place"
@@ -164,11 +167,12 @@ case stale_netlist_removed {
 case no_subckt_fails {
     file copy -force [file join $root xschem xschemrc] $work/flat_rc
     set handle [open $work/flat_rc a]
+    puts $handle "append XSCHEM_LIBRARY_PATH :[file join $root xschem]"
     puts $handle "set top_is_subckt 0"
     close $handle
     lassign [netlist [file join $root xschem sro_core.sch] $work/flat_out $work/flat_rc] code output
     expect {$code != 0} "passed: $output"
-    expect {[string match "*no .subckt line*" $output]} $output
+    expect {[string match "*no .subckt line*" $output]} {$output}
 }
 
 case usage_fails {

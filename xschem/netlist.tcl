@@ -122,8 +122,8 @@ foreach line [split $text \n] {
 }
 
 # xschem takes the symbol's pin order only when it finds the symbol beside the schematic.
-set header [lindex [regexp -all -inline -nocase {\n?\.subckt\s[^\n]*(?:\n\+[^\n]*)*} $text] 0]
-regsub -all {\n\+} $header { } header
+set header [lindex [regexp -all -inline -nocase "(?:^|\n)\\.subckt\\s+$cell\\s\[^\n\]*(?:\n\\+\[^\n\]*)*" $text] 0]
+regsub -all {\n\+?} $header { } header
 set expected ".subckt $cell [join $pins]"
 if {$header eq ""} {
     lappend problems "no .subckt line (is top_is_subckt set in $rcfile?)"
