@@ -201,10 +201,12 @@ source benches/bank.ngs
 
 * CRITICAL CURRENT
 * G = Re(1/Z) at resonance falls through zero as the tail current rises. It is measured at both end
-* codes, then at the two codes around the crossing that the end points predict, moving a code at a
-* time until the pair brackets the crossing. I_crit lies on the line through that pair, which is
-* extrapolated from the near end when G keeps its sign over the whole DAC, so a DAC that misses
-* I_crit still gives a figure, and a negative span. A bench that sets cal_no_icrit skips this.
+* codes. When their signs differ, the bracket is narrowed on the tap current: the line through its
+* ends names a code, which is measured with the code above it, and a bracket that shrinks by less
+* than half is halved next time. I_crit lies on the line through the two codes around the sign
+* change. When G keeps its sign over the whole DAC, that line is taken through the two codes at the
+* near end and extrapolated, so a DAC that misses I_crit still gives a figure, and a negative span.
+* A bench that sets cal_no_icrit skips this.
 if $?cal_no_icrit
 else
   let crit_code = 0
@@ -212,47 +214,58 @@ else
   let crit_code = cal_dac_codes - 1
   source benches/conductance.ngs
   let crit_first = cal_gcode[0]
-  let crit_last = cal_gcode[cal_dac_codes - 1]
   let crit_low = 0
-  if crit_first > 0 and crit_last > 0
-    let crit_low = cal_dac_codes - 2
-  end
-  if crit_first <= 0 and crit_last <= 0
-    let crit_low = 0
-  end
-  if (crit_first > 0) ne (crit_last > 0)
-    let crit_aim = cal_itap[0] + (cal_itap[cal_dac_codes - 1] - cal_itap[0]) * crit_first / (crit_first - crit_last)
-    let crit_low = 0
-    let crit_index = 0
-    while crit_index < cal_dac_codes - 1
-      if cal_itap[crit_index] <= crit_aim
-        let crit_low = crit_index
-      end
-      let crit_index = crit_index + 1
+  let crit_high = cal_dac_codes - 1
+  if (cal_gcode[0] > 0) eq (cal_gcode[crit_high] > 0)
+    if cal_gcode[0] > 0
+      let crit_low = cal_dac_codes - 2
     end
-    let crit_moves = 0
-    while crit_moves < 8
-      let crit_code = crit_low
-      source benches/conductance.ngs
-      let crit_code = crit_low + 1
-      source benches/conductance.ngs
-      if (cal_gcode[crit_low] > 0) ne (cal_gcode[crit_low + 1] > 0)
-        break
-      end
-      if (cal_gcode[crit_low + 1] > 0) eq (crit_first > 0)
-        let crit_low = crit_low + 1
-      else
-        let crit_low = crit_low - 1
-      end
-      let crit_low = max(0, min(cal_dac_codes - 2, crit_low))
-      let crit_moves = crit_moves + 1
-    end
-  else
+    let crit_high = crit_low + 1
     let crit_code = crit_low
     source benches/conductance.ngs
-    let crit_code = crit_low + 1
+    let crit_code = crit_high
     source benches/conductance.ngs
   end
+  let crit_halve = 0
+  let crit_passes = 0
+  while crit_high - crit_low > 1 and crit_passes < 10
+    let crit_width = crit_high - crit_low
+    if crit_halve
+      let crit_code = floor((crit_low + crit_high) / 2)
+    else
+      let crit_g1 = cal_gcode[crit_low]
+      let crit_g2 = cal_gcode[crit_high]
+      let crit_aim = cal_itap[crit_low] + (cal_itap[crit_high] - cal_itap[crit_low]) * crit_g1 / (crit_g1 - crit_g2)
+      let crit_code = crit_low + 1
+      let crit_index = crit_low + 1
+      while crit_index < crit_high
+        if cal_itap[crit_index] <= crit_aim
+          let crit_code = crit_index
+        end
+        let crit_index = crit_index + 1
+      end
+    end
+    source benches/conductance.ngs
+    if (cal_gcode[crit_code] > 0) eq (crit_first > 0)
+      let crit_low = crit_code
+      if crit_code + 1 < crit_high
+        let crit_code = crit_code + 1
+        source benches/conductance.ngs
+        if (cal_gcode[crit_code] > 0) eq (crit_first > 0)
+          let crit_low = crit_code
+        else
+          let crit_high = crit_code
+        end
+      end
+    else
+      let crit_high = crit_code
+    end
+    let crit_halve = (crit_high - crit_low) > crit_width / 2
+    let crit_passes = crit_passes + 1
+  end
+  let crit_low = crit_high - 1
+  let crit_code = crit_low
+  source benches/conductance.ngs
 
   let crit_g1 = cal_gcode[crit_low]
   let crit_g2 = cal_gcode[crit_low + 1]
