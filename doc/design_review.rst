@@ -7,7 +7,8 @@ The last column names the test or run that covers each finding. So far the follo
 
 - the hand-sizing script ``sizing/hand_sizing.tcl`` with its tests in ``tests/hand_sizing.test``, which prints the ramp, average-current, bank-range, bank-step and bank-loss budgets, the last three from the lvt switch figures of ``sizing/lvt_dc.tcl`` at tt, at ss, 0.70 V, 70 C, at ss, 0.70 V, 0 C and at ff, 0.80 V, 0 C
 - the calibration include ``benches/calibrate.inc`` and the tank bench ``benches/tank.sp`` over the 128 codes of the 7-bit bank, with their tests in ``tests/bench_tank.test`` and ``tests/tank_capacitance.test``
-- DRC, LVS, extraction and the tank row by ``signoff run`` in CI on ``signoff/sro_core.toml`` and ``signoff/primitives.toml``
+- the critical-current calibration in the same include, the dac bench ``benches/dac.sp`` and the powerdown bench ``benches/powerdown.sp``, with the stand-in tests in ``tests/bench_dac.test`` and the forced-tail transient in ``tests/icrit_transient.test``
+- DRC, LVS, extraction, the tank row, the six DAC rows and the power-down row by ``signoff run`` in CI on ``signoff/sro_core.toml`` and ``signoff/primitives.toml``
 - the CI wall and CPU time that ``.ci/run`` prints at each landing
 
 Everything else in that column is planned, and is named with the part of the work it lands with.
@@ -35,7 +36,7 @@ Findings 1 to 20 come from the first review of the plan. Findings 21 and 22 were
      - serious
      - **A measure that finds nothing voids the run.** Under ``ramp_grounded`` the tail stays one code below I_crit, the 1 mV kick decays and ``t_swing_ns`` is never measured. Under ``cg_open`` the tail settles close to the end of the 400 ns window, where the settling measure can find no crossing. With I_crit interpolated between the bracketing codes, the span figures are non-negative by construction, so a DAC that misses I_crit prints nothing. A voided run catches no fault.
      - Each figure prints a number in all cases. Start-up is one edge with a 1.2 us window and prints 1200 when 200 mV is not reached. Settling is judged over the whole active window and prints the window length when the band is never held. Where G keeps one sign over the DAC range, the I_crit line is extrapolated, so a DAC that misses I_crit gives a negative span (architecture note, sections Calibration and Figures).
-     - For the tank: ``tests/bench_tank.test`` feeds the calibration and the tank bench a tank below and above the sweeps, a code whose resonance leaves the sweep, a core without capacitance and a bank wholly outside the band. Each prints a number, and the row then reads the whole 403.5 MHz or the nearest code's offset. The ``ramp_grounded`` fault (planned, ramp and start-up) and the ``cg_open`` fault (planned, fast start-up with C_G), and tests of their measurement scripts with a waveform that never crosses, are planned with the benches that use them.
+     - For the tank: ``tests/bench_tank.test`` feeds the calibration and the tank bench a tank below and above the sweeps, a code whose resonance leaves the sweep, a core without capacitance and a bank wholly outside the band. Each prints a number, and the row then reads the whole 403.5 MHz or the nearest code's offset. For the DAC: ``tests/bench_dac.test`` feeds the calibration a stand-in core whose conductance keeps one sign over all 32 codes, damped and growing. I_crit is then extrapolated from the two codes at the near end, and the above or below figure is negative by the amount that the extrapolation gives. A conductance that no code moves reads as an I_crit of 1 A, so the above figure fails. The ``ramp_grounded`` fault (planned, ramp and start-up) and the ``cg_open`` fault (planned, fast start-up with C_G), and tests of their measurement scripts with a waveform that never crosses, are planned with the benches that use them.
    * - 3
      - serious
      - **The half-width pair is caught by no row.** Halving the pair width doubles its inversion coefficient and raises I_crit by about 5% at tt and 14% at ss. The bank search re-tunes the 1.7 MHz shift, code 31 at 1.5 x nominal still spans the faulted ss I_crit of about 1.32 x nominal, and start-up moves by 7%.
@@ -70,7 +71,7 @@ Findings 1 to 20 come from the first review of the plan. Findings 21 and 22 were
      - minor
      - **Power-down with the reference on.** A clamp on IREF would sink 1 uA, five times the 200 nA row, and the figure left it out.
      - The IREF source is off in power-down, and all bench sources are counted.
-     - The powerdown bench, planned with the critical-current DAC.
+     - The powerdown bench, which exists: EN = 0, the IREF source at 0 A, QUENCH and every code at VDD, and the magnitudes of the currents of all bench sources (VDD, coil tap, IREF supply and each digital driver) summed. EN = 0 also clamps IREF to VSS inside the block.
    * - 10
      - minor
      - **Kick below the charge tolerance.** The 8.4 fC kick is under the 10 fC default of ngspice, so step control misses the early growth.
@@ -99,8 +100,8 @@ Findings 1 to 20 come from the first review of the plan. Findings 21 and 22 were
    * - 15
      - minor
      - **DAC carry under mismatch.** The step from code 15 to 16 adds the errors of 31 units.
-     - Each unit has a threshold sigma near 1.2 mV (about 7 um2 of nfet gate), or the top bits are segmented.
-     - The ``dac_step_mc`` row of the dac bench, planned with the critical-current DAC.
+     - Each unit has a threshold sigma near 1.2 mV (about 7 um2 of nfet gate), or the top bits are segmented. We drew each unit as an ``nfet_01v8_lvt`` of 2 x 16 um, 32 um2 and 0.96 mV at the PDK's 5.46 mV um, because the ``nfet_01v8`` does not carry the unit current at 0.70 V with IREF below the supply. Every unit is its own device in the schematic, so a mismatch run draws one threshold per unit.
+     - The ``dac_step_mc`` row of the dac bench over 30 samples, which exists.
    * - 16
      - minor
      - **Guard-ring check passing on an empty reading.** A check that reads nothing finds no open ring.
@@ -115,7 +116,7 @@ Findings 1 to 20 come from the first review of the plan. Findings 21 and 22 were
      - minor
      - **DAC current into the VG clamp while quenched.** With VG held at VSS the DAC current flows into the clamp for the whole quenched time.
      - The DAC and diode branch are gated off during quench, and what remains is budgeted.
-     - The supply bench, planned with ramp and start-up.
+     - While QUENCH is 1 every DAC source switch is open, the PMOS mirror's gate is pulled to VDD and VG is clamped, so only the reference keeps IREF's 1 uA. ``tests/icrit_transient.test`` checks on the schematic that the VDD pin draws under 10 nA in that state with the DAC at code 31. The supply bench, planned with ramp and start-up, will measure it in operation.
    * - 19
      - minor
      - **Area without a breakdown.** The 40,000 um2 stretch row had no breakdown behind it.

@@ -113,6 +113,23 @@ proc forced_run {name forced current_ua bank mhz {transient 1}} {
     return [list [dict get $figures growth] [pair_gmid $output]]
 }
 
+# QUENCH GATING
+# QUENCH = 1 with the DAC at code 31: the DAC and the replica branch carry nothing, VG sits on VSS
+# and the tail is off.
+case quench_gates_dac {
+    set lines [list ".include $::netlist" "vdd VDD 0 {vdd}" "vss VSS 0 0" "vtap VDD tap 0" "lp tap coilp 9.25n" \
+        "rp coilp TANKP 0.78" "ln tap coiln 9.25n" "rn coiln TANKN 0.78" "vref_supply iref_supply 0 {vdd}" \
+        "iref iref_supply IREF 1u" "ven EN 0 {vdd}" "vquench QUENCH 0 {vdd}"]
+    foreach bit {0 1 2 3 4} { lappend lines "vicrit$bit ICRIT$bit 0 {vdd}" }
+    for {set bit 0} {$bit < 7} {incr bit} { lappend lines "vbank$bit BANK$bit 0 0" }
+    lappend lines "xdut VDD VSS TANKP TANKN IREF EN QUENCH ICRIT4 ICRIT3 ICRIT2 ICRIT1 ICRIT0 BANK6 BANK5 BANK4 BANK3 BANK2 BANK1 BANK0 sro_core" \
+        ".control" "op" "let vdd_na = -i(vdd) * 1e9" "let tap_na = i(vtap) * 1e9" "let vg_mv = v(xdut.VG) * 1e3" \
+        "print vdd_na tap_na vg_mv" ".endc" ".end"
+    set figures [tank::checked_run quench "" [join $lines \n] {vdd_na tap_na vg_mv}]
+    dict with figures {}
+    expect {abs($vdd_na) < 10 && abs($tap_na) < 10 && abs($vg_mv) < 1} "VDD $vdd_na nA, tap $tap_na nA, VG $vg_mv mV"
+}
+
 set ac [ac_icrit]
 set icrit [dict get $ac icrit_ua]
 set bank [expr {int([dict get $ac cal_code])}]

@@ -2,17 +2,22 @@
 
 bayquench is the quench-biased super-regenerative oscillator core (`sro_core`) of a near-threshold MICS receiver (402 to 405 MHz) on SKY130 at 0.75 V, and the Magic Tcl library of layout primitives it is drawn with. The receiver follows *A Near-Threshold, 0.16 nJ/b OOK-Transmitter With 0.18 nJ/b Noise-Cancelling Super-Regenerative Receiver for the Medical Implant Communications Service*.
 
-The core is a cross-coupled `nfet_01v8_lvt` pair on an off-chip coil (18.5 nH, Q of 30 at 403 MHz, centre tap on VDD), a tail device, a fixed tank of `cap_mim_m3_1` capacitors and a 7-bit switched MiM tuning bank. The critical-current DAC, the ramp and the pre-charged gate capacitor C_G follow in later issues.
+The core is a cross-coupled `nfet_01v8_lvt` pair on an off-chip coil (18.5 nH, Q of 30 at 403 MHz, centre tap on VDD), a tail device, a fixed tank of `cap_mim_m3_1` capacitors, a 7-bit switched MiM tuning bank and the first part of the quench bias generator: a 5-bit critical-current DAC fed from IREF that sets the tail through a replica of the pair and the tail. The ramp and the pre-charged gate capacitor C_G follow in later issues.
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
-| VDD | supply | 0.75 V core supply, for the bank's logic and bias only (the coil's centre tap feeds the drains) |
+| VDD | supply | 0.75 V core supply for the bias generator, the logic and the bank's bias (the coil's centre tap feeds the drains) |
 | VSS | supply | ground and substrate |
 | TANKP, TANKN | analog | tank nodes, to the off-chip coil |
-| VG | analog input | tail gate, biased from outside until the bias generator exists |
-| BANK[6:0] | digital input | tuning bank code at VDD levels; a higher code adds capacitance and lowers the resonance |
+| IREF | analog input | reference current sunk by the block, 1.0 uA nominal; held at VSS when EN is 0 |
+| EN | digital input | 0 powers everything down |
+| QUENCH | digital input | 1 quenches: the DAC is off and the tail gate is clamped to VSS |
+| ICRIT[4:0] | digital input | critical-current DAC code; the tail current rises with the code |
+| BANK[6:0] | digital input | tuning bank code; a higher code adds capacitance and lowers the resonance |
+
+Digital inputs swing from VSS to VDD. A reference left on while EN is 0 sinks its current through the block's IREF clamp.
 
 ## Set-up on a fresh machine
 
@@ -29,7 +34,7 @@ Sign-off is the `signoff` command installed on the machine, configured by `signo
 
 ## Benches
 
-Every bench includes `benches/calibrate.inc` after its circuit. The include drives the BANK nets from seven sources set by one `bank` parameter, places the differential AC probe across the tank and selects the KLU solver. Its control block runs ahead of the bench's own and leaves the core at the code nearest 403.5 MHz at the bench's tail bias.
+Every bench that needs the operating point includes `benches/calibrate.inc` after its circuit, and names its coil's tap source `vtap`. The include drives the BANK nets from seven sources set by one `bank` parameter, the ICRIT nets from one code voltage decoded into bits, IREF from an ideal 1.0 uA source on a supply of its own, EN and QUENCH, places the differential AC probe across the tank and selects the KLU solver. Its control block runs ahead of the bench's own. It sweeps the tap current over the 32 ICRIT codes, finds the bank code nearest 403.5 MHz at ICRIT code 16, then finds I_crit, and leaves the core at both calibrated codes.
 
 Every analysis of the extracted core costs several seconds, whatever its number of points, so the include does not sweep the codes one by one. The bank's bits are separate branches across the tank, so the tank admittance of a code is that of code 0 plus what each of its bits adds alone. The include sweeps code 0 and the seven one-bit codes once from 300 to 520 MHz, adds up the resonance of every code from them, and then measures the predicted nearest code and its two neighbours directly. The tank bench measures code 127 as well and prints how far its sum strays (`sum_error_khz`).
 
@@ -41,6 +46,14 @@ Every analysis of the extracted core costs several seconds, whatever its number 
 | `cal_predicted` | the added-up resonance of every code, 0 where it finds no crossing |
 | `cal_table` | resonance of every code measured directly, -1 for the others |
 | `cal_g` | tank conductance at `cal_code` (S) |
+| `cal_itap` | tap current at each ICRIT code (A) |
+| `cal_gcode` | tank conductance at resonance at each ICRIT code measured, 1e9 at the others (S) |
+| `cal_icrit` | I_crit, the tap current at which that conductance crosses zero (A) |
+| `cal_icrit_code` | the highest ICRIT code whose tap current lies below I_crit |
+
+I_crit is found from the conductance at both end codes, after which the bracket around the sign change is narrowed on the tap current, and I_crit is read off the line through the two codes around it. Where the conductance keeps one sign over all codes, that line is taken through the two codes at the near end and extrapolated, so the DAC's span figures go negative. A bench may set two variables in a control block ahead of the include: `cal_no_icrit` skips the critical current (the tank bench), and `cal_fast` places the bank from code 0 and code 127 alone, sharing the difference among the bits by weight, which the dac bench uses because a bank code or two off moves I_crit by far less than a DAC step.
+
+The step row of the dac bench divides by the nominal I_crit, the tt figure of the extracted netlist, kept in `benches/icrit_nominal.inc`. `tclsh benches/icrit_nominal.tcl` writes it from the tt run of the last `signoff run`, and the check in `tests/after_signoff` fails when the two differ by more than 2%.
 
 A bench moves to another code by setting `bank_code` and sourcing `benches/bank.ngs`. It measures the resonance at the present code by setting `res_guess` (in Hz, 0 for the wide sweep) and sourcing `benches/resonance.ngs`, which leaves `res_mhz` and the tank conductance `res_g` (in S). The scripts are found through ngspice's sourcepath, which signoff sets to the project root, and the tests set it the same way. Note that the codes are stepped with `alter`, so a core must read its code from the BANK nets, and the `bank` parameter only follows at the next reset.
 
