@@ -1,6 +1,6 @@
-# sro_core: pair, tail and tank with the tuning bank
+# sro_core: pair, tail, tank, tuning bank and critical-current DAC
 
-The core holds the cross-coupled pair, the tail device and the whole tank: a fixed part of anti-parallel MiM units and a 7-bit switched MiM bank. VG is still a port of its own until the quench bias generator exists. VDD feeds only the bank's logic and bias, because the coil's centre tap takes the supply to the drains off chip. The critical-current DAC, the ramp and C_G come in later issues.
+The core holds the cross-coupled pair, the tail device, the whole tank (a fixed part of anti-parallel MiM units and a 7-bit switched MiM bank) and the first part of the quench bias generator, the 5-bit critical-current DAC. VDD feeds the bias generator, the logic and the bank's bias, because the coil's centre tap takes the supply to the drains off chip. The ramp and C_G come in later issues.
 
 ## Sizes
 
@@ -30,6 +30,33 @@ The switch sets a trade-off that the plan did not foresee. Its on resistance at 
 | ff, 0.80 V, 0 C | 41 | 57 | 20 |
 
 The budget is 71 uS (10% of the coil). The slow corners tune to low codes, because the MiM sits high there, so the loss that the core sees stays within budget at the three sign-off corners. The worst-code budget is missed at tt and at both slow corners, and at ss, 0.70 V, 0 C with typical MiM the tuned code misses by 43%. Note that this raises I_crit there by about 4% over the budgeted figure, which the DAC issue must carry.
+
+## Quench bias generator
+
+The DAC sets the tail current as a multiple of IREF. IREF (1.0 uA) runs into eight reference units, and the DAC's units mirror them at 0.125 uA each: 22 base units and binary groups of 1, 2, 4, 8 and 16. Every group is switched at its sources by an lvt nfet of 1 um per unit, with its gate at VDD or VSS. A switch at the drains would sit near 0.3 V and would not conduct at 0.70 V, and a gate switch on the bias line would need a transmission gate near mid-rail. The reference has its own source switch at the same density, so the drops cancel.
+
+The DAC's drains meet on SUM, the gate of a PMOS mirror whose output feeds VG. At ss, 0.70 V, 0 C the PMOS diode needs about 0.55 V, and with its drain on its gate it saw 0.35 V more drain voltage than the output, whose drain sits at VG. The mirror then lost 18% at that corner and 5% at tt. A cascode with its gate on VSS now holds the diode's drain one PMOS gate voltage above VSS, close to VG, and the gain from IREF to the tail stays within 3% over the three sign-off corners and ss, 0.70 V, 0 C.
+
+VG is the gate of the tail and of a replica tail (2 of its 48 fingers), whose drain is the source of a replica pair device (12 fingers of 4 um, gate at VDD). The replica's drain is VG, so the replica tail sees the tail's own drain voltage, and the tail carries 24 times the replica's current also where its drain voltage is low. On the schematic the ratio stays between 24.2 and 24.4 over the corners.
+
+Logic in the kit's 1.8 V devices forms RUN = EN and not QUENCH. While RUN is 0 every DAC group is open, SUM is pulled to VDD and VG is clamped to VSS, so nothing flows into the clamp (design review, finding 18). The reference stays on while EN is 1. EN = 0 also opens the reference's switch and clamps IREF to VSS.
+
+| Device | Drawn |
+|---|---|
+| DAC and reference unit | `nfet_01v8_lvt` 2 x 16 um, 8 reference, 22 base, 1, 2, 4, 8 and 16 per bit |
+| Source switches | `nfet_01v8_lvt` L = 0.15 um, 1 um per unit |
+| PMOS diode, output, cascode | `pfet_01v8_lvt`, 24 and 38 fingers of 5/1 um, 6 fingers of 5/0.5 um |
+| Replica tail, replica pair device | `nfet_01v8_lvt`, 2 x 10/0.35 um, 12 x 4/0.15 um |
+| Logic | inverters and NOR2 gates, `nfet_01v8` 0.42/0.15 um and `pfet_01v8` 0.84 or 1.68/0.15 um |
+
+Sizes are in `layout/sizes.tcl` and the schematic is written from them by `layout/bias_netlist.tcl`.
+
+The unit is 32 um2 of gate for a threshold sigma of 0.96 mV, so the 15 to 16 carry, which adds 31 unit errors, stays well inside the 5% row (design review, finding 15). The base and the step were set from the schematic's I_crit: code 0 near 0.7 of the tt figure, code 31 about 20% above the ss, 0.70 V, 70 C figure, and a step near 3.2% of nominal.
+
+### Critical current
+
+`benches/calibrate.inc` finds I_crit as the tap current at which the tank conductance at resonance crosses zero (README, section Benches). `tests/icrit_transient.test` checks it on the schematic at tt with the tail forced by a bench current source and the DAC held off: with a 1 mV kick, the swing over 440 ns shrinks to 0.36 of its start at 0.95 I_crit and grows 2.77 times at 1.05 I_crit, which places the AC figure within a fraction of a percent of the true threshold. The hand-sizing estimate 2 g_m,eff / (gm/Id), with gm/Id = 24.0 read from the pair's operating point at I_crit, gives 130 uA against the 145 uA of the AC figure (-10%). The hand figure leaves out the bank's loss beyond its 10% allowance and the wiring.
+
 
 ## Layout
 
