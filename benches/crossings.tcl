@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
 
 # CROSSINGS
-# The tank bench on one netlist at the corners that the specification's ranges allow beyond the
-# three sign-off corners. One ngspice per corner, single-threaded, in a folder of its own.
+# One bench (tank by default, or dac) on one netlist at the corners that the specification's ranges
+# allow beyond the three sign-off corners. One ngspice per corner, single-threaded, in a folder of
+# its own.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches models.tcl]
@@ -13,7 +14,10 @@ set crossings {
     ss_low_passives  {ss 0.70 70 low  low}
     ff_high_passives {ff 0.80 0  high high}
 }
-set names {best_offset_mhz f_min_mhz f_max_mhz band_step_mhz max_step_mhz code g_tank_us sum_error_khz}
+set figures {
+    tank {best_offset_mhz f_min_mhz f_max_mhz band_step_mhz max_step_mhz code g_tank_us sum_error_khz}
+    dac  {below_icrit_pct above_icrit_pct step_pct step_own_pct icrit_ua code code0_ua code31_ua}
+}
 
 proc fail {message} {
     puts stderr "crossings: $message"
@@ -37,16 +41,23 @@ proc drain {channel name} {
 }
 
 # ARGUMENTS
+set bench tank
+if {[lindex $argv 0] eq "-bench"} {
+    set bench [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
+if {![dict exists $figures $bench]} { fail "no crossing figures for bench '$bench'" }
+set names [dict get $figures $bench]
 set netlist [file normalize [lindex [concat $argv build/extracted/sro_core.spice] 0]]
 if {![file readable $netlist]} { fail "no netlist $netlist" }
-set lines [split [read_text [file join $root benches tank.sp]] \n]
+set lines [split [read_text [file join $root benches $bench.sp]] \n]
 set body [join [lrange $lines 1 end] \n]
 
 # RUNS
 set pending 0
 foreach {name corner} $crossings {
     lassign $corner process vdd temp res cap
-    set folder [file join $root build crossings $name]
+    set folder [file join $root build crossings $bench $name]
     file delete -force $folder
     file mkdir $folder
     set handle [open [file join $folder .spiceinit] w]
@@ -54,7 +65,7 @@ foreach {name corner} $crossings {
     puts $handle "setcs sourcepath = ( \$sourcepath '$root' )"
     close $handle
     set handle [open [file join $folder run.sp] w]
-    puts $handle "* tank bench at $process, $vdd V, $temp C, res $res, cap $cap"
+    puts $handle "* $bench bench at $process, $vdd V, $temp C, res $res, cap $cap"
     puts $handle [models::header $process $vdd $temp $res $cap]
     puts $handle ".include $netlist"
     puts $handle $body
@@ -71,7 +82,7 @@ while {$pending > 0} { vwait pending }
 set problems {}
 set table {}
 foreach {name corner} $crossings {
-    set handle [open [file join $root build crossings $name run.log] w]
+    set handle [open [file join $root build crossings $bench $name run.log] w]
     puts -nonewline $handle $output($name)
     close $handle
     if {[info exists output($name,failed)]} { lappend problems "$name: ngspice failed" ; continue }
