@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT PYTHON_EXE
 
 LIBRARY := $(wildcard lib/bayquench/*.tcl)
-PRIMITIVES := ccpair_small ccpair_medium ccpair_large capbank_small capbank_medium capbank_large
+PRIMITIVES := ccpair_small ccpair_medium ccpair_large capbank_small capbank_medium capbank_large mirror_small mirror_medium mirror_large
 PRIMITIVE_GDS := $(PRIMITIVES:%=build/gds/%.gds)
 PRIMITIVE_SPICE := $(PRIMITIVES:%=build/spice/%.spice)
 CONFIGS := primitives sro_core

@@ -18,11 +18,22 @@ namespace eval sizes {
     # Replica of one pair device and of the tail: the tail mirrors it 48 : tail_nf.
     variable replica {pair_w 4 pair_nf 12 tail_nf 2}
 
+    # Mirror of the DAC: reference, base and binary units, group 0 first.
+    variable dac_mirror [apply {{dac} {
+        dict with dac {}
+        set ratios [list $ref $base]
+        for {set bit 0} {$bit < $bits} {incr bit} { lappend ratios [expr {1 << $bit}] }
+        return [dict create w $w l $l ratios $ratios]
+    }} $dac]
+
     variable primitives [list \
         ccpair_small  {w 2 l 0.15 nf 2 units 2} \
         ccpair_medium {w 3 l 0.15 nf 4 units 2} \
         ccpair_large  $pair \
         capbank_small  {unit 4 bits 2 finger 2 fingers 4 bias 40} \
         capbank_medium {unit 5 bits 4 finger 3 fingers 8 bias 120} \
-        capbank_large  $bank]
+        capbank_large  $bank \
+        mirror_small  {w 1 l 1 ratios {1 1}} \
+        mirror_medium {w 2 l 4 ratios {4 1 2 4}} \
+        mirror_large  $dac_mirror]
 }
