@@ -158,6 +158,182 @@ print(' '.join(name + ':' + str(names\[name\]) for name in sorted(names)))
     expect {$labels eq "B0:69 B1:69 N:71 P:71 VDD:68 VSS:68"} "labels: $labels"
 }
 
+# MIRROR NETLIST
+case mirror_netlist_devices {
+    set text [bq::mirror_netlist mirror_test {w 2 l 4 ratios {4 1 2 4}}]
+    expect {[regexp -line {^\.subckt mirror_test G D1 D2 D3 S0 S1 S2 S3 VSS$} $text]} "subckt line: $text"
+    expect {[regexp -line {^XU0_0 G G S0 VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2$} $text]} "reference unit: $text"
+    expect {[regexp -line {^XU3_3 D3 G S3 VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2$} $text]} "last unit of group 3: $text"
+    expect {[llength [regexp -all -inline -line {^XU} $text]] == 11} "unit count: $text"
+    set rows [bq::mirror_rows {w 2 l 4 ratios {4 1 2 4}}]
+    set dummies [llength [regexp -all -inline -line {^XDUMMY\d+ VSS VSS VSS VSS } $text]]
+    expect {$dummies == 2 * $rows} "$dummies dummies in $rows rows"
+    expect {[regexp -line {^\.ends mirror_test$} $text]}
+}
+
+# One line per unit, so that a mismatch run draws one threshold per unit.
+case mirror_netlist_dac_units {
+    set text [bq::mirror_netlist mirror_test $sizes::dac_mirror]
+    dict with sizes::dac {
+        set expected [list $ref $base]
+        for {set b 0} {$b < $bits} {incr b} { lappend expected [expr {1 << $b}] }
+    }
+    expect {[dict get $sizes::dac_mirror ratios] eq $expected} "ratios [dict get $sizes::dac_mirror ratios]"
+    for {set k 0} {$k < [llength $expected]} {incr k} {
+        set count [llength [regexp -all -inline -line "^XU${k}_\\d+ " $text]]
+        expect {$count == [lindex $expected $k]} "group $k: $count lines"
+    }
+    expect {[regexp -line {^\.subckt mirror_test G D1 D2 D3 D4 D5 D6 S0 S1 S2 S3 S4 S5 S6 VSS$} $text]} "subckt line"
+}
+
+# MIRROR PLACEMENT
+# Centroid of every group in unit pitches and row pitches about the array's centre.
+proc mirror_centroids {pattern groups} {
+    set rows [llength $pattern]
+    set centroids {}
+    for {set k 0} {$k < $groups} {incr k} {
+        set count 0
+        set sx 0.0
+        set sy 0.0
+        for {set r 0} {$r < $rows} {incr r} {
+            set row [lrange [lindex $pattern $r] 1 end-1]
+            set length [llength $row]
+            for {set i 0} {$i < $length} {incr i} {
+                if {[lindex $row $i] ne $k} continue
+                incr count
+                set sx [expr {$sx + $i - ($length - 1) / 2.0}]
+                set sy [expr {$sy + $r - ($rows - 1) / 2.0}]
+            }
+        }
+        lappend centroids [list $count [expr {$sx / $count}] [expr {$sy / $count}]]
+    }
+    return $centroids
+}
+
+# An even group sits exactly on the centre; an odd one is off by its single unit at most
+# half a pitch from the centre, shared among its units.
+proc mirror_pattern_case {ratios rows} {
+    set pattern [bq::mirror_pattern $ratios $rows]
+    expect {[llength $pattern] == $rows} "[llength $pattern] rows"
+    foreach row $pattern {
+        expect {[lindex $row 0] eq "D" && [lindex $row end] eq "D"} "row without its dummies: $row"
+    }
+    set k 0
+    foreach ratio $ratios centroid [mirror_centroids $pattern [llength $ratios]] {
+        lassign $centroid count x y
+        expect {$count == $ratio} "group $k has $count units, not $ratio"
+        set bound [expr {$ratio % 2 ? 0.5 / $ratio + 1e-9 : 1e-9}]
+        expect {abs($x) <= $bound && abs($y) <= $bound} "group $k of $ratios: centroid $x $y"
+        incr k
+    }
+}
+
+case mirror_pattern_dac {
+    mirror_pattern_case [dict get $sizes::dac_mirror ratios] 3
+}
+
+case mirror_pattern_dac_reversed {
+    mirror_pattern_case [lreverse [dict get $sizes::dac_mirror ratios]] 3
+}
+
+case mirror_pattern_one_row {
+    mirror_pattern_case {1 3 2 4} 1
+    mirror_pattern_case {4 2 3 1} 1
+}
+
+case mirror_pattern_centre_unit {
+    mirror_pattern_case {4 1 2 4} 3
+    mirror_pattern_case {4 2 1 4} 3
+}
+
+case mirror_pattern_rows_of_unequal_length {
+    set pattern [bq::mirror_pattern {3 4 4} 3]
+    expect {[lmap row $pattern { expr {[llength $row] - 2} }] eq {4 3 4}} "row lengths of $pattern"
+    mirror_pattern_case {3 4 4} 3
+}
+
+case mirror_pattern_asymmetric_rows {
+    expect_error { bq::mirror_pattern {2 3} 2 } "*cannot be laid symmetric*"
+}
+
+case mirror_dac_area {
+    set rows [bq::mirror_rows $sizes::dac_mirror]
+    set shape [bq::mirror_shape $sizes::dac_mirror $rows]
+    set area [expr {[dict get $shape width] * [dict get $shape height]}]
+    expect {$area < 4500} "$rows rows: $area um2"
+}
+
+# MIRROR LIMITS
+case mirror_at_limits {
+    bq::mirror_netlist mirror_test {w 0.7 l 0.15 ratios {1 1}}
+    bq::mirror_netlist mirror_test {w 10 l 20 ratios {64 64 64 64}}
+    bq::mirror_netlist mirror_test {w 1 l 1 ratios {1 1 1 1 1 1 1 1}}
+}
+
+foreach {label params pattern} {
+    w_low           {w 0.695 l 1 ratios {1 1}}          "*w = 0.695 um is outside*"
+    w_high          {w 10.005 l 1 ratios {1 1}}         "*w = 10.005 um is outside*"
+    l_low           {w 1 l 0.145 ratios {1 1}}          "*l = 0.145 um is outside*"
+    l_high          {w 1 l 20.005 ratios {1 1}}         "*l = 20.005 um is outside*"
+    groups_low      {w 1 l 1 ratios {4}}                "*1 ratios; a mirror has 2 to 8 groups*"
+    groups_high     {w 1 l 1 ratios {1 1 1 1 1 1 1 1 1}} "*9 ratios; a mirror has 2 to 8 groups*"
+    ratio_low       {w 1 l 1 ratios {1 0}}              "*ratio 0 must be a whole number*"
+    ratio_high      {w 1 l 1 ratios {65 1}}             "*ratio 65 must be a whole number*"
+    ratio_fraction  {w 1 l 1 ratios {1 2.5}}            "*ratio 2.5 must be a whole number*"
+    units_high      {w 1 l 1 ratios {64 64 64 64 1}}    "*257 units*"
+} {
+    case mirror_${label}_past_limit [list expect_error [list bq::mirror_netlist mirror_test $params] $pattern]
+}
+
+case mirror_missing_parameter {
+    expect_error { bq::mirror_netlist mirror_test {w 1 l 1} } "*missing size parameter ratios*"
+}
+
+case mirror_garbled_parameter {
+    expect_error { bq::mirror_netlist mirror_test {w 1um l 1 ratios {1 1}} } "*w is not a number*"
+    expect_error { bq::mirror_netlist mirror_test {w 1 l 1 ratios {1 x}} } "*ratio x is not a number*"
+    expect_error { bq::mirror_netlist mirror_test {w 1 l 1 ratios "1 \{"} } "*ratios is not a list*"
+}
+
+# The medium mirror is drawn in a scratch folder: every port labelled on its layer, the
+# drains and sources reaching the top edge and G the bottom edge.
+case mirror_draws_pins {
+    set gds [file join $work mirror_test.gds]
+    set script "set result \[bq::mirror mirror_test {w 2 l 4 ratios {4 1 2 4}}\]
+        puts \"PINS \[dict get \$result pins\]\"
+        puts \"BBOX \[dict get \$result bbox\]\"
+        load mirror_test; gds write [list $gds]"
+    lassign [magic_run $script] code output
+    expect {$code == 0 && ![string match "*SCRIPT ERROR*" $output]} "magic: [string range $output end-400 end]"
+    expect {[regexp {PINS ([^\n]*)} $output -> pins]} "no pin list: [string range $output end-400 end]"
+    expect {[regexp {BBOX ([^\n]*)} $output -> bbox]} "no outline: [string range $output end-400 end]"
+    expect {[lsort [dict keys $pins]] eq "D1 D2 D3 G S0 S1 S2 S3 VSS"} "returned pins: [dict keys $pins]"
+    lassign $bbox x1 y1 x2 y2
+    dict for {net pin} $pins {
+        lassign $pin layer px1 py1 px2 py2
+        if {$net eq "VSS"} continue
+        expect {$layer eq "m3"} "$net on $layer"
+        if {$net eq "G"} {
+            expect {abs($py1 - $y1) < 0.006} "G stops at $py1, the bottom edge is $y1"
+        } else {
+            expect {abs($py2 - $y2) < 0.006} "$net stops at $py2, the top edge is $y2"
+        }
+    }
+    lassign [run_command $::env(PYTHON_EXE) -c "
+import klayout.db as db, sys
+layout = db.Layout(); layout.read(sys.argv\[1\])
+top = layout.cell('mirror_test')
+names = {}
+for index in layout.layer_indexes():
+    info = layout.get_info(index)
+    for shape in top.shapes(index).each():
+        if shape.is_text(): names\[shape.text_string\] = info.layer
+print(' '.join(name + ':' + str(names\[name\]) for name in sorted(names)))
+" $gds] code labels
+    expect {$code == 0} "klayout: $labels"
+    expect {$labels eq "D1:70 D2:70 D3:70 G:70 S0:70 S1:70 S2:70 S3:70 VSS:68"} "labels: $labels"
+}
+
 # GENERATOR GEOMETRY
 # bq::mos_geometry infers contact columns and gate pads from the generated cell's size.
 # The drawn metal 1 of the kit's cell is read back here and must sit where it says.
