@@ -25,8 +25,7 @@ proc bq::mirror_via2 {x y} {
     bq::rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
 }
 
-# Spine positions: nets in order, each on the candidate nearest its even share of the width,
-# at least 0.7 um (a spine and a space) from the others.
+# Spine positions, evenly spread
 proc bq::mirror_spines {nets candidates} {
     set candidates [lsort -real -unique $candidates]
     set first [lindex $candidates 0]
@@ -77,7 +76,6 @@ proc bq::mirror {name params} {
     set array_half [expr {($longest - 1) * $active_pitch / 2.0 + $dummy_pitch + $pad_metal}]
 
     # TRACKS
-    # G and the drains above the row's middle, the sources below, nearest first.
     set nets [list G]
     for {set k 1} {$k < $groups} {incr k} { lappend nets D$k }
     for {set k 0} {$k < $groups} {incr k} { lappend nets S$k }
@@ -97,7 +95,7 @@ proc bq::mirror {name params} {
     lassign [dict get $ring inner] ix1 iy1 ix2 iy2
 
     # SPINES
-    # Anywhere over the array on a 50 nm step, clear of the stub vias of every row.
+    # Candidates on a 50 nm step, clear of the stub vias of every row
     set stubs {}
     for {set r 0} {$r < $rows} {incr r} {
         set count [expr {[llength [lindex $pattern $r]] - 2}]

@@ -98,11 +98,8 @@ proc bq::capbank_netlist {name params} {
 }
 
 # MIRROR ARRAY
-# Units stand with their gates across the row: a unit is w wide and l tall, and neighbours
-# of the active part share one gate contact column. Drain tracks run over the upper half
-# of every row, source tracks over the lower half, G first and S0 first nearest the middle.
-# A substrate tap runs between rows: without it the middle of a large array is more than
-# 15 um from the ring (LU.2).
+# Spacings of bq::mirror, kept here so that the schematic's dummies follow the drawn rows.
+# The tap stripe between rows keeps the middle of a large array within 15 um of a tap (LU.2).
 namespace eval bq {
     variable mirror_rule [dict create \
         shared 0.55 dummy_gap 1.2 track 0.44 contact 0.26 diffusion 0.29 tap 0.5 tap_space 0.3 \
@@ -163,7 +160,7 @@ proc bq::mirror_lengths {units rows} {
     return $lengths
 }
 
-# Row pitch, track offset from the row's middle, and the outline of a row count.
+# Row pitch and outline
 proc bq::mirror_shape {params rows} {
     dict with params {}
     dict with bq::mirror_rule {}
@@ -182,7 +179,7 @@ proc bq::mirror_shape {params rows} {
         half_height $half_height width $width height $height]
 }
 
-# The row count that keeps the cell nearest to square.
+# Squarest row count
 proc bq::mirror_rows {params} {
     set units [tcl::mathop::+ {*}[dict get $params ratios]]
     set best 1
