@@ -74,6 +74,22 @@ namespace eval sizing {
         ff_0c_switch_ron_kohm_um    2.302
         ff_0c_switch_off_ff_per_um  0.4406
 
+        iref_ua                 1.0
+        icrit_nominal_ua        145
+        dac_avt_mv_um           5.456
+        dac_unit_w_um           2
+        dac_unit_l_um           16
+        dac_ref_units           8
+        dac_base_units          22
+        dac_bits                5
+        dac_mirror_diode        24
+        dac_mirror_out          38
+        tail_fingers            48
+        replica_tail_fingers    2
+        limit_dac_code0         0.7
+        limit_dac_step_pct      3.5
+        limit_dac_step_row_pct  5
+
         limit_spread_pct        20
         limit_bank_step_mhz     1.5
         limit_startup_ns        400
@@ -82,6 +98,10 @@ namespace eval sizing {
     }
 
     variable corners {ss_70c ss_0c}
+
+    # dac_avt_mv_um is the kit's threshold mismatch of nfet_01v8_lvt (sw_mm_vth0 in
+    # models_global.spice of the combined models), copied here. icrit_nominal_ua is read from
+    # benches/icrit_nominal.inc, the tt figure of the extracted netlist.
 
     # Bank corners with the MiM corner each is paired with
     variable bank_corners {tt typical ss_70c high ss_0c typical ff_0c low}
@@ -521,7 +541,8 @@ proc sizing::run {kit overrides} {
     dict for {name value} $inputs {
         dict set inputs $name [expr {double($value)}]
     }
-    foreach name {bank_bits fixed_units} {
+    foreach name {bank_bits fixed_units dac_ref_units dac_base_units dac_bits dac_mirror_diode dac_mirror_out
+            tail_fingers replica_tail_fingers} {
         set value [dict get $inputs $name]
         if {$value < 1 || $value != floor($value)} { error "input $name must be a whole number, got $value" }
     }
@@ -785,6 +806,39 @@ proc sizing::run {kit overrides} {
     budget tail_ratio_for_target $ratio_needed "" <= [expr {$tail_width_um / $tail_length_um}]
     budget pair_width_for_target $pair_needed um <= $pair_width_um
 
+
+    # CRITICAL-CURRENT DAC
+    # The step is one unit's current through the PMOS mirror and the replica's ratio to the tail.
+    # The 15 to 16 carry adds the errors of all 2^bits - 1 units, each taken at the weak-inversion
+    # gm/Id of the coldest slow corner, the most that a unit can have.
+    heading "CRITICAL-CURRENT DAC"
+    set codes [expr {(1 << int($dac_bits)) - 1}]
+    set unit_ua [expr {$iref_ua / $dac_ref_units}]
+    set gain [expr {$dac_mirror_out / $dac_mirror_diode * $tail_fingers / $replica_tail_fingers}]
+    set step_ua [expr {$unit_ua * $gain}]
+    set code0_ua [expr {$dac_base_units * $step_ua}]
+    set code_top_ua [expr {($dac_base_units + $codes) * $step_ua}]
+    set step_pct [expr {100.0 * $step_ua / $icrit_nominal_ua}]
+    set sigma_mv [expr {$dac_avt_mv_um / sqrt($dac_unit_w_um * $dac_unit_l_um)}]
+    set gmid_most 0.0
+    foreach name $corners {
+        set corner [corner $inputs $name]
+        set gmid_most [expr {max($gmid_most, 1.0 / ([dict get $corner n] * [dict get $corner ut]))}]
+    }
+    set unit_sigma [expr {$gmid_most * $sigma_mv * 1e-3}]
+    set carry_sigma [expr {sqrt($codes) * $unit_sigma}]
+    line dac_unit_current $unit_ua uA
+    line dac_gain_to_tail $gain ""
+    line dac_step $step_ua uA
+    line dac_code0 $code0_ua uA
+    line dac_code${codes} $code_top_ua uA
+    line icrit_nominal $icrit_nominal_ua uA
+    budget dac_code0_of_nominal [expr {$code0_ua / $icrit_nominal_ua}] "" <= $limit_dac_code0
+    budget dac_step_of_nominal $step_pct % <= $limit_dac_step_pct
+    line dac_unit_threshold_sigma $sigma_mv mV
+    line dac_unit_current_sigma [expr {100.0 * $unit_sigma}] %
+    line dac_carry_sigma_of_step [expr {100.0 * $carry_sigma}] %
+    budget dac_step_3sigma_of_nominal [expr {$step_pct * (1.0 + 3.0 * $carry_sigma)}] % <= $limit_dac_step_row_pct
     return $lines
 }
 
@@ -802,7 +856,8 @@ proc sizing::drawn {path} {
     }
     set drawn {}
     foreach {variable keys} {pair {w l nf units} tail {w l nf} tank_unit {w l} tank_pattern {}
-            bank {unit bits finger fingers bias}} {
+            bank {unit bits finger fingers bias} dac {w l ref base bits} pmirror {diode out}
+            replica {tail_nf}} {
         if {[catch {$child eval [list set sizes::$variable]} value]} {
             interp delete $child
             error "sizes file $path has no sizes::$variable"
@@ -826,7 +881,28 @@ proc sizing::drawn {path} {
     dict set drawn bank_unit_um [dict get $bank unit]
     dict set drawn bank_bits [dict get $bank bits]
     dict set drawn switch_width_um [expr {[dict get $bank finger] * [dict get $bank fingers]}]
+    dict set drawn dac_unit_w_um [dict get $dac w]
+    dict set drawn dac_unit_l_um [dict get $dac l]
+    dict set drawn dac_ref_units [dict get $dac ref]
+    dict set drawn dac_base_units [dict get $dac base]
+    dict set drawn dac_bits [dict get $dac bits]
+    dict set drawn dac_mirror_diode [dict get $pmirror diode]
+    dict set drawn dac_mirror_out [dict get $pmirror out]
+    dict set drawn tail_fingers [dict get $tail nf]
+    dict set drawn replica_tail_fingers [dict get $replica tail_nf]
     return $drawn
+}
+
+# NOMINAL I_CRIT
+proc sizing::nominal_icrit {path} {
+    if {![file isfile $path]} { error "nominal I_crit include not found: $path" }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^\.param\s+icrit_nominal_ua\s*=\s*(\S+)\s*$} $text -> value] || ![string is double -strict $value]} {
+        error "$path sets no numeric icrit_nominal_ua"
+    }
+    return [dict create icrit_nominal_ua $value]
 }
 
 # COMMAND LINE
@@ -862,7 +938,8 @@ proc sizing::options {arguments} {
         }
     }
     if {$kit eq ""} { error "PDK_ROOT is not set and no -kit was given" }
-    return [list $kit [dict merge [drawn $sizes] $overrides]]
+    set nominal [file join [file dirname [file dirname $sizes]] benches icrit_nominal.inc]
+    return [list $kit [dict merge [drawn $sizes] [nominal_icrit $nominal] $overrides]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

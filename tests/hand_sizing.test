@@ -296,6 +296,7 @@ case every_budget_line_is_covered {
         ramp_end_needed_with_pair startup_ss_70c startup_ss_0c average_formula_ss_70c
         average_ramp_shape_ss_70c average_formula_ss_0c average_ramp_shape_ss_0c pair_width_for_gmid
         tail_drain_ss_0c tail_saturation_ss_0c tail_ratio_for_target pair_width_for_target
+        dac_code0_of_nominal dac_step_of_nominal dac_step_3sigma_of_nominal
     }
     foreach corner {tt ss_70c ss_0c ff_0c} {
         lappend covered bank_loss_worst_code_$corner bank_loss_tuned_code_$corner
@@ -627,6 +628,62 @@ case command_line_reads_drawn_sizes {
     expect {[regexp -line {^pair_width_for_gmid = \S+ um <= 200 } $output]} "no drawn width 200 in the output"
     lassign [cli -kit $::standin -sizes [file join $sizes_dir garbled.tcl]] code output
     expect {$code != 0 && [string match "*no numeric w*" $output]} "exit $code: $output"
+}
+
+# CRITICAL-CURRENT DAC
+# The drawn sizes of good.tcl: 1/4 uA units, a mirror of 30/20 and a replica of 4 of 20 fingers.
+case dac_from_drawn_sizes {
+    lassign [cli -kit $::standin -sizes [file join $sizes_dir good.tcl]] code output
+    expect {$code == 0} "exit $code: $output"
+    set figures [figures [lrange [split $output \n] 0 end-1]]
+    expect_near [value $figures dac_step] [expr {0.25 * 30.0 / 20.0 * 20.0 / 4.0}] 1e-3 "step"
+    expect_near [value $figures dac_code0] [expr {20 * 1.875}] 1e-3 "code 0"
+    expect_near [value $figures dac_code31] [expr {51 * 1.875}] 1e-3 "code 31"
+    expect_near [value $figures icrit_nominal] 150 1e-9 "nominal from the include beside the sizes"
+    expect_near [value $figures dac_unit_threshold_sigma] [expr {5.456 / sqrt(30.0)}] 1e-3 "unit sigma"
+}
+
+case dac_step_just_past_budget {
+    set step [expr {1.0 / 8 * 38.0 / 24 * 48 / 2}]
+    set inside [standin_run [list icrit_nominal_ua [expr {$step / 0.0349}]]]
+    set past [standin_run [list icrit_nominal_ua [expr {$step / 0.0351}]]]
+    expect {[verdict $inside dac_step_of_nominal] eq "pass"}
+    expect {[verdict $past dac_step_of_nominal] eq "miss"}
+}
+
+case dac_code0_just_past_budget {
+    set code0 [expr {22 * 1.0 / 8 * 38.0 / 24 * 48 / 2}]
+    set inside [standin_run [list icrit_nominal_ua [expr {$code0 / 0.699}]]]
+    set past [standin_run [list icrit_nominal_ua [expr {$code0 / 0.701}]]]
+    expect {[verdict $inside dac_code0_of_nominal] eq "pass"}
+    expect {[verdict $past dac_code0_of_nominal] eq "miss"}
+}
+
+# A larger unit lowers the carry's spread; the 3-sigma step follows.
+case dac_carry_shrinks_with_area {
+    set small [standin_run {dac_unit_w_um 1 dac_unit_l_um 4}]
+    set large [standin_run {dac_unit_w_um 4 dac_unit_l_um 16}]
+    expect_near [expr {[value $small dac_carry_sigma_of_step] / [value $large dac_carry_sigma_of_step]}] 4.0 1e-3 "carry ratio"
+    expect {[value $small dac_step_3sigma_of_nominal] > [value $large dac_step_3sigma_of_nominal]}
+}
+
+case dac_step_3sigma_just_past_row {
+    set value [value [standin_run] dac_step_3sigma_of_nominal]
+    expect {[verdict [standin_run [list limit_dac_step_row_pct [expr {$value * 1.001}]]] dac_step_3sigma_of_nominal] eq "pass"}
+    expect {[verdict [standin_run [list limit_dac_step_row_pct [expr {$value * 0.999}]]] dac_step_3sigma_of_nominal] eq "miss"}
+}
+
+case dac_whole_numbers {
+    expect_error { standin_run {dac_bits 4.5} } "*dac_bits must be a whole number*"
+}
+
+case nominal_include_missing_or_garbled {
+    expect_error { sizing::nominal_icrit [file join $sizes_dir none.inc] } "*not found*"
+    set path [file join [harness::scratch hand_sizing_nominal] bad.inc]
+    set handle [open $path w]
+    puts $handle ".param icrit_nominal_ua = 1x50"
+    close $handle
+    expect_error { sizing::nominal_icrit $path } "*no numeric icrit_nominal_ua*"
 }
 
 finish

@@ -4,4 +4,7 @@ namespace eval sizes {
     variable tank_unit {w 25 l 25}
     variable bank {unit 6.9 bits 6 finger 4 fingers 20 bias 240}
     variable tank_pattern {X Y Y X X Y}
+    variable dac {w 3 l 10 ref 4 base 20 bits 5 switch 1}
+    variable pmirror {w 5 l 1 diode 20 out 30}
+    variable replica {pair_w 4 pair_nf 12 tail_nf 4}
 }
