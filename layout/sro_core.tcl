@@ -3,6 +3,7 @@
 lappend auto_path [file normalize lib]
 package require bayquench
 source layout/sizes.tcl
+source layout/bias.tcl
 file mkdir build/gds
 drc off
 
@@ -166,16 +167,55 @@ bq::rect m4 $strap_x1 $p_y1 $p_x2 $p_y2
 bq::rect m5 $strap_x1 $p_y1 $strap_x2 $p_rail_y2
 bq::via via4 [expr {($strap_x1 + $strap_x2) / 2.0}] [expr {($p_y1 + $p_y2) / 2.0 - 0.2}] 3.2 1.18
 
+# QUENCH BIAS GENERATOR
+# Drawn in the pocket under the bank, right of the pair, in the core's coordinates.
+set bank_bottom [expr {$bank_by1 + $bank_dy}]
+set bias_left [expr {$pair_x2 + 2.0}]
+set bias [bias::draw sro_bias [dict create left $bias_left top [expr {$bank_bottom - 2.4}] \
+    vss_y [expr {$bank_bottom + 0.3}] vg_bottom $vg_bottom bottom [expr {$bank_bottom - 70.0}]]]
+bq::new_cell sro_core
+tech unlock *
+snap internal
+bq::place_origin sro_bias 0 0
+lassign [dict get $bias ring] bias_ox1 bias_oy1 bias_ox2 bias_oy2
+
+# VG along the bottom to the tail's spine
+lassign [dict get $bias vg] bias_vg_x bias_vg_y
+bq::rect m2 [expr {$vg_x - 0.25}] $bias_vg_y [expr {$bias_vg_x + 0.25}] [expr {$bias_vg_y + 0.5}]
+
+# Substrate ring of the bias generator to the pair's ring
+bq::rect m1 [expr {$pair_x2 - 0.6}] [expr {$bias_oy2 - 0.6}] [expr {$bias_ox1 + 0.6}] $bias_oy2
+bq::rect m1 [expr {$pair_x2 - 0.6}] [expr {$bias_oy2 - 0.6}] $pair_x2 [expr {$pair_y1 + 0.6}]
+
+# VDD from the bank's rail: west across the bank's ring below its logic, down the gap between
+# the fixed tank and the bank, then east above the pair's ring to the mirror's n-tap ring.
+lassign [bank_pin VDD] - vdd_x1 vdd_y1 vdd_x2 vdd_y2
+set vdd_x [expr {($vdd_x1 + $vdd_x2) / 2.0}]
+set vdd_y [expr {$vdd_y1 + 0.65}]
+set vdd_gap_x [expr {($cap_right + $bank_left) / 2.0}]
+set vdd_run_y [expr {$pair_y2 + 0.5}]
+bq::via via1 $vdd_x $vdd_y
+bq::rect m2 [expr {$vdd_gap_x - 0.25}] [expr {$vdd_y - 0.2}] [expr {$vdd_x + 0.13}] [expr {$vdd_y + 0.2}]
+bq::rect m2 [expr {$vdd_gap_x - 0.25}] [expr {$vdd_run_y - 0.25}] [expr {$vdd_gap_x + 0.25}] [expr {$vdd_y + 0.2}]
+bq::rect m2 [expr {$vdd_gap_x - 0.25}] [expr {$vdd_run_y - 0.25}] [expr {$bias_left + 0.65}] [expr {$vdd_run_y + 0.25}]
+bq::via via1 [expr {$bias_left + 0.5}] $vdd_run_y
+
 # PINS
 # The tank pins sit where the rails meet the bank, which holds most of the tank capacitance.
 set pin_x [expr {$rail_right - 6.0}]
 bq::pin VSS m1 $tail_ox1 $tail_oy1 [expr {$tail_ox1 + 0.6}] $tail_oy2 2
 bq::pin TANKP m5 [expr {$pin_x - 2.0}] $p_rail_y1 [expr {$pin_x + 2.0}] $p_rail_y2 3
 bq::pin TANKN m5 [expr {$pin_x - 2.0}] $n_rail_y1 [expr {$pin_x + 2.0}] $n_rail_y2 4
-bq::pin VG m2 [expr {$vg_x - 0.25}] $vg_bottom [expr {$vg_x + 0.25}] [expr {$vg_bottom + 0.5}] 5
 bq::pin VDD {*}[bank_pin VDD] 1
+set bias_pins [dict get $bias pins]
+foreach {port net index} {EN EN 6 QUENCH QUENCH 7} {
+    if {[dict exists $bias_pins $net]} { bq::pin $port {*}[dict get $bias_pins $net] $index }
+}
+for {set bit 4} {$bit >= 0} {incr bit -1} {
+    bq::pin ICRIT\[$bit\] {*}[dict get $bias_pins I$bit] [expr {12 - $bit}]
+}
 for {set bit 6} {$bit >= 0} {incr bit -1} {
-    bq::pin BANK\[$bit\] {*}[bank_pin B$bit] [expr {12 - $bit}]
+    bq::pin BANK\[$bit\] {*}[bank_pin B$bit] [expr {19 - $bit}]
 }
 
 tech revert

@@ -146,3 +146,68 @@ proc bq::column_vias {columns even_y odd_y} {
 proc bq::gate_strap {x1 x2 pad} {
     bq::rect m1 $x1 [expr {$pad - $bq::pad_half}] $x2 [expr {$pad + $bq::pad_half}]
 }
+
+# Bounding box of one layer of a cell about the cell's own origin, read from a flattened copy.
+proc bq::layer_bbox {cellname layer} {
+    variable layer_boxes
+    if {[info exists layer_boxes($cellname,$layer)]} { return $layer_boxes($cellname,$layer) }
+    set parent [cellname list window]
+    bq::new_cell bq_scratch
+    bq::place_origin $cellname 0 0
+    flatten bq_flat
+    bq::new_cell bq_flat
+    select top cell
+    set all [magic::box values]
+    magic::select clear
+    magic::box values {*}$all
+    select area $layer
+    set found [select bbox]
+    magic::select clear
+    bq::new_cell $parent
+    cellname delete bq_flat
+    cellname delete bq_scratch
+    if {[llength $found] != 4} { error "bq::layer_bbox: no $layer in $cellname" }
+    set scale [cif scale out]
+    set layer_boxes($cellname,$layer) [lmap value $found { expr {$value * $scale} }]
+    return $layer_boxes($cellname,$layer)
+}
+
+# A kit MOS drawn with guard 0 and placed with its diffusion centred on (x, y). Returns its
+# contact columns, its gates, and the gates contacted above (top) and below (bottom).
+# Under 0.26 um of length the generator alternates the contacts, first finger below,
+# and contacts a single finger above.
+proc bq::mos {device x y args} {
+    variable mos_cells
+    set params [dict merge {m 1 guard 0 full_metal 1 topc 1 botc 1} $args]
+    set key [list $device $params]
+    if {![info exists mos_cells($key)]} {
+        set mos_cells($key) [bq::device_cell $device {*}$params]
+    }
+    set cellname $mos_cells($key)
+    set kind [expr {[string match *pfet* $device] ? "p" : "n"}]
+    lassign [bq::layer_bbox $cellname ${kind}diff] dx1 dy1 dx2 dy2
+    bq::place_origin $cellname [expr {$x - ($dx1 + $dx2) / 2.0}] [expr {$y - ($dy1 + $dy2) / 2.0}]
+    dict with params {}
+    set width [expr {$dx2 - $dx1}]
+    set left [expr {$x - $width / 2.0}]
+    set pitch [expr {($width - 0.29) / $nf}]
+    set cols {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend cols [bq::on_grid [expr {$left + 0.145 + $k * $pitch}]] }
+    set gates {}
+    set top_gates {}
+    set bottom_gates {}
+    for {set j 0} {$j < $nf} {incr j} {
+        set gate [bq::on_grid [expr {$left + 0.145 + ($j + 0.5) * $pitch}]]
+        lappend gates $gate
+        if {$l < 0.26 && $topc && $botc} {
+            lappend [expr {$j % 2 || $nf == 1 ? "top_gates" : "bottom_gates"}] $gate
+        } else {
+            if {$topc} { lappend top_gates $gate }
+            if {$botc} { lappend bottom_gates $gate }
+        }
+    }
+    set offset [expr {$kind eq "p" ? 0.32 : 0.275}]
+    return [dict create cell $cellname cols $cols gates $gates top_gates $top_gates bottom_gates $bottom_gates \
+        pitch $pitch left $left right [expr {$x + $width / 2.0}] bottom [expr {$y - $w / 2.0}] top [expr {$y + $w / 2.0}] \
+        pad_top [expr {$y + $w / 2.0 + $offset}] pad_bottom [expr {$y - $w / 2.0 - $offset}]]
+}

@@ -1,13 +1,16 @@
 # GUARD RING
-# A closed substrate-tap loop around the box (x1 y1 x2 y2), which is its inner edge.
-# Tap diffusion, local interconnect and metal 1 each form a full loop. Contacts stop
-# short of the corners so that the licon and mcon arrays never meet at an angle.
+# A closed tap loop around the box (x1 y1 x2 y2), which is its inner edge: substrate taps,
+# or with -type ntap well taps, whose n-well the caller draws. Tap diffusion, local
+# interconnect and metal 1 each form a full loop. Contacts stop short of the corners so
+# that the licon and mcon arrays never meet at an angle.
 
 proc bq::guard {x1 y1 x2 y2 args} {
     set options [dict merge {-width 0.6 -type ptap} $args]
     set width [dict get $options -width]
-    if {[dict get $options -type] ne "ptap"} {
-        error "bq::guard: only ptap rings are drawn so far"
+    switch -- [dict get $options -type] {
+        ptap { set tap psd; set contact psc }
+        ntap { set tap nsd; set contact nsc }
+        default { error "bq::guard: -type is ptap or ntap, not [dict get $options -type]" }
     }
     if {$width < 0.41} { error "bq::guard: width $width is under 0.41 um" }
 
@@ -22,7 +25,7 @@ proc bq::guard {x1 y1 x2 y2 args} {
 
     # DIFFUSION AND METAL LOOPS
     foreach side $sides {
-        bq::rect psd {*}$side
+        bq::rect $tap {*}$side
         bq::rect li {*}$side
         bq::rect m1 {*}$side
     }
@@ -39,7 +42,7 @@ proc bq::guard {x1 y1 x2 y2 args} {
         [expr {$ox1 + $corner}] [expr {$yp - $half}] [expr {$ox2 - $corner}] [expr {$yp + $half}] \
         [expr {$xm - $half}] [expr {$oy1 + $corner}] [expr {$xm + $half}] [expr {$oy2 - $corner}] \
         [expr {$xp - $half}] [expr {$oy1 + $corner}] [expr {$xp + $half}] [expr {$oy2 - $corner}]] {
-        bq::ring_segments psc $xa $ya $xb $yb
+        bq::ring_segments $contact $xa $ya $xb $yb
         bq::rect mcon $xa $ya $xb $yb
     }
     return [dict create outer $outer inner [list $x1 $y1 $x2 $y2] width $width]

@@ -1,0 +1,416 @@
+# QUENCH BIAS GENERATOR
+# Drawn as the cell sro_bias in the core's own coordinates, in the pocket below the bank and
+# right of the pair, and placed at the core's origin:
+#
+#   top      PMOS mirror in one n-well with its n-tap ring: two rows of output | diode |
+#            output, so that both devices share a centroid, the cascode and the pull-up right
+#   below    substrate ring with the source switches in a column on the right, the gates in
+#            one row along the bottom and their channel above it
+#   right    the DAC array
+#
+#   metal 1  device columns, gate straps, rings
+#   metal 2  tracks over the devices and the horizontal wiring
+#   metal 3  vertical wiring
+
+namespace eval bias {
+    variable nlvt sky130_fd_pr__nfet_01v8_lvt
+    variable plvt sky130_fd_pr__pfet_01v8_lvt
+    variable nfet sky130_fd_pr__nfet_01v8
+    variable pfet sky130_fd_pr__pfet_01v8
+}
+
+proc bias::via_stack {x y {top via2}} {
+    bq::via via1 $x $y
+    if {$top in {via2 via3}} { bq::via via2 $x $y }
+    if {$top eq "via3"} { bq::via via3 $x $y }
+}
+
+proc bias::hline {layer x1 x2 y width} {
+    bq::rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc bias::vline {layer x y1 y2 width} {
+    bq::rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+# PMOS MIRROR
+# Tracks over each row: VDD above the centre, Y on it, VG or SUM below it.
+proc bias::pmos {x0 top vss_y} {
+    variable plvt
+    dict with ::sizes::pmirror {}
+    set cascode_nf [expr {int([dict get $::sizes::cascode nf])}]
+    set cascode_l [dict get $::sizes::cascode l]
+    set out_half [expr {int($out) / 4}]
+    set diode_half [expr {int($diode) / 2}]
+    if {$out_half * 4 != int($out) || $diode_half * 2 != int($diode)} {
+        error "bias::pmos: the output needs a multiple of 4 fingers and the diode an even count"
+    }
+    set out_width [expr {$out_half * (max($l, 0.185) + 0.29) + 0.29}]
+    set diode_width [expr {$diode_half * (max($l, 0.185) + 0.29) + 0.29}]
+    set cascode_width [expr {$cascode_nf * (max($cascode_l, 0.185) + 0.29) + 0.29}]
+    set half_height [expr {$w / 2.0 + 0.505}]
+    set pad_offset [expr {$w / 2.0 + 0.32}]
+
+    # RING AND ROWS
+    set ring_width 0.6
+    set inner_x1 [expr {$x0 + 0.2 + $ring_width}]
+    set inner_y2 [expr {$top - 0.2 - $ring_width}]
+    set yc1 [expr {$inner_y2 - 0.7 - $half_height}]
+    set yc2 [expr {$yc1 - 2 * $half_height - 1.0}]
+    set inner_y1 [expr {$yc2 - $half_height - 0.7}]
+    set gap 0.8
+    set xa [expr {$inner_x1 + 0.7 + $out_width / 2.0}]
+    set xd [expr {$xa + $out_width / 2.0 + $gap + $diode_width / 2.0}]
+    set xb [expr {$xd + $diode_width / 2.0 + $gap + $out_width / 2.0}]
+    set x_sum [expr {$xb + $out_width / 2.0 + 1.1}]
+    set xc [expr {$x_sum + 1.1 + $cascode_width / 2.0}]
+    set inner_x2 [expr {$xc + $cascode_width / 2.0 + 0.7}]
+    set ring [bq::guard $inner_x1 $inner_y1 $inner_x2 $inner_y2 -width $ring_width -type ntap]
+    lassign [dict get $ring outer] ox1 oy1 ox2 oy2
+    bq::rect nwell [expr {$ox1 - 0.18}] [expr {$oy1 - 0.18}] [expr {$ox2 + 0.18}] [expr {$oy2 + 0.18}]
+
+    set track 0.5
+    set strap_x1 [expr {$xa - $out_width / 2.0 + 0.2}]
+    foreach yc [list $yc1 $yc2] row {1 2} {
+        set vdd_y [expr {$yc + 1.5}]
+        set low_y [expr {$yc - 1.5}]
+        foreach x [list $xa $xd $xb] nf [list $out_half $diode_half $out_half] role {out diode out} {
+            set geometry [bq::mos $plvt $x $yc w $w l $l nf $nf]
+            bq::column_vias [dict get $geometry cols] $vdd_y [expr {$role eq "out" ? $low_y : $yc}]
+            set cols($role,$x) [dict get $geometry cols]
+        }
+        set first [lindex $cols(out,$xa) 0]
+        set last [lindex $cols(out,$xb) end]
+        foreach pad [list [expr {$yc + $pad_offset}] [expr {$yc - $pad_offset}]] {
+            bq::gate_strap $strap_x1 [expr {$x_sum + 0.2}] $pad
+            bias::via_stack $x_sum $pad
+        }
+
+        # VDD from the ring, VG (the row 2 track leaves the ring on the left), Y
+        bias::hline m2 [expr {$ox1 + 0.05}] [expr {$last + 0.3}] $vdd_y $track
+        bq::via via1 [expr {$ox1 + 0.3}] $vdd_y
+        bias::hline m2 [expr {$row == 2 ? $x0 - 1.25 : $first - 0.3}] [expr {$last + 0.3}] $low_y $track
+        bq::via via2 $xa $low_y
+        bq::via via2 $xb $low_y
+        bq::via via2 $xd $yc
+        bq::via via2 $x_sum $low_y
+        set diode_cols $cols(diode,$xd)
+        if {$row == 1} {
+            set cascode [bq::mos $plvt $xc $yc w $w l $cascode_l nf $cascode_nf botc 0]
+            set cascode_cols [dict get $cascode cols]
+            bq::column_vias $cascode_cols $yc $low_y
+            bias::hline m2 [lindex $diode_cols 0] [expr {[lindex $cascode_cols end] + 0.3}] $yc $track
+            bias::hline m2 [expr {$x_sum - 0.3}] [expr {[lindex $cascode_cols end] + 0.3}] $low_y $track
+            set cascode_pad [dict get $cascode pad_top]
+            set cascode_gates [dict get $cascode top_gates]
+            bq::gate_strap [expr {[lindex $cascode_gates 0] - 0.2}] [expr {[lindex $cascode_gates end] + 0.2}] $cascode_pad
+
+            # The cascode's gate goes to VSS on the bank's ring above.
+            set gate_x [lindex $cascode_gates end]
+            bq::via via1 $gate_x $cascode_pad
+            bias::vline m2 $gate_x $cascode_pad [expr {$vss_y + 0.2}] 0.3
+            bq::via via1 $gate_x $vss_y
+            set sum_y $low_y
+            set sum_x [expr {[lindex $cascode_cols end] + 0.3}]
+        } else {
+            bias::hline m2 [lindex $diode_cols 0] [expr {[lindex $diode_cols end] + 0.3}] $yc $track
+
+            # Pull-up under the cascode: source down to the ring, drain to SUM, gate to RUN.
+            set pullup [bq::mos $plvt $xc $yc w 1 l 0.35 nf 1 botc 0]
+            lassign [dict get $pullup cols] source drain
+            bq::rect m1 [expr {$source - 0.115}] $inner_y1 [expr {$source + 0.115}] [dict get $pullup top]
+            bq::rect m1 [expr {$drain - 0.115}] [expr {$low_y - 0.2}] [expr {$drain + 0.115}] [dict get $pullup top]
+            bq::via via1 $drain $low_y
+            bias::hline m2 [expr {$x_sum - 0.3}] [expr {$drain + 0.2}] $low_y $track
+            set run_y [dict get $pullup pad_top]
+            set run_x [expr {$drain + 1.0}]
+            set gate [dict get $pullup gates]
+            bq::rect m1 [expr {$gate - 0.145}] [expr {$run_y - 0.115}] [expr {$run_x + 0.2}] [expr {$run_y + 0.115}]
+            bias::via_stack $run_x $run_y
+        }
+    }
+
+    # joins between the rows
+    set row2_low [expr {$yc2 - 1.5}]
+    foreach x [list $xa $xb] {
+        bias::vline m3 $x [expr {$row2_low - 0.2}] [expr {$yc1 - 1.3}] 0.4
+    }
+    bias::vline m3 $xd [expr {$yc2 - 0.2}] [expr {$yc1 + 0.2}] 0.4
+    bias::vline m3 $x_sum [expr {$yc2 - $pad_offset - 0.2}] [expr {$yc1 + $pad_offset + 0.2}] 0.4
+
+    return [dict create outer [list $ox1 $oy1 $ox2 $oy2] nwell_bottom [expr {$oy1 - 0.18}] \
+        vg [list [expr {$x0 - 1.0}] $row2_low] run [list $run_x $run_y] sum [list $sum_x $sum_y] \
+        inner [list $inner_x1 $inner_y1 $inner_x2 $inner_y2]]
+}
+
+# Track from a via at x to a via at end, covering both.
+proc bias::span {x end} {
+    return [list [expr {min($x, $end) - 0.15}] [expr {max($x, $end) + 0.15}]]
+}
+
+# SOURCE SWITCHES
+# One switch of total width total, its diffusion's right edge at x_right and its top at top.
+# Even columns to VSS on the track above the centre, odd ones to the drain track below it,
+# which runs right to exit. A one-finger switch under 1.5 um has its gate contact on top
+# and both columns brought down. Returns the drain track's y, the gate's point and the
+# switch's lowest y.
+proc bias::switch {total x_right top ring_x exit} {
+    set ring_x [expr {double($ring_x)}]
+    variable nlvt
+    set nf [expr {max(1, int(ceil($total / 2.0 - 1e-9)))}]
+    set w [expr {round(double($total) / $nf * 100.0) / 100.0}]
+    set width [expr {$nf * 0.475 + 0.29}]
+    set x [expr {$x_right - $width / 2.0}]
+    if {$w < 1.5} {
+        if {$nf != 1} { error "bias::switch: $total um needs fingers of 1.5 um or more" }
+        set yc [expr {$top - 0.9 - $w / 2.0}]
+        set device [bq::mos $nlvt $x $yc w $w l 0.15 nf 1 botc 0]
+        lassign [dict get $device cols] source drain
+        set source_y [expr {$yc - $w / 2.0 - 0.4}]
+        bq::rect m1 [expr {$source - 0.115}] [expr {$source_y - 0.13}] [expr {$source + 0.115}] $yc
+        bq::via via1 $source $source_y
+        bias::hline m2 {*}[bias::span $source $ring_x] $source_y 0.3
+        bq::via via1 $drain $yc
+        set drain_y $yc
+        set gate_y [dict get $device pad_top]
+        set gate_x [expr {$source - 0.45}]
+        bq::rect m1 [expr {$gate_x - 0.18}] [expr {$gate_y - 0.115}] [dict get $device gates] [expr {$gate_y + 0.115}]
+        set low [expr {$source_y - 0.2}]
+    } else {
+        set yc [expr {$top - 0.4 - $w / 2.0}]
+        set device [bq::mos $nlvt $x $yc w $w l 0.15 nf $nf topc [expr {$nf > 1}]]
+        set cols [dict get $device cols]
+        set offset [expr {min(0.7, $w / 2.0 - 0.55)}]
+        set source_y [expr {$yc + $offset}]
+        set drain_y [expr {$yc - $offset}]
+        bq::column_vias $cols $source_y $drain_y
+        bias::hline m2 {*}[bias::span [lindex $cols 0] $ring_x] $source_y 0.3
+        set gate_x [expr {[lindex $cols 0] - 0.45}]
+        set gate_y [dict get $device pad_bottom]
+        set top_gates [dict get $device top_gates]
+        bq::gate_strap [expr {$gate_x - 0.115}] [expr {[lindex [dict get $device bottom_gates] end] + 0.145}] $gate_y
+        if {[llength $top_gates]} {
+            bq::gate_strap [expr {$gate_x - 0.115}] [expr {[lindex $top_gates end] + 0.145}] [dict get $device pad_top]
+            bq::rect m1 [expr {$gate_x - 0.115}] [expr {$gate_y - 0.115}] [expr {$gate_x + 0.115}] [expr {[dict get $device pad_top] + 0.115}]
+        }
+        set low [expr {$gate_y - 0.2}]
+    }
+    bq::via via1 $ring_x $source_y
+    set drain_x [lindex [dict get $device cols] 1]
+    bias::hline m2 {*}[bias::span $drain_x $exit] $drain_y 0.3
+    bq::via via1 $gate_x $gate_y
+    return [dict create drain_y $drain_y gate [list $gate_x $gate_y] low $low left [dict get $device left]]
+}
+
+# GATES
+# Each gate is a slice: nfets on a row along the substrate ring, pfets above them with their
+# gate contacts facing the nfets' and joined in metal 1, an n-tap rail on top. Inputs are
+# taken left of each contact, outputs on a metal 1 bracket right of the slice. Every input
+# and output ends in a via 2, for a metal 3 riser. Returns the pins' points.
+namespace eval bias {
+    variable slice_rule [dict create n_w 0.42 p_gap 1.07 input_dx -0.45 input_dy 0.62 bracket 0.7]
+}
+
+proc bias::gate_column {x yn pw} {
+    variable nfet
+    variable pfet
+    set n [bq::mos $nfet $x $yn w 0.42 l 0.15 nf 1 botc 0]
+    set p_bottom [expr {$yn + 0.21 + 0.96}]
+    set p [bq::mos $pfet $x [expr {$p_bottom + $pw / 2.0}] w $pw l 0.15 nf 1 topc 0]
+    bq::rect m1 [expr {$x - 0.145}] [expr {[dict get $n pad_top] - 0.115}] [expr {$x + 0.145}] [expr {[dict get $p pad_bottom] + 0.115}]
+    bq::rect poly [expr {$x - 0.165}] [dict get $n pad_top] [expr {$x + 0.165}] [dict get $p pad_bottom]
+    set in_x [expr {$x - 0.45}]
+    set in_y [expr {$yn + 0.62}]
+    bq::rect m1 [expr {$in_x - 0.1}] [expr {$in_y - 0.13}] $x [expr {$in_y + 0.13}]
+    bias::via_stack $in_x $in_y
+    return [list $n $p [list $in_x $in_y]]
+}
+
+# Drain columns of the slice's last nfet and pfet to a bracket on the right.
+proc bias::gate_bracket {x yn p low} {
+    set bx [expr {$x + 0.7}]
+    set p_bottom [dict get $p bottom]
+    bq::rect m1 [expr {$x + 0.125}] [expr {$yn - 0.21}] [expr {$bx + 0.115}] [expr {$yn + 0.02}]
+    bq::rect m1 [expr {$x + 0.125}] [expr {$p_bottom + 0.05}] [expr {$bx + 0.115}] [expr {$p_bottom + 0.28}]
+    bq::rect m1 [expr {$bx - 0.115}] [expr {min($low - 0.13, $yn - 0.21)}] [expr {$bx + 0.115}] [expr {$p_bottom + 0.28}]
+    return $bx
+}
+
+# Sources: nfet column down to the ring, pfet column up to the rail.
+proc bias::gate_supplies {n p ring_y rail_y} {
+    set ns [lindex [dict get $n cols] 0]
+    set ps [lindex [dict get $p cols] 0]
+    bq::rect m1 [expr {$ns - 0.115}] $ring_y [expr {$ns + 0.115}] [dict get $n top]
+    bq::rect m1 [expr {$ps - 0.115}] [dict get $p bottom] [expr {$ps + 0.115}] $rail_y
+}
+
+proc bias::inverter {x yn ring_y rail_y} {
+    lassign [bias::gate_column $x $yn 0.84] n p in
+    bias::gate_supplies $n $p $ring_y $rail_y
+    set bx [bias::gate_bracket $x $yn $p [expr {$yn + 0.62}]]
+    bias::via_stack $bx [expr {$yn + 0.62}]
+    return [dict create in $in out [list $bx [expr {$yn + 0.62}]]]
+}
+
+# Two-input NOR: A left, B right. The pfets are in series, A's on VDD; A's nfet drain
+# reaches the bracket in metal 2 under the row.
+proc bias::nor {x yn ring_y rail_y} {
+    set xb [expr {$x + 1.0}]
+    lassign [bias::gate_column $x $yn 1.68] na pa in_a
+    lassign [bias::gate_column $xb $yn 1.68] nb pb in_b
+    bias::gate_supplies $na $pa $ring_y $rail_y
+    set nb_source [lindex [dict get $nb cols] 0]
+    bq::rect m1 [expr {$nb_source - 0.115}] $ring_y [expr {$nb_source + 0.115}] [dict get $nb top]
+
+    # series node above the pfets
+    set a_drain [lindex [dict get $pa cols] 1]
+    set b_source [lindex [dict get $pb cols] 0]
+    set p_top [dict get $pa top]
+    bq::rect m1 [expr {$a_drain - 0.115}] [expr {$p_top - 0.2}] [expr {$b_source + 0.115}] [expr {$p_top + 0.23}]
+
+    set low [expr {$yn - 0.75}]
+    set bx [bias::gate_bracket $xb $yn $pb $low]
+    set na_drain [lindex [dict get $na cols] 1]
+    bq::rect m1 [expr {$na_drain - 0.115}] [expr {$low - 0.13}] [expr {$na_drain + 0.115}] [dict get $na top]
+    bq::via via1 $na_drain $low
+    bq::via via1 $bx $low
+    bias::hline m2 [expr {$na_drain - 0.13}] [expr {$bx + 0.13}] $low 0.26
+    bq::via via2 $bx $low
+    return [dict create a $in_a b $in_b out [list $bx $low]]
+}
+
+# CELL
+# anchors: left and top of the pocket, the y of the bank's ring (VSS), the y where VG
+# leaves for the tail, and the block's bottom edge. Returns the points the core and the
+# DAC array join: VDD and VSS entries, VG, SUM, the switched sources, IREF and the pins.
+proc bias::draw {name anchors} {
+    dict with anchors {}
+    bq::new_cell $name
+    tech unlock *
+    snap internal
+
+    set pmos [bias::pmos $left $top $vss_y]
+    lassign [dict get $pmos outer] pm_x1 pm_y1 pm_x2 pm_y2
+    lassign [dict get $pmos inner] - - pm_inner_x2 -
+
+    # SUBSTRATE RING
+    set ring_width 0.6
+    set outer_top [expr {[dict get $pmos nwell_bottom] - 0.4}]
+    set inner_top [expr {$outer_top - $ring_width}]
+    set inner_x1 [expr {$left + 0.2 + $ring_width}]
+    set inner_x2 $pm_inner_x2
+    set ring_mid_x2 [expr {$inner_x2 + $ring_width / 2.0}]
+    set exit [expr {$pm_x2 + 0.6}]
+
+    # VG clamp at the top left: drain left to the VG spine, source to the ring
+    set vg_x [lindex [dict get $pmos vg] 0]
+    set clamp [bias::switch 2 [expr {$inner_x1 + 2.9}] [expr {$inner_top - 0.6}] \
+        [expr {$inner_x1 - $ring_width / 2.0}] [expr {$vg_x - 0.1}]]
+    bias::vline m2 $vg_x [expr {$vg_bottom - 0.15}] [expr {[lindex [dict get $pmos vg] 1] + 0.25}] 0.5
+    lassign [dict get $clamp gate] clamp_x clamp_y
+    bq::via via2 $clamp_x $clamp_y
+
+    # SWITCH COLUMN
+    # Top to bottom in source order, then the IREF pull-down. Gate risers step left.
+    dict with ::sizes::dac {}
+    set switches [list SREF [expr {$ref * $switch}] EN SBASE [expr {$base * $switch}] RUN]
+    for {set b 0} {$b < int($bits)} {incr b} {
+        lappend switches SB$b [expr {(1 << $b) * $switch}] SW$b
+    }
+    lappend switches IREF 1 ENB
+    set x_right [expr {$inner_x2 - 1.0}]
+    set riser_x [expr {$x_right - 0.475 * ceil($base * $switch / 2.0) - 1.3}]
+    set y [expr {$inner_top - 0.5}]
+    set risers {}
+    set drains {}
+    foreach {net total gate_net} $switches {
+        set device [bias::switch $total $x_right $y $ring_mid_x2 $exit]
+        lassign [dict get $device gate] gate_x gate_y
+        bias::hline m2 {*}[bias::span $riser_x $gate_x] $gate_y 0.26
+        bq::via via2 $riser_x $gate_y
+        lappend risers $gate_net $riser_x $gate_y
+        dict set drains $net [list $exit [dict get $device drain_y]]
+        set riser_x [expr {$riser_x - 0.8}]
+        set y [expr {[dict get $device low] - 0.4}]
+    }
+    lappend risers STOP $clamp_x $clamp_y
+    lappend risers RUN {*}[dict get $pmos run]
+
+    # CHANNEL AND GATES
+    set track_nets {SW4 SW3 SW2 SW1 SW0 ENB EN RUN STOP IB}
+    set channel_top [expr {$y - 0.2}]
+    foreach net $track_nets {
+        set channel_y($net) [expr {$channel_top - 0.4}]
+        set channel_top [expr {$channel_top - 0.8}]
+    }
+    set rail_y2 [expr {$channel_top - 0.4}]
+    set rail_y1 [expr {$rail_y2 - 0.4}]
+    set yn [expr {$rail_y1 - 3.25}]
+    set inner_y1 [expr {$yn - 1.3}]
+    set ring [bq::guard $inner_x1 $inner_y1 $inner_x2 $inner_top -width $ring_width]
+
+    # gates along the ring
+    set x [expr {$inner_x1 + 3.7}]
+    set gate [bias::inverter $x $yn $inner_y1 $rail_y1]
+    set riser_list [list EN [dict get $gate in] ENB [dict get $gate out]]
+    set x [expr {$x + 1.9}]
+    set gate [bias::nor $x $yn $inner_y1 $rail_y1]
+    lappend riser_list ENB [dict get $gate a] QUENCH [dict get $gate b] RUN [dict get $gate out]
+    set x [expr {$x + 2.9}]
+    set gate [bias::inverter $x $yn $inner_y1 $rail_y1]
+    lappend riser_list RUN [dict get $gate in] STOP [dict get $gate out]
+    set x [expr {$x + 1.9}]
+    for {set b 0} {$b < int($bits)} {incr b} {
+        set gate [bias::inverter $x $yn $inner_y1 $rail_y1]
+        lappend riser_list I$b [dict get $gate in] IB$b [dict get $gate out]
+        set x [expr {$x + 1.9}]
+        set gate [bias::nor $x $yn $inner_y1 $rail_y1]
+        lappend riser_list IB$b [dict get $gate a] STOP [dict get $gate b] SW$b [dict get $gate out]
+        set x [expr {$x + 2.9}]
+    }
+    set logic_right [expr {$x - 1.6}]
+
+    # VDD rail over an n-tap, joined to the mirror's ring by a metal 3 riser
+    set vdd_x [expr {$inner_x1 + 0.6}]
+    bq::rect nwell [expr {$inner_x1 + 0.2}] [expr {$yn + 0.57}] [expr {$logic_right + 0.6}] [expr {$rail_y2 + 0.4}]
+    bq::rect nsd [expr {$inner_x1 + 0.45}] $rail_y1 $logic_right $rail_y2
+    bq::rect li [expr {$inner_x1 + 0.45}] $rail_y1 $logic_right $rail_y2
+    bq::rect m1 [expr {$inner_x1 + 0.4}] $rail_y1 $logic_right $rail_y2
+    bq::ring_segments nsc [expr {$inner_x1 + 0.7}] [expr {$rail_y1 + 0.115}] [expr {$logic_right - 0.2}] [expr {$rail_y2 - 0.115}]
+    bq::rect mcon [expr {$inner_x1 + 0.7}] [expr {$rail_y1 + 0.115}] [expr {$logic_right - 0.2}] [expr {$rail_y2 - 0.115}]
+    set rail_y [expr {($rail_y1 + $rail_y2) / 2.0}]
+    bias::via_stack $vdd_x $rail_y
+    set pm_ring_y [expr {$pm_y1 + $ring_width / 2.0}]
+    bias::via_stack $vdd_x $pm_ring_y
+    bias::vline m3 $vdd_x [expr {$rail_y - 0.2}] [expr {$pm_ring_y + 0.2}] 0.3
+
+    # RISERS
+    # Pins drop to the bottom edge; every other riser climbs to its channel track.
+    set spans [dict create]
+    foreach {net point} $riser_list {
+        lassign $point rx ry
+        if {$net in {EN QUENCH} || [string match {I[0-9]} $net]} {
+            bias::vline m3 $rx $bottom $ry 0.3
+            dict set pins $net [list m3 [expr {$rx - 0.15}] $bottom [expr {$rx + 0.15}] [expr {$bottom + 0.5}]]
+            if {$net ne "EN"} continue
+        }
+        set track [expr {[string match {IB*} $net] ? "IB" : $net}]
+        bias::vline m3 $rx $ry $channel_y($track) 0.3
+        bq::via via2 $rx $channel_y($track)
+        dict lappend spans $net $rx
+    }
+    foreach {net rx ry} $risers {
+        bias::vline m3 $rx $ry $channel_y($net) 0.3
+        bq::via via2 $rx $channel_y($net)
+        dict lappend spans $net $rx
+    }
+    dict for {net xs} $spans {
+        set track [expr {[string match {IB*} $net] ? "IB" : $net}]
+        bias::hline m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] \
+            $channel_y($track) 0.3
+    }
+
+    tech revert
+    return [dict create ring [dict get $ring outer] pmos [dict get $pmos outer] drains $drains \
+        sum [dict get $pmos sum] pins $pins vg [list $vg_x $vg_bottom]]
+}
