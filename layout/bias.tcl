@@ -202,6 +202,51 @@ proc bias::switch {total x_right top ring_x exit} {
     return [dict create drain_y $drain_y gate [list $gate_x $gate_y] low $low left [dict get $device left]]
 }
 
+# REPLICA
+# The tail's replica left, the pair device's right, on one REP track above the centre and
+# one VG track below it; the VG track runs left to the spine. Sources of the tail replica
+# go to the ring on a track higher up, the pair replica's gate climbs to the mirror's ring.
+proc bias::replica {x top spine_x ring_x vdd_y} {
+    variable nlvt
+    set tail_w [dict get $::sizes::tail w]
+    set tail_l [dict get $::sizes::tail l]
+    set pair_l [dict get $::sizes::pair l]
+    dict with ::sizes::replica {}
+    set yc [expr {$top - $tail_w / 2.0 - 0.5}]
+    set rep_y [expr {$yc + 1.0}]
+    set vg_y [expr {$yc - 1.0}]
+    set vss_y [expr {$yc + min(3.0, $tail_w / 2.0 - 0.5)}]
+    set tail_width [expr {$tail_nf * (max($tail_l, 0.185) + 0.29) + 0.29}]
+    set tail [bq::mos $nlvt [expr {$x + 0.5 + $tail_width / 2.0}] $yc w $tail_w l $tail_l nf [expr {int($tail_nf)}]]
+    set tail_cols [dict get $tail cols]
+    bq::column_vias $tail_cols $vss_y $rep_y
+    foreach pad [list [dict get $tail pad_top] [dict get $tail pad_bottom]] {
+        bq::gate_strap [expr {$x - 0.115}] [expr {[lindex [dict get $tail gates] end] + 0.2}] $pad
+    }
+    bq::rect m1 [expr {$x - 0.115}] [dict get $tail pad_bottom] [expr {$x + 0.115}] [dict get $tail pad_top]
+    bq::via via1 $x $vg_y
+    bias::hline m2 {*}[bias::span [lindex $tail_cols end] $ring_x] $vss_y 0.3
+    bq::via via1 $ring_x $vss_y
+
+    set pair_width [expr {$pair_nf * (max($pair_l, 0.185) + 0.29) + 0.29}]
+    set pair_x [expr {[dict get $tail right] + 1.0 + $pair_width / 2.0}]
+    set pair [bq::mos $nlvt $pair_x $yc w $pair_w l $pair_l nf [expr {int($pair_nf)}]]
+    set pair_cols [dict get $pair cols]
+    bq::column_vias $pair_cols $rep_y $vg_y
+    set gate_x [expr {[lindex $pair_cols end] + 0.45}]
+    foreach pad [list [dict get $pair pad_top] [dict get $pair pad_bottom]] gates [list [dict get $pair top_gates] [dict get $pair bottom_gates]] {
+        bq::gate_strap [expr {[lindex $gates 0] - 0.145}] [expr {$gate_x + 0.115}] $pad
+    }
+    bq::rect m1 [expr {$gate_x - 0.115}] [dict get $pair pad_bottom] [expr {$gate_x + 0.115}] [dict get $pair pad_top]
+    bq::via via1 $gate_x [dict get $pair pad_top]
+    bias::vline m2 $gate_x [dict get $pair pad_top] [expr {$vdd_y + 0.2}] 0.3
+    bq::via via1 $gate_x $vdd_y
+
+    bias::hline m2 {*}[bias::span [lindex $tail_cols 1] [lindex $pair_cols end]] $rep_y 0.3
+    bias::hline m2 {*}[bias::span $spine_x [lindex $pair_cols end-1]] $vg_y 0.3
+    return [expr {[dict get $tail pad_bottom] - 0.2}]
+}
+
 # GATES
 # Each gate is a slice: nfets on a row along the substrate ring, pfets above them with their
 # gate contacts facing the nfets' and joined in metal 1, an n-tap rail on top. Inputs are
@@ -279,12 +324,84 @@ proc bias::nor {x yn ring_y rail_y} {
     return [dict create a $in_a b $in_b out [list $bx $low]]
 }
 
+# DAC ARRAY
+# Right of the switch column, its top under a channel of one track for the drains (SUM)
+# and one for each source. Risers between the column and the array take each switched
+# source and SUM up to its track, and IREF down under the array to its G spine.
+proc bias::dac {dac exit top vss_y drains sum} {
+    set pins [dict get $dac pins]
+    lassign [dict get $dac bbox] bx1 by1 bx2 by2
+    set groups [llength [dict get $::sizes::dac_mirror ratios]]
+    set sources [list SREF SBASE]
+    for {set b 0} {$b < $groups - 2} {incr b} { lappend sources SB$b }
+    set pitch 0.75
+    set track_y [expr {$top + 1.8}]
+    set risers [list SUM [expr {$exit + 0.5}]]
+    dict set tracks SUM $track_y
+    for {set k 0} {$k < $groups} {incr k} {
+        set track_y [expr {$track_y - $pitch}]
+        dict set tracks S$k $track_y
+        lappend risers [lindex $sources $k] [expr {$exit + 0.5 + ($k + 1) * $pitch}]
+    }
+    set iref_x [expr {$exit + 0.5 + ($groups + 1) * $pitch}]
+    set dac_top [expr {$track_y - 0.65}]
+    set dx [expr {$iref_x + 0.8 - $bx1}]
+    set dy [expr {$dac_top - $by2}]
+    bq::place_origin [dict get $dac cell] $dx $dy
+    set dac_bottom [expr {$by1 + $dy}]
+
+    # spines up to their tracks
+    dict for {net box} $pins {
+        lassign $box layer x1 y1 x2 y2
+        if {$net in {G VSS}} continue
+        set x [expr {($x1 + $x2) / 2.0 + $dx}]
+        set track [expr {[string match D* $net] ? [dict get $tracks SUM] : [dict get $tracks $net]}]
+        bias::vline m3 $x [expr {$y2 + $dy - 0.5}] [expr {$track + 0.2}] 0.4
+        bq::via via2 $x $track
+        dict lappend reach [expr {[string match D* $net] ? "SUM" : $net}] $x
+    }
+
+    # risers from the switches and the mirror
+    set sum_x [lindex $sum 0]
+    set sum_y [lindex $sum 1]
+    foreach {net x} $risers {
+        set from [expr {$net eq "SUM" ? [list $sum_x $sum_y] : [dict get $drains $net]}]
+        lassign $from fx fy
+        set track_net [expr {$net eq "SUM" ? "SUM" : "S[lsearch $sources $net]"}]
+        set track [dict get $tracks $track_net]
+        bias::hline m2 $fx [expr {$x + 0.19}] $fy 0.3
+        bq::via via2 $x $fy
+        bias::vline m3 $x [expr {$fy - 0.2}] [expr {$track + 0.2}] 0.4
+        bq::via via2 $x $track
+        set xs [list $x {*}[dict get $reach $track_net]]
+        bias::hline m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $track 0.3
+    }
+
+    # IREF under the array to the G spine
+    lassign [dict get $pins G] - gx1 gy1 gx2 gy2
+    set g_x [expr {($gx1 + $gx2) / 2.0 + $dx}]
+    set iref_y [expr {$dac_bottom - 0.8}]
+    lassign [dict get $drains IREF] fx fy
+    bias::hline m2 $fx [expr {$iref_x + 0.19}] $fy 0.3
+    bq::via via2 $iref_x $fy
+    bias::vline m3 $iref_x [expr {$iref_y - 0.2}] [expr {$fy + 0.2}] 0.4
+    bias::hline m3 [expr {$iref_x - 0.2}] [expr {$g_x + 0.2}] $iref_y 0.4
+    bias::vline m3 $g_x [expr {$iref_y - 0.2}] [expr {$gy1 + $dy + 0.5}] 0.4
+
+    # substrate: the mirror's ring to the bank's ring above
+    lassign [dict get $pins VSS] - vx1 vy1 vx2 vy2
+    set ring_x2 [expr {$bx2 + $dx}]
+    bq::rect m1 [expr {$ring_x2 - 0.6}] [expr {$by2 + $dy - 0.6}] $ring_x2 [expr {$vss_y + 0.3}]
+    return [list [expr {$bx1 + $dx}] [expr {$iref_y - 0.2}] $ring_x2 [expr {$by2 + $dy}] $iref_x $iref_y]
+}
+
 # CELL
 # anchors: left and top of the pocket, the y of the bank's ring (VSS), the y where VG
 # leaves for the tail, and the block's bottom edge. Returns the points the core and the
 # DAC array join: VDD and VSS entries, VG, SUM, the switched sources, IREF and the pins.
 proc bias::draw {name anchors} {
     dict with anchors {}
+    set dac [bq::mirror ${name}_dac $::sizes::dac_mirror]
     bq::new_cell $name
     tech unlock *
     snap internal
@@ -309,6 +426,10 @@ proc bias::draw {name anchors} {
     bias::vline m2 $vg_x [expr {$vg_bottom - 0.15}] [expr {[lindex [dict get $pmos vg] 1] + 0.25}] 0.5
     lassign [dict get $clamp gate] clamp_x clamp_y
     bq::via via2 $clamp_x $clamp_y
+
+    lassign [dict get $clamp gate] - clamp_low
+    bias::replica [expr {$inner_x1 + 2.8}] [expr {$clamp_low - 0.8}] $vg_x \
+        [expr {$inner_x1 - $ring_width / 2.0}] [expr {$pm_y1 + $ring_width / 2.0}]
 
     # SWITCH COLUMN
     # Top to bottom in source order, then the IREF pull-down. Gate risers step left.
@@ -344,10 +465,18 @@ proc bias::draw {name anchors} {
         set channel_top [expr {$channel_top - 0.8}]
     }
     set rail_y2 [expr {$channel_top - 0.4}]
+    set dac_box [bias::dac $dac $exit $top $vss_y $drains [dict get $pmos sum]]
     set rail_y1 [expr {$rail_y2 - 0.4}]
     set yn [expr {$rail_y1 - 3.25}]
     set inner_y1 [expr {$yn - 1.3}]
     set ring [bq::guard $inner_x1 $inner_y1 $inner_x2 $inner_top -width $ring_width]
+    lassign $dac_box dac_x1 dac_y1 - - iref_x iref_y
+    set bottom [expr {min($dac_y1, $inner_y1 - $ring_width) - 0.3}]
+
+    # substrate rings joined along the mirror's lower edge; IREF down to the edge
+    bq::rect m1 $inner_x2 [expr {$dac_y1 + 0.9}] [expr {$dac_x1 + 0.6}] [expr {$dac_y1 + 1.5}]
+    bias::vline m3 $iref_x $bottom $iref_y 0.4
+    dict set pins IREF [list m3 [expr {$iref_x - 0.2}] $bottom [expr {$iref_x + 0.2}] [expr {$bottom + 0.5}]]
 
     # gates along the ring
     set x [expr {$inner_x1 + 3.7}]

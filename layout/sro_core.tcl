@@ -172,7 +172,7 @@ bq::via via4 [expr {($strap_x1 + $strap_x2) / 2.0}] [expr {($p_y1 + $p_y2) / 2.0
 set bank_bottom [expr {$bank_by1 + $bank_dy}]
 set bias_left [expr {$pair_x2 + 2.0}]
 set bias [bias::draw sro_bias [dict create left $bias_left top [expr {$bank_bottom - 2.4}] \
-    vss_y [expr {$bank_bottom + 0.3}] vg_bottom $vg_bottom bottom [expr {$bank_bottom - 70.0}]]]
+    vss_y [expr {$bank_vss_y1 + 0.3}] vg_bottom $vg_bottom]]
 bq::new_cell sro_core
 tech unlock *
 snap internal
@@ -208,8 +208,8 @@ bq::pin TANKP m5 [expr {$pin_x - 2.0}] $p_rail_y1 [expr {$pin_x + 2.0}] $p_rail_
 bq::pin TANKN m5 [expr {$pin_x - 2.0}] $n_rail_y1 [expr {$pin_x + 2.0}] $n_rail_y2 4
 bq::pin VDD {*}[bank_pin VDD] 1
 set bias_pins [dict get $bias pins]
-foreach {port net index} {EN EN 6 QUENCH QUENCH 7} {
-    if {[dict exists $bias_pins $net]} { bq::pin $port {*}[dict get $bias_pins $net] $index }
+foreach {port index} {IREF 5 EN 6 QUENCH 7} {
+    bq::pin $port {*}[dict get $bias_pins $port] $index
 }
 for {set bit 4} {$bit >= 0} {incr bit -1} {
     bq::pin ICRIT\[$bit\] {*}[dict get $bias_pins I$bit] [expr {12 - $bit}]
