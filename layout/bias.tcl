@@ -4,9 +4,10 @@
 #
 #   top      PMOS mirror in one n-well with its n-tap ring: two rows of output | diode |
 #            output, so that both devices share a centroid, the cascode and the pull-up right
-#   below    substrate ring with the source switches in a column on the right, the gates in
-#            one row along the bottom and their channel above it
-#   right    the DAC array
+#   below    substrate ring with the VG clamp and the replica top left, the source switches
+#            in a column on the right, the gates in one row along the bottom and their
+#            channel above it
+#   right    the DAC array (bq::mirror), its sources and drains wired over its top
 #
 #   metal 1  device columns, gate straps, rings
 #   metal 2  tracks over the devices and the horizontal wiring
@@ -19,10 +20,9 @@ namespace eval bias {
     variable pfet sky130_fd_pr__pfet_01v8
 }
 
-proc bias::via_stack {x y {top via2}} {
+proc bias::via_stack {x y} {
     bq::via via1 $x $y
-    if {$top in {via2 via3}} { bq::via via2 $x $y }
-    if {$top eq "via3"} { bq::via via3 $x $y }
+    bq::via via2 $x $y
 }
 
 proc bias::hline {layer x1 x2 y width} {
@@ -155,7 +155,6 @@ proc bias::span {x end} {
 # and both columns brought down. Returns the drain track's y, the gate's point and the
 # switch's lowest y.
 proc bias::switch {total x_right top ring_x exit} {
-    set ring_x [expr {double($ring_x)}]
     variable nlvt
     set nf [expr {max(1, int(ceil($total / 2.0 - 1e-9)))}]
     set w [expr {round(double($total) / $nf * 100.0) / 100.0}]
@@ -199,7 +198,7 @@ proc bias::switch {total x_right top ring_x exit} {
     set drain_x [lindex [dict get $device cols] 1]
     bias::hline m2 {*}[bias::span $drain_x $exit] $drain_y 0.3
     bq::via via1 $gate_x $gate_y
-    return [dict create drain_y $drain_y gate [list $gate_x $gate_y] low $low left [dict get $device left]]
+    return [dict create drain_y $drain_y gate [list $gate_x $gate_y] low $low]
 }
 
 # REPLICA
@@ -244,7 +243,6 @@ proc bias::replica {x top spine_x ring_x vdd_y} {
 
     bias::hline m2 {*}[bias::span [lindex $tail_cols 1] [lindex $pair_cols end]] $rep_y 0.3
     bias::hline m2 {*}[bias::span $spine_x [lindex $pair_cols end-1]] $vg_y 0.3
-    return [expr {[dict get $tail pad_bottom] - 0.2}]
 }
 
 # GATES
@@ -252,10 +250,6 @@ proc bias::replica {x top spine_x ring_x vdd_y} {
 # gate contacts facing the nfets' and joined in metal 1, an n-tap rail on top. Inputs are
 # taken left of each contact, outputs on a metal 1 bracket right of the slice. Every input
 # and output ends in a via 2, for a metal 3 riser. Returns the pins' points.
-namespace eval bias {
-    variable slice_rule [dict create n_w 0.42 p_gap 1.07 input_dx -0.45 input_dy 0.62 bracket 0.7]
-}
-
 proc bias::gate_column {x yn pw} {
     variable nfet
     variable pfet
@@ -389,16 +383,15 @@ proc bias::dac {dac exit top vss_y drains sum} {
     bias::vline m3 $g_x [expr {$iref_y - 0.2}] [expr {$gy1 + $dy + 0.5}] 0.4
 
     # substrate: the mirror's ring to the bank's ring above
-    lassign [dict get $pins VSS] - vx1 vy1 vx2 vy2
     set ring_x2 [expr {$bx2 + $dx}]
     bq::rect m1 [expr {$ring_x2 - 0.6}] [expr {$by2 + $dy - 0.6}] $ring_x2 [expr {$vss_y + 0.3}]
     return [list [expr {$bx1 + $dx}] [expr {$iref_y - 0.2}] $ring_x2 [expr {$by2 + $dy}] $iref_x $iref_y]
 }
 
 # CELL
-# anchors: left and top of the pocket, the y of the bank's ring (VSS), the y where VG
-# leaves for the tail, and the block's bottom edge. Returns the points the core and the
-# DAC array join: VDD and VSS entries, VG, SUM, the switched sources, IREF and the pins.
+# anchors: left and top of the pocket, the y of the bank's ring (VSS) and the y where VG
+# leaves for the tail. Returns the substrate ring, the PMOS ring, the foot of the VG spine
+# and the pins on the bottom edge.
 proc bias::draw {name anchors} {
     dict with anchors {}
     set dac [bq::mirror ${name}_dac $::sizes::dac_mirror]
@@ -426,9 +419,7 @@ proc bias::draw {name anchors} {
     bias::vline m2 $vg_x [expr {$vg_bottom - 0.15}] [expr {[lindex [dict get $pmos vg] 1] + 0.25}] 0.5
     lassign [dict get $clamp gate] clamp_x clamp_y
     bq::via via2 $clamp_x $clamp_y
-
-    lassign [dict get $clamp gate] - clamp_low
-    bias::replica [expr {$inner_x1 + 2.8}] [expr {$clamp_low - 0.8}] $vg_x \
+    bias::replica [expr {$inner_x1 + 2.8}] [expr {[dict get $clamp low] - 0.6}] $vg_x \
         [expr {$inner_x1 - $ring_width / 2.0}] [expr {$pm_y1 + $ring_width / 2.0}]
 
     # SWITCH COLUMN
@@ -456,6 +447,7 @@ proc bias::draw {name anchors} {
     }
     lappend risers STOP $clamp_x $clamp_y
     lappend risers RUN {*}[dict get $pmos run]
+    set dac_box [bias::dac $dac $exit $top $vss_y $drains [dict get $pmos sum]]
 
     # CHANNEL AND GATES
     set track_nets {SW4 SW3 SW2 SW1 SW0 ENB EN RUN STOP IB}
@@ -465,7 +457,6 @@ proc bias::draw {name anchors} {
         set channel_top [expr {$channel_top - 0.8}]
     }
     set rail_y2 [expr {$channel_top - 0.4}]
-    set dac_box [bias::dac $dac $exit $top $vss_y $drains [dict get $pmos sum]]
     set rail_y1 [expr {$rail_y2 - 0.4}]
     set yn [expr {$rail_y1 - 3.25}]
     set inner_y1 [expr {$yn - 1.3}]
@@ -499,7 +490,7 @@ proc bias::draw {name anchors} {
     }
     set logic_right [expr {$x - 1.6}]
 
-    # VDD rail over an n-tap, joined to the mirror's ring by a metal 3 riser
+    # VDD rail over an n-tap, joined to the PMOS ring by a metal 3 riser
     set vdd_x [expr {$inner_x1 + 0.6}]
     bq::rect nwell [expr {$inner_x1 + 0.2}] [expr {$yn + 0.57}] [expr {$logic_right + 0.6}] [expr {$rail_y2 + 0.4}]
     bq::rect nsd [expr {$inner_x1 + 0.45}] $rail_y1 $logic_right $rail_y2
@@ -540,6 +531,6 @@ proc bias::draw {name anchors} {
     }
 
     tech revert
-    return [dict create ring [dict get $ring outer] pmos [dict get $pmos outer] drains $drains \
-        sum [dict get $pmos sum] pins $pins vg [list $vg_x $vg_bottom]]
+    return [dict create ring [dict get $ring outer] pmos [dict get $pmos outer] pins $pins \
+        vg [list $vg_x $vg_bottom]]
 }
