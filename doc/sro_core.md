@@ -1,6 +1,6 @@
 # sro_core: pair, tail and tank with the tuning bank
 
-The core holds the cross-coupled pair, the tail device and the whole tank: a fixed part of anti-parallel MiM units and a 7-bit switched MiM bank. VG is still a port of its own until the quench bias generator exists. VDD feeds only the bank's logic and bias, because the coil's centre tap takes the supply to the drains off chip. The critical-current DAC, the ramp and C_G come in later issues.
+The core holds the cross-coupled pair, the tail device and the whole tank: a fixed part of anti-parallel MiM units and a 7-bit switched MiM bank. The quench bias generator drives the tail's gate on the internal net VG. VDD feeds only the bank's logic and bias, because the coil's centre tap takes the supply to the drains off chip. The critical-current DAC, the ramp and C_G come in later issues.
 
 ## Sizes
 
@@ -38,6 +38,8 @@ The pair is drawn by `bq::ccpair` and the bank by `bq::capbank`. The bank stands
 Inside the bank every bit owns whole columns of units, with the P-side arrays above the centre line and the N-side arrays below it. The bottom plates of a bit are joined by metal 3 bars along the centre gap, and the switches lie under the arrays, turned on their side and reaching both bars through via 2. The bias resistors lie under the outer rows and the logic sits in the first column. Three DRC rules shaped it: no other metal 3 within 1.34 um of a MiM (capm.11), a p-tap within 15 um of every n-diffusion (LU.2, a tap stripe beside every switch), and 0.48 um from a resistor to diffusion (poly.9).
 
 The bank's ring is joined to the pair's ring in metal 1, because signoff refuses a device that reaches its net only through the substrate.
+
+The quench bias generator (`layout/bias.tcl`, cell `sro_bias`) fills the pocket under the bank and right of the pair, and makes the core 26 um taller. The PMOS mirror lies at the top in one n-well inside its n-tap ring: two rows of output, diode and output fingers, so that both devices share a centroid, with the cascode and the pull-up at the right end. Below it a substrate ring holds the VG clamp and the two replicas at the top left, the source switches in a column on the right, and the gates in one row along the bottom with their channel above them. The DAC array (`bq::mirror`) stands right of the switches; its source and drain spines are wired over its top edge, and G from its bottom edge. IREF, EN, QUENCH and ICRIT[4:0] are metal 3 pins on the bottom edge. VG runs in metal 2 under the tail to the tail's gate spine. VDD comes from the bank's logic rail in metal 2, down the gap between the fixed tank and the bank, then along the pair's ring under the pair's metal 3 drain stripes, which it crosses on both sides alike. The replicas sit in the pocket rather than beside the tail, because the pair replica's gate needs VDD, which reaches only the pocket.
 
 ## Results
 
