@@ -4,14 +4,14 @@
 #
 #   top      PMOS mirror in one n-well with its n-tap ring: two rows of output | diode |
 #            output, so that both devices share a centroid, the cascode and the pull-up right
-#   below    substrate ring with the VG clamp and the replica top left, the source switches
-#            in a column on the right, the gates in one row along the bottom and their
-#            channel above it
-#   right    the DAC array (bq::mirror), its sources and drains wired over its top
+#   below    substrate ring with the VG clamp and the replicas top left, the gates under
+#            them on a substrate stripe, and the source switches in a column on the right
+#   right    the DAC array (bq::mirror), its sources and drains wired over its top row
 #
 #   metal 1  device columns, gate straps, rings
 #   metal 2  tracks over the devices and the horizontal wiring
 #   metal 3  vertical wiring
+#   metal 4  the gates' channel, and the tracks over the DAC array
 
 namespace eval bias {
     variable nlvt sky130_fd_pr__nfet_01v8_lvt
@@ -243,6 +243,7 @@ proc bias::replica {x top spine_x ring_x vdd_y} {
 
     bias::hline m2 {*}[bias::span [lindex $tail_cols 1] [lindex $pair_cols end]] $rep_y 0.3
     bias::hline m2 {*}[bias::span $spine_x [lindex $pair_cols end-1]] $vg_y 0.3
+    return [expr {[dict get $tail pad_bottom] - 0.2}]
 }
 
 # GATES
@@ -319,9 +320,10 @@ proc bias::nor {x yn ring_y rail_y} {
 }
 
 # DAC ARRAY
-# Right of the switch column, its top under a channel of one track for the drains (SUM)
-# and one for each source. Risers between the column and the array take each switched
-# source and SUM up to its track, and IREF down under the array to its G spine.
+# Right of the switch column, its top under the bank. One metal 4 track for the drains (SUM)
+# and one for each source run over its top row and land on the spines. Risers between the
+# column and the array take each switched source and SUM up to its track, and IREF down
+# to the G spine's foot.
 proc bias::dac {dac exit top vss_y drains sum} {
     set pins [dict get $dac pins]
     lassign [dict get $dac bbox] bx1 by1 bx2 by2
@@ -329,7 +331,8 @@ proc bias::dac {dac exit top vss_y drains sum} {
     set sources [list SREF SBASE]
     for {set b 0} {$b < $groups - 2} {incr b} { lappend sources SB$b }
     set pitch 0.75
-    set track_y [expr {$top + 1.8}]
+    set dac_top [expr {$top + 1.7}]
+    set track_y [expr {$dac_top - 0.6}]
     set risers [list SUM [expr {$exit + 0.5}]]
     dict set tracks SUM $track_y
     for {set k 0} {$k < $groups} {incr k} {
@@ -338,43 +341,38 @@ proc bias::dac {dac exit top vss_y drains sum} {
         lappend risers [lindex $sources $k] [expr {$exit + 0.5 + ($k + 1) * $pitch}]
     }
     set iref_x [expr {$exit + 0.5 + ($groups + 1) * $pitch}]
-    set dac_top [expr {$track_y - 0.65}]
     set dx [expr {$iref_x + 0.8 - $bx1}]
     set dy [expr {$dac_top - $by2}]
     bq::place_origin [dict get $dac cell] $dx $dy
     set dac_bottom [expr {$by1 + $dy}]
 
-    # spines up to their tracks
+    # spines to their tracks
     dict for {net box} $pins {
-        lassign $box layer x1 y1 x2 y2
         if {$net in {G VSS}} continue
+        lassign $box layer x1 y1 x2 y2
         set x [expr {($x1 + $x2) / 2.0 + $dx}]
-        set track [expr {[string match D* $net] ? [dict get $tracks SUM] : [dict get $tracks $net]}]
-        bias::vline m3 $x [expr {$y2 + $dy - 0.5}] [expr {$track + 0.2}] 0.4
-        bq::via via2 $x $track
-        dict lappend reach [expr {[string match D* $net] ? "SUM" : $net}] $x
+        set track_net [expr {[string match D* $net] ? "SUM" : $net}]
+        bq::via via3 $x [dict get $tracks $track_net]
+        dict lappend reach $track_net $x
     }
 
     # risers from the switches and the mirror
-    set sum_x [lindex $sum 0]
-    set sum_y [lindex $sum 1]
     foreach {net x} $risers {
-        set from [expr {$net eq "SUM" ? [list $sum_x $sum_y] : [dict get $drains $net]}]
-        lassign $from fx fy
+        lassign [expr {$net eq "SUM" ? $sum : [dict get $drains $net]}] fx fy
         set track_net [expr {$net eq "SUM" ? "SUM" : "S[lsearch $sources $net]"}]
         set track [dict get $tracks $track_net]
         bias::hline m2 $fx [expr {$x + 0.19}] $fy 0.3
         bq::via via2 $x $fy
         bias::vline m3 $x [expr {$fy - 0.2}] [expr {$track + 0.2}] 0.4
-        bq::via via2 $x $track
+        bq::via via3 $x $track
         set xs [list $x {*}[dict get $reach $track_net]]
-        bias::hline m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $track 0.3
+        bias::hline m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $track 0.3
     }
 
-    # IREF under the array to the G spine
+    # IREF along the array's lower ring side to the G spine
     lassign [dict get $pins G] - gx1 gy1 gx2 gy2
     set g_x [expr {($gx1 + $gx2) / 2.0 + $dx}]
-    set iref_y [expr {$dac_bottom - 0.8}]
+    set iref_y [expr {$dac_bottom + 0.3}]
     lassign [dict get $drains IREF] fx fy
     bias::hline m2 $fx [expr {$iref_x + 0.19}] $fy 0.3
     bq::via via2 $iref_x $fy
@@ -385,7 +383,7 @@ proc bias::dac {dac exit top vss_y drains sum} {
     # substrate: the mirror's ring to the bank's ring above
     set ring_x2 [expr {$bx2 + $dx}]
     bq::rect m1 [expr {$ring_x2 - 0.6}] [expr {$by2 + $dy - 0.6}] $ring_x2 [expr {$vss_y + 0.3}]
-    return [list [expr {$bx1 + $dx}] [expr {$iref_y - 0.2}] $ring_x2 [expr {$by2 + $dy}] $iref_x $iref_y]
+    return [list [expr {$bx1 + $dx}] $dac_bottom $ring_x2 [expr {$by2 + $dy}] $iref_x $iref_y]
 }
 
 # CELL
@@ -419,8 +417,8 @@ proc bias::draw {name anchors} {
     bias::vline m2 $vg_x [expr {$vg_bottom - 0.15}] [expr {[lindex [dict get $pmos vg] 1] + 0.25}] 0.5
     lassign [dict get $clamp gate] clamp_x clamp_y
     bq::via via2 $clamp_x $clamp_y
-    bias::replica [expr {$inner_x1 + 2.8}] [expr {[dict get $clamp low] - 0.6}] $vg_x \
-        [expr {$inner_x1 - $ring_width / 2.0}] [expr {$pm_y1 + $ring_width / 2.0}]
+    set replica_low [bias::replica [expr {$inner_x1 + 2.8}] [expr {[dict get $clamp low] - 0.6}] $vg_x \
+        [expr {$inner_x1 - $ring_width / 2.0}] [expr {$pm_y1 + $ring_width / 2.0}]]
 
     # SWITCH COLUMN
     # Top to bottom in source order, then the IREF pull-down. Gate risers step left.
@@ -449,46 +447,56 @@ proc bias::draw {name anchors} {
     lappend risers RUN {*}[dict get $pmos run]
     set dac_box [bias::dac $dac $exit $top $vss_y $drains [dict get $pmos sum]]
 
-    # CHANNEL AND GATES
-    set track_nets {SW4 SW3 SW2 SW1 SW0 ENB EN RUN STOP IB}
-    set channel_top [expr {$y - 0.2}]
-    foreach net $track_nets {
-        set channel_y($net) [expr {$channel_top - 0.4}]
-        set channel_top [expr {$channel_top - 0.8}]
-    }
-    set rail_y2 [expr {$channel_top - 0.4}]
+    # GATES AND CHANNEL
+    # The gates stand under the replica on a substrate stripe from the ring's left side. Their
+    # channel runs in metal 4 over them, where it crosses the switches' gate stubs freely.
+    set rail_y2 [expr {$replica_low - 1.0}]
     set rail_y1 [expr {$rail_y2 - 0.4}]
     set yn [expr {$rail_y1 - 3.25}]
-    set inner_y1 [expr {$yn - 1.3}]
+    set stripe_y2 [expr {$yn - 1.3}]
+    set stripe_y1 [expr {$stripe_y2 - 0.6}]
+    set track_nets {SW4 SW3 SW2 SW1 SW0 ENB EN RUN STOP IB}
+    set channel_top [expr {$rail_y2 - 0.2}]
+    foreach net $track_nets {
+        set channel_y($net) [expr {$channel_top - 0.375}]
+        set channel_top [expr {$channel_top - 0.75}]
+    }
+    set inner_y1 [expr {min($y, $stripe_y1) - 0.6}]
     set ring [bq::guard $inner_x1 $inner_y1 $inner_x2 $inner_top -width $ring_width]
     lassign $dac_box dac_x1 dac_y1 - - iref_x iref_y
-    set bottom [expr {min($dac_y1, $inner_y1 - $ring_width) - 0.3}]
+    set bottom [expr {min($dac_y1, $inner_y1 - $ring_width)}]
 
-    # substrate rings joined along the mirror's lower edge; IREF down to the edge
-    bq::rect m1 $inner_x2 [expr {$dac_y1 + 0.9}] [expr {$dac_x1 + 0.6}] [expr {$dac_y1 + 1.5}]
+    # substrate rings joined along the ring's lower side; IREF down to the edge
+    bq::rect m1 $inner_x2 [expr {$inner_y1 - $ring_width}] [expr {$dac_x1 + 0.6}] $inner_y1
     bias::vline m3 $iref_x $bottom $iref_y 0.4
     dict set pins IREF [list m3 [expr {$iref_x - 0.2}] $bottom [expr {$iref_x + 0.2}] [expr {$bottom + 0.5}]]
 
     # gates along the ring
     set x [expr {$inner_x1 + 3.7}]
-    set gate [bias::inverter $x $yn $inner_y1 $rail_y1]
+    set gate [bias::inverter $x $yn $stripe_y2 $rail_y1]
     set riser_list [list EN [dict get $gate in] ENB [dict get $gate out]]
     set x [expr {$x + 1.9}]
-    set gate [bias::nor $x $yn $inner_y1 $rail_y1]
+    set gate [bias::nor $x $yn $stripe_y2 $rail_y1]
     lappend riser_list ENB [dict get $gate a] QUENCH [dict get $gate b] RUN [dict get $gate out]
     set x [expr {$x + 2.9}]
-    set gate [bias::inverter $x $yn $inner_y1 $rail_y1]
+    set gate [bias::inverter $x $yn $stripe_y2 $rail_y1]
     lappend riser_list RUN [dict get $gate in] STOP [dict get $gate out]
     set x [expr {$x + 1.9}]
     for {set b 0} {$b < int($bits)} {incr b} {
-        set gate [bias::inverter $x $yn $inner_y1 $rail_y1]
+        set gate [bias::inverter $x $yn $stripe_y2 $rail_y1]
         lappend riser_list I$b [dict get $gate in] IB$b [dict get $gate out]
         set x [expr {$x + 1.9}]
-        set gate [bias::nor $x $yn $inner_y1 $rail_y1]
+        set gate [bias::nor $x $yn $stripe_y2 $rail_y1]
         lappend riser_list IB$b [dict get $gate a] STOP [dict get $gate b] SW$b [dict get $gate out]
         set x [expr {$x + 2.9}]
     }
     set logic_right [expr {$x - 1.6}]
+    bq::rect psd [expr {$inner_x1 - 0.1}] $stripe_y1 [expr {$logic_right + 0.3}] $stripe_y2
+    bq::rect li [expr {$inner_x1 - 0.1}] $stripe_y1 [expr {$logic_right + 0.3}] $stripe_y2
+    bq::rect m1 [expr {$inner_x1 - 0.1}] $stripe_y1 [expr {$logic_right + 0.3}] $stripe_y2
+    set stripe_y [expr {($stripe_y1 + $stripe_y2) / 2.0}]
+    bq::ring_segments psc [expr {$inner_x1 + 0.3}] [expr {$stripe_y - 0.085}] $logic_right [expr {$stripe_y + 0.085}]
+    bq::rect mcon [expr {$inner_x1 + 0.3}] [expr {$stripe_y - 0.085}] $logic_right [expr {$stripe_y + 0.085}]
 
     # VDD rail over an n-tap, joined to the PMOS ring by a metal 3 riser
     set vdd_x [expr {$inner_x1 + 0.6}]
@@ -505,7 +513,7 @@ proc bias::draw {name anchors} {
     bias::vline m3 $vdd_x [expr {$rail_y - 0.2}] [expr {$pm_ring_y + 0.2}] 0.3
 
     # RISERS
-    # Pins drop to the bottom edge; every other riser climbs to its channel track.
+    # Pins drop to the bottom edge; every other riser reaches its channel track.
     set spans [dict create]
     foreach {net point} $riser_list {
         lassign $point rx ry
@@ -516,17 +524,17 @@ proc bias::draw {name anchors} {
         }
         set track [expr {[string match {IB*} $net] ? "IB" : $net}]
         bias::vline m3 $rx $ry $channel_y($track) 0.3
-        bq::via via2 $rx $channel_y($track)
+        bq::via via3 $rx $channel_y($track)
         dict lappend spans $net $rx
     }
     foreach {net rx ry} $risers {
         bias::vline m3 $rx $ry $channel_y($net) 0.3
-        bq::via via2 $rx $channel_y($net)
+        bq::via via3 $rx $channel_y($net)
         dict lappend spans $net $rx
     }
     dict for {net xs} $spans {
         set track [expr {[string match {IB*} $net] ? "IB" : $net}]
-        bias::hline m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] \
+        bias::hline m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] \
             $channel_y($track) 0.3
     }
 

@@ -1,6 +1,6 @@
 # sro_core: pair, tail and tank with the tuning bank
 
-The core holds the cross-coupled pair, the tail device and the whole tank: a fixed part of anti-parallel MiM units and a 7-bit switched MiM bank. The quench bias generator drives the tail's gate on the internal net VG. VDD feeds only the bank's logic and bias, because the coil's centre tap takes the supply to the drains off chip. The critical-current DAC, the ramp and C_G come in later issues.
+The core holds the cross-coupled pair, the tail device and the whole tank: a fixed part of anti-parallel MiM units and a 7-bit switched MiM bank. The quench bias generator drives the tail's gate on the internal net VG. VDD feeds only the bank's logic and bias, because the coil's centre tap takes the supply to the drains off chip. The critical-current DAC is part of the bias generator; the ramp and C_G come in later issues.
 
 ## Sizes
 
@@ -39,7 +39,7 @@ Inside the bank every bit owns whole columns of units, with the P-side arrays ab
 
 The bank's ring is joined to the pair's ring in metal 1, because signoff refuses a device that reaches its net only through the substrate.
 
-The quench bias generator (`layout/bias.tcl`, cell `sro_bias`) fills the pocket under the bank and right of the pair, and makes the core 26 um taller. The PMOS mirror lies at the top in one n-well inside its n-tap ring: two rows of output, diode and output fingers, so that both devices share a centroid, with the cascode and the pull-up at the right end. Below it a substrate ring holds the VG clamp and the two replicas at the top left, the source switches in a column on the right, and the gates in one row along the bottom with their channel above them. The DAC array (`bq::mirror`) stands right of the switches; its source and drain spines are wired over its top edge, and G from its bottom edge. IREF, EN, QUENCH and ICRIT[4:0] are metal 3 pins on the bottom edge. VG runs in metal 2 under the tail to the tail's gate spine. VDD comes from the bank's logic rail in metal 2, down the gap between the fixed tank and the bank, then along the pair's ring under the pair's metal 3 drain stripes, which it crosses on both sides alike. The replicas sit in the pocket rather than beside the tail, because the pair replica's gate needs VDD, which reaches only the pocket.
+The quench bias generator (`layout/bias.tcl`, cell `sro_bias`) fills the pocket under the bank and right of the pair, and makes the core 19 um taller. The PMOS mirror lies at the top in one n-well inside its n-tap ring: two rows of output, diode and output fingers, so that both devices share a centroid, with the cascode and the pull-up at the right end. Below it a substrate ring holds the VG clamp and the two replicas at the top left, the gates under them with their channel in metal 4, and the source switches in a column on the right. The DAC array (`bq::mirror`) stands right of the switches, its top just under the bank's N bus; metal 4 tracks over its top row take its source and drain spines, and G is reached at its bottom edge. IREF, EN, QUENCH and ICRIT[4:0] are metal 3 pins on the bottom edge. VG runs in metal 2 under the tail to the tail's gate spine. VDD comes from the bank's logic rail in metal 2, down the gap between the fixed tank and the bank, then along the pair's ring under the pair's metal 3 drain stripes, which it crosses on both sides alike. The replicas sit in the pocket rather than beside the tail, because the pair replica's gate needs VDD, which reaches only the pocket.
 
 ## Results
 
