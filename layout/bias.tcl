@@ -320,8 +320,9 @@ proc bias::nor {x yn ring_y rail_y} {
 }
 
 # DAC ARRAY
-# Right of the switch column, its top under the bank. One metal 4 track for the drains (SUM)
-# and one for each source run over its top row and land on the spines. Risers between the
+# Right of the switch column, its top under the bank. One metal 4 track for each source and
+# one for the drains (SUM) run over its top row and land on the spines. SUM, the node of
+# highest impedance, takes the track furthest from the bank's N bus. Risers between the
 # column and the array take each switched source and SUM up to its track, and IREF down
 # to the G spine's foot.
 proc bias::dac {dac exit top vss_y drains sum} {
@@ -334,12 +335,12 @@ proc bias::dac {dac exit top vss_y drains sum} {
     set dac_top [expr {$top + 1.7}]
     set track_y [expr {$dac_top - 0.6}]
     set risers [list SUM [expr {$exit + 0.5}]]
-    dict set tracks SUM $track_y
     for {set k 0} {$k < $groups} {incr k} {
-        set track_y [expr {$track_y - $pitch}]
         dict set tracks S$k $track_y
+        set track_y [expr {$track_y - $pitch}]
         lappend risers [lindex $sources $k] [expr {$exit + 0.5 + ($k + 1) * $pitch}]
     }
+    dict set tracks SUM $track_y
     set iref_x [expr {$exit + 0.5 + ($groups + 1) * $pitch}]
     set dx [expr {$iref_x + 0.8 - $bx1}]
     set dy [expr {$dac_top - $by2}]
