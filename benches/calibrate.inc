@@ -59,140 +59,153 @@ let crit_code = 0
 * The first analysis of a run skips the device set-up that every later one repeats (several
 * seconds on the extracted core), so the 32-point sweep goes first. The tap current is the tail's.
 * A source switch that opens leaves its node nearly floating, and at the default reltol the sweep
-* takes a point before that node has settled, half a step off. The sweep alone runs tighter.
-option reltol=1e-5
-dc vicrit 0.25 31.25 1
-option reltol=1e-3
-let cal_sweep_itap = i(vtap)
-set cal_sweep = $curplot
-setplot const
-let cal_itap = {$cal_sweep}.cal_sweep_itap
-destroy $cal_sweep
+* takes a point before that node has settled, half a step off. The sweep alone runs tighter. A
+* bench that needs no critical current skips it.
+if $?cal_no_icrit
+else
+  option reltol=1e-5
+  dc vicrit 0.25 31.25 1
+  option reltol=1e-3
+  let cal_sweep_itap = i(vtap)
+  set cal_sweep = $curplot
+  setplot const
+  let cal_itap = {$cal_sweep}.cal_sweep_itap
+  destroy $cal_sweep
+end
 
+* BANK
+* A bench that sets cal_bank (and cal_bank_mhz) runs at that code without a search.
+if $?cal_bank
+  let cal_code = $cal_bank
+  let cal_mhz = $cal_bank_mhz
+  let cal_g = 0
+  let cal_offset_mhz = abs(cal_mhz - cal_target_mhz)
+else
 * BIT SWEEPS
 * Every analysis of the extracted core costs several seconds whatever its points, so the codes
 * are not swept one by one. Each bit is a branch of its own across the tank, so the admittance of
 * a code is that of code 0 plus what each of its bits adds alone. Code 0 and the seven one-bit
 * codes are swept once from 300 to 520 MHz, and every other code is added up from them.
-let bank_code = 0
-source benches/bank.ngs
-ac lin 89 300e6 520e6
-let cal_y = 1 / (v(TANKP) - v(TANKN))
-set cal_sweep = $curplot
-setplot const
-let cal_freq = real({$cal_sweep}.frequency)
-let cal_base = {$cal_sweep}.cal_y
-destroy $cal_sweep
+  let bank_code = 0
+  source benches/bank.ngs
+  ac lin 89 300e6 520e6
+  let cal_y = 1 / (v(TANKP) - v(TANKN))
+  set cal_sweep = $curplot
+  setplot const
+  let cal_freq = real({$cal_sweep}.frequency)
+  let cal_base = {$cal_sweep}.cal_y
+  destroy $cal_sweep
 
 * A bench that sets cal_fast sweeps the all-on code only and shares its admittance among the bits
 * by weight. Its nearest code may then be a code or two off, which moves a critical current by far
 * less than one DAC step.
-if $?cal_fast
-  let bank_code = cal_codes - 1
-  source benches/bank.ngs
-  ac lin 89 300e6 520e6
-  let cal_y = 1 / (v(TANKP) - v(TANKN)) - cal_base
-  set cal_sweep = $curplot
-  setplot const
-  let cal_all = {$cal_sweep}.cal_y
-  destroy $cal_sweep
-  let cal_bit = 0
-  while cal_bit < 7
-    let cal_bit$&cal_bit = cal_all * 2 ^ cal_bit / (cal_codes - 1)
-    let cal_bit = cal_bit + 1
-  end
-else
-  let cal_bit = 0
-  while cal_bit < 7
-    let bank_code = 2 ^ cal_bit
+  if $?cal_fast
+    let bank_code = cal_codes - 1
     source benches/bank.ngs
     ac lin 89 300e6 520e6
     let cal_y = 1 / (v(TANKP) - v(TANKN)) - cal_base
     set cal_sweep = $curplot
     setplot const
-    let cal_bit$&cal_bit = {$cal_sweep}.cal_y
+    let cal_all = {$cal_sweep}.cal_y
     destroy $cal_sweep
-    let cal_bit = cal_bit + 1
+    let cal_bit = 0
+    while cal_bit < 7
+      let cal_bit$&cal_bit = cal_all * 2 ^ cal_bit / (cal_codes - 1)
+      let cal_bit = cal_bit + 1
+    end
+  else
+    let cal_bit = 0
+    while cal_bit < 7
+      let bank_code = 2 ^ cal_bit
+      source benches/bank.ngs
+      ac lin 89 300e6 520e6
+      let cal_y = 1 / (v(TANKP) - v(TANKN)) - cal_base
+      set cal_sweep = $curplot
+      setplot const
+      let cal_bit$&cal_bit = {$cal_sweep}.cal_y
+      destroy $cal_sweep
+      let cal_bit = cal_bit + 1
+    end
   end
-end
 
 * PREDICTED RESONANCES
 * f Im(Y) is a straight line in f squared for a tank of fixed L and C, so the crossing is placed on
 * that line. A code whose admittance never crosses zero in the range keeps 0.
-let cal_square = cal_freq * cal_freq
-let cal_index = 0
-while cal_index < cal_codes
-  let cal_sum = cal_base
-  let cal_rest = cal_index
-  let cal_bit = 0
-  while cal_bit < 7
-    if cal_rest - 2 * floor(cal_rest / 2) > 0
-      let cal_sum = cal_sum + cal_bit$&cal_bit
+  let cal_square = cal_freq * cal_freq
+  let cal_index = 0
+  while cal_index < cal_codes
+    let cal_sum = cal_base
+    let cal_rest = cal_index
+    let cal_bit = 0
+    while cal_bit < 7
+      if cal_rest - 2 * floor(cal_rest / 2) > 0
+        let cal_sum = cal_sum + cal_bit$&cal_bit
+      end
+      let cal_rest = floor(cal_rest / 2)
+      let cal_bit = cal_bit + 1
     end
-    let cal_rest = floor(cal_rest / 2)
-    let cal_bit = cal_bit + 1
-  end
-  let cal_line = cal_freq * imag(cal_sum)
-  let cal_below = cal_line lt 0
-  let cal_k = mean(cal_below) * length(cal_below)
-  if cal_k > 0
-    if cal_k < length(cal_line)
-      let cal_j = cal_k - 1
-      let cal_frac = cal_line[cal_j] / (cal_line[cal_j] - cal_line[cal_k])
-      let cal_predicted[cal_index] = sqrt(cal_square[cal_j] + cal_frac * (cal_square[cal_k] - cal_square[cal_j])) / 1e6
+    let cal_line = cal_freq * imag(cal_sum)
+    let cal_below = cal_line lt 0
+    let cal_k = mean(cal_below) * length(cal_below)
+    if cal_k > 0
+      if cal_k < length(cal_line)
+        let cal_j = cal_k - 1
+        let cal_frac = cal_line[cal_j] / (cal_line[cal_j] - cal_line[cal_k])
+        let cal_predicted[cal_index] = sqrt(cal_square[cal_j] + cal_frac * (cal_square[cal_k] - cal_square[cal_j])) / 1e6
+      end
     end
+    let cal_index = cal_index + 1
   end
-  let cal_index = cal_index + 1
-end
 
 * NEAREST CODE
 * The predicted nearest code and its neighbours are measured directly, and the best of them is
 * taken, so the row never rests on the sum alone.
-let cal_guess = -1
-let cal_distance = 1e9
-let cal_index = 0
-while cal_index < cal_codes
-  if cal_predicted[cal_index] > 0
-    if abs(cal_predicted[cal_index] - cal_target_mhz) < cal_distance
-      let cal_guess = cal_index
-      let cal_distance = abs(cal_predicted[cal_index] - cal_target_mhz)
+  let cal_guess = -1
+  let cal_distance = 1e9
+  let cal_index = 0
+  while cal_index < cal_codes
+    if cal_predicted[cal_index] > 0
+      if abs(cal_predicted[cal_index] - cal_target_mhz) < cal_distance
+        let cal_guess = cal_index
+        let cal_distance = abs(cal_predicted[cal_index] - cal_target_mhz)
+      end
     end
+    let cal_index = cal_index + 1
   end
-  let cal_index = cal_index + 1
-end
 
-let cal_code = 0
-let cal_mhz = 0
-let cal_g = 0
-let cal_offset_mhz = 1e9
-if $?cal_fast
-  if cal_guess >= 0
-    let cal_code = cal_guess
-    let cal_mhz = cal_predicted[cal_guess]
-    let cal_offset_mhz = cal_distance
-  end
-else
-  let cal_candidate = cal_guess - 1
-  if cal_candidate < 0
-    let cal_candidate = 0
-  end
-  let cal_last = cal_guess + 1
-  if cal_last > cal_codes - 1
-    let cal_last = cal_codes - 1
-  end
-  while cal_candidate <= cal_last
-    let bank_code = cal_candidate
-    source benches/bank.ngs
-    let res_guess = cal_predicted[cal_candidate] * 1e6
-    source benches/resonance.ngs
-    let cal_table[cal_candidate] = res_mhz
-    if abs(res_mhz - cal_target_mhz) < cal_offset_mhz
-      let cal_code = cal_candidate
-      let cal_mhz = res_mhz
-      let cal_g = res_g
-      let cal_offset_mhz = abs(res_mhz - cal_target_mhz)
+  let cal_code = 0
+  let cal_mhz = 0
+  let cal_g = 0
+  let cal_offset_mhz = 1e9
+  if $?cal_fast
+    if cal_guess >= 0
+      let cal_code = cal_guess
+      let cal_mhz = cal_predicted[cal_guess]
+      let cal_offset_mhz = cal_distance
     end
-    let cal_candidate = cal_candidate + 1
+  else
+    let cal_candidate = cal_guess - 1
+    if cal_candidate < 0
+      let cal_candidate = 0
+    end
+    let cal_last = cal_guess + 1
+    if cal_last > cal_codes - 1
+      let cal_last = cal_codes - 1
+    end
+    while cal_candidate <= cal_last
+      let bank_code = cal_candidate
+      source benches/bank.ngs
+      let res_guess = cal_predicted[cal_candidate] * 1e6
+      source benches/resonance.ngs
+      let cal_table[cal_candidate] = res_mhz
+      if abs(res_mhz - cal_target_mhz) < cal_offset_mhz
+        let cal_code = cal_candidate
+        let cal_mhz = res_mhz
+        let cal_g = res_g
+        let cal_offset_mhz = abs(res_mhz - cal_target_mhz)
+      end
+      let cal_candidate = cal_candidate + 1
+    end
   end
 end
 
@@ -200,24 +213,45 @@ let bank_code = cal_code
 source benches/bank.ngs
 
 * CRITICAL CURRENT
-* G = Re(1/Z) at resonance falls through zero as the tail current rises. It is measured at both end
-* codes. When their signs differ, the bracket is narrowed on the tap current: the line through its
-* ends names a code, which is measured with the code above it, and a bracket that shrinks by less
-* than half is halved next time. I_crit lies on the line through the two codes around the sign
-* change. When G keeps its sign over the whole DAC, that line is taken through the two codes at the
-* near end and extrapolated, so a DAC that misses I_crit still gives a figure, and a negative span.
-* A bench that sets cal_no_icrit skips this.
+* G = Re(1/Z) at resonance falls through zero as the tail current rises. A bench that sets
+* cal_icrit_guess (uA) has the two codes around that current measured first; otherwise, or when
+* they do not bracket the crossing, both end codes are. A bracket is then narrowed on the tap
+* current: the line through its ends names a code, which is measured with its neighbour towards
+* the crossing, and a bracket that shrinks by less than half is halved next time. I_crit lies on
+* the line through the two codes around the sign change. When G keeps its sign over the whole DAC,
+* that line is taken through the two codes at the end where |G| is least and extrapolated, so a
+* DAC that misses I_crit still gives a figure, and a negative span. A bench that sets cal_no_icrit
+* skips this.
 if $?cal_no_icrit
 else
-  let crit_code = 0
-  source benches/conductance.ngs
-  let crit_code = cal_dac_codes - 1
-  source benches/conductance.ngs
-  let crit_first = cal_gcode[0]
-  let crit_low = 0
-  let crit_high = cal_dac_codes - 1
-  if (cal_gcode[0] > 0) eq (cal_gcode[crit_high] > 0)
-    if cal_gcode[0] > 0
+  if $?cal_icrit_guess
+    let crit_aim = $cal_icrit_guess * 1e-6
+    let crit_code = 0
+    let crit_index = 0
+    while crit_index < cal_dac_codes - 1
+      if cal_itap[crit_index] <= crit_aim
+        let crit_code = crit_index
+      end
+      let crit_index = crit_index + 1
+    end
+    source benches/conductance.ngs
+    let crit_code = crit_code + 1
+    source benches/conductance.ngs
+    source benches/bracket.ngs
+  else
+    let crit_low = -1
+  end
+  if crit_low < 0
+    let crit_code = 0
+    source benches/conductance.ngs
+    let crit_code = cal_dac_codes - 1
+    source benches/conductance.ngs
+    source benches/bracket.ngs
+  end
+  if crit_low < 0
+    if abs(cal_gcode[0]) < abs(cal_gcode[cal_dac_codes - 1])
+      let crit_low = 0
+    else
       let crit_low = cal_dac_codes - 2
     end
     let crit_high = crit_low + 1
@@ -226,6 +260,7 @@ else
     let crit_code = crit_high
     source benches/conductance.ngs
   end
+
   let crit_halve = 0
   let crit_passes = 0
   while crit_high - crit_low > 1 and crit_passes < 10
@@ -246,31 +281,33 @@ else
       end
     end
     source benches/conductance.ngs
-    if (cal_gcode[crit_code] > 0) eq (crit_first > 0)
-      let crit_low = crit_code
+    if (cal_gcode[crit_code] > 0) eq (cal_gcode[crit_low] > 0)
       if crit_code + 1 < crit_high
         let crit_code = crit_code + 1
         source benches/conductance.ngs
-        if (cal_gcode[crit_code] > 0) eq (crit_first > 0)
-          let crit_low = crit_code
-        else
-          let crit_high = crit_code
-        end
       end
     else
-      let crit_high = crit_code
+      if crit_code - 1 > crit_low
+        let crit_code = crit_code - 1
+        source benches/conductance.ngs
+      end
+    end
+    let crit_outer_low = crit_low
+    let crit_outer_high = crit_high
+    source benches/bracket.ngs
+    if crit_low < crit_outer_low or crit_high > crit_outer_high or crit_low < 0
+      let crit_low = crit_outer_low
+      let crit_high = crit_outer_high
+      let crit_passes = 10
     end
     let crit_halve = (crit_high - crit_low) > crit_width / 2
     let crit_passes = crit_passes + 1
   end
-  let crit_low = crit_high - 1
-  let crit_code = crit_low
-  source benches/conductance.ngs
 
   let crit_g1 = cal_gcode[crit_low]
-  let crit_g2 = cal_gcode[crit_low + 1]
+  let crit_g2 = cal_gcode[crit_high]
   let crit_i1 = cal_itap[crit_low]
-  let crit_i2 = cal_itap[crit_low + 1]
+  let crit_i2 = cal_itap[crit_high]
   if crit_g1 = crit_g2
     if crit_g1 > 0
       let cal_icrit = 1

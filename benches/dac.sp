@@ -16,15 +16,27 @@ xdut VDD VSS TANKP TANKN IREF EN QUENCH ICRIT4 ICRIT3 ICRIT2 ICRIT1 ICRIT0 BANK6
 
 * NOMINAL CRITICAL CURRENT
 * The step row is judged against the tt figure of the extracted netlist, which no other corner can
-* measure, so it comes from the committed include.
+* measure, so it comes from the committed include, with the bank code and resonance of that run.
 .include benches/icrit_nominal.inc
 vnominal icrit_nominal 0 {icrit_nominal_ua}
+vnominal_bank bank_nominal 0 {bank_nominal}
+vnominal_mhz bank_nominal_mhz 0 {bank_nominal_mhz}
+vmismatch mismatch 0 {mc_mm_switch}
 
 * CALIBRATION
 * A code or two off the nearest bank code moves I_crit far less than a DAC step, so the bank is
-* placed from two sweeps.
+* placed from two sweeps, and a mismatch sample, which runs at tt, takes the tt run's code without
+* a search. The search for I_crit starts at the nominal figure.
 .control
 set cal_fast
+let dac_guess = @vnominal[dc]
+set cal_icrit_guess = "$&dac_guess"
+if @vmismatch[dc] > 0
+  let dac_bank = @vnominal_bank[dc]
+  let dac_mhz = @vnominal_mhz[dc]
+  set cal_bank = "$&dac_bank"
+  set cal_bank_mhz = "$&dac_mhz"
+end
 .endc
 .include benches/calibrate.inc
 
@@ -49,7 +61,12 @@ let step_own_pct = dac_step / cal_icrit * 100
 let code = cal_icrit_code
 let code0_ua = cal_itap[0] * 1e6
 let code31_ua = cal_itap[cal_dac_codes - 1] * 1e6
+let bank_code = cal_code
+let bank_mhz = cal_mhz
+let conductances = mean(cal_gcode lt 1e8) * length(cal_gcode)
+let mismatch = @vmismatch[dc]
 print below_icrit_pct above_icrit_pct step_pct step_own_pct icrit_ua code code0_ua code31_ua
+print bank_code bank_mhz conductances mismatch
 .endc
 
 .end

@@ -10,10 +10,10 @@ namespace eval sizes {
 
     # QUENCH BIAS GENERATOR
     # DAC units and their source switches (um per unit), counted in units of IREF / ref.
-    variable dac {w 2 l 16 ref 8 base 22 bits 5 switch 1}
+    variable dac {w 2 l 16 ref 8 base 19 bits 5 switch 1}
     # PMOS mirror from the DAC sum to VG: fingers of the diode and of the output, and the
     # cascode that holds the diode's drain near VG (gate on VSS).
-    variable pmirror {w 5 l 1 diode 24 out 38}
+    variable pmirror {w 5 l 1 diode 24 out 52}
     variable cascode {w 5 l 0.5 nf 6}
     # Replica of one pair device and of the tail: the tail mirrors it 48 : tail_nf.
     variable replica {pair_w 4 pair_nf 12 tail_nf 2}

@@ -2,7 +2,8 @@ source [file join [file dirname [info script]] harness.tcl]
 source [file join [file dirname [info script]] tank_decks.tcl]
 
 tank::setup bench_dac
-set figure_names {below_icrit_pct above_icrit_pct step_pct step_own_pct icrit_ua code code0_ua code31_ua}
+set figure_names {below_icrit_pct above_icrit_pct step_pct step_own_pct icrit_ua code code0_ua code31_ua
+    bank_code bank_mhz conductances mismatch}
 set nominal_ua 100.0
 
 # STAND-IN CORE
@@ -32,10 +33,14 @@ proc coil_siemens {mhz} {
     return [expr {$tank::coil_ohm / ($tank::coil_ohm ** 2 + $reactance ** 2)}]
 }
 
-# The dac bench, its nominal I_crit set to 100 uA in place of the committed include.
-proc dac_figures {name currents conductances} {
+# The dac bench, its nominal I_crit set to 100 uA (or the given figure) in place of the committed
+# include, and optionally run as a mismatch sample.
+proc dac_figures {name currents conductances {nominal ""} {sample 0}} {
+    if {$nominal eq ""} { set nominal $::nominal_ua }
     set text [tank::text [file join $harness::root benches dac.sp]]
-    set count [regsub -line {^\.include benches/icrit_nominal\.inc$} $text ".param icrit_nominal_ua = $::nominal_ua" text]
+    set params ".param icrit_nominal_ua = $nominal bank_nominal = 5 bank_nominal_mhz = 403.5"
+    if {$sample} { append params "\n.param mc_mm_switch = 1" }
+    set count [regsub -line {^\.include benches/icrit_nominal\.inc$} $text $params text]
     if {$count != 1} { error "the dac bench does not include benches/icrit_nominal.inc once" }
     set body [join [lrange [split $text \n] 1 end] \n]
     return [tank::checked_run $name [dac_core $currents $conductances] $body $::figure_names]
@@ -91,6 +96,40 @@ case crossing_above_first_guess {
     set figures [dac_figures guess_low $currents $conductances]
     expect_span $figures [expr {210.0 + 5.0 * 10.0 / 20.0}] 100 255
     expect {[dict get $figures code] == 22}
+}
+
+# A nominal I_crit that lands between the two codes around the crossing needs no other code.
+case nominal_guess_brackets_at_once {
+    set currents [even_currents]
+    set figures [dac_figures guess_right $currents [line_conductance $currents 161.5 2.0] 161]
+    expect_span $figures 161.5 100 255
+    expect {[dict get $figures conductances] == 2} "[dict get $figures conductances] codes measured"
+}
+
+# A guess far off still ends at the crossing.
+case nominal_guess_far_off {
+    set currents [even_currents]
+    foreach nominal {60 400} {
+        set figures [dac_figures guess_off_$nominal $currents [line_conductance $currents 161.5 2.0] $nominal]
+        expect_span $figures 161.5 100 255
+    }
+}
+
+# A mismatch sample takes the committed bank code and resonance, and searches no bank.
+case sample_takes_committed_bank {
+    set currents [even_currents]
+    set figures [dac_figures sample $currents [line_conductance $currents 161.5 2.0] "" 1]
+    expect {[dict get $figures mismatch] == 1}
+    expect {[dict get $figures bank_code] == 5} "bank code [dict get $figures bank_code]"
+    expect_near [dict get $figures bank_mhz] 403.5 1e-9 "bank resonance"
+    expect_span $figures 161.5 100 255
+}
+
+case corner_searches_bank {
+    set currents [even_currents]
+    set figures [dac_figures corner $currents [line_conductance $currents 161.5 2.0]]
+    expect {[dict get $figures mismatch] == 0}
+    expect_near [dict get $figures bank_mhz] 403.5 0.01 "bank resonance"
 }
 
 # NO CROSSING
