@@ -32,8 +32,10 @@ vquench QUENCH 0 0
 * Note that the probe's ac 1 drives the tank in every AC analysis of the bench.
 iprobe TANKN TANKP dc 0 ac 1
 
-* KLU is several times faster than the sparse solver on the extracted core.
-.option klu
+* KLU is several times faster than the sparse solver on the extracted core. Its pivots fail now and
+* then on a node of the bank's bias-resistor chains, and the DC sweep then diverges, so every node
+* gets 1 Tohm to ground (under 1 nA in all, against the tail's 100 uA).
+.option klu rshunt=1e12
 
 .control
 * SHARED VECTORS

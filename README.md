@@ -51,9 +51,18 @@ Every analysis of the extracted core costs several seconds, whatever its number 
 | `cal_icrit` | I_crit, the tap current at which that conductance crosses zero (A) |
 | `cal_icrit_code` | the highest ICRIT code whose tap current lies below I_crit |
 
-I_crit is found from the conductance at both end codes, after which the bracket around the sign change is narrowed on the tap current, and I_crit is read off the line through the two codes around it. Where the conductance keeps one sign over all codes, that line is taken through the two codes at the near end and extrapolated, so the DAC's span figures go negative. A bench may set two variables in a control block ahead of the include: `cal_no_icrit` skips the critical current (the tank bench), and `cal_fast` places the bank from code 0 and code 127 alone, sharing the difference among the bits by weight, which the dac bench uses because a bank code or two off moves I_crit by far less than a DAC step.
+I_crit is found from the conductance at resonance at a few ICRIT codes: the two codes around a guessed current when the bench gives one, otherwise or then both end codes, after which the bracket around the sign change is narrowed on the tap current, and I_crit is read off the line through the two codes around it. Where the conductance keeps one sign over all codes, that line is taken through the two codes at the end where it is least and extrapolated, so the DAC's span figures go negative. A bench may set variables in a control block ahead of the include:
 
-The step row of the dac bench divides by the nominal I_crit, the tt figure of the extracted netlist, kept in `benches/icrit_nominal.inc`. `tclsh benches/icrit_nominal.tcl` writes it from the tt run of the last `signoff run`, and the check in `tests/after_signoff` fails when the two differ by more than 2%.
+| Variable | Effect |
+|---|---|
+| `cal_no_icrit` | skips the tap-current sweep and the critical current (the tank bench) |
+| `cal_fast` | places the bank from code 0 and code 127 alone, sharing the difference among the bits by weight |
+| `cal_bank`, `cal_bank_mhz` | runs at that bank code, with that resonance as the guess, without a bank search |
+| `cal_icrit_guess` | starts the critical-current search at that tap current (uA) |
+
+The dac bench uses all but the first: a bank code or two off moves I_crit by far less than a DAC step, its search starts at the nominal I_crit, and a mismatch sample (the kit's `mc_mm_switch` is 1) runs at the bank code of the tt run. Every analysis after the first costs about 10 s on the extracted core, so these save most of a sample's time.
+
+The step row of the dac bench divides by the nominal I_crit, the tt figure of the extracted netlist, kept in `benches/icrit_nominal.inc` with the bank code and resonance of the same run. `tclsh benches/icrit_nominal.tcl` writes it from the tt run of the last `signoff run`, and the check in `tests/after_signoff` fails when I_crit differs by more than 2% or the bank code differs.
 
 A bench moves to another code by setting `bank_code` and sourcing `benches/bank.ngs`. It measures the resonance at the present code by setting `res_guess` (in Hz, 0 for the wide sweep) and sourcing `benches/resonance.ngs`, which leaves `res_mhz` and the tank conductance `res_g` (in S). The scripts are found through ngspice's sourcepath, which signoff sets to the project root, and the tests set it the same way. Note that the codes are stepped with `alter`, so a core must read its code from the BANK nets, and the `bank` parameter only follows at the next reset.
 
