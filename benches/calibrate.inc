@@ -1,7 +1,7 @@
 * BANK DRIVE
 * Each source holds one bit of the bank parameter at the supply level. benches/bank.ngs moves them
 * with alter, because a reset reparses the whole deck, several seconds on the extracted core.
-.param bank=0 icrit=16
+.param bank=0
 vbank0 BANK0 0 {vdd*(floor(bank/1) - 2*floor(bank/2))}
 vbank1 BANK1 0 {vdd*(floor(bank/2) - 2*floor(bank/4))}
 vbank2 BANK2 0 {vdd*(floor(bank/4) - 2*floor(bank/8))}
@@ -12,14 +12,17 @@ vbank6 BANK6 0 {vdd*(floor(bank/64) - 2*floor(bank/128))}
 vbank_high bank_high 0 {vdd}
 
 * DAC DRIVE
-* One code voltage, decoded into the five bits, so that a single DC sweep visits every code. The
-* quarter code keeps floor() clear of its steps.
-vicrit icrit_code 0 {icrit + 0.25}
-bicrit0 ICRIT0 0 V = vdd * (floor(v(icrit_code)) - 2*floor(v(icrit_code)/2))
-bicrit1 ICRIT1 0 V = vdd * (floor(v(icrit_code)/2) - 2*floor(v(icrit_code)/4))
-bicrit2 ICRIT2 0 V = vdd * (floor(v(icrit_code)/4) - 2*floor(v(icrit_code)/8))
-bicrit3 ICRIT3 0 V = vdd * (floor(v(icrit_code)/8) - 2*floor(v(icrit_code)/16))
-bicrit4 ICRIT4 0 V = vdd * (floor(v(icrit_code)/16) - 2*floor(v(icrit_code)/32))
+* One index voltage, decoded into the five bits, so that a single DC sweep visits every code. The
+* index is Gray coded, so a step of the sweep switches one DAC group: a step that switched several
+* at once now and then threw the Newton iteration off. The quarter keeps floor() clear of its
+* steps. benches/icrit.ngs sets a code by its index. Index 31 drives code 16, the mid code, at
+* which the bank is placed.
+vicrit icrit_index 0 31.25
+bicrit0 ICRIT0 0 V = vdd * abs(floor(v(icrit_index)) - 2*floor(v(icrit_index)/2) - floor(v(icrit_index)/2) + 2*floor(v(icrit_index)/4))
+bicrit1 ICRIT1 0 V = vdd * abs(floor(v(icrit_index)/2) - 2*floor(v(icrit_index)/4) - floor(v(icrit_index)/4) + 2*floor(v(icrit_index)/8))
+bicrit2 ICRIT2 0 V = vdd * abs(floor(v(icrit_index)/4) - 2*floor(v(icrit_index)/8) - floor(v(icrit_index)/8) + 2*floor(v(icrit_index)/16))
+bicrit3 ICRIT3 0 V = vdd * abs(floor(v(icrit_index)/8) - 2*floor(v(icrit_index)/16) - floor(v(icrit_index)/16) + 2*floor(v(icrit_index)/32))
+bicrit4 ICRIT4 0 V = vdd * (floor(v(icrit_index)/16) - 2*floor(v(icrit_index)/32))
 
 * REFERENCE AND CONTROL
 * IREF comes from a supply of its own, so that its current is never counted as the block's.
@@ -34,8 +37,8 @@ iprobe TANKN TANKP dc 0 ac 1
 
 * KLU is several times faster than the sparse solver on the extracted core. Its pivots fail now and
 * then on a node of the bank's bias-resistor chains, and the DC sweep then diverges, so every node
-* gets 1 Tohm to ground (under 1 nA in all, against the tail's 100 uA).
-.option klu rshunt=1e12
+* gets 100 Gohm to ground, which moves the tap current by 0.02%.
+.option klu rshunt=1e11
 
 .control
 * SHARED VECTORS
@@ -71,8 +74,21 @@ else
   let cal_sweep_itap = i(vtap)
   set cal_sweep = $curplot
   setplot const
-  let cal_itap = {$cal_sweep}.cal_sweep_itap
+  let cal_swept = {$cal_sweep}.cal_sweep_itap
   destroy $cal_sweep
+  let crit_index = 0
+  while crit_index < cal_dac_codes
+    let crit_gray = 0
+    let crit_bit = 0
+    while crit_bit < 5
+      let crit_here = floor(crit_index / 2 ^ crit_bit) - 2 * floor(crit_index / 2 ^ (crit_bit + 1))
+      let crit_next = floor(crit_index / 2 ^ (crit_bit + 1)) - 2 * floor(crit_index / 2 ^ (crit_bit + 2))
+      let crit_gray = crit_gray + abs(crit_here - crit_next) * 2 ^ crit_bit
+      let crit_bit = crit_bit + 1
+    end
+    let cal_itap[crit_gray] = cal_swept[crit_index]
+    let crit_index = crit_index + 1
+  end
 end
 
 * BANK
@@ -330,7 +346,7 @@ else
     end
     let crit_index = crit_index + 1
   end
-  let crit_level = cal_icrit_code + 0.25
-  alter vicrit dc = $&crit_level
+  let crit_code = cal_icrit_code
+  source benches/icrit.ngs
 end
 .endc

@@ -68,8 +68,9 @@ proc ac_icrit {} {
     set end [lsearch -exact $lines .end]
     if {$end < 0} { error "the dac bench has no .end line" }
     set body [join [lrange $lines 0 [expr {$end - 1}]] \n]
-    append body "\n.control\nprint cal_code cal_mhz\n.endc\n.end"
-    return [tank::checked_run ac ".include $::netlist" $body {icrit_ua cal_code cal_mhz}]
+    append body "\n.control\nlet sweep0 = cal_itap\[0\]\nlet sweep15 = cal_itap\[15\]\nlet sweep16 = cal_itap\[16\]\nlet sweep31 = cal_itap\[31\]"
+    append body "\nprint cal_code cal_mhz sweep0 sweep15 sweep16 sweep31\n.endc\n.end"
+    return [tank::checked_run ac ".include $::netlist" $body {icrit_ua cal_code cal_mhz sweep0 sweep15 sweep16 sweep31}]
 }
 
 # FORCED TAIL
@@ -136,6 +137,28 @@ set bank [expr {int([dict get $ac cal_code])}]
 set mhz [dict get $ac cal_mhz]
 set forced [forced_netlist]
 puts "AC: I_crit $icrit uA at bank code $bank, $mhz MHz"
+
+# TAP CURRENT SWEEP
+# The calibration's DC sweep against an operating point of its own at the end codes and across the
+# 15 to 16 carry.
+case sweep_matches_operating_points {
+    set lines [list ".include $::netlist" "vdd VDD 0 {vdd}" "vss VSS 0 0" "vtap VDD tap 0" "lp tap coilp 9.25n" \
+        "rp coilp TANKP 0.78" "ln tap coiln 9.25n" "rn coiln TANKN 0.78" "vref_supply iref_supply 0 {vdd}" \
+        "iref iref_supply IREF 1u" "ven EN 0 {vdd}" "vquench QUENCH 0 0"]
+    foreach bit {0 1 2 3 4} { lappend lines "vicrit$bit ICRIT$bit 0 0" }
+    for {set bit 0} {$bit < 7} {incr bit} { lappend lines "vbank$bit BANK$bit 0 {vdd*[expr {($bank >> $bit) & 1}]}" }
+    lappend lines "xdut VDD VSS TANKP TANKN IREF EN QUENCH ICRIT4 ICRIT3 ICRIT2 ICRIT1 ICRIT0 BANK6 BANK5 BANK4 BANK3 BANK2 BANK1 BANK0 sro_core" \
+        ".option klu" ".control"
+    foreach code {0 15 16 31} {
+        foreach bit {0 1 2 3 4} { lappend lines "alter vicrit$bit dc = [expr {(($code >> $bit) & 1) * 0.75}]" }
+        lappend lines "op" "let op$code = i(vtap)" "print op$code"
+    }
+    lappend lines ".endc" ".end"
+    set figures [tank::checked_run sweep_ops "" [join $lines \n] {op0 op15 op16 op31}]
+    foreach code {0 15 16 31} {
+        expect_near [dict get $::ac sweep$code] [dict get $figures op$code] 0.001 "swept tap current at code $code"
+    }
+}
 
 case decays_below_icrit {
     lassign [forced_run below $forced [expr {$icrit * (1 - $margin)}] $bank $mhz] growth

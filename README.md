@@ -23,7 +23,7 @@ Digital inputs swing from VSS to VDD. A reference left on while EN is 0 sinks it
 
 ```
 make          # builds every layout, netlist and view from source into build/
-make test     # unit tests, then signoff run on every configuration, then the pending list
+make test     # unit tests, signoff run on every configuration, then the checks that read its report
 ```
 
 `make test` needs `HOME/.xschem` to exist (`.ci/run` makes it). `make lock` copies the locked specification from `../shared/lock` and is run by developers only. `tclsh sizing/hand_sizing.tcl` prints the hand numbers and budgets for the sizes in `layout/sizes.tcl`, and `doc/sro_core.md` records the design and its figures.

@@ -6,7 +6,7 @@
 tclsh sizing/hand_sizing.tcl [-kit DIR] [-sizes FILE] [-set NAME=VALUE ...]
 ```
 
-`-kit` defaults to `$PDK_ROOT/sky130A/libs.tech/ngspice`. The drawn pair, tail and fixed tank sizes are read from `-sizes`, by default `layout/sizes.tcl`, the file the layout and the schematics are built from, so the budgets always speak of what is drawn. Every input in the `defaults` list of the script can be overridden with `-set`, limits included. Each output line has the form `name = value unit`, and a budget line adds the comparison, the limit and `pass` or `miss`. Lines starting with `#` are section headings. The script exits with 0 when it ran, whatever the verdicts, and with 1 and a message on stderr for a missing kit directory or file, a parameter that is missing or not a plain SPICE number, a MiM subcircuit whose capacitance expressions differ from the ones the script computes, or a bad option.
+`-kit` defaults to `$PDK_ROOT/sky130A/libs.tech/ngspice`. The drawn pair, tail, fixed tank, bank and DAC sizes are read from `-sizes`, by default `layout/sizes.tcl`, the file the layout and the schematics are built from, so the budgets always speak of what is drawn. Every input in the `defaults` list of the script can be overridden with `-set`, limits included. Each output line has the form `name = value unit`, and a budget line adds the comparison, the limit and `pass` or `miss`. Lines starting with `#` are section headings. The script exits with 0 when it ran, whatever the verdicts, and with 1 and a message on stderr for a missing kit directory or file, a parameter that is missing or not a plain SPICE number, a MiM subcircuit whose capacitance expressions differ from the ones the script computes, or a bad option.
 
 ## Models
 
@@ -14,6 +14,7 @@ tclsh sizing/hand_sizing.tcl [-kit DIR] [-sizes FILE] [-set NAME=VALUE ...]
 - **Bank.** A bit of n units is n series pairs of MiM units, so one LSB is half a unit. Every unit has its share of the bit's lvt switch (`switch_width_um`, finger width times fingers per unit). When the bit is off, the switch's drain and source capacitance to ground (including its gate overlap) sits between the two bottom plates, half of it in series, so the off unit is the two MiM units in series with that half. The on resistance and the off capacitance per micron come from the characterisation below, at each of tt, ss 0.70 V 70 C, ss 0.70 V 0 C and ff 0.80 V 0 C, paired with the typical, high, typical and low MiM corner. A bit that is on loses w^2 C^2 R in its switch, a bit that is off loses 1/(2 R_bias) in its two bias resistors. The worst code is judged at 405 MHz with the high-corner LSB, and the code nearest 403.5 MHz at each corner with the extracted parasitic.
 - **Bank range.** The needed on-capacitance is the one that still reaches 402 MHz when every MiM in the tank (fixed part and bank) sits at 0.80 of nominal and the parasitic is the schematic's. With every MiM at 1.20, the extracted parasitic and the largest switch capacitance of any corner, the same fixed part must still reach 405 MHz with the bank off. The worst step is taken at 405 MHz, or at the all-off frequency when that is lower, at each corner.
 - **Pair and tail.** gm/Id = 2 / (n kT/q (1 + sqrt(1 + 4 IC))), with IC = I_D / (I_spec W/L). The source of a pair device with gate and drain at VDD follows the same interpolation, V_S = V_X - n_s kT/q F(IC), where F is the EKV gate voltage in units of n kT/q taken from IC = 1. The tail saturates at 2 kT/q sqrt(IC + 1/4) + 3 kT/q.
+- **DAC.** A unit carries IREF / ref. The step at the tail is that current through the PMOS mirror (output over diode fingers) and the replica (48 tail fingers over the replica's), code 0 is the base units and code 31 adds 31 steps. The unit's threshold sigma is the kit's mismatch coefficient over sqrt(W L), and its current sigma takes the weak-inversion gm/Id of the coldest slow corner, the most a unit can have. The 15 to 16 carry then spreads by sqrt(31) unit sigmas of the step, and the 3-sigma step is compared with the 5% row. The gain errors of the reference, the PMOS mirror and the replica move every code together and are left to the mismatch run.
 - **Start-up.** The amplitude grows at (g_m/2 - G)/(2 C), with g_m per device from the pair model at half the tail current, G the coil and the bank loss budget, and C the tank at 403.5 MHz. The tail ramps linearly from the corner's I_crit to the end-of-ramp current in 300 ns and then holds, inside an active window of 400 ns. The growth is integrated in 50 ps steps until ln(200 mV / 1 mV). Where it is never reached the window length (1200 ns) is printed.
 
 ## Stated inputs
@@ -21,6 +22,8 @@ tclsh sizing/hand_sizing.tcl [-kit DIR] [-sizes FILE] [-set NAME=VALUE ...]
 | Input | Value | Reason |
 |---|---|---|
 | `extraction_extra_pf` | 1.5 pF | tank capacitance that extraction adds to the schematic with every bank bit off: 437.4 MHz extracted against 493.4 MHz on the schematic at tt (`signoff run` and `signoff sim --schematic` at commit ab39c22); with every bit on it adds 0.8 pF |
+| `icrit_nominal_ua` | read from `benches/icrit_nominal.inc` | the tt I_crit of the extracted netlist, which the DAC's step and code 0 budgets are taken against |
+| `dac_avt_mv_um` | 5.456 mV um | the PDK's threshold mismatch coefficient of `nfet_01v8_lvt` (`sw_mm_vth0` in the combined models' `models_global.spice`) |
 | `wiring_pf` | 0.10 pF | TANKP and TANKN routing and the fixed MiM bottom plates (0.0126 fF/um2 for metal3 to field), differential |
 | `pair_ff_per_um` | 1.1 fF/um | differential tank capacitance of the pair from the operating point below (1.04 to 1.10 fF/um) |
 | `ramp_end_ua` | 340 uA | just above the 338 uA that the end-of-ramp budget asks for at ss, 0.70 V, 0 C once the pair's output conductance is counted |
