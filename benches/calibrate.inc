@@ -239,8 +239,11 @@ source benches/bank.ngs
 * the line through the two codes around the sign change. When G keeps its sign over the whole DAC,
 * that line is taken through the two codes at the end where |G| is least and extrapolated, so a
 * DAC that misses I_crit still gives a figure, and a negative span. A bench that sets cal_no_icrit
-* skips this.
+* skips this, and one that sets cal_icrit_taken (uA) takes that figure as I_crit.
 if $?cal_no_icrit
+else
+if $?cal_icrit_taken
+  let cal_icrit = $cal_icrit_taken * 1e-6
 else
   if $?cal_icrit_guess
     let crit_aim = $cal_icrit_guess * 1e-6
@@ -335,6 +338,8 @@ else
   else
     let cal_icrit = crit_i1 + (crit_i2 - crit_i1) * crit_g1 / (crit_g1 - crit_g2)
   end
+
+end
 
 * CALIBRATED CODE
 * The highest code whose tap current lies below I_crit, or code 0 when none does.

@@ -25,8 +25,9 @@ vmismatch mismatch 0 {mc_mm_switch}
 
 * CALIBRATION
 * A code or two off the nearest bank code moves I_crit far less than a DAC step, so the bank is
-* placed from two sweeps, and a mismatch sample, which runs at tt, takes the tt run's code without
-* a search. The search for I_crit starts at the nominal figure.
+* placed from two sweeps. The search for I_crit starts at the nominal figure. A mismatch sample,
+* which runs at tt, takes the tt run's bank code and I_crit: mismatch moves I_crit by about 0.01%
+* (sigma over 30 samples), against the 30% or more by which code 0 and code 31 clear it.
 .control
 set cal_fast
 let dac_guess = @vnominal[dc]
@@ -36,6 +37,7 @@ if @vmismatch[dc] > 0
   let dac_mhz = @vnominal_mhz[dc]
   set cal_bank = "$&dac_bank"
   set cal_bank_mhz = "$&dac_mhz"
+  set cal_icrit_taken = "$&dac_guess"
 end
 .endc
 .include benches/calibrate.inc

@@ -115,14 +115,17 @@ case nominal_guess_far_off {
     }
 }
 
-# A mismatch sample takes the committed bank code and resonance, and searches no bank.
-case sample_takes_committed_bank {
+# A mismatch sample takes the committed bank code, resonance and I_crit, and measures no
+# conductance. Its span figures then read against the committed I_crit.
+case sample_takes_committed_bank_and_icrit {
     set currents [even_currents]
-    set figures [dac_figures sample $currents [line_conductance $currents 161.5 2.0] "" 1]
+    set figures [dac_figures sample $currents [line_conductance $currents 161.5 2.0] 150 1]
     expect {[dict get $figures mismatch] == 1}
     expect {[dict get $figures bank_code] == 5} "bank code [dict get $figures bank_code]"
     expect_near [dict get $figures bank_mhz] 403.5 1e-9 "bank resonance"
-    expect_span $figures 161.5 100 255
+    expect {[dict get $figures conductances] == 0} "[dict get $figures conductances] codes measured"
+    expect_span $figures 150.0 100 255
+    expect {[dict get $figures code] == 9} "code [dict get $figures code]"
 }
 
 case corner_searches_bank {
