@@ -64,13 +64,16 @@ let crit_code = 0
 * The first analysis of a run skips the device set-up that every later one repeats (several
 * seconds on the extracted core), so the 32-point sweep goes first. The tap current is the tail's.
 * A source switch that opens leaves its node nearly floating, and at the default reltol the sweep
-* takes a point before that node has settled, half a step off. The sweep alone runs tighter. A
-* bench that needs no critical current skips it.
+* takes a point before that node has settled, half a step off. The sweep alone runs tighter, and
+* with gmin at 1e-10: at 1e-12 a Newton step now and then throws a node of the extracted VDD mesh,
+* whose resistors reach 1e15 ohm, far enough to overflow the kit's poly resistor model, and ngspice
+* reports an error although the sweep recovers. The larger gmin moves code 0 by under 0.1%. A bench
+* that needs no critical current skips the sweep.
 if $?cal_no_icrit
 else
-  option reltol=1e-5
+  option reltol=1e-5 gmin=1e-10
   dc vicrit 0.25 31.25 1
-  option reltol=1e-3
+  option reltol=1e-3 gmin=1e-12
   let cal_sweep_itap = i(vtap)
   set cal_sweep = $curplot
   setplot const

@@ -140,7 +140,7 @@ puts "AC: I_crit $icrit uA at bank code $bank, $mhz MHz"
 
 # TAP CURRENT SWEEP
 # The calibration's DC sweep against an operating point of its own at the end codes and across the
-# 15 to 16 carry.
+# 15 to 16 carry, at the sweep's gmin.
 case sweep_matches_operating_points {
     set lines [list ".include $::netlist" "vdd VDD 0 {vdd}" "vss VSS 0 0" "vtap VDD tap 0" "lp tap coilp 9.25n" \
         "rp coilp TANKP 0.78" "ln tap coiln 9.25n" "rn coiln TANKN 0.78" "vref_supply iref_supply 0 {vdd}" \
@@ -148,7 +148,7 @@ case sweep_matches_operating_points {
     foreach bit {0 1 2 3 4} { lappend lines "vicrit$bit ICRIT$bit 0 0" }
     for {set bit 0} {$bit < 7} {incr bit} { lappend lines "vbank$bit BANK$bit 0 {vdd*[expr {($bank >> $bit) & 1}]}" }
     lappend lines "xdut VDD VSS TANKP TANKN IREF EN QUENCH ICRIT4 ICRIT3 ICRIT2 ICRIT1 ICRIT0 BANK6 BANK5 BANK4 BANK3 BANK2 BANK1 BANK0 sro_core" \
-        ".option klu" ".control"
+        ".option klu gmin=1e-10" ".control"
     foreach code {0 15 16 31} {
         foreach bit {0 1 2 3 4} { lappend lines "alter vicrit$bit dc = [expr {(($code >> $bit) & 1) * 0.75}]" }
         lappend lines "op" "let op$code = i(vtap)" "print op$code"

@@ -86,11 +86,33 @@ From `signoff run signoff/sro_core.toml` at commit ab39c22 (extracted netlist, `
 | Largest step touching the band, schematic (MHz) | 0.98 | 1.08 | 0.81 |
 | Largest step over all codes, schematic (MHz) | 1.65 | 1.67 | 1.63 |
 
+### Critical-current DAC
+
+From `signoff sim signoff/sro_core.toml dac` at commit d2e7289, on the extracted netlist, where every mismatch sample still searched its own I_crit. The span figures are in percent of that run's I_crit, the step in percent of the nominal 199.66 uA.
+
+| Figure | tt | ss, 0.70 V, 70 C | ff, 0.80 V, 0 C | 30 samples at tt |
+|---|---|---|---|---|
+| I_crit (uA) | 199.8 | 219.6 | 199.7 | 199.86 to 199.97 |
+| Code 0 (uA) | 117.9 | 116.7 | 121.6 | 105.7 to 127.0 |
+| Code 31 (uA) | 294.3 | 291.0 | 298.3 | 265.3 to 313.4 |
+| Code 0 below I_crit (%; row at least 0) | 41.0 | 46.8 | 39.1 | 36.5 or more |
+| Code 31 above I_crit (%; row at least 0) | 47.3 | 32.5 | 49.4 | 32.7 or more |
+| Largest step (% of nominal; row at most 5) | 2.96 | 2.97 | 2.98 | 3.46 at most |
+| Calibrated ICRIT code | 14 | 17 | 13 | 11 to 18 |
+| Bank code | 38 | 16 | 68 | 38 |
+
+I_crit on the extracted netlist is 38% above the schematic's 145 uA at tt. The layout adds tank loss, mostly in the bank's plate wiring, and the DAC was centred on the extracted figure: code 0 sits at 0.59 of the nominal I_crit and the step at 3.0%. On the schematic the same DAC gives code 0 at 16% below the schematic's I_crit at tt.
+
+Mismatch moved I_crit by 0.024 uA (sigma) over the 30 samples, so in CI a sample takes the tt run's I_crit and bank code (`benches/icrit_nominal.inc`) and measures only its 32 tap currents. That saves two AC analyses, about 13 s each, per sample. Code 0 and code 31 spread by about 4% (sigma) over the samples, which is the gain error of the reference, the PMOS mirror and the replica, as the 19 base units alone would give about 0.5%.
+
+The power-down current is 3.0 nA at tt (row at most 200 nA): 2.2 nA from VDD and 0.8 nA from the coil's tap (`signoff run` at commit 215999f).
+
 | Figure | Value |
 |---|---|
-| sro_core area | 52,878 um2 (stretch row at most 40,000, missed) |
+| sro_core area | 58,754 um2 with the bias generator (stretch row at most 40,000, missed) |
+| mirror_large area | 3,234 um2 |
 | capbank_large area | 27,509 um2 |
-| DRC (Magic and KLayout), LVS, extraction | pass for sro_core and the six primitive cells |
+| DRC (Magic and KLayout), LVS, extraction | pass for sro_core and the nine primitive cells |
 
 The resonance that the calibration finds was checked against 1/(2 pi sqrt(L C)), with C the differential capacitance of the netlist alone at 403.5 MHz and the coil removed (`tclsh tests/tank_capacitance.test build/xschem/sro_core.spice build/extracted/sro_core.spice` at commit ab39c22, tt):
 
@@ -104,6 +126,17 @@ The extracted tank holds about 1.5 pF more than the schematic with every bit off
 The area row is missed mainly by the bank (27,509 um2 against the 6,000 that the plan budgeted for 3 pF of on-capacitance) and by the fixed row left of it, whose height the bank sets.
 
 ## Crossings
+
+We ran the dac bench outside CI on the extracted netlist at the same crossings (`tclsh benches/crossings.tcl -bench dac`, commit 215999f, on the netlist of `signoff extract signoff/sro_core.toml sro_core`).
+
+| Crossing | I_crit (uA) | Code 0 below I_crit (%) | Code 31 above I_crit (%) | Largest step (% of nominal) |
+|---|---|---|---|---|
+| ss, 0.70 V, 0 C, high passives | 178.7 | 34.7 | 63.1 | 3.03 |
+| ff, 0.70 V, 70 C, low passives | 257.0 | 50.7 | 18.5 | 3.05 |
+| ss, 0.70 V, 70 C, low passives | 262.7 | 55.6 | 10.8 | 2.97 |
+| ff, 0.80 V, 0 C, high passives | 173.9 | 30.1 | 71.6 | 2.98 |
+
+Every DAC row holds at every crossing. The budget asks for code 31 above I_crit at ss, 0.70 V, 0 C plus three sigma of mismatch, which holds by a wide margin there. The hot crossings with low passives are the tightest: the bank tunes to a high code through its most resistive switches, I_crit rises to about 260 uA, and code 31 clears it by 11% at ss. With about 4% gain sigma, a sample three sigma low would miss there, outside the sign-off corners.
 
 We ran the tank bench once outside CI on the extracted netlist at the crossings that the ranges allow (`tclsh benches/crossings.tcl`, commit 88b9810, on the netlist of `signoff extract signoff/sro_core.toml sro_core`). IREF does not exist yet, so its crossing is left out.
 
@@ -120,6 +153,7 @@ The row holds at every crossing. The tank conductance at the tuned code is highe
 
 Everything not met or not built stands in `signoff/pending`. For this block:
 
-- the DAC, settling, start-up, supply, power-down and model rows, until their circuits and benches exist
-- the bank's loss at its worst code and at slow transistors with low passives (tables above), which the DAC range must carry
+- the settling, start-up, supply and model rows, until C_G, the ramp and their benches exist
+- the bank's loss at its worst code and at slow transistors with low passives, which raises I_crit to about 260 uA there and leaves the DAC 11% of range
 - the area stretch row
+- the CI time: the dac bench's 33 runs take most of the budget, because every DC point of the extracted core costs about 2 s and every analysis after the first about 10 s
