@@ -58,6 +58,7 @@ let cal_itap = vector(32) * 0
 let cal_gcode = vector(32) * 0 + 1e9
 let cal_icrit = 0
 let cal_icrit_code = 0
+let cal_remeasured = 0
 let crit_code = 0
 
 * TAP CURRENTS
@@ -91,6 +92,39 @@ else
     end
     let cal_itap[crit_gray] = cal_swept[crit_index]
     let crit_index = crit_index + 1
+  end
+
+* SPIKES
+* Now and then a sweep point that needed gmin stepping lands off its neighbours by most of the
+* tail current. A code whose steps on both sides stand out from the mean step by more than the
+* mean step, in opposite senses, is measured again by an operating point of its own, which
+* replaces the swept value; a real fault keeps its value there and still fails its row.
+  let crit_mean = (cal_itap[cal_dac_codes - 1] - cal_itap[0]) / (cal_dac_codes - 1)
+  let crit_code = 0
+  while crit_code < cal_dac_codes
+    let crit_spike = 0
+    if crit_code > 0 and crit_code < cal_dac_codes - 1
+      let crit_below = cal_itap[crit_code] - cal_itap[crit_code - 1] - crit_mean
+      let crit_above = cal_itap[crit_code + 1] - cal_itap[crit_code] - crit_mean
+      let crit_spike = (crit_below * crit_above) lt (0 - crit_mean * crit_mean)
+    end
+    if crit_spike
+      source benches/icrit.ngs
+      option gmin=1e-10
+      op
+      option gmin=1e-12
+      let crit_current = i(vtap)
+      set crit_plot = $curplot
+      setplot const
+      let cal_itap[crit_code] = {$crit_plot}.crit_current
+      destroy $crit_plot
+      let cal_remeasured = cal_remeasured + 1
+    end
+    let crit_code = crit_code + 1
+  end
+  if cal_remeasured > 0
+    let crit_code = 16
+    source benches/icrit.ngs
   end
 end
 

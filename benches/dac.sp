@@ -67,8 +67,9 @@ let bank_code = cal_code
 let bank_mhz = cal_mhz
 let conductances = mean(cal_gcode lt 1e8) * length(cal_gcode)
 let mismatch = @vmismatch[dc]
+let remeasured = cal_remeasured
 print below_icrit_pct above_icrit_pct step_pct step_own_pct icrit_ua code code0_ua code31_ua
-print bank_code bank_mhz conductances mismatch
+print bank_code bank_mhz conductances mismatch remeasured
 .endc
 
 .end

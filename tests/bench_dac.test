@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] tank_decks.tcl]
 
 tank::setup bench_dac
 set figure_names {below_icrit_pct above_icrit_pct step_pct step_own_pct icrit_ua code code0_ua code31_ua
-    bank_code bank_mhz conductances mismatch}
+    bank_code bank_mhz conductances mismatch remeasured}
 set nominal_ua 100.0
 
 # STAND-IN CORE
@@ -191,6 +191,22 @@ case largest_step_early_and_late {
         set figures [dac_figures step_at_$where $currents [line_conductance $currents 150.0 2.0]]
         expect_near [dict get $figures step_pct] 7.0 1e-6 "step_pct with the large step at code $where"
     }
+}
+
+# A code that stands out from both neighbours is measured again on its own. The stand-in keeps it
+# there, so the step row still sees it.
+case spike_measured_again_and_kept {
+    set currents [even_currents]
+    lset currents 17 [expr {[lindex $currents 17] + 40.0}]
+    set figures [dac_figures spike $currents [line_conductance $currents 150.0 2.0]]
+    expect {[dict get $figures remeasured] == 1} "[dict get $figures remeasured] codes measured again"
+    expect_near [dict get $figures step_pct] 45.0 1e-6 "step_pct"
+}
+
+case smooth_sweep_measured_once {
+    set currents [even_currents]
+    set figures [dac_figures smooth $currents [line_conductance $currents 150.0 2.0]]
+    expect {[dict get $figures remeasured] == 0}
 }
 
 # A falling step is as large as a rising one.

@@ -103,7 +103,7 @@ From `signoff sim signoff/sro_core.toml dac` at commit d2e7289, on the extracted
 
 I_crit on the extracted netlist is 38% above the schematic's 145 uA at tt. The layout adds tank loss, mostly in the bank's plate wiring, and the DAC was centred on the extracted figure: code 0 sits at 0.59 of the nominal I_crit and the step at 3.0%. On the schematic the same DAC gives code 0 at 16% below the schematic's I_crit at tt.
 
-Mismatch moved I_crit by 0.024 uA (sigma) over the 30 samples, so in CI a sample takes the tt run's I_crit and bank code (`benches/icrit_nominal.inc`) and measures only its 32 tap currents. That saves two AC analyses, about 13 s each, per sample. Code 0 and code 31 spread by about 4% (sigma) over the samples, which is the gain error of the reference, the PMOS mirror and the replica, as the 19 base units alone would give about 0.5%.
+The tap currents come from one DC sweep over the 32 codes in Gray order, so each point switches one group. In CI at commit ad849cb one sample in 30 had a point that needed gmin stepping land 180 uA off its neighbours, so the calibration now measures any code that stands out from both neighbours again by an operating point of its own (`cal_remeasured`); a real fault keeps its value there. Mismatch moved I_crit by 0.024 uA (sigma) over the 30 samples, so in CI a sample takes the tt run's I_crit and bank code (`benches/icrit_nominal.inc`) and measures only its 32 tap currents. That saves two AC analyses, about 13 s each, per sample. Code 0 and code 31 spread by about 4% (sigma) over the samples, which is the gain error of the reference, the PMOS mirror and the replica, as the 19 base units alone would give about 0.5%.
 
 The power-down current is 3.0 nA at tt (row at most 200 nA): 2.2 nA from VDD and 0.8 nA from the coil's tap (`signoff run` at commit 215999f).
 
