@@ -279,104 +279,104 @@ source benches/bank.ngs
 * skips this, and one that sets cal_icrit_taken (uA) takes that figure as I_crit.
 if $?cal_no_icrit
 else
-if $?cal_icrit_taken
-  let cal_icrit = $cal_icrit_taken * 1e-6
-else
-  if $?cal_icrit_guess
-    let crit_aim = $cal_icrit_guess * 1e-6
-    let crit_code = 0
-    let crit_index = 0
-    while crit_index < cal_dac_codes - 1
-      if cal_itap[crit_index] <= crit_aim
-        let crit_code = crit_index
-      end
-      let crit_index = crit_index + 1
-    end
-    source benches/conductance.ngs
-    let crit_code = crit_code + 1
-    source benches/conductance.ngs
-    source benches/bracket.ngs
+  if $?cal_icrit_taken
+    let cal_icrit = $cal_icrit_taken * 1e-6
   else
-    let crit_low = -1
-  end
-  if crit_low < 0
-    let crit_code = 0
-    source benches/conductance.ngs
-    let crit_code = cal_dac_codes - 1
-    source benches/conductance.ngs
-    source benches/bracket.ngs
-  end
-  if crit_low < 0
-    if abs(cal_gcode[0]) < abs(cal_gcode[cal_dac_codes - 1])
-      let crit_low = 0
-    else
-      let crit_low = cal_dac_codes - 2
-    end
-    let crit_high = crit_low + 1
-    let crit_code = crit_low
-    source benches/conductance.ngs
-    let crit_code = crit_high
-    source benches/conductance.ngs
-  end
-
-  let crit_halve = 0
-  let crit_passes = 0
-  while crit_high - crit_low > 1 and crit_passes < 10
-    let crit_width = crit_high - crit_low
-    if crit_halve
-      let crit_code = floor((crit_low + crit_high) / 2)
-    else
-      let crit_g1 = cal_gcode[crit_low]
-      let crit_g2 = cal_gcode[crit_high]
-      let crit_aim = cal_itap[crit_low] + (cal_itap[crit_high] - cal_itap[crit_low]) * crit_g1 / (crit_g1 - crit_g2)
-      let crit_code = crit_low + 1
-      let crit_index = crit_low + 1
-      while crit_index < crit_high
+    if $?cal_icrit_guess
+      let crit_aim = $cal_icrit_guess * 1e-6
+      let crit_code = 0
+      let crit_index = 0
+      while crit_index < cal_dac_codes - 1
         if cal_itap[crit_index] <= crit_aim
           let crit_code = crit_index
         end
         let crit_index = crit_index + 1
       end
+      source benches/conductance.ngs
+      let crit_code = crit_code + 1
+      source benches/conductance.ngs
+      source benches/bracket.ngs
+    else
+      let crit_low = -1
     end
-    source benches/conductance.ngs
-    if (cal_gcode[crit_code] > 0) eq (cal_gcode[crit_low] > 0)
-      if crit_code + 1 < crit_high
-        let crit_code = crit_code + 1
-        source benches/conductance.ngs
+    if crit_low < 0
+      let crit_code = 0
+      source benches/conductance.ngs
+      let crit_code = cal_dac_codes - 1
+      source benches/conductance.ngs
+      source benches/bracket.ngs
+    end
+    if crit_low < 0
+      if abs(cal_gcode[0]) < abs(cal_gcode[cal_dac_codes - 1])
+        let crit_low = 0
+      else
+        let crit_low = cal_dac_codes - 2
+      end
+      let crit_high = crit_low + 1
+      let crit_code = crit_low
+      source benches/conductance.ngs
+      let crit_code = crit_high
+      source benches/conductance.ngs
+    end
+
+    let crit_halve = 0
+    let crit_passes = 0
+    while crit_high - crit_low > 1 and crit_passes < 10
+      let crit_width = crit_high - crit_low
+      if crit_halve
+        let crit_code = floor((crit_low + crit_high) / 2)
+      else
+        let crit_g1 = cal_gcode[crit_low]
+        let crit_g2 = cal_gcode[crit_high]
+        let crit_aim = cal_itap[crit_low] + (cal_itap[crit_high] - cal_itap[crit_low]) * crit_g1 / (crit_g1 - crit_g2)
+        let crit_code = crit_low + 1
+        let crit_index = crit_low + 1
+        while crit_index < crit_high
+          if cal_itap[crit_index] <= crit_aim
+            let crit_code = crit_index
+          end
+          let crit_index = crit_index + 1
+        end
+      end
+      source benches/conductance.ngs
+      if (cal_gcode[crit_code] > 0) eq (cal_gcode[crit_low] > 0)
+        if crit_code + 1 < crit_high
+          let crit_code = crit_code + 1
+          source benches/conductance.ngs
+        end
+      else
+        if crit_code - 1 > crit_low
+          let crit_code = crit_code - 1
+          source benches/conductance.ngs
+        end
+      end
+      let crit_outer_low = crit_low
+      let crit_outer_high = crit_high
+      source benches/bracket.ngs
+      if crit_low < crit_outer_low or crit_high > crit_outer_high or crit_low < 0
+        let crit_low = crit_outer_low
+        let crit_high = crit_outer_high
+        let crit_passes = 10
+      end
+      let crit_halve = (crit_high - crit_low) > crit_width / 2
+      let crit_passes = crit_passes + 1
+    end
+
+    let crit_g1 = cal_gcode[crit_low]
+    let crit_g2 = cal_gcode[crit_high]
+    let crit_i1 = cal_itap[crit_low]
+    let crit_i2 = cal_itap[crit_high]
+    if crit_g1 = crit_g2
+      if crit_g1 > 0
+        let cal_icrit = 1
+      else
+        let cal_icrit = 1e-12
       end
     else
-      if crit_code - 1 > crit_low
-        let crit_code = crit_code - 1
-        source benches/conductance.ngs
-      end
+      let cal_icrit = crit_i1 + (crit_i2 - crit_i1) * crit_g1 / (crit_g1 - crit_g2)
     end
-    let crit_outer_low = crit_low
-    let crit_outer_high = crit_high
-    source benches/bracket.ngs
-    if crit_low < crit_outer_low or crit_high > crit_outer_high or crit_low < 0
-      let crit_low = crit_outer_low
-      let crit_high = crit_outer_high
-      let crit_passes = 10
-    end
-    let crit_halve = (crit_high - crit_low) > crit_width / 2
-    let crit_passes = crit_passes + 1
-  end
 
-  let crit_g1 = cal_gcode[crit_low]
-  let crit_g2 = cal_gcode[crit_high]
-  let crit_i1 = cal_itap[crit_low]
-  let crit_i2 = cal_itap[crit_high]
-  if crit_g1 = crit_g2
-    if crit_g1 > 0
-      let cal_icrit = 1
-    else
-      let cal_icrit = 1e-12
-    end
-  else
-    let cal_icrit = crit_i1 + (crit_i2 - crit_i1) * crit_g1 / (crit_g1 - crit_g2)
   end
-
-end
 
 * CALIBRATED CODE
 * The highest code whose tap current lies below I_crit, or code 0 when none does.

@@ -86,6 +86,8 @@ From `signoff run signoff/sro_core.toml` at commit ab39c22 (extracted netlist, `
 | Largest step touching the band, schematic (MHz) | 0.98 | 1.08 | 0.81 |
 | Largest step over all codes, schematic (MHz) | 1.65 | 1.67 | 1.63 |
 
+At commit db77769 (`.ci/run`, the bias generator in place and the tank bench at ICRIT code 16) the row reads 0.157, 0.465 and 0.244 MHz at tt, ss, 0.70 V, 70 C and ff, 0.80 V, 0 C, at bank codes 38, 16 and 68.
+
 ### Critical-current DAC
 
 From `signoff sim signoff/sro_core.toml dac` at commit d2e7289, on the extracted netlist, where every mismatch sample still searched its own I_crit. The span figures are in percent of that run's I_crit, the step in percent of the nominal 199.66 uA.
@@ -156,4 +158,4 @@ Everything not met or not built stands in `signoff/pending`. For this block:
 - the settling, start-up, supply and model rows, until C_G, the ramp and their benches exist
 - the bank's loss at its worst code and at slow transistors with low passives, which raises I_crit to about 260 uA there and leaves the DAC 11% of range
 - the area stretch row
-- the CI time: the dac bench's 33 runs take most of the budget, because every DC point of the extracted core costs about 2 s and every analysis after the first about 10 s
+- the CI time: 84 CPU-minutes and 19.5 minutes of wall time on 8 cores at commit db77769, of which the dac bench's 33 runs take about 60, because every DC point of the extracted core costs about 2 s and every analysis after the first about 10 s
