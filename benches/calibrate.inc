@@ -358,7 +358,7 @@ else
         let crit_high = crit_outer_high
         let crit_passes = 10
       end
-      let crit_halve = (crit_high - crit_low) > crit_width / 2
+      let crit_halve = (crit_high - crit_low) gt (crit_width / 2)
       let crit_passes = crit_passes + 1
     end
 
