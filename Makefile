@@ -35,12 +35,12 @@ build/gds/sro_core.gds: layout/sro_core.tcl layout/sizes.tcl $(wildcard layout/b
 	$(call run_magic,layout/sro_core.tcl,$@)
 
 # NETLISTS
-$(PRIMITIVE_SPICE) build/spice/sro_bias.spice &: layout/netlists.tcl layout/sizes.tcl lib/bayquench/netlist.tcl \
+$(PRIMITIVE_SPICE) build/spice/sro_bias.spice build/spice/sro_precharge.spice &: layout/netlists.tcl layout/sizes.tcl lib/bayquench/netlist.tcl \
 		layout/bias_netlist.tcl
 	tclsh layout/netlists.tcl
 
 build/xschem/sro_core.spice: xschem/sro_core.sch $(wildcard xschem/*.sym) xschem/xschemrc xschem/netlist.tcl \
-		build/spice/capbank_large.spice build/spice/sro_bias.spice
+		build/spice/capbank_large.spice build/spice/sro_bias.spice build/spice/sro_precharge.spice
 	tclsh xschem/netlist.tcl xschem/sro_core.sch build/xschem
 
 # EXTRACTED CORE

@@ -19,3 +19,7 @@ set handle [open build/spice/sro_bias.spice w]
 puts -nonewline $handle [bias::netlist sro_bias]
 close $handle
 puts "wrote build/spice/sro_bias.spice"
+set handle [open build/spice/sro_precharge.spice w]
+puts -nonewline $handle [bias::precharge sro_precharge]
+close $handle
+puts "wrote build/spice/sro_precharge.spice"

@@ -11,12 +11,20 @@ namespace eval sizes {
     # QUENCH BIAS GENERATOR
     # DAC units and their source switches (um per unit), counted in units of IREF / ref.
     variable dac {w 2 l 16 ref 8 base 19 bits 5 switch 1}
-    # PMOS mirror from the DAC sum to VG: fingers of the diode and of the output, and the
-    # cascode that holds the diode's drain near VG (gate on VSS).
-    variable pmirror {w 5 l 1 diode 24 out 52}
+    # PMOS mirror from the DAC sum: fingers of the diode, of the output to VG and of the
+    # pre-charge generator, and the source switch width per finger. The cascode holds the
+    # diode's drain near VG (gate on VSS).
+    variable pmirror {w 5 l 1 diode 24 out 52 gen 26 switch 1}
     variable cascode {w 5 l 0.5 nf 6}
     # Replica of one pair device and of the tail: the tail mirrors it 48 : tail_nf.
     variable replica {pair_w 4 pair_nf 12 tail_nf 2}
+    # C_G and its pre-charge: the generator's replica (pair and tail fingers, gen/out of the
+    # diode's), the divider (um of 0.35 um xhigh poly), the foot switch, the tail-gate MOS
+    # capacitors of CG[1] and CG[0] (fingers of tail width and cap_l long), their channel
+    # switches and S2 (um).
+    variable precharge {gen_pair_nf 6 gen_nf 1 r1 43 r2 300 foot 20 cap_l 4 cap_hi 16 cap_lo 8 seg_hi 20 seg_lo 10 s2 20}
+    # Bootstrap of S2's gate: MiM side (um), pre-charge PMOS and output inverter widths (um).
+    variable boost {cap 14 pre 2 out_p 2 out_n 1}
 
     # Mirror of the DAC: reference, base and binary units, group 0 first.
     variable dac_mirror [apply {{dac} {

@@ -12,6 +12,7 @@ T {The coil's centre tap brings the drains to VDD off chip.
 VDD feeds the bank's logic and bias only.} -60 -460 0 0 0.25 0.25 {}
 T {TUNING BANK} 1100 -400 0 0 0.4 0.4 {}
 T {QUENCH BIAS GENERATOR} -520 -400 0 0 0.4 0.4 {}
+T {C_G PRE-CHARGE} -520 60 0 0 0.4 0.4 {}
 N 180 -230 180 -280 {lab=TANKP}
 N 180 -280 180 -340 {lab=TANKP}
 N 180 -280 360 -280 {lab=TANKP}
@@ -124,6 +125,19 @@ C {devices/lab_pin.sym} -500 -200 0 0 {name=p47 sig_type=std_logic lab=ICRIT[3]}
 C {devices/lab_pin.sym} -500 -180 0 0 {name=p48 sig_type=std_logic lab=ICRIT[2]}
 C {devices/lab_pin.sym} -500 -160 0 0 {name=p49 sig_type=std_logic lab=ICRIT[1]}
 C {devices/lab_pin.sym} -500 -140 0 0 {name=p50 sig_type=std_logic lab=ICRIT[0]}
+C {devices/lab_pin.sym} -300 -180 0 1 {name=p63 sig_type=std_logic lab=SUM}
+C {devices/lab_pin.sym} -300 -160 0 1 {name=p64 sig_type=std_logic lab=STOP}
+C {devices/lab_pin.sym} -300 -140 0 1 {name=p65 sig_type=std_logic lab=ENB}
+C {sro_precharge.sym} -400 200 0 0 {name=x3}
+C {devices/lab_pin.sym} -400 80 3 0 {name=p66 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -400 320 1 0 {name=p67 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -500 140 0 0 {name=p68 sig_type=std_logic lab=QUENCH}
+C {devices/lab_pin.sym} -500 160 0 0 {name=p69 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} -500 180 0 0 {name=p70 sig_type=std_logic lab=STOP}
+C {devices/lab_pin.sym} -500 200 0 0 {name=p59 sig_type=std_logic lab=CG[1]}
+C {devices/lab_pin.sym} -500 220 0 0 {name=p60 sig_type=std_logic lab=CG[0]}
+C {devices/lab_pin.sym} -500 240 0 0 {name=p71 sig_type=std_logic lab=SUM}
+C {devices/lab_pin.sym} -300 200 0 1 {name=p72 sig_type=std_logic lab=VG}
 C {devices/ipin.sym} -640 -300 0 0 {name=p51 lab=IREF}
 C {devices/ipin.sym} -640 -280 0 0 {name=p52 lab=EN}
 C {devices/ipin.sym} -640 -260 0 0 {name=p53 lab=QUENCH}
@@ -132,3 +146,5 @@ C {devices/ipin.sym} -640 -220 0 0 {name=p55 lab=ICRIT[3]}
 C {devices/ipin.sym} -640 -200 0 0 {name=p56 lab=ICRIT[2]}
 C {devices/ipin.sym} -640 -180 0 0 {name=p57 lab=ICRIT[1]}
 C {devices/ipin.sym} -640 -160 0 0 {name=p58 lab=ICRIT[0]}
+C {devices/ipin.sym} -640 -140 0 0 {name=p61 lab=CG[1]}
+C {devices/ipin.sym} -640 -120 0 0 {name=p62 lab=CG[0]}
