@@ -26,10 +26,13 @@ bicrit4 ICRIT4 0 V = vdd * (floor(v(icrit_index)/16) - 2*floor(v(icrit_index)/32
 
 * REFERENCE AND CONTROL
 * IREF comes from a supply of its own, so that its current is never counted as the block's.
+* C_G is at its nominal code, 3.
 vref_supply iref_supply 0 {vdd}
 iref iref_supply IREF 1u
 ven EN 0 {vdd}
 vquench QUENCH 0 0
+vcg1 CG1 0 {vdd}
+vcg0 CG0 0 {vdd}
 
 * DIFFERENTIAL PROBE
 * Note that the probe's ac 1 drives the tank in every AC analysis of the bench.

@@ -12,7 +12,7 @@ ln tap coiln 9.25n
 rn coiln TANKN 0.78
 
 * DEVICE UNDER TEST
-xdut VDD VSS TANKP TANKN IREF EN QUENCH ICRIT4 ICRIT3 ICRIT2 ICRIT1 ICRIT0 BANK6 BANK5 BANK4 BANK3 BANK2 BANK1 BANK0 sro_core
+xdut VDD VSS TANKP TANKN IREF EN QUENCH CG1 CG0 ICRIT4 ICRIT3 ICRIT2 ICRIT1 ICRIT0 BANK6 BANK5 BANK4 BANK3 BANK2 BANK1 BANK0 sro_core
 
 * NOMINAL CRITICAL CURRENT
 * The step row is judged against the tt figure of the extracted netlist, which no other corner can

@@ -18,6 +18,8 @@ vref_supply iref_supply 0 {vdd}
 iref iref_supply IREF 0
 ven EN 0 0
 vquench QUENCH 0 {vdd}
+vcg1 CG1 0 {vdd}
+vcg0 CG0 0 {vdd}
 vicrit4 ICRIT4 0 {vdd}
 vicrit3 ICRIT3 0 {vdd}
 vicrit2 ICRIT2 0 {vdd}
@@ -32,14 +34,14 @@ vbank1 BANK1 0 {vdd}
 vbank0 BANK0 0 {vdd}
 
 * DEVICE UNDER TEST
-xdut VDD VSS TANKP TANKN IREF EN QUENCH ICRIT4 ICRIT3 ICRIT2 ICRIT1 ICRIT0 BANK6 BANK5 BANK4 BANK3 BANK2 BANK1 BANK0 sro_core
+xdut VDD VSS TANKP TANKN IREF EN QUENCH CG1 CG0 ICRIT4 ICRIT3 ICRIT2 ICRIT1 ICRIT0 BANK6 BANK5 BANK4 BANK3 BANK2 BANK1 BANK0 sro_core
 
 .option klu
 .control
 set num_threads=1
 op
 * Each source's delivered current, so that a source sinking current never cancels another's.
-let i_na = (abs(i(vdd)) + abs(i(vtap)) + abs(i(vref_supply)) + abs(i(ven)) + abs(i(vquench)) + abs(i(vicrit4)) + abs(i(vicrit3)) + abs(i(vicrit2)) + abs(i(vicrit1)) + abs(i(vicrit0)) + abs(i(vbank6)) + abs(i(vbank5)) + abs(i(vbank4)) + abs(i(vbank3)) + abs(i(vbank2)) + abs(i(vbank1)) + abs(i(vbank0))) * 1e9
+let i_na = (abs(i(vdd)) + abs(i(vtap)) + abs(i(vref_supply)) + abs(i(ven)) + abs(i(vquench)) + abs(i(vcg1)) + abs(i(vcg0)) + abs(i(vicrit4)) + abs(i(vicrit3)) + abs(i(vicrit2)) + abs(i(vicrit1)) + abs(i(vicrit0)) + abs(i(vbank6)) + abs(i(vbank5)) + abs(i(vbank4)) + abs(i(vbank3)) + abs(i(vbank2)) + abs(i(vbank1)) + abs(i(vbank0))) * 1e9
 let vdd_na = abs(i(vdd)) * 1e9
 let tap_na = abs(i(vtap)) * 1e9
 print i_na vdd_na tap_na

@@ -93,11 +93,11 @@ proc forced_run {name forced current_ua bank mhz {transient 1}} {
     set lines [list ".include $forced" ".param iforce=[expr {$current_ua * 1e-6}]" \
         "vdd VDD 0 {vdd}" "vss VSS 0 0" "vtap VDD tap 0" "lp tap coilp 9.25n" "rp coilp TANKP 0.78" \
         "ln tap coiln 9.25n" "rn coiln TANKN 0.78" "vref_supply iref_supply 0 {vdd}" "iref iref_supply IREF 1u" \
-        "ven EN 0 {vdd}" "vquench QUENCH 0 {vdd}"]
+        "ven EN 0 {vdd}" "vquench QUENCH 0 {vdd}" "vcg1 CG1 0 {vdd}" "vcg0 CG0 0 {vdd}"]
     foreach bit {0 1 2 3 4} { lappend lines "vicrit$bit ICRIT$bit 0 0" }
     for {set bit 0} {$bit < 7} {incr bit} { lappend lines "vbank$bit BANK$bit 0 {vdd*[expr {($bank >> $bit) & 1}]}" }
     lappend lines "ikick TANKN TANKP pulse(0 $kick_amp 2n 1p 1p 50p 1)"
-    lappend lines "xdut VDD VSS TANKP TANKN IREF EN QUENCH ICRIT4 ICRIT3 ICRIT2 ICRIT1 ICRIT0 BANK6 BANK5 BANK4 BANK3 BANK2 BANK1 BANK0 sro_core"
+    lappend lines "xdut VDD VSS TANKP TANKN IREF EN QUENCH CG1 CG0 ICRIT4 ICRIT3 ICRIT2 ICRIT1 ICRIT0 BANK6 BANK5 BANK4 BANK3 BANK2 BANK1 BANK0 sro_core"
     lappend lines ".option klu chgtol=1e-16" ".control" "set num_threads=1" "op" \
         "print @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt\[gm\] @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt\[id\]" \
         "print @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt\[gm\] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt\[id\]" \
@@ -115,20 +115,22 @@ proc forced_run {name forced current_ua bank mhz {transient 1}} {
 }
 
 # QUENCH GATING
-# QUENCH = 1 with the DAC at code 31: the DAC and the replica branch carry nothing, VG sits on VSS
-# and the tail is off.
-case quench_gates_dac {
+# QUENCH = 1 with the DAC at code 31: VG sits on VSS and the tail is off. The DAC keeps running
+# into the C_G generator, whose PMOS has 26 of the diode's 24 fingers, so VDD carries the DAC's
+# 50/8 of IREF twice over, 13.0 uA, and the VG clamp nothing.
+case quench_holds_tail_off {
     set lines [list ".include $::netlist" "vdd VDD 0 {vdd}" "vss VSS 0 0" "vtap VDD tap 0" "lp tap coilp 9.25n" \
         "rp coilp TANKP 0.78" "ln tap coiln 9.25n" "rn coiln TANKN 0.78" "vref_supply iref_supply 0 {vdd}" \
-        "iref iref_supply IREF 1u" "ven EN 0 {vdd}" "vquench QUENCH 0 {vdd}"]
+        "iref iref_supply IREF 1u" "ven EN 0 {vdd}" "vquench QUENCH 0 {vdd}" "vcg1 CG1 0 {vdd}" "vcg0 CG0 0 {vdd}"]
     foreach bit {0 1 2 3 4} { lappend lines "vicrit$bit ICRIT$bit 0 {vdd}" }
     for {set bit 0} {$bit < 7} {incr bit} { lappend lines "vbank$bit BANK$bit 0 0" }
-    lappend lines "xdut VDD VSS TANKP TANKN IREF EN QUENCH ICRIT4 ICRIT3 ICRIT2 ICRIT1 ICRIT0 BANK6 BANK5 BANK4 BANK3 BANK2 BANK1 BANK0 sro_core" \
+    lappend lines "xdut VDD VSS TANKP TANKN IREF EN QUENCH CG1 CG0 ICRIT4 ICRIT3 ICRIT2 ICRIT1 ICRIT0 BANK6 BANK5 BANK4 BANK3 BANK2 BANK1 BANK0 sro_core" \
         ".control" "op" "let vdd_na = -i(vdd) * 1e9" "let tap_na = i(vtap) * 1e9" "let vg_mv = v(xdut.VG) * 1e3" \
         "print vdd_na tap_na vg_mv" ".endc" ".end"
     set figures [tank::checked_run quench "" [join $lines \n] {vdd_na tap_na vg_mv}]
     dict with figures {}
-    expect {abs($vdd_na) < 10 && abs($tap_na) < 10 && abs($vg_mv) < 1} "VDD $vdd_na nA, tap $tap_na nA, VG $vg_mv mV"
+    expect {abs($tap_na) < 10 && abs($vg_mv) < 1} "tap $tap_na nA, VG $vg_mv mV"
+    expect_near $vdd_na [expr {50.0 / 8 * (1 + 26.0 / 24) * 1000}] 0.15 "VDD current (nA)"
 }
 
 set ac [ac_icrit]
@@ -144,10 +146,10 @@ puts "AC: I_crit $icrit uA at bank code $bank, $mhz MHz"
 case sweep_matches_operating_points {
     set lines [list ".include $::netlist" "vdd VDD 0 {vdd}" "vss VSS 0 0" "vtap VDD tap 0" "lp tap coilp 9.25n" \
         "rp coilp TANKP 0.78" "ln tap coiln 9.25n" "rn coiln TANKN 0.78" "vref_supply iref_supply 0 {vdd}" \
-        "iref iref_supply IREF 1u" "ven EN 0 {vdd}" "vquench QUENCH 0 0"]
+        "iref iref_supply IREF 1u" "ven EN 0 {vdd}" "vquench QUENCH 0 0" "vcg1 CG1 0 {vdd}" "vcg0 CG0 0 {vdd}"]
     foreach bit {0 1 2 3 4} { lappend lines "vicrit$bit ICRIT$bit 0 0" }
     for {set bit 0} {$bit < 7} {incr bit} { lappend lines "vbank$bit BANK$bit 0 {vdd*[expr {($bank >> $bit) & 1}]}" }
-    lappend lines "xdut VDD VSS TANKP TANKN IREF EN QUENCH ICRIT4 ICRIT3 ICRIT2 ICRIT1 ICRIT0 BANK6 BANK5 BANK4 BANK3 BANK2 BANK1 BANK0 sro_core" \
+    lappend lines "xdut VDD VSS TANKP TANKN IREF EN QUENCH CG1 CG0 ICRIT4 ICRIT3 ICRIT2 ICRIT1 ICRIT0 BANK6 BANK5 BANK4 BANK3 BANK2 BANK1 BANK0 sro_core" \
         ".option klu gmin=1e-10" ".control"
     foreach code {0 15 16 31} {
         foreach bit {0 1 2 3 4} { lappend lines "alter vicrit$bit dc = [expr {(($code >> $bit) & 1) * 0.75}]" }

@@ -42,7 +42,7 @@ case block_header {
     set text [read_text $work/block/sro_core.spice]
     regexp {\n\.subckt [^\n]*(?:\n\+[^\n]*)*} $text header
     regsub -all {\n\+?} $header { } header
-    set ports {VDD VSS TANKP TANKN IREF EN QUENCH ICRIT[4] ICRIT[3] ICRIT[2] ICRIT[1] ICRIT[0]
+    set ports {VDD VSS TANKP TANKN IREF EN QUENCH CG[1] CG[0] ICRIT[4] ICRIT[3] ICRIT[2] ICRIT[1] ICRIT[0]
         BANK[6] BANK[5] BANK[4] BANK[3] BANK[2] BANK[1] BANK[0]}
     expect {[join $header] eq [join [list .subckt sro_core {*}$ports]]} "header: $header"
     expect {[regexp -line {^\.ends$} $text]}
