@@ -20,7 +20,7 @@ rn coiln TANKN 0.78
 .include benches/operating.inc
 .param edge_ns = 20
 .param stop_ns = {edge_ns + 2 * period_ns + t_on_ns}
-.param cg_off_ns = {edge_ns + period_ns + t_on_ns + 50}
+.param cg_off_ns = {edge_ns + period_ns + t_on_ns + 200}
 vquench_on quench_on 0 0
 vwave quench_wave 0 pwl(0 {vdd} {edge_ns*1n} {vdd} {edge_ns*1n + 0.2n} 0
 + {(edge_ns + t_on_ns)*1n} 0 {(edge_ns + t_on_ns)*1n + 0.2n} {vdd}
@@ -28,8 +28,8 @@ vwave quench_wave 0 pwl(0 {vdd} {edge_ns*1n} {vdd} {edge_ns*1n + 0.2n} 0
 + {(edge_ns + period_ns + t_on_ns)*1n} 0 {(edge_ns + period_ns + t_on_ns)*1n + 0.2n} {vdd}
 + {(edge_ns + 2*period_ns)*1n} {vdd} {(edge_ns + 2*period_ns)*1n + 0.2n} 0)
 bquench QUENCH_RUN 0 V = v(quench_wave) * v(quench_on)
-vcg_run1 CG1_RUN 0 pwl(0 {vdd} {cg_off_ns*1n} {vdd} {cg_off_ns*1n + 0.2n} 0)
-vcg_run0 CG0_RUN 0 pwl(0 {vdd} {cg_off_ns*1n} {vdd} {cg_off_ns*1n + 0.2n} 0)
+vcg_run1 CG1_RUN 0 pwl(0 {vdd} {cg_off_ns*1n} {vdd} {cg_off_ns*1n + 5n} 0)
+vcg_run0 CG0_RUN 0 pwl(0 {vdd} {cg_off_ns*1n} {vdd} {cg_off_ns*1n + 5n} 0)
 
 * DEVICE UNDER TEST
 xdut VDD VSS TANKP TANKN IREF EN QUENCH_RUN CG1_RUN CG0_RUN ICRIT4 ICRIT3 ICRIT2 ICRIT1 ICRIT0 BANK6 BANK5 BANK4 BANK3 BANK2 BANK1 BANK0 sro_core
@@ -52,6 +52,7 @@ let settle_edge = (@vedge[dc] + @vperiod[dc]) * 1e-9
 let settle_end = settle_edge + @vton[dc] * 1e-9
 let settle_stop = (@vedge[dc] + 2 * @vperiod[dc] + @vton[dc]) * 1e-9
 alter vquench_on dc = 1
+option gmin=1e-10
 tran 0.1n $&settle_stop 0 0.5n
 set settle_tran = $curplot
 let settle_ua = i(vtap) * 1e6
