@@ -120,10 +120,12 @@ proc bias::precharge {name} {
     # fingers, the replica tail gen_nf of the diode's tail_nf) whose gate sits on the divider's
     # tap, so that T settles at V_d (R1 + R2) / R2. The foot switch opens the replica and the
     # divider while running, so neither loads VG. At the edge the PMOS switch opens first
-    # (PREB), then the foot (PRE2), so the generator's current never charges a floating T. The
-    # divider is high_po poly, whose model is linear: the xhigh_po model's voltage coefficient
-    # turns its resistance negative at large voltages, and with the divider floating while
-    # running the operating point found that branch, with the tap at 1.5 kV and VG at -0.9 V.
+    # (PREB), then the foot (PRE2), so the generator's current never charges a floating T.
+    # The divider's 6 Mohm keeps its current near 3% of the generator's at code 0. The kit's
+    # xhigh_po model turns negative at large voltages, and with the divider floating while
+    # running the operating point once found that branch, with the tap at 1.5 kV and VG at
+    # -0.9 V. The drain junctions of two off PMOS (XCLT, XCLF) on the tap and the foot keep the
+    # Newton steps near the rails.
     set tail_l [dict get $::sizes::tail l]
     set tail_w [dict get $::sizes::tail w]
     set pair_l [dict get $::sizes::pair l]
@@ -131,8 +133,10 @@ proc bias::precharge {name} {
     dict with ::sizes::precharge {
         lappend lines "XGP T VDD GREP VSS $nlvt L=[bias::number $pair_l] W=[bias::number [expr {$pair_w * $gen_pair_nf}]] nf=[expr {int($gen_pair_nf)}]"
         lappend lines "XGT GREP TAP FOOT VSS $nlvt L=[bias::number $tail_l] W=[bias::number [expr {$tail_w * $gen_nf}]] nf=[expr {int($gen_nf)}]"
-        lappend lines "XR1 T TAP VSS sky130_fd_pr__res_high_po_0p35 L=[bias::number $r1] mult=1"
-        lappend lines "XR2 TAP FOOT VSS sky130_fd_pr__res_high_po_0p35 L=[bias::number $r2] mult=1"
+        lappend lines "XR1 T TAP VSS sky130_fd_pr__res_xhigh_po_0p35 L=[bias::number $r1] mult=1"
+        lappend lines "XR2 TAP FOOT VSS sky130_fd_pr__res_xhigh_po_0p35 L=[bias::number $r2] mult=1"
+        lappend lines "XCLT TAP VDD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42"
+        lappend lines "XCLF FOOT VDD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42"
         lappend lines "XFOOT FOOT PRE2 VSS VSS $nlvt L=0.15 W=[bias::number $foot]"
 
         # C_G

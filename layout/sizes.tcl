@@ -19,7 +19,7 @@ namespace eval sizes {
     # Replica of one pair device and of the tail: the tail mirrors it 48 : tail_nf.
     variable replica {pair_w 4 pair_nf 12 tail_nf 2}
     # C_G and its pre-charge: the generator's replica (pair and tail fingers, gen/out of the
-    # diode's), the divider (um of 0.35 um high_po poly), the foot switch, the tail-gate MOS
+    # diode's), the divider (um of 0.35 um xhigh_po poly), the foot switch, the tail-gate MOS
     # capacitors of CG[1] and CG[0] (fingers of tail width and cap_l long), their channel
     # switches and S2 (um).
     variable precharge {gen_pair_nf 6 gen_nf 1 r1 139 r2 940 foot 20 cap_l 4 cap_hi 16 cap_lo 8 seg_hi 20 seg_lo 10 s2 20}
