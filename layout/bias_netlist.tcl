@@ -85,7 +85,9 @@ proc bias::netlist {name} {
         lappend lines "XRP VG VDD REP VSS $nlvt L=[bias::number $pair_l] W=[bias::number [expr {$pair_w * $pair_nf}]] nf=[expr {int($pair_nf)}]"
         lappend lines "XRT REP VG VSS VSS $nlvt L=[bias::number $tail_l] W=[bias::number [expr {$tail_w * $tail_nf}]] nf=[expr {int($tail_nf)}]"
     }
-    lappend lines "XCLAMP VG STOP VSS VSS $nlvt L=0.15 W=2"
+    dict with ::sizes::precharge {
+        lappend lines "XCLAMP VG STOP VSS VSS $nlvt L=[bias::number $switch_l] W=[bias::number $clamp]"
+    }
 
     lappend lines ".ends $name"
     return "[join $lines \n]\n"
@@ -137,16 +139,16 @@ proc bias::precharge {name} {
         lappend lines "XR2 TAP FOOT VSS sky130_fd_pr__res_xhigh_po_0p35 L=[bias::number $r2] mult=1"
         lappend lines "XCLT TAP VDD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42"
         lappend lines "XCLF FOOT VDD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42"
-        lappend lines "XFOOT FOOT PRE2 VSS VSS $nlvt L=0.15 W=[bias::number $foot]"
+        lappend lines "XFOOT FOOT PRE2 VSS VSS $nlvt L=[bias::number $switch_l] W=[bias::number $foot]"
 
         # C_G
         # Tail-gate MOS capacitors (the tail's device and finger width) with their gates on T;
         # each segment's channel side goes to VSS through its switch when its CG bit is 1.
         lappend lines "XCG1 Z1 T Z1 VSS $nlvt L=[bias::number $cap_l] W=[bias::number [expr {$tail_w * $cap_hi}]] nf=[expr {int($cap_hi)}]"
         lappend lines "XCG0 Z0 T Z0 VSS $nlvt L=[bias::number $cap_l] W=[bias::number [expr {$tail_w * $cap_lo}]] nf=[expr {int($cap_lo)}]"
-        lappend lines "XZ1 Z1 C1 VSS VSS $nlvt L=0.15 W=[bias::number $seg_hi]"
-        lappend lines "XZ0 Z0 C0 VSS VSS $nlvt L=0.15 W=[bias::number $seg_lo]"
-        lappend lines "XS2 T G VG VSS $nlvt L=0.15 W=[bias::number $s2]"
+        lappend lines "XZ1 Z1 C1 VSS VSS $nlvt L=[bias::number $switch_l] W=[bias::number $seg_hi]"
+        lappend lines "XZ0 Z0 C0 VSS VSS $nlvt L=[bias::number $switch_l] W=[bias::number $seg_lo]"
+        lappend lines "XS2 T G VG VSS $nlvt L=[bias::number $switch_l] W=[bias::number $s2]"
     }
 
     # BOOTSTRAP FOR S2

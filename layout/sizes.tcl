@@ -21,8 +21,9 @@ namespace eval sizes {
     # C_G and its pre-charge: the generator's replica (pair and tail fingers, gen/out of the
     # diode's), the divider (um of 0.35 um xhigh_po poly), the foot switch, the tail-gate MOS
     # capacitors of CG[1] and CG[0] (fingers of tail width and cap_l long), their channel
-    # switches and S2 (um).
-    variable precharge {gen_pair_nf 6 gen_nf 1 r1 139 r2 940 foot 20 cap_l 4 cap_hi 16 cap_lo 8 seg_hi 20 seg_lo 10 s2 20}
+    # switches, S2 and the VG clamp (um). The switches are 0.5 um long: the lvt device's
+    # threshold falls by 90 mV from 0.15 um, which gives them 100 mV of overdrive at ss, 0.70 V, 0 C.
+    variable precharge {gen_pair_nf 6 gen_nf 1 r1 139 r2 940 foot 20 cap_l 4 cap_hi 16 cap_lo 8 seg_hi 20 seg_lo 10 s2 20 clamp 4 switch_l 0.5}
     # Bootstrap of S2's gate: MiM side (um), pre-charge PMOS and output inverter widths (um).
     variable boost {cap 14 pre 2 out_p 2 out_n 1}
 
