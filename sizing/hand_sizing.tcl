@@ -95,6 +95,43 @@ namespace eval sizing {
         limit_startup_ns        400
         limit_average_ua        125
         limit_gmid              20
+
+        tt_vdd                  0.75
+        tt_vd_mv                504.8
+        tt_vpre_mv              572.8
+        tt_vg_charge_fc         442.6
+        tt_cg_charge_fc         419.0
+        tt_diode_gm_us          206.5
+        ss_70c_vdd              0.70
+        ss_70c_vd_mv            503.0
+        ss_70c_vpre_mv          570.7
+        ss_70c_vg_charge_fc     445.8
+        ss_70c_cg_charge_fc     401.0
+        ss_70c_diode_gm_us      183.3
+        ss_0c_vdd               0.70
+        ss_0c_vd_mv             553.0
+        ss_0c_vpre_mv           624.0
+        ss_0c_vg_charge_fc      463.2
+        ss_0c_cg_charge_fc      429.2
+        ss_0c_diode_gm_us       217.5
+        ff_0c_vdd               0.80
+        ff_0c_vd_mv             496.9
+        ff_0c_vpre_mv           563.5
+        ff_0c_vg_charge_fc      437.5
+        ff_0c_cg_charge_fc      416.7
+        ff_0c_diode_gm_us       225.0
+        cg_fingers              24
+        cg_length_um            4
+        divider_r1_um           43
+        divider_r2_um           300
+        cg_fingers_characterised        24
+        cg_length_characterised_um      4
+        divider_r1_characterised_um     43
+        divider_r2_characterised_um     300
+        limit_landing_low_mv    -5
+        limit_landing_high_mv   10
+        limit_residual_ns       45
+        limit_vpre_margin_mv    70
     }
 
     variable corners {ss_70c ss_0c}
@@ -105,6 +142,13 @@ namespace eval sizing {
 
     # Bank corners with the MiM corner each is paired with
     variable bank_corners {tt typical ss_70c high ss_0c typical ff_0c low}
+
+    # The C_G figures (V_d, V_pre, the charges of VG and C_G, the diode's g_m) come from one run of
+    # sizing/precharge_op.tcl on the schematic at DAC code 16 and CG = 3, copied here with the C_G
+    # and divider sizes they were taken at. The landing and the residual are judged at the sign-off
+    # corners, the V_pre margin at the coldest slow one.
+    variable precharge_corners {tt ss_70c ss_0c ff_0c}
+    variable precharge_judged {ss_70c ff_0c}
 }
 
 # KIT PARAMETER FILES
@@ -542,7 +586,8 @@ proc sizing::run {kit overrides} {
         dict set inputs $name [expr {double($value)}]
     }
     foreach name {bank_bits fixed_units dac_ref_units dac_base_units dac_bits dac_mirror_diode dac_mirror_out
-            tail_fingers replica_tail_fingers} {
+            tail_fingers replica_tail_fingers cg_fingers cg_fingers_characterised} {
+        if {![dict exists $inputs $name]} { error "no stated input $name" }
         set value [dict get $inputs $name]
         if {$value < 1 || $value != floor($value)} { error "input $name must be a whole number, got $value" }
     }
@@ -839,7 +884,84 @@ proc sizing::run {kit overrides} {
     line dac_unit_current_sigma [expr {100.0 * $unit_sigma}] %
     line dac_carry_sigma_of_step [expr {100.0 * $carry_sigma}] %
     budget dac_step_3sigma_of_nominal [expr {$step_pct * (1.0 + 3.0 * $carry_sigma)}] % <= $limit_dac_step_row_pct
+
+    precharge $inputs
     return $lines
+}
+
+# C_G PRE-CHARGE
+# Charge sharing between C_G at V_pre and VG at 0, each with its effective capacitance: the charge it
+# takes or gives between its start and V_d, over that span. The landing is then V_d plus the
+# difference of the two charges over the sum of the capacitances, and the diode removes the rest with
+# (C_G + C_VG) / g_m.
+proc sizing::landing {vd_mv vpre_mv vg_charge_fc cg_charge_fc} {
+    if {$vd_mv <= 0 || $vpre_mv <= $vd_mv} { error "V_pre $vpre_mv mV must lie above V_d $vd_mv mV, above 0" }
+    set vg_pf [expr {$vg_charge_fc / $vd_mv}]
+    set cg_pf [expr {$cg_charge_fc / ($vpre_mv - $vd_mv)}]
+    set landing [expr {$cg_pf * $vpre_mv / ($cg_pf + $vg_pf)}]
+    return [dict create vg_pf $vg_pf cg_pf $cg_pf landing_mv $landing error_mv [expr {$landing - $vd_mv}]]
+}
+
+proc sizing::precharge {inputs} {
+    variable precharge_corners
+    variable precharge_judged
+    set names {cg_fingers cg_length_um divider_r1_um divider_r2_um cg_fingers_characterised
+        cg_length_characterised_um divider_r1_characterised_um divider_r2_characterised_um
+        limit_landing_low_mv limit_landing_high_mv limit_residual_ns limit_vpre_margin_mv}
+    foreach corner $precharge_corners {
+        foreach key {vdd vd_mv vpre_mv vg_charge_fc cg_charge_fc diode_gm_us} { lappend names ${corner}_$key }
+    }
+    foreach name $names {
+        if {![dict exists $inputs $name]} { error "no stated input $name" }
+    }
+
+    # The charges hold for the C_G and divider they were taken at only.
+    foreach {drawn characterised} {cg_fingers cg_fingers_characterised cg_length_um cg_length_characterised_um
+            divider_r1_um divider_r1_characterised_um divider_r2_um divider_r2_characterised_um} {
+        if {[dict get $inputs $drawn] != [dict get $inputs $characterised]} {
+            error "$drawn is [show [dict get $inputs $drawn]] but the C_G charges were taken at\
+                [show [dict get $inputs $characterised]]: rerun sizing/precharge_op.tcl"
+        }
+    }
+    dict with inputs {}
+    set ratio [expr {($divider_r1_um + $divider_r2_um) / $divider_r2_um}]
+
+    heading "C_G PRE-CHARGE"
+    line cg_fingers $cg_fingers ""
+    line cg_length $cg_length_um um
+    line divider_r1 $divider_r1_um um
+    line divider_r2 $divider_r2_um um
+    line divider_ratio $ratio ""
+    foreach corner $precharge_corners {
+        set vd [dict get $inputs ${corner}_vd_mv]
+        set vpre [dict get $inputs ${corner}_vpre_mv]
+        set gm [dict get $inputs ${corner}_diode_gm_us]
+        if {$gm <= 0} { error "${corner}_diode_gm_us must be positive, got $gm" }
+        set shared [landing $vd $vpre [dict get $inputs ${corner}_vg_charge_fc] [dict get $inputs ${corner}_cg_charge_fc]]
+        set residual [expr {([dict get $shared cg_pf] + [dict get $shared vg_pf]) / $gm * 1e3}]
+        set margin [expr {[dict get $inputs ${corner}_vdd] * 1e3 - $vpre}]
+        set offset [dict get $shared error_mv]
+
+        line vd_$corner $vd mV
+        line vpre_$corner $vpre mV
+        line tap_offset_$corner [expr {$vpre / $ratio - $vd}] mV
+        line vg_capacitance_$corner [dict get $shared vg_pf] pF
+        line cg_capacitance_$corner [dict get $shared cg_pf] pF
+        line landing_voltage_$corner [dict get $shared landing_mv] mV
+        if {$corner in $precharge_judged} {
+            budget landing_error_low_$corner $offset mV >= $limit_landing_low_mv
+            budget landing_error_high_$corner $offset mV <= $limit_landing_high_mv
+            budget residual_time_constant_$corner $residual ns <= $limit_residual_ns
+        } else {
+            line landing_error_$corner $offset mV
+            line residual_time_constant_$corner $residual ns
+        }
+        if {$corner eq "ss_0c"} {
+            budget vpre_margin_$corner $margin mV >= $limit_vpre_margin_mv
+        } else {
+            line vpre_margin_$corner $margin mV
+        }
+    }
 }
 
 # DRAWN SIZES
@@ -857,7 +979,7 @@ proc sizing::drawn {path} {
     set drawn {}
     foreach {variable keys} {pair {w l nf units} tail {w l nf} tank_unit {w l} tank_pattern {}
             bank {unit bits finger fingers bias} dac {w l ref base bits} pmirror {diode out}
-            replica {tail_nf}} {
+            replica {tail_nf} precharge {cap_hi cap_lo cap_l r1 r2}} {
         if {[catch {$child eval [list set sizes::$variable]} value]} {
             interp delete $child
             error "sizes file $path has no sizes::$variable"
@@ -890,6 +1012,10 @@ proc sizing::drawn {path} {
     dict set drawn dac_mirror_out [dict get $pmirror out]
     dict set drawn tail_fingers [dict get $tail nf]
     dict set drawn replica_tail_fingers [dict get $replica tail_nf]
+    dict set drawn cg_fingers [expr {[dict get $precharge cap_hi] + [dict get $precharge cap_lo]}]
+    dict set drawn cg_length_um [dict get $precharge cap_l]
+    dict set drawn divider_r1_um [dict get $precharge r1]
+    dict set drawn divider_r2_um [dict get $precharge r2]
     return $drawn
 }
 

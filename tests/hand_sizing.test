@@ -296,7 +296,10 @@ case every_budget_line_is_covered {
         ramp_end_needed_with_pair startup_ss_70c startup_ss_0c average_formula_ss_70c
         average_ramp_shape_ss_70c average_formula_ss_0c average_ramp_shape_ss_0c pair_width_for_gmid
         tail_drain_ss_0c tail_saturation_ss_0c tail_ratio_for_target pair_width_for_target
-        dac_code0_of_nominal dac_step_of_nominal dac_step_3sigma_of_nominal
+        dac_code0_of_nominal dac_step_of_nominal dac_step_3sigma_of_nominal vpre_margin_ss_0c
+    }
+    foreach corner {ss_70c ff_0c} {
+        lappend covered landing_error_low_$corner landing_error_high_$corner residual_time_constant_$corner
     }
     foreach corner {tt ss_70c ss_0c ff_0c} {
         lappend covered bank_loss_worst_code_$corner bank_loss_tuned_code_$corner
@@ -675,6 +678,132 @@ case dac_step_3sigma_just_past_row {
 
 case dac_whole_numbers {
     expect_error { standin_run {dac_bits 4.5} } "*dac_bits must be a whole number*"
+}
+
+# C_G PRE-CHARGE
+# C_G of 6 pF at 570 mV shares with VG of 0.9 pF at 0 V: 6 x 570 / 6.9 = 495.65 mV, 4.35 mV under a
+# V_d of 500 mV.
+case precharge_landing_hand {
+    set shared [sizing::landing 500.0 570.0 450.0 420.0]
+    expect_near [dict get $shared vg_pf] 0.9 1e-9 "C_VG"
+    expect_near [dict get $shared cg_pf] 6.0 1e-9 "C_G"
+    expect_near [dict get $shared landing_mv] [expr {6.0 * 570 / 6.9}] 1e-9 "landing"
+    expect_near [dict get $shared error_mv] [expr {6.0 * 570 / 6.9 - 500}] 1e-9 "landing error"
+    expect_error {sizing::landing 500.0 490.0 450.0 420.0} "*must lie above V_d*"
+
+    set figures [standin_run]
+    set inputs $sizing::defaults
+    foreach corner {tt ss_70c ss_0c ff_0c} {
+        set vd [dict get $inputs ${corner}_vd_mv]
+        set vpre [dict get $inputs ${corner}_vpre_mv]
+        set vg [expr {[dict get $inputs ${corner}_vg_charge_fc] / $vd}]
+        set cg [expr {[dict get $inputs ${corner}_cg_charge_fc] / ($vpre - $vd)}]
+        expect_near [value $figures vg_capacitance_$corner] $vg 0.001 "C_VG at $corner"
+        expect_near [value $figures cg_capacitance_$corner] $cg 0.001 "C_G at $corner"
+        expect_near [value $figures landing_voltage_$corner] [expr {$cg * $vpre / ($cg + $vg)}] 0.001 "landing at $corner"
+        expect_near [value $figures residual_time_constant_$corner] \
+            [expr {($cg + $vg) / [dict get $inputs ${corner}_diode_gm_us] * 1e3}] 0.001 "residual at $corner"
+        expect_near [value $figures vpre_margin_$corner] [expr {[dict get $inputs ${corner}_vdd] * 1e3 - $vpre}] 0.001 \
+            "V_pre margin at $corner"
+        expect_near [value $figures tap_offset_$corner] [expr {$vpre * 300.0 / 343.0 - $vd}] 0.001 "tap at $corner"
+    }
+    expect_near [value $figures divider_ratio] [expr {343.0 / 300.0}] 1e-3 "divider ratio"
+    expect {[value $figures cg_fingers] == 24}
+}
+
+# C_G's charge that lands VG a given offset from V_d, with the corner's V_d, V_pre and VG charge
+proc cg_charge_for {corner offset} {
+    set vd [dict get $sizing::defaults ${corner}_vd_mv]
+    set vpre [dict get $sizing::defaults ${corner}_vpre_mv]
+    set vg_charge [dict get $sizing::defaults ${corner}_vg_charge_fc]
+    return [expr {($vg_charge + $offset * $vg_charge / $vd) / (1.0 - $offset / ($vpre - $vd))}]
+}
+
+case precharge_landing_just_past_limits {
+    foreach corner {ss_70c ff_0c} {
+        foreach {line inside past} {landing_error_low -4.9 -5.1 landing_error_high 9.9 10.1} {
+            set at_past [standin_run [list ${corner}_cg_charge_fc [cg_charge_for $corner $past]]]
+            set at_inside [standin_run [list ${corner}_cg_charge_fc [cg_charge_for $corner $inside]]]
+            expect_near [value $at_past ${line}_$corner] $past 1e-3 "$line at $corner"
+            expect {[verdict $at_past ${line}_$corner] eq "miss"} {$line at $corner, $past mV: [dict get $at_past ${line}_$corner]}
+            expect {[verdict $at_inside ${line}_$corner] eq "pass"} {$line at $corner, $inside mV: [dict get $at_inside ${line}_$corner]}
+        }
+    }
+}
+
+case precharge_residual_just_past_limit {
+    set figures [standin_run]
+    foreach corner {ss_70c ff_0c} {
+        set farads [expr {[value $figures vg_capacitance_$corner] + [value $figures cg_capacitance_$corner]}]
+        set past [standin_run [list ${corner}_diode_gm_us [expr {$farads / 45.1 * 1e3}]]]
+        set inside [standin_run [list ${corner}_diode_gm_us [expr {$farads / 44.9 * 1e3}]]]
+        expect_near [value $past residual_time_constant_$corner] 45.1 1e-3 "residual at $corner"
+        expect {[verdict $past residual_time_constant_$corner] eq "miss"}
+        expect {[verdict $inside residual_time_constant_$corner] eq "pass"}
+    }
+}
+
+# The margin is judged in the 0.1 mV steps of the characterisation's V_pre.
+case precharge_vpre_margin_one_step_short {
+    set limit [dict get $sizing::defaults limit_vpre_margin_mv]
+    set short [standin_run [list ss_0c_vpre_mv [expr {700.0 - $limit + 0.1}]]]
+    set held [standin_run [list ss_0c_vpre_mv [expr {700.0 - $limit}]]]
+    expect_near [value $short vpre_margin_ss_0c] [expr {$limit - 0.1}] 1e-6 "margin"
+    expect {[verdict $short vpre_margin_ss_0c] eq "miss"}
+    expect {[verdict $held vpre_margin_ss_0c] eq "pass"}
+}
+
+case precharge_missing_stated_input {
+    set saved $sizing::defaults
+    foreach name {ss_0c_vpre_mv ff_0c_cg_charge_fc tt_diode_gm_us ss_70c_vdd limit_vpre_margin_mv
+            limit_landing_low_mv cg_fingers_characterised} {
+        set sizing::defaults [dict remove $saved $name]
+        set code [catch {standin_run} message]
+        set sizing::defaults $saved
+        expect {$code != 0} "a run without $name gave figures"
+        expect {[string match "*no stated input $name*" $message]} "without $name: $message"
+    }
+}
+
+case precharge_sizes_changed_since_characterisation {
+    expect_error {standin_run {cg_fingers 32}} "*cg_fingers is 32*taken at 24*rerun sizing/precharge_op.tcl*"
+    expect_error {standin_run {divider_r2_um 250}} "*divider_r2_um is 250*"
+    expect_error {standin_run {cg_length_um 3}} "*cg_length_um is 3*"
+    expect_error {standin_run {cg_fingers 24.5}} "*cg_fingers must be a whole number*"
+    expect_error {standin_run {ff_0c_diode_gm_us 0}} "*ff_0c_diode_gm_us must be positive*"
+}
+
+proc good_sizes_text {} {
+    set handle [open [file join $::sizes_dir good.tcl]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+case precharge_sizes_from_file {
+    set drawn [sizing::drawn [file join $sizes_dir good.tcl]]
+    expect {[dict get $drawn cg_fingers] == 24} "C_G fingers [dict get $drawn cg_fingers]"
+    expect_near [dict get $drawn divider_r1_um] 43 1e-9 "R1"
+    expect_near [dict get $drawn divider_r2_um] 300 1e-9 "R2"
+    set path [file join [harness::scratch hand_sizing_precharge] no_precharge.tcl]
+    set handle [open $path w]
+    puts $handle [string map {"variable precharge" "variable unused"} [good_sizes_text]]
+    close $handle
+    expect_error {sizing::drawn $path} "*no sizes::precharge*"
+    lassign [cli -kit $::standin -sizes $path] code output
+    expect {$code != 0 && [string match "*no sizes::precharge*" $output]} "exit $code: $output"
+}
+
+case precharge_real_sizes {
+    lassign [cli] code output
+    expect {$code == 0} {exit $code: $output}
+    set figures [figures [split [string trim $output] \n]]
+    source [file join $harness::root layout sizes.tcl]
+    dict with sizes::precharge {
+        expect {[value $figures cg_fingers] == $cap_hi + $cap_lo}
+        expect_near [value $figures divider_r1] $r1 1e-9 "R1"
+        expect_near [value $figures divider_r2] $r2 1e-9 "R2"
+    }
 }
 
 case nominal_include_missing_or_garbled {

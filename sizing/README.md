@@ -6,7 +6,7 @@
 tclsh sizing/hand_sizing.tcl [-kit DIR] [-sizes FILE] [-set NAME=VALUE ...]
 ```
 
-`-kit` defaults to `$PDK_ROOT/sky130A/libs.tech/ngspice`. The drawn pair, tail, fixed tank, bank and DAC sizes are read from `-sizes`, by default `layout/sizes.tcl`, the file the layout and the schematics are built from, so the budgets always speak of what is drawn. Every input in the `defaults` list of the script can be overridden with `-set`, limits included. Each output line has the form `name = value unit`, and a budget line adds the comparison, the limit and `pass` or `miss`. Lines starting with `#` are section headings. The script exits with 0 when it ran, whatever the verdicts, and with 1 and a message on stderr for a missing kit directory or file, a parameter that is missing or not a plain SPICE number, a MiM subcircuit whose capacitance expressions differ from the ones the script computes, or a bad option.
+`-kit` defaults to `$PDK_ROOT/sky130A/libs.tech/ngspice`. The drawn pair, tail, fixed tank, bank, DAC, C_G and divider sizes are read from `-sizes`, by default `layout/sizes.tcl`, the file the layout and the schematics are built from, so the budgets always speak of what is drawn. Every input in the `defaults` list of the script can be overridden with `-set`, limits included. Each output line has the form `name = value unit`, and a budget line adds the comparison, the limit and `pass` or `miss`. Lines starting with `#` are section headings. The script exits with 0 when it ran, whatever the verdicts, and with 1 and a message on stderr for a missing kit directory or file, a parameter that is missing or not a plain SPICE number, a MiM subcircuit whose capacitance expressions differ from the ones the script computes, a missing stated input, C_G or divider sizes other than those the C_G charges were taken at, or a bad option.
 
 ## Models
 
@@ -15,6 +15,7 @@ tclsh sizing/hand_sizing.tcl [-kit DIR] [-sizes FILE] [-set NAME=VALUE ...]
 - **Bank range.** The needed on-capacitance is the one that still reaches 402 MHz when every MiM in the tank (fixed part and bank) sits at 0.80 of nominal and the parasitic is the schematic's. With every MiM at 1.20, the extracted parasitic and the largest switch capacitance of any corner, the same fixed part must still reach 405 MHz with the bank off. The worst step is taken at 405 MHz, or at the all-off frequency when that is lower, at each corner.
 - **Pair and tail.** gm/Id = 2 / (n kT/q (1 + sqrt(1 + 4 IC))), with IC = I_D / (I_spec W/L). The source of a pair device with gate and drain at VDD follows the same interpolation, V_S = V_X - n_s kT/q F(IC), where F is the EKV gate voltage in units of n kT/q taken from IC = 1. The tail saturates at 2 kT/q sqrt(IC + 1/4) + 3 kT/q.
 - **DAC.** A unit carries IREF / ref. The step at the tail is that current through the PMOS mirror (output over diode fingers) and the replica (48 tail fingers over the replica's), code 0 is the base units and code 31 adds 31 steps. The unit's threshold sigma is the kit's mismatch coefficient over sqrt(W L), and its current sigma takes the weak-inversion gm/Id of the coldest slow corner, the most a unit can have. The 15 to 16 carry then spreads by sqrt(31) unit sigmas of the step, and the 3-sigma step is compared with the 5% row. The gain errors of the reference, the PMOS mirror and the replica move every code together and are left to the mismatch run.
+- **C_G pre-charge.** At the falling QUENCH edge S2 joins C_G, held at V_pre, to VG, held at 0 by the clamp. Each side enters with its effective capacitance, the charge it gives or takes between its start and V_d over that span: C_VG = Q_VG / V_d and C_G = Q_G / (V_pre - V_d). Charge sharing lands VG at V_L = C_G V_pre / (C_G + C_VG), which is V_d + (Q_G - Q_VG) / (C_G + C_VG). The VG diode (XRT, with XRP as its cascode) then removes the rest with (C_G + C_VG) / g_m. The landing and the residual are judged at ss, 0.70 V, 70 C and ff, 0.80 V, 0 C and printed at tt and ss, 0.70 V, 0 C as well; V_pre's margin below VDD is judged at ss, 0.70 V, 0 C. The tap offset is V_pre R2 / (R1 + R2) - V_d, how far the generator's replica sits from the diode. The charges hold only for the C_G fingers and divider they were taken at, so the script stops when `layout/sizes.tcl` draws others.
 - **Start-up.** The amplitude grows at (g_m/2 - G)/(2 C), with g_m per device from the pair model at half the tail current, G the coil and the bank loss budget, and C the tank at 403.5 MHz. The tail ramps linearly from the corner's I_crit to the end-of-ramp current in 300 ns and then holds, inside an active window of 400 ns. The growth is integrated in 50 ps steps until ln(200 mV / 1 mV). Where it is never reached the window length (1200 ns) is printed.
 
 ## Stated inputs
@@ -31,6 +32,10 @@ tclsh sizing/hand_sizing.tcl [-kit DIR] [-sizes FILE] [-set NAME=VALUE ...]
 | `bias_branches_ua` | 10 uA | allowance for the DAC, diode, pre-charge replica, C_G recharge and logic, averaged over the period, none of which is sized yet |
 | `tail_target_ut` | 4.5 | tail drain voltage the sizes are worked to, in kT/q, above the 4 kT/q budget |
 | `ss_*_gds_us` | 67.4, 78.3 uS | differential output conductance of the 100 um pair at 160 uA per device, from the operating point below |
+| `*_vd_mv`, `*_vpre_mv`, `*_vg_charge_fc`, `*_cg_charge_fc`, `*_diode_gm_us` | table below | V_d, V_pre, the charges of VG and C_G and the diode's g_m at tt, ss 70 C, ss 0 C and ff 0 C, from `tclsh sizing/precharge_op.tcl` at commit c4414d8 |
+| `cg_fingers_characterised`, `cg_length_characterised_um`, `divider_*_characterised_um` | 24, 4 um, 43 and 300 um | the C_G (16 + 8 fingers of 10/4 um) and divider that run was made with |
+| `*_vdd` | 0.75, 0.70, 0.70, 0.80 V | the corner supplies |
+| `limit_vpre_margin_mv` | 70 mV | VDD - V_pre is the drain voltage of the generator's PMOS (XPG) and its switch. 3 kT/q at 0 C (71 mV) keeps XPG, in weak inversion, at 95% of its saturated current, so that V_pre follows the divider rather than the supply |
 
 ## Device characterisation
 
@@ -60,3 +65,51 @@ The same decks take a 100 um bank switch (20 fingers of 5 um, junction areas of 
 | ff, 0.80 V, 0 C | 2.30 | 0.441 |
 
 The hand model reads the tail headroom 1 to 4 mV low and gm/Id 3 to 6% high. The pair widths that the script asks for at gm/Id of 20 are therefore a lower bound. The coil-only I_crit of that 100 um pair from this model (138 uA at ss, 70 C and 109 uA at ss, 0 C) lies within 3 and 5% of the feasibility probe's 141 and 114 uA.
+
+## C_G pre-charge characterisation
+
+`precharge_op.tcl` drives ngspice on the schematic netlist (`build/xschem/sro_core.spice`, or `-netlist`) at tt, 0.75 V, 27 C, ss, 0.70 V, 70 C and ss, 0.70 V, 0 C with high passives, and ff, 0.80 V, 0 C with low passives, with the DAC at code 16, CG = 3 and the bank at code 0. Every run is single-threaded in a folder of its own under `build/sizing/precharge_op`, and the four corners run side by side (about 10 s). The script exits with 1 when the netlist is missing, ngspice fails, or a figure is missing or not a number.
+
+```
+tclsh sizing/precharge_op.tcl [-netlist FILE] [-out DIR]
+```
+
+Each corner takes three runs:
+
+- **Operating points and edge.** V_pre is T at the quenched operating point, V_d is VG at the running one, and g_m is the diode's (XRT) there. The transient starts quenched and opens the clamp at 20 ns; S2 is read 400 ns later, at the end of the active window, where its bootstrapped gate has drooped most. XZ1, XZ0, XCLAMP, XPGS and XFOOT are read quenched and XPOS running. The overdrive is the device's Vgs - Vth from its lower diffusion.
+- **VG sweep.** A source forces VG from 0 to V_d in 24 steps, running with CG = 0 so that S2 stays open, and the capacitance at each step is the imaginary part of its current at 10 MHz. The trapezoidal sum is Q_VG.
+- **C_G sweep.** The same on T from V_d to V_pre in 16 steps, quenched with CG = 3, gives Q_G.
+
+We take the capacitances at 10 MHz, near the 5 to 20 ns that the transfer through S2 takes. At 1 MHz VG takes 3.5% more charge at tt (the tail's drain follows it further) and C_G gives 0.5% less. At 100 MHz C_G gives 27% less at tt and 56% less at ss, 70 C, because the inversion layer of the 4 um channels no longer follows. The operating point at ss, 70 C converges with the divider's tap near 1.5 kV unless a nodeset starts T and the tap near their levels.
+
+As a check, the transient's VG at the moment T last comes within 1 mV of it is printed against V_d (`landing_transient`). At tt and ff it agrees with the hand landing within 0.2 mV; at the slow corners the transfer takes 12 to 19 ns, and the diode and the PMOS output have already moved VG by then.
+
+From `tclsh sizing/precharge_op.tcl` at commit c4414d8:
+
+| Figure | tt, 0.75 V, 27 C | ss, 0.70 V, 70 C | ff, 0.80 V, 0 C | ss, 0.70 V, 0 C |
+|---|---|---|---|---|
+| V_d (mV) | 504.8 | 503.0 | 496.9 | 553.0 |
+| V_pre (mV) | 572.8 | 570.7 | 563.5 | 624.0 |
+| Divider tap (mV) | 501.2 | 499.5 | 492.9 | 546.2 |
+| Q_VG, 0 to V_d (fC) | 442.6 | 445.8 | 437.5 | 463.2 |
+| Q_G, V_pre to V_d (fC) | 419.0 | 401.0 | 416.7 | 429.2 |
+| C_VG, effective and at V_d (pF) | 0.877, 1.159 | 0.886, 1.161 | 0.880, 1.168 | 0.838, 1.223 |
+| C_G, effective and at V_d (pF) | 6.16, 6.13 | 5.92, 5.89 | 6.26, 6.23 | 6.05, 6.05 |
+| Diode g_m (uS) | 206.5 | 183.3 | 225.0 | 217.5 |
+| Landing in the transient (mV from V_d) | -3.4 | -4.1 | -3.1 | +0.8 |
+| S2 gate at the end of the window (mV) | 1410 | 1329 | 1474 | 1340 |
+
+Switch overdrive, Vgs - Vth in mV, against the rule of at least 100 mV at ss, 0.70 V, 0 C:
+
+| Switch | State | tt | ss, 70 C | ff, 0 C | ss, 0 C |
+|---|---|---|---|---|---|
+| XS2 | bootstrapped, after landing | 267 | 183 | 369 | 69 (miss) |
+| XZ1 | quenched | 172 | 125 | 241 | 52 (miss) |
+| XZ0 | quenched | 172 | 124 | 241 | 51 (miss) |
+| XCLAMP | quenched | 142 | 93 | 209 | 18 (miss) |
+| XPGS | quenched | 402 | 332 | 507 | 188 |
+| XFOOT | quenched | 172 | 125 | 241 | 52 (miss) |
+| XPOS | running | 402 | 332 | 507 | 188 |
+
+The nfet switches with their source at VSS have the full VDD on the gate and still miss at ss, 0 C, because the short lvt devices (L = 0.15 um) have a threshold of 0.65 V there (0.68 V for the 2 um clamp); S2's threshold rises to 0.72 V with its source at V_d, and its bootstrapped gate stands only 0.79 V above that source. XCLAMP also lies under 100 mV at ss, 70 C.
+
