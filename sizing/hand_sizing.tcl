@@ -146,7 +146,9 @@ namespace eval sizing {
     # The C_G figures (V_d, V_pre, the charges of VG and C_G, the diode's g_m) come from one run of
     # sizing/precharge_op.tcl on the schematic at DAC code 16 and CG = 3, copied here with the C_G
     # and divider sizes they were taken at. The landing and the residual are judged at the sign-off
-    # corners, the V_pre margin at the coldest slow one.
+    # corners, the V_pre margin at the coldest slow one. That margin is the drain voltage of the
+    # generator's PMOS (XPG) and its switch; at 3 kT/q (71 mV at 0 C) XPG, in weak inversion, keeps
+    # 95% of its current, so V_pre still follows the divider rather than the supply.
     variable precharge_corners {tt ss_70c ss_0c ff_0c}
     variable precharge_judged {ss_70c ff_0c}
 }
