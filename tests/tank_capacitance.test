@@ -33,7 +33,8 @@ proc tank_farad {name netlist code} {
     if {$included != 1} { error "the deck has $included includes, not the calibration alone" }
 
     lappend kept "lchokep VDD TANKP 1" "lchoken VDD TANKN 1" "iprobe TANKN TANKP dc 0 ac 1"
-    lappend kept "vref_supply iref_supply 0 {vdd}" "iref iref_supply IREF 1u" "ven EN 0 {vdd}" "vquench QUENCH 0 0"
+    lappend kept "vref_supply iref_supply 0 {vdd}" "iref iref_supply IREF 1u" "ven EN 0 {vdd}" "vquench QUENCH 0 0" \
+        "vcg1 CG1 0 {vdd}" "vcg0 CG0 0 {vdd}"
     foreach bit {0 1 2 3 4} {
         lappend kept "vicrit$bit ICRIT$bit 0 {vdd*[expr {(16 >> $bit) & 1}]}"
     }
