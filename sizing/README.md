@@ -1,6 +1,6 @@
 # Hand sizing
 
-`hand_sizing.tcl` starts from the coil (18.5 nH, Q of 30 at 403 MHz) and prints the hand numbers and the budgets of the architecture note that can be worked by hand. The MiM terms are read from the PDK's model parameter files on every run, and the lvt device figures are stated inputs taken from one ngspice characterisation (below).
+`hand_sizing.tcl` starts from the coil (18.5 nH, Q of 30 at 403 MHz) and prints the hand numbers and the budgets of the architecture note that can be worked by hand. The MiM terms are read from the PDK's model parameter files on every run, and the lvt device figures and the C_G pre-charge figures are stated inputs, each taken from an ngspice characterisation of its own (below).
 
 ```
 tclsh sizing/hand_sizing.tcl [-kit DIR] [-sizes FILE] [-set NAME=VALUE ...]
@@ -113,3 +113,16 @@ Switch overdrive, Vgs - Vth in mV, against the rule of at least 100 mV at ss, 0.
 
 The nfet switches with their source at VSS have the full VDD on the gate and still miss at ss, 0 C, because the short lvt devices (L = 0.15 um) have a threshold of 0.65 V there (0.68 V for the 2 um clamp); S2's threshold rises to 0.72 V with its source at V_d, and its bootstrapped gate stands only 0.79 V above that source. XCLAMP also lies under 100 mV at ss, 70 C.
 
+
+### Hand sizing of C_G
+
+With these inputs `tclsh sizing/hand_sizing.tcl` (commit eff1b63) gives:
+
+| Figure | tt | ss, 70 C | ff, 0 C | ss, 0 C |
+|---|---|---|---|---|
+| Landing V_L - V_d (mV; budget -5 to +10 at ss, 70 C and ff, 0 C) | -3.35 | -6.58 (miss) | -2.91 | -4.94 |
+| Residual (C_G + C_VG) / g_m (ns; budget at most 45) | 34.1 | 37.2 | 31.7 | 31.6 |
+| V_pre below VDD (mV; at least 70 at ss, 0 C) | 177.2 | 129.3 | 236.5 | 76.0 |
+| Tap offset from V_d (mV) | -3.8 | -3.8 | -4.0 | -7.2 |
+
+C_G gives 5 to 10% less charge than VG takes at every corner, so VG lands low everywhere, and at ss, 70 C by 1.6 mV more than the budget allows. Part of it is the generator's tap, which sits 4 to 7 mV under V_d, so V_pre is short by that times the divider ratio. In the transient the same corner reads -4.1 mV, because the transfer takes 12 ns and the PMOS output has already added its share by then. We judge the hand figure, as the budget asks. Scaling the charge with the fingers, about 2.5% more C_G would hold the floor at ss, 70 C. With 28 fingers in place of 24 the hand landing would read about +3 mV there and +5 to +6 mV at the other corners, and the residual at ss, 70 C would rise to about 43 ns. Neither is drawn yet.
