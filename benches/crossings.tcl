@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 # CROSSINGS
-# One bench (tank by default, or dac) on one netlist at the corners that the specification's ranges
+# One bench (tank by default, dac or settle) on one netlist at the corners that the specification's ranges
 # allow beyond the three sign-off corners. One ngspice per corner, single-threaded, in a folder of
 # its own.
 
@@ -17,6 +17,7 @@ set crossings {
 set figures {
     tank {best_offset_mhz f_min_mhz f_max_mhz band_step_mhz max_step_mhz code g_tank_us sum_error_khz}
     dac  {below_icrit_pct above_icrit_pct step_pct step_own_pct icrit_ua code code0_ua code31_ua}
+    settle {t_settle_ns t_settle_nocg_ns icrit_ua code}
 }
 
 proc fail {message} {

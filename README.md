@@ -13,7 +13,8 @@ The core is a cross-coupled `nfet_01v8_lvt` pair on an off-chip coil (18.5 nH, Q
 | TANKP, TANKN | analog | tank nodes, to the off-chip coil |
 | IREF | analog input | reference current sunk by the block, 1.0 uA nominal; held at VSS when EN is 0 |
 | EN | digital input | 0 powers everything down |
-| QUENCH | digital input | 1 quenches: the DAC is off and the tail gate is clamped to VSS |
+| QUENCH | digital input | 1 quenches: the tail gate is clamped to VSS and the DAC charges C_G; at the falling edge C_G lands the tail gate near its calibrated voltage |
+| CG[1:0] | digital input | C_G size code, 3 nominal; CG[1] adds two thirds of C_G, CG[0] one third; 0 disables C_G |
 | ICRIT[4:0] | digital input | critical-current DAC code; the tail current rises with the code |
 | BANK[6:0] | digital input | tuning bank code; a higher code adds capacitance and lowers the resonance |
 
@@ -34,7 +35,7 @@ Sign-off is the `signoff` command installed on the machine, configured by `signo
 
 ## Benches
 
-Every bench that needs the operating point includes `benches/calibrate.inc` after its circuit, and names its coil's tap source `vtap`. The include drives the BANK nets from seven sources set by one `bank` parameter, the ICRIT nets from one code voltage decoded into bits, IREF from an ideal 1.0 uA source on a supply of its own, EN and QUENCH, places the differential AC probe across the tank and selects the KLU solver. Its control block runs ahead of the bench's own. It sweeps the tap current over the 32 ICRIT codes, finds the bank code nearest 403.5 MHz at ICRIT code 16, then finds I_crit, and leaves the core at both calibrated codes.
+Every bench that needs the operating point includes `benches/calibrate.inc` after its circuit, and names its coil's tap source `vtap`. The include drives the BANK nets from seven sources set by one `bank` parameter, the ICRIT nets from one code voltage decoded into bits, IREF from an ideal 1.0 uA source on a supply of its own, EN, QUENCH and CG (at 3), places the differential AC probe across the tank and selects the KLU solver. Its control block runs ahead of the bench's own. It sweeps the tap current over the 32 ICRIT codes, finds the bank code nearest 403.5 MHz at ICRIT code 16, then finds I_crit, and leaves the core at both calibrated codes.
 
 Every analysis of the extracted core costs several seconds, whatever its number of points, so the include does not sweep the codes one by one. The bank's bits are separate branches across the tank, so the tank admittance of a code is that of code 0 plus what each of its bits adds alone. The include sweeps code 0 and the seven one-bit codes once from 300 to 520 MHz, adds up the resonance of every code from them, and then measures the predicted nearest code and its two neighbours directly. The tank bench measures code 127 as well and prints how far its sum strays (`sum_error_khz`).
 
