@@ -98,36 +98,36 @@ namespace eval sizing {
 
         tt_vdd                  0.75
         tt_vd_mv                504.8
-        tt_vpre_mv              572.8
-        tt_vg_charge_fc         442.6
-        tt_cg_charge_fc         419.0
+        tt_vpre_mv              577.5
+        tt_vg_charge_fc         443.2
+        tt_cg_charge_fc         445.8
         tt_diode_gm_us          206.5
         ss_70c_vdd              0.70
-        ss_70c_vd_mv            503.0
-        ss_70c_vpre_mv          570.7
-        ss_70c_vg_charge_fc     445.8
-        ss_70c_cg_charge_fc     401.0
+        ss_70c_vd_mv            503
+        ss_70c_vpre_mv          574.6
+        ss_70c_vg_charge_fc     446.5
+        ss_70c_cg_charge_fc     427.7
         ss_70c_diode_gm_us      183.3
         ss_0c_vdd               0.70
-        ss_0c_vd_mv             553.0
-        ss_0c_vpre_mv           624.0
-        ss_0c_vg_charge_fc      463.2
-        ss_0c_cg_charge_fc      429.2
+        ss_0c_vd_mv             553
+        ss_0c_vpre_mv           626.8
+        ss_0c_vg_charge_fc      463.8
+        ss_0c_cg_charge_fc      460
         ss_0c_diode_gm_us       217.5
         ff_0c_vdd               0.80
         ff_0c_vd_mv             496.9
-        ff_0c_vpre_mv           563.5
-        ff_0c_vg_charge_fc      437.5
-        ff_0c_cg_charge_fc      416.7
-        ff_0c_diode_gm_us       225.0
+        ff_0c_vpre_mv           568.4
+        ff_0c_vg_charge_fc      437.9
+        ff_0c_cg_charge_fc      441.1
+        ff_0c_diode_gm_us       224.9
         cg_fingers              24
         cg_length_um            4
-        divider_r1_um           43
-        divider_r2_um           300
+        divider_r1_um           139
+        divider_r2_um           940
         cg_fingers_characterised        24
         cg_length_characterised_um      4
-        divider_r1_characterised_um     43
-        divider_r2_characterised_um     300
+        divider_r1_characterised_um     139
+        divider_r2_characterised_um     940
         limit_landing_low_mv    -5
         limit_landing_high_mv   10
         limit_residual_ns       45
