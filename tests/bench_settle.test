@@ -128,4 +128,53 @@ case window_reversed {
     settle_failure reversed [step_points 60] "window ends before the edge" 100 470e-9 20e-9
 }
 
+# THE BENCH ON A STAND-IN CORE
+# Tap current and tank conductance follow the ICRIT code as in the dac bench's tests: 100 uA at
+# code 0 in steps of 5 uA, and a conductance that crosses zero at 161.5 uA, so the calibration
+# leaves code 12 (160 uA). The tail follows RUN = not QUENCH through a first-order lag of 10 ns
+# with CG at 3 and of 40 ns with CG at 0.
+proc settle_core {} {
+    set current_points {}
+    set conductance_points {}
+    set reactance [expr {2 * $tank::pi * 403.5e6 * $tank::coil_henry}]
+    set coil [expr {$tank::coil_ohm / ($tank::coil_ohm ** 2 + $reactance ** 2)}]
+    for {set code 0} {$code < 32} {incr code} {
+        set current [expr {100.0 + 5.0 * $code}]
+        lappend current_points $code [expr {$current * 0.5e-6}]
+        lappend conductance_points $code [expr {2.0 * (161.5 - $current) * 1e-6 - $coil}]
+    }
+    set lines [list ".subckt sro_core $tank::ports" $tank::reference_load]
+    lappend lines "bcode code 0 V=\{(v(ICRIT\[0\]) + 2*v(ICRIT\[1\]) + 4*v(ICRIT\[2\]) + 8*v(ICRIT\[3\]) + 16*v(ICRIT\[4\])) / v(VDD)\}"
+    lappend lines "bdrive drive 0 V=\{1 - v(QUENCH) / v(VDD)\}"
+    lappend lines "blag 0 run I=\{(v(drive) - v(run)) / (v(CG\[1\]) > 0.5 * v(VDD) ? 10e-9 : 40e-9)\}" "clag run 0 1"
+    lappend lines "btailp TANKP VSS I=\{pwl(v(code), [join $current_points {, }]) * v(run)\}"
+    lappend lines "btailn TANKN VSS I=\{pwl(v(code), [join $current_points {, }]) * v(run)\}"
+    lappend lines "ctank TANKP TANKN [tank::exact_cap 403.5]"
+    lappend lines "bloss TANKP TANKN I=\{pwl(v(code), [join $conductance_points {, }]) * v(TANKP, TANKN)\}"
+    lappend lines ".ends"
+    return [join $lines \n]
+}
+
+# The trailing 5 ns average of 160 (1 - exp(-t / tau)) uA, stepped in 0.1 ns until it holds
+# 10% of 161.5 uA, less one step: the last point outside.
+proc lag_settle_ns {tau} {
+    set time 5.0
+    while {1} {
+        set average [expr {160.0 * (1.0 - $tau / 5.0 * (exp(-($time - 5.0) / $tau) - exp(-$time / $tau)))}]
+        if {abs($average - 161.5) <= 16.15} { return [expr {$time - 0.1}] }
+        set time [expr {$time + 0.1}]
+    }
+}
+
+case bench_on_lagging_core {
+    set text [tank::text [file join $harness::root benches settle.sp]]
+    set body [join [lrange [split $text \n] 1 end] \n]
+    set figures [tank::checked_run bench [settle_core] $body {t_settle_ns t_settle_nocg_ns settle_window_ns icrit_ua code}]
+    expect_near [dict get $figures icrit_ua] 161.5 1e-3 "icrit_ua"
+    expect {[dict get $figures code] == 12} "code [dict get $figures code]"
+    expect_near [dict get $figures settle_window_ns] 400 1e-6 "settle_window_ns"
+    expect_near [dict get $figures t_settle_ns] [lag_settle_ns 10.0] 0.02 "t_settle_ns"
+    expect_near [dict get $figures t_settle_nocg_ns] [lag_settle_ns 40.0] 0.01 "t_settle_nocg_ns"
+}
+
 finish
