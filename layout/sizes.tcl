@@ -23,7 +23,7 @@ namespace eval sizes {
     # capacitors of CG[1] and CG[0] (fingers of tail width and cap_l long), their channel
     # switches, S2 and the VG clamp (um). The switches are 0.5 um long: the lvt device's
     # threshold falls by 90 mV from 0.15 um, which gives them 100 mV of overdrive at ss, 0.70 V, 0 C.
-    variable precharge {gen_pair_nf 6 gen_nf 1 r1 139 r2 940 foot 20 cap_l 4 cap_hi 16 cap_lo 8 seg_hi 20 seg_lo 10 s2 10 clamp 4 switch_l 0.5}
+    variable precharge {gen_pair_nf 6 gen_nf 1 r1 144 r2 940 foot 20 cap_l 4 cap_hi 16 cap_lo 8 seg_hi 20 seg_lo 10 s2 10 clamp 4 switch_l 0.5}
     # Bootstrap of S2's gate: MiM side (um), pre-charge PMOS and output inverter widths (um).
     variable boost {cap 14 pre 2 out_p 2 out_n 1}
 
