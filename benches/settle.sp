@@ -38,14 +38,23 @@ vperiod period 0 {period_ns}
 vton t_on 0 {t_on_ns}
 
 * CALIBRATION
-* Bank code and I_crit of this corner, and the DAC left at the calibrated code.
+* Bank code and I_crit of this corner, and the DAC left at the calibrated code. As in the dac
+* bench, the bank is placed from two sweeps and the search for I_crit starts at the nominal figure.
+.include benches/icrit_nominal.inc
+vnominal icrit_nominal 0 {icrit_nominal_ua}
+.control
+set cal_fast
+let settle_guess = @vnominal[dc]
+set cal_icrit_guess = "$&settle_guess"
+.endc
 .include benches/calibrate.inc
 
 .control
 set num_threads=1
 
 * TRANSIENT
-* The 0.1 ns step sets the grid on which the 5 ns average is taken.
+* The 0.1 ns step sets the grid on which the 5 ns average is taken. Steps of up to 1 ns follow
+* the tail, which moves over nanoseconds; the extracted core costs about 0.17 s a step.
 setplot const
 let settle_ref_ua = cal_icrit * 1e6
 let settle_edge = (@vedge[dc] + @vperiod[dc]) * 1e-9
@@ -53,7 +62,7 @@ let settle_end = settle_edge + @vton[dc] * 1e-9
 let settle_stop = (@vedge[dc] + 2 * @vperiod[dc] + @vton[dc]) * 1e-9
 alter vquench_on dc = 1
 option gmin=1e-10
-tran 0.1n $&settle_stop 0 0.5n
+tran 0.1n $&settle_stop 0 1n
 set settle_tran = $curplot
 let settle_ua = i(vtap) * 1e6
 

@@ -8,7 +8,9 @@ The last column names the test or run that covers each finding. So far the follo
 - the hand-sizing script ``sizing/hand_sizing.tcl`` with its tests in ``tests/hand_sizing.test``, which prints the ramp, average-current, bank-range, bank-step and bank-loss budgets, the last three from the lvt switch figures of ``sizing/lvt_dc.tcl`` at tt, at ss, 0.70 V, 70 C, at ss, 0.70 V, 0 C and at ff, 0.80 V, 0 C
 - the calibration include ``benches/calibrate.inc`` and the tank bench ``benches/tank.sp`` over the 128 codes of the 7-bit bank, with their tests in ``tests/bench_tank.test`` and ``tests/tank_capacitance.test``
 - the critical-current calibration in the same include, the dac bench ``benches/dac.sp`` and the powerdown bench ``benches/powerdown.sp``, with the stand-in tests in ``tests/bench_dac.test`` and the forced-tail transient in ``tests/icrit_transient.test``
-- DRC, LVS, extraction, the tank row, the six DAC rows and the power-down row by ``signoff run`` in CI on ``signoff/sro_core.toml`` and ``signoff/primitives.toml``
+- the C_G characterisation ``sizing/precharge_op.tcl`` with its test, and the C_G section of the hand sizing
+- the settle bench ``benches/settle.sp`` with its measurement ``benches/settle.ngs`` and the tests in ``tests/bench_settle.test``
+- DRC, LVS, extraction, the tank row, the six DAC rows, the power-down row and the settling row by ``signoff run`` in CI on ``signoff/sro_core.toml`` and ``signoff/primitives.toml``
 - the CI wall and CPU time that ``.ci/run`` prints at each landing
 
 Everything else in that column is planned, and is named with the part of the work it lands with.
@@ -36,7 +38,7 @@ Findings 1 to 20 come from the first review of the plan. Findings 21 and 22 were
      - serious
      - **A measure that finds nothing voids the run.** Under ``ramp_grounded`` the tail stays one code below I_crit, the 1 mV kick decays and ``t_swing_ns`` is never measured. Under ``cg_open`` the tail settles close to the end of the 400 ns window, where the settling measure can find no crossing. With I_crit interpolated between the bracketing codes, the span figures are non-negative by construction, so a DAC that misses I_crit prints nothing. A voided run catches no fault.
      - Each figure prints a number in all cases. Start-up is one edge with a 1.2 us window and prints 1200 when 200 mV is not reached. Settling is judged over the whole active window and prints the window length when the band is never held. Where G keeps one sign over the DAC range, the I_crit line is extrapolated, so a DAC that misses I_crit gives a negative span (architecture note, sections Calibration and Figures).
-     - For the tank: ``tests/bench_tank.test`` feeds the calibration and the tank bench a tank below and above the sweeps, a code whose resonance leaves the sweep, a core without capacitance and a bank wholly outside the band. Each prints a number, and the row then reads the whole 403.5 MHz or the nearest code's offset. For the DAC: ``tests/bench_dac.test`` feeds the calibration a stand-in core whose conductance keeps one sign over all 32 codes, damped and growing. I_crit is then extrapolated from the two codes at the near end, and the above or below figure is negative by the amount that the extrapolation gives. A conductance that no code moves reads as an I_crit of 1 A, so the above figure fails. The ``ramp_grounded`` fault (planned, ramp and start-up) and the ``cg_open`` fault (planned, fast start-up with C_G), and tests of their measurement scripts with a waveform that never crosses, are planned with the benches that use them.
+     - For the tank: ``tests/bench_tank.test`` feeds the calibration and the tank bench a tank below and above the sweeps, a code whose resonance leaves the sweep, a core without capacitance and a bank wholly outside the band. Each prints a number, and the row then reads the whole 403.5 MHz or the nearest code's offset. For the DAC: ``tests/bench_dac.test`` feeds the calibration a stand-in core whose conductance keeps one sign over all 32 codes, damped and growing. I_crit is then extrapolated from the two codes at the near end, and the above or below figure is negative by the amount that the extrapolation gives. A conductance that no code moves reads as an I_crit of 1 A, so the above figure fails. For settling: ``tests/bench_settle.test`` feeds ``benches/settle.ngs`` waveforms that never enter the band, leave it at the window's end or settle 10.2% low, and each prints the 400 ns window. A missing, garbled or too short waveform, a reference that is not positive and a window outside the waveform stop the run with an ngspice error and no figure. The ``cg_open`` fault is a ``[[fault]]`` of ``signoff/sro_core.toml``. The ``ramp_grounded`` fault and the start-up measurement are planned with ramp and start-up.
    * - 3
      - serious
      - **The half-width pair is caught by no row.** Halving the pair width doubles its inversion coefficient and raises I_crit by about 5% at tt and 14% at ss. The bank search re-tunes the 1.7 MHz shift, code 31 at 1.5 x nominal still spans the faulted ss I_crit of about 1.32 x nominal, and start-up moves by 7%.
@@ -46,17 +48,17 @@ Findings 1 to 20 come from the first review of the plan. Findings 21 and 22 were
      - serious
      - **The C_G switch cannot finish charge sharing at 0.70 to 0.75 V.** At VG = V_crit (about 0.37 V at tt) an lvt nfet pass device has Vgs = 0.38 V against a threshold of about 0.43 V plus body effect, and a pfet has Vsg = 0.37 V against 0.47 V. A transmission gate therefore has a dead band around V_crit. VG lands 75 to 120 mV short at tt and about 0.25 V short at ss, 0.70 V, 0 C, and settling is left to the diode.
      - Each switch on the C_G, VG and bank paths has Vgs - Vth of 100 mV or more at its final node voltage at ss, 0.70 V, 0 C. Two styles are accepted, bootstrapped switch gates or C_G switched by its far plate from rail-referenced drivers.
-     - The settle bench at the three corners and at ss, 0.70 V, 0 C, and an operating-point list of Vgs - Vth for each switch in the hand-sizing or characterisation report, both planned with fast start-up with C_G.
+     - S2 is an lvt nfet whose gate is bootstrapped to 1.32 to 1.47 V. ``sizing/precharge_op.tcl`` lists every switch on the C_G and VG paths at the four corners (sizing/README.md). At ss, 0.70 V, 0 C the nfet switches kept only 18 to 69 mV at the minimum length, because the lvt threshold there is 0.65 V; at 0.5 um it is 0.56 V, and every switch now keeps 133 mV or more. The settle bench runs at the three corners in CI and at ss, 0.70 V, 0 C as a crossing (doc/sro_core.md). The bank's switches are still 0.15 um long and keep about 50 mV there; the tank bench's crossing at that corner holds its row.
    * - 5
      - serious
      - **The worst case for V_pre and tail headroom is cold.** The lvt threshold at ss, 0 C is about 60 mV above ss, 70 C, so V_crit is about 18% higher. A pre-charge ratio sized at ss, 70 C puts V_pre near 0.73 V, above the 0.70 V supply, and leaves about 0.09 V of tail headroom, under 4 kT/q.
      - All budgets are set at ss, 0.70 V, 0 C as well as at the three sign-off corners. C_G / C_VG is about 2 or more.
-     - The corner-crossing run at ss, 0.70 V, 0 C from the first schematic of the bias generator, planned with fast start-up with C_G.
+     - C_G is about seven times C_VG, so V_pre is at most 1.15 V_d. The hand sizing judges V_pre's margin below VDD at ss, 0.70 V, 0 C, 71 mV against the 70 mV that keeps the generator's PMOS in saturation. The settle bench's crossing at ss, 0.70 V, 0 C runs on the schematic and the extracted netlist (doc/sro_core.md).
    * - 6
      - serious
      - **VG lands too far from V_crit for the diode to finish in 100 ns.** With a resistive ratio, C_G (MiM, -11.6% at low caps) and C_VG (MOS gate) drift apart over corners. At C_G / C_VG = 3, VG lands 13 mV low at ff (-34% current) and takes about 2 residual time constants, 180 to 215 ns, to settle.
      - The landing ratio is taken against a MOS replica of the tail gate and a copy of any VG filter capacitor. VG lands within -5 mV and +10 mV of V_crit, and (C_G + C_VG)/g_m,diode is at most 45 ns. A short boost of DAC and diode at equal current density is allowed. Without C_G settling is expected near 130 to 150 ns.
-     - The settle bench with CG at its nominal code and with CG = 0 at all corners, planned with fast start-up with C_G.
+     - C_G is 24 fingers of the tail's own device, so the ratio follows the gate oxide, and V_pre comes from a replica of the diode at its current density through a divider (doc/sro_core.md, section C_G pre-charge). No VG filter capacitor is drawn. The hand sizing gives a landing of -0.2 to +3.1 mV and a residual time constant of 31 to 37 ns. The settle bench prints the settling with CG = 3 (the row) and with CG = 0 at every corner. Without C_G the diode now settles in 60 to 105 ns rather than the 130 to 150 ns expected, because the DAC keeps running while quenched (finding 18).
    * - 7
      - serious
      - **The bank range leaves out the MiM edge term and the switch off-capacitance.** The PDK moves each MiM edge by 95 nm besides the 11.5% area term, so a 6 um unit moves by +15% and -14%. The off-state capacitance of lvt switches sized for the loss budget is 15 to 25% of each unit. 2.2 pF of on-capacitance then gives only 1.7 to 1.9 pF of range, and all bits on at ff with low caps land near 406.8 MHz.
@@ -96,7 +98,7 @@ Findings 1 to 20 come from the first review of the plan. Findings 21 and 22 were
      - minor
      - **Common-mode ringing on the tap current.** Ringing of the coil halves shows on the tap current that the settling band is tested against.
      - The tap current is averaged over 5 ns before the band test, and this is confirmed once on the extracted netlist.
-     - The settle bench, planned with fast start-up with C_G.
+     - ``benches/settle.ngs`` averages the tap current over the 5 ns before each point on the transient's 0.1 ns grid, and the band is tested on that average. The settle bench runs it on the extracted netlist in CI.
    * - 15
      - minor
      - **DAC carry under mismatch.** The step from code 15 to 16 adds the errors of 31 units.
@@ -116,7 +118,7 @@ Findings 1 to 20 come from the first review of the plan. Findings 21 and 22 were
      - minor
      - **DAC current into the VG clamp while quenched.** With VG held at VSS the DAC current flows into the clamp for the whole quenched time.
      - The DAC and diode branch are gated off during quench, and what remains is budgeted.
-     - While QUENCH is 1 every DAC source switch is open, the PMOS mirror's gate is pulled to VDD and VG is clamped, so only the reference keeps IREF's 1 uA. ``tests/icrit_transient.test`` checks on the schematic that the VDD pin draws under 10 nA in that state with the DAC at code 31. The supply bench, planned with ramp and start-up, will measure it in operation.
+     - The DAC keeps running while quenched, because it feeds the C_G generator at the diode's current density, and the PMOS output is opened at its source, so nothing flows into the clamp. ``tests/icrit_transient.test`` checks on the schematic that with QUENCH at 1 and the DAC at code 31 the tap carries under 10 nA, VG sits under 1 mV and the VDD pin carries the DAC and the generator, 13.0 uA within 15%. The supply bench, planned with ramp and start-up, will measure it in operation.
    * - 19
      - minor
      - **Area without a breakdown.** The 40,000 um2 stretch row had no breakdown behind it.
@@ -136,5 +138,5 @@ Findings 1 to 20 come from the first review of the plan. Findings 21 and 22 were
      - serious
      - **Only the first quench edge was measured.** Every transient bench started from a quenched operating point, where C_G is fully pre-charged. In operation C_G has about 550 ns to recharge. With V_crit = 0.35 V, C_G = 2 C_VG and a V_pre generator of 500 ns time constant, C_G rises from about 0.38 V toward 0.525 V and ends 48 mV short. VG then lands 32 mV low, the tail starts near 45% of I_crit and needs about 110 ns to come within 10%, yet every row passes. A ramp path that does not reset in time is hidden the same way.
      - Each transient bench runs one full operating period with the ramp on, quenches for 1 us minus T_on and measures from the second edge. The settle bench sets RAMP to 0 during that quench. C_G, V_pre and the ramp path must be back within 1 mV of their quenched state inside the shortest quench.
-     - The settle, startup and supply benches, all judged at the second edge, planned with fast start-up with C_G and with ramp and start-up. The pending rows of ``tail_settle``, ``startup_swing`` and ``supply_average`` name this rule.
+     - The settle bench runs a whole period with C_G on, quenches for 600 ns and judges the second edge; the ramp does not exist yet, so RAMP is absent throughout. The startup and supply benches, planned with ramp and start-up, follow the same sequence, and the pending rows of ``startup_swing`` and ``supply_average`` name this rule.
 

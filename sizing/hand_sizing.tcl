@@ -98,35 +98,35 @@ namespace eval sizing {
 
         tt_vdd                  0.75
         tt_vd_mv                504.8
-        tt_vpre_mv              577.5
+        tt_vpre_mv              580
         tt_vg_charge_fc         441.1
-        tt_cg_charge_fc         445.5
+        tt_cg_charge_fc         462.2
         tt_diode_gm_us          206.5
         ss_70c_vdd              0.70
         ss_70c_vd_mv            503
-        ss_70c_vpre_mv          574.6
+        ss_70c_vpre_mv          577
         ss_70c_vg_charge_fc     444.2
-        ss_70c_cg_charge_fc     427.4
+        ss_70c_cg_charge_fc     442.5
         ss_70c_diode_gm_us      183.3
         ss_0c_vdd               0.70
         ss_0c_vd_mv             553
-        ss_0c_vpre_mv           626.8
+        ss_0c_vpre_mv           629
         ss_0c_vg_charge_fc      461.5
-        ss_0c_cg_charge_fc      459.7
+        ss_0c_cg_charge_fc      474.7
         ss_0c_diode_gm_us       217.5
         ff_0c_vdd               0.80
         ff_0c_vd_mv             496.9
-        ff_0c_vpre_mv           568.4
+        ff_0c_vpre_mv           570.9
         ff_0c_vg_charge_fc      435.9
-        ff_0c_cg_charge_fc      440.8
+        ff_0c_cg_charge_fc      457.8
         ff_0c_diode_gm_us       224.9
         cg_fingers              24
         cg_length_um            4
-        divider_r1_um           139
+        divider_r1_um           144
         divider_r2_um           940
         cg_fingers_characterised        24
         cg_length_characterised_um      4
-        divider_r1_characterised_um     139
+        divider_r1_characterised_um     144
         divider_r2_characterised_um     940
         limit_landing_low_mv    -5
         limit_landing_high_mv   10

@@ -705,9 +705,9 @@ case precharge_landing_hand {
             [expr {($cg + $vg) / [dict get $inputs ${corner}_diode_gm_us] * 1e3}] 0.001 "residual at $corner"
         expect_near [value $figures vpre_margin_$corner] [expr {[dict get $inputs ${corner}_vdd] * 1e3 - $vpre}] 0.001 \
             "V_pre margin at $corner"
-        expect_near [value $figures tap_offset_$corner] [expr {$vpre * 940.0 / 1079.0 - $vd}] 0.001 "tap at $corner"
+        expect_near [value $figures tap_offset_$corner] [expr {$vpre * 940.0 / 1084.0 - $vd}] 0.001 "tap at $corner"
     }
-    expect_near [value $figures divider_ratio] [expr {1079.0 / 940.0}] 1e-3 "divider ratio"
+    expect_near [value $figures divider_ratio] [expr {1084.0 / 940.0}] 1e-3 "divider ratio"
     expect {[value $figures cg_fingers] == 24}
 }
 
@@ -783,7 +783,7 @@ proc good_sizes_text {} {
 case precharge_sizes_from_file {
     set drawn [sizing::drawn [file join $sizes_dir good.tcl]]
     expect {[dict get $drawn cg_fingers] == 24} "C_G fingers [dict get $drawn cg_fingers]"
-    expect_near [dict get $drawn divider_r1_um] 139 1e-9 "R1"
+    expect_near [dict get $drawn divider_r1_um] 144 1e-9 "R1"
     expect_near [dict get $drawn divider_r2_um] 940 1e-9 "R2"
     set path [file join [harness::scratch hand_sizing_precharge] no_precharge.tcl]
     set handle [open $path w]

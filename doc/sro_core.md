@@ -59,12 +59,12 @@ The unit is 32 um2 of gate for a threshold sigma of 0.96 mV, so the 15 to 16 car
 Without help the diode would charge VG from VSS with its 5 to 13 uA, and the tail would reach I_crit 60 to 100 ns after the edge. C_G holds the charge that VG needs and hands it over at the edge (cell `sro_precharge`).
 
 - **C_G** is 24 fingers of the tail's own device (`nfet_01v8_lvt`, 10 um wide, 4 um long) with their gates on node T, about 6 pF. Being the tail's gate oxide, it follows C_VG over process. CG[1] connects 16 fingers and CG[0] 8 at their channel side to VSS.
-- **The generator** holds T at V_pre while quenched. A PMOS with 26 of the output's 52 fingers, on SUM, feeds T, and a replica of the VG diode (6 pair fingers and one tail finger, the diode's current density) has its gate on the tap of a divider R1/R2 on T. T therefore settles at V_d (R1 + R2)/R2, with V_d the diode's voltage at the present code. The divider is 139 and 940 um of 0.35 um xhigh_po, about 6 Mohm, so it takes 3% of the generator's current at code 0. Running, the generator is opened at its PMOS source and its foot, in that order.
+- **The generator** holds T at V_pre while quenched. A PMOS with 26 of the output's 52 fingers, on SUM, feeds T, and a replica of the VG diode (6 pair fingers and one tail finger, the diode's current density) has its gate on the tap of a divider R1/R2 on T. T therefore settles at V_d (R1 + R2)/R2, with V_d the diode's voltage at the present code. The divider is 144 and 940 um of 0.35 um xhigh_po, about 6 Mohm, so it takes 3% of the generator's current at code 0. Running, the generator is opened at its PMOS source and its foot, in that order.
 - **S2** (10 um wide, 0.5 um long) joins T to VG at the edge. Its gate is bootstrapped: a 14 um MiM, charged to VDD while quenched, lifts S2's gate to 1.32 to 1.47 V (a pre-charge PMOS and an output PMOS share an n-well on the pumped node). At V_d, S2 keeps 133 mV or more of overdrive at ss, 0.70 V, 0 C (design review, finding 4).
 - **Switch lengths.** Every nfet switch on the C_G and VG paths (S2, the segment switches, the foot and the VG clamp) is 0.5 um long. The kit's lvt device has a reverse short-channel effect: at ss, 0 C its threshold is 0.65 V at 0.15 um and 0.56 V at 0.5 um, where it also carries more current.
 - **Divider model.** The kit's xhigh_po model has a voltage coefficient that turns the resistance negative at large voltages. With the divider floating while running, one operating point at ss, 70 C converged with the tap at 1.5 kV. The drain junctions of two off PMOS on the tap and the foot keep Newton's steps near the rails, and a linear high_po divider of the same area would have taken ten times the current.
 
-The landing is V_pre C_G/(C_G + C_VG) by charge sharing, and the ratio R1/R2 = 0.148 sets it. `sizing/precharge_op.tcl` characterises the charges on the schematic and `sizing/hand_sizing.tcl` judges the landing, the residual time constant (C_G + C_VG)/g_m,diode and V_pre's margin below VDD (sizing/README.md): landing -2.5 to +0.7 mV of V_d by hand and +0.7 to +2.5 mV in the transient, residual 31 to 37 ns, V_pre 73 mV below VDD at ss, 0.70 V, 0 C. V_pre stays at most 1.15 V_d, so C_G is about 7 times C_VG (design review, finding 5).
+The landing is V_pre C_G/(C_G + C_VG) by charge sharing, and the ratio R1/R2 = 0.153 sets it. `sizing/precharge_op.tcl` characterises the charges on the schematic and `sizing/hand_sizing.tcl` judges the landing, the residual time constant (C_G + C_VG)/g_m,diode and V_pre's margin below VDD (sizing/README.md): landing -0.2 to +3.1 mV of V_d by hand and +2.3 to +3.9 mV in the transient, residual 31 to 37 ns, V_pre 71 mV below VDD at ss, 0.70 V, 0 C. V_pre stays at most 1.15 V_d, so C_G is about 7 times C_VG (design review, finding 5).
 
 ### Critical current
 

@@ -32,7 +32,7 @@ tclsh sizing/hand_sizing.tcl [-kit DIR] [-sizes FILE] [-set NAME=VALUE ...]
 | `bias_branches_ua` | 10 uA | allowance for the DAC, diode, pre-charge replica, C_G recharge and logic, averaged over the period, none of which is sized yet |
 | `tail_target_ut` | 4.5 | tail drain voltage the sizes are worked to, in kT/q, above the 4 kT/q budget |
 | `ss_*_gds_us` | 67.4, 78.3 uS | differential output conductance of the 100 um pair at 160 uA per device, from the operating point below |
-| `*_vd_mv`, `*_vpre_mv`, `*_vg_charge_fc`, `*_cg_charge_fc`, `*_diode_gm_us` | table below | V_d, V_pre, the charges of VG and C_G and the diode's g_m at tt, ss 70 C, ss 0 C and ff 0 C, from `tclsh sizing/precharge_op.tcl` at commit 28a8005 |
+| `*_vd_mv`, `*_vpre_mv`, `*_vg_charge_fc`, `*_cg_charge_fc`, `*_diode_gm_us` | table below | V_d, V_pre, the charges of VG and C_G and the diode's g_m at tt, ss 70 C, ss 0 C and ff 0 C, from `tclsh sizing/precharge_op.tcl` at commit 97a686c |
 | `cg_fingers_characterised`, `cg_length_characterised_um`, `divider_*_characterised_um` | 24, 4 um, 43 and 300 um | the C_G (16 + 8 fingers of 10/4 um) and divider that run was made with |
 | `*_vdd` | 0.75, 0.70, 0.70, 0.80 V | the corner supplies |
 | `limit_vpre_margin_mv` | 70 mV | VDD - V_pre is the drain voltage of the generator's PMOS (XPG) and its switch. 3 kT/q at 0 C (71 mV) keeps XPG, in weak inversion, at 95% of its saturated current, so that V_pre follows the divider rather than the supply |
@@ -84,45 +84,45 @@ We take the capacitances at 10 MHz, near the 5 to 20 ns that the transfer throug
 
 As a check, the transient's VG at the moment T last comes within 1 mV of it is printed against V_d (`landing_transient`). At tt and ff it agrees with the hand landing within 0.2 mV; at the slow corners the transfer takes 12 to 19 ns, and the diode and the PMOS output have already moved VG by then.
 
-From `tclsh sizing/precharge_op.tcl` at commit 28a8005 (divider 139/940 um of xhigh_po, switches 0.5 um long, S2 10 um wide, bootstrap capacitor 14 um a side):
+From `tclsh sizing/precharge_op.tcl` at commit 97a686c (divider 144/940 um of xhigh_po, switches 0.5 um long, S2 10 um wide, bootstrap capacitor 14 um a side):
 
 | Figure | tt, 0.75 V, 27 C | ss, 0.70 V, 70 C | ff, 0.80 V, 0 C | ss, 0.70 V, 0 C |
 |---|---|---|---|---|
 | V_d (mV) | 504.8 | 503.0 | 496.9 | 553.0 |
-| V_pre (mV) | 577.5 | 574.6 | 568.4 | 626.8 |
-| Divider tap (mV) | 503.4 | 501.0 | 495.3 | 546.4 |
+| V_pre (mV) | 580.0 | 577.0 | 570.9 | 629.0 |
+| Divider tap (mV) | 503.2 | 500.7 | 495.2 | 545.8 |
 | Q_VG, 0 to V_d (fC) | 441.1 | 444.2 | 435.9 | 461.5 |
-| Q_G, V_pre to V_d (fC) | 445.5 | 427.4 | 440.8 | 459.7 |
+| Q_G, V_pre to V_d (fC) | 462.2 | 442.5 | 457.8 | 474.7 |
 | C_VG, effective and at V_d (pF) | 0.874, 1.156 | 0.883, 1.158 | 0.877, 1.165 | 0.835, 1.220 |
-| C_G, effective and at V_d (pF) | 6.12, 6.08 | 5.96, 5.90 | 6.17, 6.17 | 6.23, 6.18 |
+| C_G, effective and at V_d (pF) | 6.14, 6.09 | 5.98, 5.91 | 6.19, 6.18 | 6.24, 6.18 |
 | Diode g_m (uS) | 206.5 | 183.3 | 224.9 | 217.5 |
-| Landing in the transient (mV from V_d) | +2.0 | +0.7 | +1.5 | +2.5 |
-| S2 gate at the end of the window (mV) | 1404 | 1324 | 1465 | 1337 |
+| Landing in the transient (mV from V_d) | +3.9 | +2.3 | +3.8 | +2.9 |
+| S2 gate at the end of the window (mV) | 1403 | 1324 | 1465 | 1337 |
 
 Switch overdrive, Vgs - Vth in mV, against the rule of at least 100 mV at ss, 0.70 V, 0 C:
 
 | Switch | State | tt | ss, 70 C | ff, 0 C | ss, 0 C |
 |---|---|---|---|---|---|
-| XS2 | bootstrapped, after landing | 300 | 233 | 372 | 133 |
-| XZ1 | quenched | 235 | 199 | 285 | 139 |
+| XS2 | bootstrapped, after landing | 300 | 233 | 372 | 132 |
+| XZ1 | quenched | 235 | 199 | 285 | 138 |
 | XZ0 | quenched | 235 | 199 | 285 | 138 |
-| XCLAMP | quenched | 232 | 195 | 283 | 135 |
+| XCLAMP | quenched | 232 | 195 | 283 | 134 |
 | XPGS | quenched | 402 | 332 | 507 | 188 |
-| XFOOT | quenched | 235 | 199 | 285 | 139 |
+| XFOOT | quenched | 235 | 199 | 285 | 138 |
 | XPOS | running | 402 | 332 | 507 | 188 |
 
 The first cut had these nfet switches at the minimum length, 0.15 um, where the lvt threshold at ss, 0 C is 0.65 V (0.68 V for a 2 um clamp), so with VDD on the gate they kept only 18 to 69 mV. The kit's lvt device has a reverse short-channel effect: at 0.5 um its threshold there is 0.56 V, and it carries more current than at 0.15 um for the same width. The switches are now 0.5 um long and the clamp 4 um wide. S2's source sits at V_d, which raises its threshold by body effect, so it was made 10 um wide, which loads the bootstrap less, and its gate reaches 1.34 V at ss, 0 C.
 
 ### Hand sizing of C_G
 
-With these inputs `tclsh sizing/hand_sizing.tcl` (commit 28a8005 and the stated inputs above) gives:
+With these inputs `tclsh sizing/hand_sizing.tcl` (commit 97a686c and the stated inputs above) gives:
 
 | Figure | tt | ss, 70 C | ff, 0 C | ss, 0 C |
 |---|---|---|---|---|
-| Landing V_L - V_d (mV; budget -5 to +10 at ss, 70 C and ff, 0 C) | +0.63 | -2.45 | +0.70 | -0.25 |
-| Residual (C_G + C_VG) / g_m (ns; budget at most 45) | 33.9 | 37.4 | 31.3 | 32.5 |
-| V_pre below VDD (mV; at least 70 at ss, 0 C) | 172.5 | 125.4 | 231.6 | 73.2 |
-| Tap offset from V_d (mV) | -1.7 | -2.4 | -1.7 | -6.9 |
+| Landing V_L - V_d (mV; budget -5 to +10 at ss, 70 C and ff, 0 C) | +3.01 | -0.25 | +3.10 | +1.86 |
+| Residual (C_G + C_VG) / g_m (ns; budget at most 45) | 34.0 | 37.4 | 31.4 | 32.6 |
+| V_pre below VDD (mV; at least 70 at ss, 0 C) | 170.0 | 123.0 | 229.1 | 71.0 |
+| Tap offset from V_d (mV) | -1.8 | -2.6 | -1.8 | -7.6 |
 
-Every C_G budget holds. The tap sits under V_d because the divider draws about 0.1 uA of the generator's current and, at ss, 0 C, because the generator's PMOS has only 68 mV of drain voltage left. The transient lands 1 to 3 mV higher than the hand figure, since the diode and the PMOS output add charge during the 5 to 25 ns that the transfer takes. A landing a few millivolts high is the better side, because the calibrated code leaves the tail up to one DAC step below I_crit.
+Every C_G budget holds. The tap sits under V_d because the divider draws about 0.1 uA of the generator's current and, at ss, 0 C, because the generator's PMOS has only 66 mV of drain voltage left. The transient lands up to 2.6 mV higher than the hand figure, since the diode and the PMOS output add charge during the 5 to 25 ns that the transfer takes. A landing a few millivolts high is the better side, because the calibrated code leaves the tail up to one DAC step below I_crit. R1 is 144 um rather than the 139 um that centres the schematic, because the VG wiring adds about 0.2 pF on the extracted core (`tests/landing_extracted.test`), where 139 um landed 5 mV low at tt.
 
