@@ -66,6 +66,8 @@ The dac bench uses all but the first: a bank code or two off moves I_crit by far
 
 The step row of the dac bench divides by the nominal I_crit, the tt figure of the extracted netlist, kept in `benches/icrit_nominal.inc` with the bank code and resonance of the same run. `tclsh benches/icrit_nominal.tcl` writes it from the tt run of the last `signoff run`, and the check in `tests/after_signoff` fails when I_crit differs by more than 2% or the bank code differs.
 
+The transient benches read the active window T_on (400 ns of the 1 us period) from `benches/operating.inc`. The settle bench starts quenched and gives three quench edges a period apart: C_G at code 3 for the first two, and CG = 0 from the middle of the second quench. `t_settle_ns` (the row) is judged after the second edge, so C_G has recharged in the 600 ns that operation gives it, and `t_settle_nocg_ns` after the third. Both come from `benches/settle.ngs`: the tap current is averaged over the 5 ns before each point of a 0.1 ns grid, and the figure is the last time after the edge at which that average lies outside 10% of I_crit, or the window's length when the band does not hold at the window's end. A bench sets `settle_ua` (the tap current in uA, in the transient's plot) and `settle_edge`, `settle_end` and `settle_ref_ua` (in the const plot) before sourcing it. Input it cannot judge stops the run with an ngspice error and leaves no figure.
+
 A bench moves to another code by setting `bank_code` and sourcing `benches/bank.ngs`. It measures the resonance at the present code by setting `res_guess` (in Hz, 0 for the wide sweep) and sourcing `benches/resonance.ngs`, which leaves `res_mhz` and the tank conductance `res_g` (in S). The scripts are found through ngspice's sourcepath, which signoff sets to the project root, and the tests set it the same way. Note that the codes are stepped with `alter`, so a core must read its code from the BANK nets, and the `bank` parameter only follows at the next reset.
 
 ## Tools
