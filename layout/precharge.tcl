@@ -1,0 +1,389 @@
+# C_G PRE-CHARGE
+# Drawn as the cell sro_precharge. Devices stand in rows, each row over its own channel:
+#
+#   row P      VDD n-well: logic pfets, the generator's switch and the generator; the
+#              bootstrap's pfets to the right in their own n-well on N1
+#   row N      logic nfets, the replica, the foot, the segment switches and S2
+#   row C      the C_G capacitors
+#   row R      the divider's two xhigh chains and the bootstrap MiM
+#
+#   metal 1    device columns, gate straps, taps
+#   metal 2    contact tracks over the multi-finger devices
+#   metal 3    risers from every terminal down to the channel below its row, and one spine
+#              per net on the right, which joins the channels and carries the ports down
+#   metal 4    channel tracks
+
+namespace eval precharge {
+    variable nlvt sky130_fd_pr__nfet_01v8_lvt
+    variable plvt sky130_fd_pr__pfet_01v8_lvt
+    variable pitch 0.8                  ;# risers, tracks and spines
+}
+
+proc precharge::via_stack {x y} {
+    bq::via via1 $x $y
+    bq::via via2 $x $y
+}
+
+proc precharge::hline {layer x1 x2 y width} {
+    bq::rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc precharge::vline {layer x y1 y2 width} {
+    bq::rect $layer [expr {$x - $width / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $width / 2.0}] [expr {max($y1, $y2)}]
+}
+
+# Terminal of a net at (x, y), already on metal 3; its riser drops to the row's channel.
+proc precharge::terminal {net x y} {
+    variable terminals
+    lappend terminals [list $net $x $y]
+}
+
+# MOS SLOTS
+# A one-finger device takes its source up and left, its drain higher up and right and its
+# gate along the bottom pad to the left. Returns the slot's right edge.
+proc precharge::single {device x_left top w l nets} {
+    lassign $nets drain gate source
+    set yc [expr {$top - $w / 2.0}]
+    set x [expr {$x_left + 1.85 + ($l + 0.29) / 2.0}]
+    set mos [bq::mos $device $x $yc w $w l $l nf 1 topc 0 botc 1]
+    lassign [dict get $mos cols] c0 c1
+    set source_y [expr {$top + 0.45}]
+    set drain_y [expr {$top + 1.05}]
+    set source_x [expr {$c0 - 0.55}]
+    set drain_x [expr {$c1 + 0.55}]
+    set gate_x [expr {$c0 - 1.35}]
+    set pad [dict get $mos pad_bottom]
+
+    precharge::vline m1 $c0 $yc [expr {$source_y + 0.13}] 0.23
+    precharge::hline m1 $source_x $c0 $source_y 0.26
+    precharge::vline m1 $c1 $yc [expr {$drain_y + 0.13}] 0.23
+    precharge::hline m1 $c1 $drain_x $drain_y 0.26
+    bq::gate_strap [expr {$gate_x - 0.1}] [expr {[dict get $mos gates] + 0.145}] $pad
+    foreach net [list $source $drain $gate] px [list $source_x $drain_x $gate_x] py [list $source_y $drain_y $pad] {
+        precharge::via_stack $px $py
+        precharge::terminal $net $px $py
+    }
+    return [expr {$drain_x + 0.3}]
+}
+
+# A multi-finger device: even columns on a metal 2 track above the centre, odd ones on a
+# track below it, gate pads strapped on both sides and joined left of the first column.
+proc precharge::multi {device x_left top w l nf nets} {
+    lassign $nets drain gate source
+    set yc [expr {$top - $w / 2.0}]
+    set width [expr {$nf * (max($l, 0.185) + 0.29) + 0.29}]
+    set mos [bq::mos $device [expr {$x_left + 1.6 + $width / 2.0}] $yc w $w l $l nf $nf]
+    set cols [dict get $mos cols]
+    set c0 [lindex $cols 0]
+    set offset [expr {min(0.7, $w / 2.0 - 0.55)}]
+    set even_y [expr {$yc + $offset}]
+    set odd_y [expr {$yc - $offset}]
+    bq::column_vias $cols $even_y $odd_y
+    set even_x [expr {$c0 - 1.25}]
+    set odd_x [expr {[lindex $cols end] + 0.55}]
+    precharge::hline m2 [expr {$even_x - 0.2}] [expr {[lindex $cols end-[expr {$nf % 2}]] + 0.15}] $even_y 0.3
+    precharge::hline m2 [expr {[lindex $cols 1] - 0.15}] [expr {$odd_x + 0.2}] $odd_y 0.3
+    bq::via via2 $even_x $even_y
+    bq::via via2 $odd_x $odd_y
+    precharge::terminal $source $even_x $even_y
+    precharge::terminal $drain $odd_x $odd_y
+
+    set gate_x [expr {$c0 - 0.45}]
+    set bottom_pad [dict get $mos pad_bottom]
+    set top_pad [dict get $mos pad_top]
+    set top_gates [dict get $mos top_gates]
+    bq::gate_strap [expr {$gate_x - 0.115}] [expr {[lindex [dict get $mos bottom_gates] end] + 0.145}] $bottom_pad
+    if {[llength $top_gates]} {
+        bq::gate_strap [expr {$gate_x - 0.115}] [expr {[lindex $top_gates end] + 0.145}] $top_pad
+        precharge::vline m1 $gate_x [expr {$bottom_pad - 0.115}] [expr {$top_pad + 0.115}] 0.23
+    }
+    precharge::via_stack $gate_x $bottom_pad
+    precharge::terminal $gate $gate_x $bottom_pad
+    return [expr {$odd_x + 0.3}]
+}
+
+proc precharge::mos {device x_left top w l nf nets} {
+    if {$nf == 1} {
+        return [precharge::single $device $x_left $top $w $l $nets]
+    }
+    return [precharge::multi $device $x_left $top $w $l $nf $nets]
+}
+
+# Tap stripe from x1 to x2 under the row's top, with its terminal at the left end.
+proc precharge::tap_stripe {type x1 x2 y net} {
+    set tap [expr {$type eq "ntap" ? "nsd" : "psd"}]
+    set contact [expr {$type eq "ntap" ? "nsc" : "psc"}]
+    foreach layer [list $tap li m1] {
+        bq::rect $layer $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    }
+    bq::ring_segments $contact [expr {$x1 + 0.25}] [expr {$y - 0.085}] [expr {$x2 - 0.25}] [expr {$y + 0.085}]
+    bq::rect mcon [expr {$x1 + 0.25}] [expr {$y - 0.085}] [expr {$x2 - 0.25}] [expr {$y + 0.085}]
+    set x [expr {$x1 + 0.5}]
+    set y_low [expr {$y - 1.2}]
+    precharge::vline m1 $x $y $y_low 0.3
+    precharge::via_stack $x $y_low
+    precharge::terminal $net $x $y_low
+}
+
+# A row of devices from x, their diffusion tops at top. Each entry: device w l nf nets.
+proc precharge::device_row {x top entries} {
+    foreach entry $entries {
+        lassign $entry device w l nf nets
+        set x [precharge::mos $device $x $top $w $l $nf $nets]
+    }
+    return $x
+}
+
+# DIVIDER CHAIN
+# Bars of one generated cell joined in series by metal 1 jumpers at alternate ends; an even
+# count leaves both ends at the bottom, where the terminals are taken.
+proc precharge::chain {x top total bar first_net last_net} {
+    set bars [expr {int(round($total / $bar))}]
+    if {$bars % 2} { incr bars }
+    set segment [bq::on_grid [expr {double($total) / $bars}]]
+    set cell [bq::device_cell sky130_fd_pr__res_xhigh_po_0p35 l $segment nx $bars guard 0]
+    lassign [bq::cell_bbox $cell] rx1 ry1 rx2 ry2
+    set bbox [bq::place $cell $x [expr {$top - ($ry2 - $ry1)}]]
+    lassign $bbox bx1 by1 bx2 by2
+    set first [expr {$bx1 + 0.175}]
+    for {set k 0} {$k < $bars - 1} {incr k} {
+        set xa [expr {$first + $k * 0.83 - 0.125}]
+        set xb [expr {$first + ($k + 1) * 0.83 + 0.125}]
+        if {$k % 2 == 0} {
+            bq::rect m1 $xa [expr {$by2 - 0.03}] $xb [expr {$by2 - 0.33}]
+        } else {
+            bq::rect m1 $xa [expr {$by1 + 0.03}] $xb [expr {$by1 + 0.33}]
+        }
+    }
+    set pad_y [expr {$by1 + 1.04}]
+    set last [expr {$first + ($bars - 1) * 0.83}]
+    foreach bar_x [list $first $last] net [list $first_net $last_net] {
+        precharge::via_stack $bar_x $pad_y
+        precharge::terminal $net $bar_x $pad_y
+    }
+    return $bbox
+}
+
+# BOOTSTRAP CAPACITOR
+# The generator brings the bottom plate up to metal 4 along its right edge, so the top
+# plate is taken from the middle of its lower edge, down to a via 3 clear of metal 3; the
+# bottom plate is taken from its lower edge near the left.
+proc precharge::mim {x top side bottom_net top_net} {
+    set cell [bq::device_cell sky130_fd_pr__cap_mim_m3_1 w $side l $side]
+    lassign [bq::cell_bbox $cell] cx1 cy1 cx2 cy2
+    set bbox [bq::place $cell $x [expr {$top - ($cy2 - $cy1)}]]
+    set dx [expr {$x - $cx1}]
+    set dy [expr {$top - ($cy2 - $cy1) - $cy1}]
+    lassign [bq::layer_bbox $cell m3] m3x1 m3y1 - -
+    lassign [bq::layer_bbox $cell mimcap] capx1 capy1 capx2 -
+    set plate_x [expr {$m3x1 + $dx + 0.8}]
+    set plate_y [expr {$m3y1 + $dy}]
+    precharge::vline m3 $plate_x [expr {$plate_y + 0.5}] [expr {$plate_y - 0.3}] 0.4
+    precharge::terminal $bottom_net $plate_x [expr {$plate_y - 0.3}]
+    set top_x [expr {($capx1 + $capx2) / 2.0 + $dx}]
+    set drop_y [expr {$plate_y - 0.8}]
+    precharge::vline m4 $top_x [expr {$capy1 + $dy + 1.0}] [expr {$drop_y - 0.2}] 0.6
+    bq::via via3 $top_x $drop_y
+    precharge::terminal $top_net $top_x $drop_y
+    return [list [lindex $bbox 0] [expr {$drop_y - 0.3}] [lindex $bbox 2] [lindex $bbox 3]]
+}
+
+# CHANNELS
+# One metal 4 track for every net with a terminal in the row above; the risers drop onto
+# it. Tracks are drawn once the spines are placed. Returns the channel's bottom.
+proc precharge::channel {top} {
+    variable terminals
+    variable pitch
+    variable tracks
+    set xs [lsort -real [lmap t $terminals { lindex $t 1 }]]
+    for {set k 1} {$k < [llength $xs]} {incr k} {
+        if {[lindex $xs $k] - [lindex $xs $k-1] < $pitch - 0.05} {
+            error "precharge::channel: risers at [lindex $xs $k-1] and [lindex $xs $k] are too close"
+        }
+    }
+    set y [expr {$top - 0.6}]
+    foreach net [lsort -unique [lmap t $terminals { lindex $t 0 }]] {
+        set riser_xs {}
+        foreach point $terminals {
+            lassign $point name x y0
+            if {$name ne $net} continue
+            precharge::vline m3 $x [expr {$y0 + 0.2}] [expr {$y - 0.2}] 0.3
+            bq::via via3 $x $y
+            lappend riser_xs $x
+        }
+        lappend tracks [list $net $y [tcl::mathfunc::min {*}$riser_xs] [tcl::mathfunc::max {*}$riser_xs]]
+        set y [expr {$y - $pitch}]
+    }
+    set terminals {}
+    return [expr {$y + $pitch - 0.6}]
+}
+
+# CELL
+# anchors: left and top of the cell. Returns the bbox, the substrate ring and the pins,
+# which are on metal 3 at the bottom edge.
+proc precharge::draw {name anchors} {
+    variable nlvt
+    variable plvt
+    variable pitch
+    variable terminals {}
+    variable tracks {}
+    dict with anchors {}
+    bq::new_cell $name
+    tech unlock *
+    snap internal
+
+    dict with ::sizes::pmirror {}
+    dict with ::sizes::precharge {}
+    dict with ::sizes::boost {}
+    set pair_l [dict get $::sizes::pair l]
+    set pair_w [dict get $::sizes::replica pair_w]
+    set tail_w [dict get $::sizes::tail w]
+    set tail_l [dict get $::sizes::tail l]
+    set ring_width 0.6
+    set inner_x1 [expr {$left + $ring_width}]
+    set inner_y2 [expr {$top - $ring_width}]
+    set x0 [expr {$inner_x1 + 2.0}]
+
+    # ROW P
+    set well_top [expr {$inner_y2 - 1.5}]
+    set tap_y [expr {$well_top - 0.6}]
+    set p_top [expr {$tap_y - 2.0}]
+    set x [precharge::device_row [expr {$x0 + 1.0}] $p_top [list \
+        [list $plvt 0.84 0.35 1 {QB QUENCH VDD}] \
+        [list $plvt 1.68 0.35 1 {MCGN C1 VDD}] \
+        [list $plvt 1.68 0.35 1 {CGN C0 MCGN}] \
+        [list $plvt 2.52 0.35 1 {MAPRE ENB VDD}] \
+        [list $plvt 2.52 0.35 1 {MBPRE QB MAPRE}] \
+        [list $plvt 2.52 0.35 1 {PRE CGN MBPRE}] \
+        [list $plvt 3.36 0.35 1 {PREB PRE VDD}] \
+        [list $plvt 1.68 0.35 1 {PRE2 PREB VDD}] \
+        [list $plvt 3.36 0.35 1 {MSEL STOP VDD}] \
+        [list $plvt 3.36 0.35 1 {SEL CGN MSEL}] \
+        [list $plvt 6.72 0.35 1 {X SEL VDD}] \
+        [list $plvt 6.72 0.35 1 {D1 X VDD}] \
+        [list $plvt 2 0.35 [expr {int($switch * $gen / 2)}] {PGS PREB VDD}] \
+        [list $plvt $w $l [expr {int($gen)}] {T SUM PGS}]]]
+    set vdd_right [expr {$x + 0.3}]
+    precharge::tap_stripe ntap [expr {$x0 - 0.2}] [expr {$vdd_right - 0.4}] $tap_y VDD
+
+    # The bootstrap's pfets sit in a well of their own on N1, which rises above VDD.
+    set n1_left [expr {$vdd_right + 1.6}]
+    set x [precharge::device_row [expr {$n1_left + 1.4}] $p_top [list \
+        [list $plvt $pre 0.35 1 {N1 G VDD}] \
+        [list $plvt $out_p 0.35 1 {G X N1}]]]
+    set n1_right [expr {$x + 0.3}]
+    precharge::tap_stripe ntap [expr {$n1_left + 0.4}] [expr {$n1_right - 0.4}] $tap_y N1
+    set right $n1_right
+    set p_bottom [expr {$p_top - 6.72 - 1.0}]
+    bq::rect nwell [expr {$x0 - 0.6}] [expr {$p_bottom + 0.3}] $vdd_right $well_top
+    bq::rect nwell $n1_left [expr {$p_bottom + 0.3}] $n1_right $well_top
+    set y [precharge::channel [expr {$p_bottom - 0.3}]]
+
+    # ROW N
+    set tap_y [expr {$y - 1.3}]
+    set n_top [expr {$tap_y - 2.0}]
+    set x [precharge::device_row [expr {$x0 + 1.0}] $n_top [list \
+        [list $nlvt 0.42 0.15 1 {QB QUENCH VSS}] \
+        [list $nlvt 0.42 0.15 1 {CGN C1 VSS}] \
+        [list $nlvt 0.42 0.15 1 {CGN C0 VSS}] \
+        [list $nlvt 0.42 0.15 1 {PRE ENB VSS}] \
+        [list $nlvt 0.42 0.15 1 {PRE QB VSS}] \
+        [list $nlvt 0.42 0.15 1 {PRE CGN VSS}] \
+        [list $nlvt 1.68 0.15 1 {PREB PRE VSS}] \
+        [list $nlvt 0.84 0.15 1 {PRE2 PREB VSS}] \
+        [list $nlvt 0.84 0.15 1 {SEL STOP VSS}] \
+        [list $nlvt 0.84 0.15 1 {SEL CGN VSS}] \
+        [list $nlvt 3.36 0.15 1 {X SEL VSS}] \
+        [list $nlvt 3.36 0.15 1 {D1 X VSS}] \
+        [list $nlvt $out_n 0.15 1 {G X VSS}] \
+        [list $nlvt $pair_w $pair_l [expr {int($gen_pair_nf)}] {T VDD GREP}] \
+        [list $nlvt $tail_w $tail_l [expr {int($gen_nf)}] {GREP TAP FOOT}] \
+        [list $nlvt 2 0.15 [expr {int($foot / 2)}] {FOOT PRE2 VSS}] \
+        [list $nlvt 2 0.15 [expr {int($seg_hi / 2)}] {Z1 C1 VSS}] \
+        [list $nlvt 2 0.15 [expr {int($seg_lo / 2)}] {Z0 C0 VSS}] \
+        [list $nlvt 2 0.15 [expr {int($s2 / 2)}] {T G VG}]]]
+    set right [expr {max($right, $x)}]
+    precharge::tap_stripe ptap [expr {$x0 - 0.2}] [expr {$x - 0.4}] $tap_y VSS
+    set y [precharge::channel [expr {$n_top - $tail_w - 1.3}]]
+
+    # ROW C
+    set tap_y [expr {$y - 1.3}]
+    set c_top [expr {$tap_y - 2.0}]
+    set x [precharge::device_row [expr {$x0 + 1.0}] $c_top [list \
+        [list $nlvt $tail_w $cap_l [expr {int($cap_hi)}] {Z1 T Z1}]]]
+    lassign [precharge::mim [expr {$x + 2.0}] [expr {$tap_y - 1.2}] $cap D1 N1] - cap_bottom x -
+    set right [expr {max($right, $x)}]
+    precharge::tap_stripe ptap [expr {$x0 - 0.2}] [expr {$x - 0.4}] $tap_y VSS
+    set y [precharge::channel [expr {min($c_top - $tail_w - 1.3, $cap_bottom - 1.2)}]]
+
+    # ROW R
+    set tap_y [expr {$y - 1.3}]
+    set r_top [expr {$tap_y - 2.0}]
+    set x [precharge::device_row [expr {$x0 + 1.0}] $r_top [list \
+        [list $nlvt $tail_w $cap_l [expr {int($cap_lo)}] {Z0 T Z0}]]]
+    set bar 10.0
+    lassign [precharge::chain [expr {$x + 1.5}] [expr {$tap_y - 1.2}] $r1 $bar T TAP] - r1_bottom x -
+    lassign [precharge::chain [expr {$x + 1.5}] [expr {$tap_y - 1.2}] $r2 $bar TAP FOOT] - r2_bottom x -
+    set right [expr {max($right, $x)}]
+    precharge::tap_stripe ptap [expr {$x0 - 0.2}] [expr {$x - 0.4}] $tap_y VSS
+    set y [precharge::channel [expr {min($r_top - $tail_w - 1.3, $r1_bottom - 1.2, $r2_bottom - 1.2)}]]
+
+    # SPINES
+    # A net on more than one channel, or a port, has a spine right of the rows.
+    set ports {VDD VSS QUENCH ENB STOP C1 C0 SUM VG}
+    foreach track $tracks {
+        dict lappend track_ys [lindex $track 0] [lindex $track 1]
+    }
+    set spine_x [expr {$right + 1.5}]
+    set spines {}
+    foreach net [list {*}$ports {*}[lsort [dict keys $track_ys]]] {
+        if {[dict exists $spines $net]} continue
+        if {$net in $ports || [llength [dict get $track_ys $net]] > 1} {
+            dict set spines $net $spine_x
+            set spine_x [expr {$spine_x + $pitch}]
+        }
+    }
+    foreach track $tracks {
+        lassign $track net track_y x1 x2
+        if {[dict exists $spines $net]} {
+            set x2 [dict get $spines $net]
+            bq::via via3 $x2 $track_y
+        }
+        precharge::hline m4 [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] $track_y 0.3
+    }
+
+    # SUBSTRATE RING
+    set inner_x2 [expr {$spine_x + 0.2}]
+    set inner_y1 [expr {$y - 0.6}]
+    set ring [bq::guard $inner_x1 $inner_y1 $inner_x2 $inner_y2 -width $ring_width]
+    lassign [dict get $ring outer] ox1 oy1 ox2 oy2
+    set bottom [expr {$oy1 - 1.0}]
+    precharge::via_stack [dict get $spines VSS] [expr {$oy1 + $ring_width / 2.0}]
+
+    # PINS
+    set pins {}
+    dict for {net x} $spines {
+        set ys [dict get $track_ys $net]
+        set low [expr {$net in $ports ? $bottom : [tcl::mathfunc::min {*}$ys] - 0.2}]
+        precharge::vline m3 $x [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] $low 0.3
+        if {$net in $ports} {
+            set box [list [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$bottom + 0.5}]]
+            bq::pin $net m3 {*}$box
+            dict set pins $net [list m3 {*}$box]
+        }
+    }
+
+    # Benches probe T, G and N1, so each is labelled on its first track.
+    foreach net {T G N1} {
+        foreach track $tracks {
+            lassign $track track_net track_y x1
+            if {$track_net ne $net} continue
+            bq::set_box [expr {$x1 - 0.15}] [expr {$track_y - 0.15}] [expr {$x1 + 0.15}] [expr {$track_y + 0.15}]
+            label $net FreeSans 0.2 0 0 0 c m4
+            break
+        }
+    }
+
+    tech revert
+    return [dict create bbox [list $ox1 $bottom $ox2 $oy2] ring [list $ox1 $oy1 $ox2 $oy2] pins $pins]
+}
