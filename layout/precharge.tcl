@@ -166,8 +166,8 @@ proc precharge::chain {x top total bar first_net last_net} {
 
 # BOOTSTRAP CAPACITOR
 # The generator brings the bottom plate up to metal 4 along its right edge, so the top
-# plate is taken from the middle of its lower edge, down to a via 3 clear of metal 3; the
-# bottom plate is taken from its lower edge near the left.
+# plate leaves from the middle of its lower edge, down to a via 3 that keeps 1.34 um from
+# the plate (capm.11). The bottom plate leaves from its lower edge near the left.
 proc precharge::mim {x top side bottom_net top_net} {
     set cell [bq::device_cell sky130_fd_pr__cap_mim_m3_1 w $side l $side]
     lassign [bq::cell_bbox $cell] cx1 cy1 cx2 cy2
@@ -181,7 +181,7 @@ proc precharge::mim {x top side bottom_net top_net} {
     precharge::vline m3 $plate_x [expr {$plate_y + 0.5}] [expr {$plate_y - 0.3}] 0.4
     precharge::terminal $bottom_net $plate_x [expr {$plate_y - 0.3}]
     set top_x [expr {($capx1 + $capx2) / 2.0 + $dx}]
-    set drop_y [expr {$plate_y - 0.8}]
+    set drop_y [expr {$plate_y - 1.8}]
     precharge::vline m4 $top_x [expr {$capy1 + $dy + 1.0}] [expr {$drop_y - 0.2}] 0.6
     bq::via via3 $top_x $drop_y
     precharge::terminal $top_net $top_x $drop_y
