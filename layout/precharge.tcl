@@ -189,8 +189,9 @@ proc precharge::mim {x top side bottom_net top_net} {
 }
 
 # CHANNELS
-# One metal 4 track for every net with a terminal in the row above; the risers drop onto
-# it. Tracks are drawn once the spines are placed. Returns the channel's bottom.
+# Each net with a terminal in the row above takes a track, on metal 4 and metal 2 in turn,
+# so that two nets share a pitch; the risers drop onto it. Tracks are drawn once the spines
+# are placed. Returns the channel's bottom.
 proc precharge::channel {top} {
     variable terminals
     variable pitch
@@ -202,19 +203,26 @@ proc precharge::channel {top} {
         }
     }
     set y [expr {$top - 0.6}]
+    set layer m4
     foreach net [lsort -unique [lmap t $terminals { lindex $t 0 }]] {
         set riser_xs {}
         foreach point $terminals {
             lassign $point name x y0
             if {$name ne $net} continue
             precharge::vline m3 $x [expr {$y0 + 0.2}] [expr {$y - 0.2}] 0.3
-            bq::via via3 $x $y
+            bq::via [expr {$layer eq "m4" ? "via3" : "via2"}] $x $y
             lappend riser_xs $x
         }
-        lappend tracks [list $net $y [tcl::mathfunc::min {*}$riser_xs] [tcl::mathfunc::max {*}$riser_xs]]
-        set y [expr {$y - $pitch}]
+        lappend tracks [list $net $y [tcl::mathfunc::min {*}$riser_xs] [tcl::mathfunc::max {*}$riser_xs] $layer]
+        if {$layer eq "m4"} {
+            set layer m2
+        } else {
+            set layer m4
+            set y [expr {$y - $pitch}]
+        }
     }
     set terminals {}
+    if {$layer eq "m2"} { set y [expr {$y - $pitch}] }
     return [expr {$y + $pitch - 0.6}]
 }
 
@@ -259,8 +267,8 @@ proc precharge::draw {name anchors} {
         [list $plvt 1.68 0.35 1 {PRE2 PREB VDD}] \
         [list $plvt 3.36 0.35 1 {MSEL STOP VDD}] \
         [list $plvt 3.36 0.35 1 {SEL CGN MSEL}] \
-        [list $plvt 6.72 0.35 1 {X SEL VDD}] \
-        [list $plvt 6.72 0.35 1 {D1 X VDD}] \
+        [list $plvt 3.36 0.35 2 {X SEL VDD}] \
+        [list $plvt 3.36 0.35 2 {D1 X VDD}] \
         [list $plvt 2 0.35 [expr {int($switch * $gen / 2)}] {PGS PREB VDD}] \
         [list $plvt $w $l [expr {int($gen)}] {T SUM PGS}]]]
     set vdd_right [expr {$x + 0.3}]
@@ -274,7 +282,7 @@ proc precharge::draw {name anchors} {
     set n1_right [expr {$x + 0.3}]
     precharge::tap_stripe ntap [expr {$n1_left + 0.4}] [expr {$n1_right - 0.4}] $tap_y N1
     set right $n1_right
-    set p_bottom [expr {$p_top - 6.72 - 1.0}]
+    set p_bottom [expr {$p_top - $w - 1.0}]
     bq::rect nwell [expr {$x0 - 0.6}] [expr {$p_bottom + 0.3}] $vdd_right $well_top
     bq::rect nwell $n1_left [expr {$p_bottom + 0.3}] $n1_right $well_top
     set y [precharge::channel [expr {$p_bottom - 0.3}]]
@@ -297,14 +305,13 @@ proc precharge::draw {name anchors} {
         [list $nlvt 3.36 0.15 1 {D1 X VSS}] \
         [list $nlvt $out_n 0.15 1 {G X VSS}] \
         [list $nlvt $pair_w $pair_l [expr {int($gen_pair_nf)}] {T VDD GREP}] \
-        [list $nlvt $tail_w $tail_l [expr {int($gen_nf)}] {GREP TAP FOOT}] \
         [list $nlvt 2 0.15 [expr {int($foot / 2)}] {FOOT PRE2 VSS}] \
         [list $nlvt 2 0.15 [expr {int($seg_hi / 2)}] {Z1 C1 VSS}] \
         [list $nlvt 2 0.15 [expr {int($seg_lo / 2)}] {Z0 C0 VSS}] \
         [list $nlvt 2 0.15 [expr {int($s2 / 2)}] {T G VG}]]]
     set right [expr {max($right, $x)}]
     precharge::tap_stripe ptap [expr {$x0 - 0.2}] [expr {$x - 0.4}] $tap_y VSS
-    set y [precharge::channel [expr {$n_top - $tail_w - 1.3}]]
+    set y [precharge::channel [expr {$n_top - $pair_w - 1.3}]]
 
     # ROW C
     set tap_y [expr {$y - 1.3}]
@@ -320,7 +327,8 @@ proc precharge::draw {name anchors} {
     set tap_y [expr {$y - 1.3}]
     set r_top [expr {$tap_y - 2.0}]
     set x [precharge::device_row [expr {$x0 + 1.0}] $r_top [list \
-        [list $nlvt $tail_w $cap_l [expr {int($cap_lo)}] {Z0 T Z0}]]]
+        [list $nlvt $tail_w $cap_l [expr {int($cap_lo)}] {Z0 T Z0}] \
+        [list $nlvt $tail_w $tail_l [expr {int($gen_nf)}] {GREP TAP FOOT}]]]
     set bar 10.0
     lassign [precharge::chain [expr {$x + 1.5}] [expr {$tap_y - 1.2}] $r1 $bar T TAP] - r1_bottom x -
     lassign [precharge::chain [expr {$x + 1.5}] [expr {$tap_y - 1.2}] $r2 $bar TAP FOOT] - r2_bottom x -
@@ -344,12 +352,12 @@ proc precharge::draw {name anchors} {
         }
     }
     foreach track $tracks {
-        lassign $track net track_y x1 x2
+        lassign $track net track_y x1 x2 layer
         if {[dict exists $spines $net]} {
             set x2 [dict get $spines $net]
-            bq::via via3 $x2 $track_y
+            bq::via [expr {$layer eq "m4" ? "via3" : "via2"}] $x2 $track_y
         }
-        precharge::hline m4 [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] $track_y 0.3
+        precharge::hline $layer [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] $track_y 0.3
     }
 
     # SUBSTRATE RING
@@ -376,10 +384,10 @@ proc precharge::draw {name anchors} {
     # Benches probe T, G and N1, so each is labelled on its first track.
     foreach net {T G N1} {
         foreach track $tracks {
-            lassign $track track_net track_y x1
+            lassign $track track_net track_y x1 - layer
             if {$track_net ne $net} continue
             bq::set_box [expr {$x1 - 0.15}] [expr {$track_y - 0.15}] [expr {$x1 + 0.15}] [expr {$track_y + 0.15}]
-            label $net FreeSans 0.2 0 0 0 c m4
+            label $net FreeSans 0.2 0 0 0 c $layer
             break
         }
     }
