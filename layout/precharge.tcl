@@ -1,11 +1,11 @@
 # C_G PRE-CHARGE
 # Drawn as the cell sro_precharge. Devices stand in rows, each row over its own channel:
 #
-#   row P      VDD n-well: logic pfets, the generator's switch and the generator; the
-#              bootstrap's pfets to the right in their own n-well on N1
-#   row N      logic nfets, the replica, the foot, the segment switches and S2
-#   row C      the C_G capacitors
-#   row R      the divider's two xhigh chains and the bootstrap MiM
+#   row P      VDD n-well: logic pfets, the generator's switch and the generator
+#   row N      logic nfets, the replica pair device, the foot, the segment switches and
+#              S2; the bootstrap's pfets to the right in their own n-well on N1
+#   row C      C_G of CG[1] and the bootstrap MiM
+#   row R      C_G of CG[0], the replica tail and the divider's two xhigh chains
 #
 #   metal 1    device columns, gate straps, taps
 #   metal 2    contact tracks over the multi-finger devices
@@ -274,17 +274,9 @@ proc precharge::draw {name anchors} {
     set vdd_right [expr {$x + 0.3}]
     precharge::tap_stripe ntap [expr {$x0 - 0.2}] [expr {$vdd_right - 0.4}] $tap_y VDD
 
-    # The bootstrap's pfets sit in a well of their own on N1, which rises above VDD.
-    set n1_left [expr {$vdd_right + 1.6}]
-    set x [precharge::device_row [expr {$n1_left + 1.4}] $p_top [list \
-        [list $plvt $pre 0.35 1 {N1 G VDD}] \
-        [list $plvt $out_p 0.35 1 {G X N1}]]]
-    set n1_right [expr {$x + 0.3}]
-    precharge::tap_stripe ntap [expr {$n1_left + 0.4}] [expr {$n1_right - 0.4}] $tap_y N1
-    set right $n1_right
+    set right $vdd_right
     set p_bottom [expr {$p_top - $w - 1.0}]
     bq::rect nwell [expr {$x0 - 0.6}] [expr {$p_bottom + 0.3}] $vdd_right $well_top
-    bq::rect nwell $n1_left [expr {$p_bottom + 0.3}] $n1_right $well_top
     set y [precharge::channel [expr {$p_bottom - 0.3}]]
 
     # ROW N
@@ -309,8 +301,17 @@ proc precharge::draw {name anchors} {
         [list $nlvt 2 0.15 [expr {int($seg_hi / 2)}] {Z1 C1 VSS}] \
         [list $nlvt 2 0.15 [expr {int($seg_lo / 2)}] {Z0 C0 VSS}] \
         [list $nlvt 2 0.15 [expr {int($s2 / 2)}] {T G VG}]]]
-    set right [expr {max($right, $x)}]
     precharge::tap_stripe ptap [expr {$x0 - 0.2}] [expr {$x - 0.4}] $tap_y VSS
+
+    # The bootstrap's pfets sit in a well of their own on N1, which rises above VDD.
+    set n1_left [expr {$x + 1.6}]
+    set x [precharge::device_row [expr {$n1_left + 1.4}] $n_top [list \
+        [list $plvt $pre 0.35 1 {N1 G VDD}] \
+        [list $plvt $out_p 0.35 1 {G X N1}]]]
+    set n1_right [expr {$x + 0.3}]
+    precharge::tap_stripe ntap [expr {$n1_left + 0.4}] [expr {$n1_right - 0.4}] $tap_y N1
+    bq::rect nwell $n1_left [expr {$n_top - max($pre, $out_p) - 0.7}] $n1_right [expr {$tap_y + 0.6}]
+    set right [expr {max($right, $n1_right)}]
     set y [precharge::channel [expr {$n_top - $pair_w - 1.3}]]
 
     # ROW C
