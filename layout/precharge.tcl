@@ -166,26 +166,28 @@ proc precharge::chain {x top total bar first_net last_net} {
 
 # BOOTSTRAP CAPACITOR
 # The generator brings the bottom plate up to metal 4 along its right edge, so the top
-# plate leaves from the middle of its lower edge, down to a via 3 that keeps 1.34 um from
-# the plate (capm.11). The bottom plate leaves from its lower edge near the left.
+# plate leaves from the middle of its left side, to a via 3 that keeps 1.34 um from the
+# plate (capm.11) and 1.2 um from the bottom plate's metal 3 (capm.2b). The bottom plate
+# leaves from its lower edge near the left. x is the left edge of that via's landing.
 proc precharge::mim {x top side bottom_net top_net} {
     set cell [bq::device_cell sky130_fd_pr__cap_mim_m3_1 w $side l $side]
     lassign [bq::cell_bbox $cell] cx1 cy1 cx2 cy2
-    set bbox [bq::place $cell $x [expr {$top - ($cy2 - $cy1)}]]
-    set dx [expr {$x - $cx1}]
+    set drop_x [expr {$x + 0.5}]
+    set plate_left [expr {$drop_x + 1.6}]
+    set bbox [bq::place $cell $plate_left [expr {$top - ($cy2 - $cy1)}]]
+    set dx [expr {$plate_left - $cx1}]
     set dy [expr {$top - ($cy2 - $cy1) - $cy1}]
     lassign [bq::layer_bbox $cell m3] m3x1 m3y1 - -
-    lassign [bq::layer_bbox $cell mimcap] capx1 capy1 capx2 -
+    lassign [bq::layer_bbox $cell mimcap] capx1 capy1 capx2 capy2
     set plate_x [expr {$m3x1 + $dx + 0.8}]
     set plate_y [expr {$m3y1 + $dy}]
     precharge::vline m3 $plate_x [expr {$plate_y + 0.5}] [expr {$plate_y - 0.3}] 0.4
     precharge::terminal $bottom_net $plate_x [expr {$plate_y - 0.3}]
-    set top_x [expr {($capx1 + $capx2) / 2.0 + $dx}]
-    set drop_y [expr {$plate_y - 1.8}]
-    precharge::vline m4 $top_x [expr {$capy1 + $dy + 1.0}] [expr {$drop_y - 0.2}] 0.6
-    bq::via via3 $top_x $drop_y
-    precharge::terminal $top_net $top_x $drop_y
-    return [list [lindex $bbox 0] [expr {$drop_y - 0.3}] [lindex $bbox 2] [lindex $bbox 3]]
+    set mid_y [expr {($capy1 + $capy2) / 2.0 + $dy}]
+    precharge::hline m4 [expr {$drop_x - 0.3}] [expr {$capx1 + $dx + 1.0}] $mid_y 0.6
+    bq::via via3 $drop_x $mid_y
+    precharge::terminal $top_net $drop_x $mid_y
+    return [list $x [expr {$plate_y - 0.5}] [lindex $bbox 2] [lindex $bbox 3]]
 }
 
 # CHANNELS
@@ -319,7 +321,7 @@ proc precharge::draw {name anchors} {
     set c_top [expr {$tap_y - 2.0}]
     set x [precharge::device_row [expr {$x0 + 1.0}] $c_top [list \
         [list $nlvt $tail_w $cap_l [expr {int($cap_hi)}] {Z1 T Z1}]]]
-    lassign [precharge::mim [expr {$x + 2.0}] [expr {$tap_y - 1.2}] $cap D1 N1] - cap_bottom x -
+    lassign [precharge::mim [expr {$x + 0.2}] [expr {$tap_y - 1.2}] $cap D1 N1] - cap_bottom x -
     set right [expr {max($right, $x)}]
     precharge::tap_stripe ptap [expr {$x0 - 0.2}] [expr {$x - 0.4}] $tap_y VSS
     set y [precharge::channel [expr {min($c_top - $tail_w - 1.3, $cap_bottom - 1.2)}]]
@@ -330,7 +332,7 @@ proc precharge::draw {name anchors} {
     set x [precharge::device_row [expr {$x0 + 1.0}] $r_top [list \
         [list $nlvt $tail_w $cap_l [expr {int($cap_lo)}] {Z0 T Z0}] \
         [list $nlvt $tail_w $tail_l [expr {int($gen_nf)}] {GREP TAP FOOT}]]]
-    set bar 10.0
+    set bar 6.0
     lassign [precharge::chain [expr {$x + 1.5}] [expr {$tap_y - 1.2}] $r1 $bar T TAP] - r1_bottom x -
     lassign [precharge::chain [expr {$x + 1.5}] [expr {$tap_y - 1.2}] $r2 $bar TAP FOOT] - r2_bottom x -
     set right [expr {max($right, $x)}]
