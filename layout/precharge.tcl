@@ -8,10 +8,10 @@
 #   row R      C_G of CG[0], the replica tail and the divider's two xhigh chains
 #
 #   metal 1    device columns, gate straps, taps
-#   metal 2    contact tracks over the multi-finger devices
+#   metal 2    contact tracks over the multi-finger devices, every other channel track
 #   metal 3    risers from every terminal down to the channel below its row, and one spine
 #              per net on the right, which joins the channels and carries the ports down
-#   metal 4    channel tracks
+#   metal 4    the other channel tracks, the MiM's top plate
 
 namespace eval precharge {
     variable nlvt sky130_fd_pr__nfet_01v8_lvt
@@ -168,7 +168,7 @@ proc precharge::chain {x top total bar first_net last_net} {
 # The generator brings the bottom plate up to metal 4 along its right edge, so the top
 # plate leaves from the middle of its left side, to a via 3 that keeps 1.34 um from the
 # plate (capm.11) and 1.2 um from the bottom plate's metal 3 (capm.2b). The bottom plate
-# leaves from its lower edge near the left. x is the left edge of that via's landing.
+# leaves from its lower edge near the left. x is the slot's left edge.
 proc precharge::mim {x top side bottom_net top_net} {
     set cell [bq::device_cell sky130_fd_pr__cap_mim_m3_1 w $side l $side]
     lassign [bq::cell_bbox $cell] cx1 cy1 cx2 cy2
@@ -378,7 +378,7 @@ proc precharge::draw {name anchors} {
         set low [expr {$net in $ports ? $bottom : [tcl::mathfunc::min {*}$ys] - 0.2}]
         precharge::vline m3 $x [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] $low 0.3
         if {$net in $ports} {
-            set box [list [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$bottom + 0.5}]]
+            set box [lmap value [list [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$bottom + 0.5}]] { bq::on_grid $value }]
             bq::pin $net m3 {*}$box
             dict set pins $net [list m3 {*}$box]
         }
@@ -396,5 +396,7 @@ proc precharge::draw {name anchors} {
     }
 
     tech revert
-    return [dict create bbox [list $ox1 $bottom $ox2 $oy2] ring [list $ox1 $oy1 $ox2 $oy2] pins $pins]
+    set bbox [lmap value [list $ox1 $bottom $ox2 $oy2] { bq::on_grid $value }]
+    set ring [lmap value [list $ox1 $oy1 $ox2 $oy2] { bq::on_grid $value }]
+    return [dict create bbox $bbox ring $ring pins $pins]
 }
