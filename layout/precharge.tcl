@@ -4,8 +4,9 @@
 #   row P      VDD n-well: logic pfets, the generator's switch and the generator
 #   row N      logic nfets, the replica pair device, the foot, the segment switches and
 #              S2; the bootstrap's pfets to the right in their own n-well on N1
-#   row C      C_G of CG[1] and the bootstrap MiM
-#   row R      C_G of CG[0], the replica tail and the divider's two xhigh chains
+#   row C      the bootstrap MiM and C_G of CG[1]
+#   row R      C_G of CG[0], the replica tail and the divider's two high_po chains, whose
+#              bars run up under channel C
 #
 #   metal 1    device columns, gate straps, taps
 #   metal 2    contact tracks over the multi-finger devices, every other channel track
@@ -136,12 +137,17 @@ proc precharge::device_row {x top entries} {
 
 # DIVIDER CHAIN
 # Bars of one generated cell joined in series by metal 1 jumpers at alternate ends; an even
-# count leaves both ends at the bottom, where the terminals are taken.
-proc precharge::chain {x top total bar first_net last_net} {
-    set bars [expr {int(round($total / $bar))}]
+# count leaves both ends at the top, where the terminals are taken. The count is the
+# smallest even one whose bars stay within longest and divide the length on the 5 nm grid,
+# so that the bars add up to the schematic's length exactly.
+proc precharge::chain {x top total longest first_net last_net} {
+    set bars [expr {int(ceil($total / $longest))}]
     if {$bars % 2} { incr bars }
+    while {abs([bq::on_grid [expr {double($total) / $bars}]] * $bars - $total) > 1e-6} {
+        incr bars 2
+    }
     set segment [bq::on_grid [expr {double($total) / $bars}]]
-    set cell [bq::device_cell sky130_fd_pr__res_xhigh_po_0p35 l $segment nx $bars guard 0]
+    set cell [bq::device_cell sky130_fd_pr__res_high_po_0p35 l $segment nx $bars guard 0]
     lassign [bq::cell_bbox $cell] rx1 ry1 rx2 ry2
     set bbox [bq::place $cell $x [expr {$top - ($ry2 - $ry1)}]]
     lassign $bbox bx1 by1 bx2 by2
@@ -149,19 +155,19 @@ proc precharge::chain {x top total bar first_net last_net} {
     for {set k 0} {$k < $bars - 1} {incr k} {
         set xa [expr {$first + $k * 0.83 - 0.125}]
         set xb [expr {$first + ($k + 1) * 0.83 + 0.125}]
-        if {$k % 2 == 0} {
+        if {$k % 2} {
             bq::rect m1 $xa [expr {$by2 - 0.03}] $xb [expr {$by2 - 0.33}]
         } else {
             bq::rect m1 $xa [expr {$by1 + 0.03}] $xb [expr {$by1 + 0.33}]
         }
     }
-    set pad_y [expr {$by1 + 1.04}]
+    set pad_y [expr {$by2 - 1.04}]
     set last [expr {$first + ($bars - 1) * 0.83}]
     foreach bar_x [list $first $last] net [list $first_net $last_net] {
         precharge::via_stack $bar_x $pad_y
         precharge::terminal $net $bar_x $pad_y
     }
-    return $bbox
+    return [list {*}$bbox $pad_y]
 }
 
 # BOOTSTRAP CAPACITOR
@@ -211,7 +217,9 @@ proc precharge::channel {top} {
         foreach point $terminals {
             lassign $point name x y0
             if {$name ne $net} continue
-            precharge::vline m3 $x [expr {$y0 + 0.2}] [expr {$y - 0.2}] 0.3
+            set reach [expr {max(0.2, 0.45 - abs($y0 - $y) / 2.0)}]
+            if {$y0 < $y} { set reach [expr {-$reach}] }
+            precharge::vline m3 $x [expr {$y0 + $reach}] [expr {$y - $reach}] 0.3
             bq::via [expr {$layer eq "m4" ? "via3" : "via2"}] $x $y
             lappend riser_xs $x
         }
@@ -319,25 +327,35 @@ proc precharge::draw {name anchors} {
     # ROW C
     set tap_y [expr {$y - 1.3}]
     set c_top [expr {$tap_y - 2.0}]
-    set x [precharge::device_row [expr {$x0 + 1.0}] $c_top [list \
+    lassign [precharge::mim [expr {$x0 + 1.0}] [expr {$tap_y - 1.2}] $cap D1 N1] - cap_bottom cap_right -
+    set x [precharge::device_row [expr {$cap_right + 0.5}] $c_top [list \
         [list $nlvt $tail_w $cap_l [expr {int($cap_hi)}] {Z1 T Z1}]]]
-    lassign [precharge::mim [expr {$x + 0.2}] [expr {$tap_y - 1.2}] $cap D1 N1] - cap_bottom x -
     set right [expr {max($right, $x)}]
     precharge::tap_stripe ptap [expr {$x0 - 0.2}] [expr {$x - 0.4}] $tap_y VSS
     set y [precharge::channel [expr {min($c_top - $tail_w - 1.3, $cap_bottom - 1.2)}]]
 
     # ROW R
+    # The divider's bars stand right of the replica tail, from just under XCG1 down past this
+    # row's channel, under the tracks of both; the row's tap stripe stops short of them. Poly
+    # and metal 1 are free under a channel, and the high_po bars need the height. The MiM sits
+    # left in row C and reaches lower than XCG1, which leaves room under XCG1 for the bars'
+    # terminals above channel C's tracks.
+    set divider_top [expr {$c_top - $tail_w - 1.3}]
+    set pad_floor [expr {$cap_bottom - 1.3}]   ;# half a pitch above channel C's first track
     set tap_y [expr {$y - 1.3}]
     set r_top [expr {$tap_y - 2.0}]
     set x [precharge::device_row [expr {$x0 + 1.0}] $r_top [list \
         [list $nlvt $tail_w $cap_l [expr {int($cap_lo)}] {Z0 T Z0}] \
         [list $nlvt $tail_w $tail_l [expr {int($gen_nf)}] {GREP TAP FOOT}]]]
-    set bar 6.0
-    lassign [precharge::chain [expr {$x + 1.5}] [expr {$tap_y - 1.2}] $r1 $bar T TAP] - r1_bottom x -
-    lassign [precharge::chain [expr {$x + 1.5}] [expr {$tap_y - 1.2}] $r2 $bar TAP FOOT] - r2_bottom x -
-    set right [expr {max($right, $x)}]
     precharge::tap_stripe ptap [expr {$x0 - 0.2}] [expr {$x - 0.4}] $tap_y VSS
-    set y [precharge::channel [expr {min($r_top - $tail_w - 1.3, $r1_bottom - 1.2, $r2_bottom - 1.2)}]]
+    set bar 19.0                        ;# longest bar
+    if {$x + 1.5 < $cap_right + 1.0} { error "precharge: the divider would run under the MiM" }
+    lassign [precharge::chain [expr {$x + 1.5}] $divider_top $r1 $bar T TAP] - r1_bottom x - pad_y
+    lassign [precharge::chain [expr {$x + 1.5}] $divider_top $r2 $bar TAP FOOT] - r2_bottom x -
+    if {$pad_y < $pad_floor} { error "precharge: the divider's terminals fall into channel C" }
+    set right [expr {max($right, $x)}]
+    set y [precharge::channel [expr {$r_top - $tail_w - 1.3}]]
+    set y [expr {min($y, $r1_bottom - 0.6, $r2_bottom - 0.6)}]
 
     # SPINES
     # A net on more than one channel, or a port, has a spine right of the rows.
