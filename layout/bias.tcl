@@ -3,7 +3,8 @@
 # right of the pair, and placed at the core's origin:
 #
 #   top      PMOS mirror in one n-well with its n-tap ring: two rows of output | diode |
-#            output, so that both devices share a centroid, the cascode and the pull-up right
+#            output, so that both devices share a centroid, the cascode and the pull-up right,
+#            and the source switches of the output and the diode in a third row under them
 #   below    substrate ring with the VG clamp and the replicas top left, the gates under
 #            them on a substrate stripe, and the source switches in a column on the right
 #   right    the DAC array (bq::mirror), its sources and drains wired over its top row
@@ -11,7 +12,8 @@
 #   metal 1  device columns, gate straps, rings
 #   metal 2  tracks over the devices and the horizontal wiring
 #   metal 3  vertical wiring
-#   metal 4  the gates' channel, and the tracks over the DAC array
+#   metal 4  the gates' channel, the tracks over the DAC array, and SUM, STOP and ENB out to
+#            the left edge, where sro_precharge meets them
 
 namespace eval bias {
     variable nlvt sky130_fd_pr__nfet_01v8_lvt
@@ -34,7 +36,9 @@ proc bias::vline {layer x y1 y2 width} {
 }
 
 # PMOS MIRROR
-# Tracks over each row: VDD above the centre, Y on it, VG or SUM below it.
+# Tracks over each row: the sources above the centre (POS under the outputs, PDS under the
+# diode), Y on it, VG or SUM below it. The source switches take a third row at the bottom,
+# their gate pads on top and their sources straight down to the ring.
 proc bias::pmos {x0 top vss_y} {
     variable plvt
     dict with ::sizes::pmirror {}
@@ -45,9 +49,18 @@ proc bias::pmos {x0 top vss_y} {
     if {$out_half * 4 != int($out) || $diode_half * 2 != int($diode)} {
         error "bias::pmos: the output needs a multiple of 4 fingers and the diode an even count"
     }
+    set switch_w 2.0
+    set pos_nf [expr {int(round($switch * $out / $switch_w))}]
+    set pds_nf [expr {int(round($switch * $diode / $switch_w))}]
+    if {abs($pos_nf * $switch_w - $switch * $out) > 1e-6 || abs($pds_nf * $switch_w - $switch * $diode) > 1e-6} {
+        error "bias::pmos: the source switches need a whole number of $switch_w um fingers"
+    }
     set out_width [expr {$out_half * (max($l, 0.185) + 0.29) + 0.29}]
     set diode_width [expr {$diode_half * (max($l, 0.185) + 0.29) + 0.29}]
     set cascode_width [expr {$cascode_nf * (max($cascode_l, 0.185) + 0.29) + 0.29}]
+    set switch_pitch [expr {0.35 + 0.29}]
+    set pos_width [expr {$pos_nf * $switch_pitch + 0.29}]
+    set pds_width [expr {$pds_nf * $switch_pitch + 0.29}]
     set half_height [expr {$w / 2.0 + 0.505}]
     set pad_offset [expr {$w / 2.0 + 0.32}]
 
@@ -57,7 +70,8 @@ proc bias::pmos {x0 top vss_y} {
     set inner_y2 [expr {$top - 0.2 - $ring_width}]
     set yc1 [expr {$inner_y2 - 0.7 - $half_height}]
     set yc2 [expr {$yc1 - 2 * $half_height - 1.0}]
-    set inner_y1 [expr {$yc2 - $half_height - 0.7}]
+    set yc3 [expr {$yc2 - $pad_offset - 0.73 - $switch_w / 2.0 - 0.32}]
+    set inner_y1 [expr {$yc3 - $switch_w / 2.0 - 0.6}]
     set gap 0.8
     set xa [expr {$inner_x1 + 0.7 + $out_width / 2.0}]
     set xd [expr {$xa + $out_width / 2.0 + $gap + $diode_width / 2.0}]
@@ -69,15 +83,25 @@ proc bias::pmos {x0 top vss_y} {
     lassign [dict get $ring outer] ox1 oy1 ox2 oy2
     bq::rect nwell [expr {$ox1 - 0.18}] [expr {$oy1 - 0.18}] [expr {$ox2 + 0.18}] [expr {$oy2 + 0.18}]
 
+    # Source joins run in metal 3 clear of the VG, Y and SUM joins.
+    set pos_a [expr {$xa - 3.0}]
+    set pds_x [expr {$xd + 3.0}]
+    set pos_b [expr {$xb - 3.0}]
+
     set track 0.5
     set strap_x1 [expr {$xa - $out_width / 2.0 + 0.2}]
     foreach yc [list $yc1 $yc2] row {1 2} {
-        set vdd_y [expr {$yc + 1.5}]
+        set source_y [expr {$yc + 1.5}]
         set low_y [expr {$yc - 1.5}]
         foreach x [list $xa $xd $xb] nf [list $out_half $diode_half $out_half] role {out diode out} {
             set geometry [bq::mos $plvt $x $yc w $w l $l nf $nf]
-            bq::column_vias [dict get $geometry cols] $vdd_y [expr {$role eq "out" ? $low_y : $yc}]
-            set cols($role,$x) [dict get $geometry cols]
+            set device_cols [dict get $geometry cols]
+            bq::column_vias $device_cols $source_y [expr {$role eq "out" ? $low_y : $yc}]
+            bias::hline m2 [expr {[lindex $device_cols 0] - 0.25}] [expr {[lindex $device_cols end] + 0.25}] $source_y $track
+            set cols($role,$x) $device_cols
+        }
+        foreach x [list $pos_a $pds_x $pos_b] {
+            bq::via via2 $x $source_y
         }
         set first [lindex $cols(out,$xa) 0]
         set last [lindex $cols(out,$xb) end]
@@ -86,9 +110,7 @@ proc bias::pmos {x0 top vss_y} {
             bias::via_stack $x_sum $pad
         }
 
-        # VDD from the ring, VG (the row 2 track leaves the ring on the left), Y
-        bias::hline m2 [expr {$ox1 + 0.05}] [expr {$last + 0.3}] $vdd_y $track
-        bq::via via1 [expr {$ox1 + 0.3}] $vdd_y
+        # VG (the row 2 track leaves the ring on the left), Y
         bias::hline m2 [expr {$row == 2 ? $x0 - 1.25 : $first - 0.3}] [expr {$last + 0.3}] $low_y $track
         bq::via via2 $xa $low_y
         bq::via via2 $xb $low_y
@@ -105,28 +127,31 @@ proc bias::pmos {x0 top vss_y} {
             set cascode_gates [dict get $cascode top_gates]
             bq::gate_strap [expr {[lindex $cascode_gates 0] - 0.2}] [expr {[lindex $cascode_gates end] + 0.2}] $cascode_pad
 
-            # The cascode's gate goes to VSS on the bank's ring above.
+            # The cascode's gate goes to VSS on the bank's ring above, and down to the cell's
+            # own ring as well, so that the cell is whole on its own.
             set gate_x [lindex $cascode_gates end]
             bq::via via1 $gate_x $cascode_pad
             bias::vline m2 $gate_x $cascode_pad [expr {$vss_y + 0.2}] 0.3
             bq::via via1 $gate_x $vss_y
+            set cascode_gate [list [expr {$gate_x + 0.1}] $cascode_pad]
+            bq::via via2 {*}$cascode_gate
             set sum_y $low_y
             set sum_x [expr {[lindex $cascode_cols end] + 0.3}]
         } else {
             bias::hline m2 [lindex $diode_cols 0] [expr {[lindex $diode_cols end] + 0.3}] $yc $track
 
-            # Pull-up under the cascode: source down to the ring, drain to SUM, gate to RUN.
+            # Pull-up under the cascode: source down to the ring, drain to SUM, gate to EN.
             set pullup [bq::mos $plvt $xc $yc w 1 l 0.35 nf 1 botc 0]
             lassign [dict get $pullup cols] source drain
             bq::rect m1 [expr {$source - 0.115}] $inner_y1 [expr {$source + 0.115}] [dict get $pullup top]
             bq::rect m1 [expr {$drain - 0.115}] [expr {$low_y - 0.2}] [expr {$drain + 0.115}] [dict get $pullup top]
             bq::via via1 $drain $low_y
             bias::hline m2 [expr {$x_sum - 0.3}] [expr {$drain + 0.2}] $low_y $track
-            set run_y [dict get $pullup pad_top]
-            set run_x [expr {$drain + 1.0}]
+            set en_y [dict get $pullup pad_top]
+            set en_x [expr {$drain + 1.0}]
             set gate [dict get $pullup gates]
-            bq::rect m1 [expr {$gate - 0.145}] [expr {$run_y - 0.115}] [expr {$run_x + 0.2}] [expr {$run_y + 0.115}]
-            bias::via_stack $run_x $run_y
+            bq::rect m1 [expr {$gate - 0.145}] [expr {$en_y - 0.115}] [expr {$en_x + 0.2}] [expr {$en_y + 0.115}]
+            bias::via_stack $en_x $en_y
         }
     }
 
@@ -138,8 +163,49 @@ proc bias::pmos {x0 top vss_y} {
     bias::vline m3 $xd [expr {$yc2 - 0.2}] [expr {$yc1 + 0.2}] 0.4
     bias::vline m3 $x_sum [expr {$yc2 - $pad_offset - 0.2}] [expr {$yc1 + $pad_offset + 0.2}] 0.4
 
+    # SOURCE SWITCHES
+    # XPOS (gate STOP) under the left output half, XPDS (gate VSS) right of the POS join.
+    # POS takes the track above the row's centre, PDS the one below.
+    set pos_y [expr {$yc3 + 0.45}]
+    set pds_y [expr {$yc3 - 0.45}]
+    set pos_x [expr {$inner_x1 + 2.6 + $pos_width / 2.0}]
+    set pds_xc [expr {$pos_b + 1.1 + $pds_width / 2.0}]
+    foreach x [list $pos_x $pds_xc] nf [list $pos_nf $pds_nf] drain_y [list $pos_y $pds_y] role {pos pds} {
+        set geometry [bq::mos $plvt $x $yc3 w $switch_w l 0.35 nf $nf botc 0]
+        set device_cols [dict get $geometry cols]
+        for {set k 0} {$k < [llength $device_cols]} {incr k} {
+            set col [lindex $device_cols $k]
+            if {$k % 2} {
+                bq::via via1 $col $drain_y
+            } else {
+                bq::rect m1 [expr {$col - 0.115}] $inner_y1 [expr {$col + 0.115}] $yc3
+            }
+        }
+        set switches($role) $geometry
+    }
+    set switch_pad [dict get $switches(pos) pad_top]
+    set pos_gates [dict get $switches(pos) top_gates]
+    bq::gate_strap [expr {[lindex $pos_gates 0] - 0.145}] [expr {[lindex $pos_gates end] + 0.145}] $switch_pad
+    set pds_gates [dict get $switches(pds) top_gates]
+    set pds_gate_x [expr {[lindex [dict get $switches(pds) cols] end] + 0.45}]
+    bq::gate_strap [expr {[lindex $pds_gates 0] - 0.145}] [expr {$pds_gate_x + 0.115}] $switch_pad
+    bq::via via1 $pds_gate_x $switch_pad
+    set pds_last [lindex [dict get $switches(pds) cols] end-1]
+    set pos_first [lindex [dict get $switches(pos) cols] 1]
+    bias::hline m2 [expr {min($pos_a - 0.25, $pos_first - 0.2)}] [expr {$pos_b + 0.25}] $pos_y 0.5
+    bias::hline m2 [expr {$pds_x - 0.25}] [expr {$pds_last + 0.2}] $pds_y 0.5
+    foreach x [list $pos_a $pos_b] {
+        bq::via via2 $x $pos_y
+        bias::vline m3 $x [expr {$pos_y - 0.2}] [expr {$yc1 + 1.7}] 0.4
+    }
+    bq::via via2 $pds_x $pds_y
+    bias::vline m3 $pds_x [expr {$pds_y - 0.2}] [expr {$yc1 + 1.7}] 0.4
+
     return [dict create outer [list $ox1 $oy1 $ox2 $oy2] nwell_bottom [expr {$oy1 - 0.18}] \
-        vg [list [expr {$x0 - 1.0}] $row2_low] run [list $run_x $run_y] sum [list $sum_x $sum_y] \
+        vg [list [expr {$x0 - 1.0}] $row2_low] en [list $en_x $en_y] sum [list $sum_x $sum_y] \
+        sum_strap [list [expr {$strap_x1 + 0.15}] [expr {$yc2 - $pad_offset}]] \
+        stop [list [expr {[lindex $pos_gates 0] - 0.145}] $switch_pad] \
+        vss_gates [list [list $pds_gate_x $switch_pad m2] [list {*}$cascode_gate m3]] \
         inner [list $inner_x1 $inner_y1 $inner_x2 $inner_y2]]
 }
 
@@ -319,6 +385,102 @@ proc bias::nor {x yn ring_y rail_y} {
     return [dict create a $in_a b $in_b out [list $bx $low]]
 }
 
+# LOW-THRESHOLD GATES
+# RUN and STOP, on the quench edge's path. Each input takes a one-finger nfet with its top
+# level with the 1.8 V gates' nfets, clear of the row's n-well, under a two-finger pfet of
+# the same row height; their gate pads are joined in metal 1. Outputs and the NOR's series
+# node are gathered in metal 2 over the columns. Returns the pins' points.
+proc bias::lvt_pair {x yn ring_y} {
+    variable nlvt
+    variable plvt
+    set n [bq::mos $nlvt $x [expr {$yn - 0.21}] w 0.84 l 0.15 nf 1 botc 0]
+    set p [bq::mos $plvt $x [expr {$yn + 2.01}] w 1.68 l 0.35 nf 2 topc 0]
+    set pad [dict get $p pad_bottom]
+    bq::gate_strap [expr {$x - 0.465}] [expr {$x + 0.465}] $pad
+    bq::rect m1 [expr {$x - 0.145}] [expr {[dict get $n pad_top] - 0.115}] [expr {$x + 0.145}] [expr {$pad + 0.115}]
+    bq::rect poly [expr {$x - 0.485}] [dict get $n pad_top] [expr {$x + 0.485}] $pad
+    set source [lindex [dict get $n cols] 0]
+    bq::rect m1 [expr {$source - 0.115}] $ring_y [expr {$source + 0.115}] [dict get $n top]
+    set in_x [expr {$x - 0.5}]
+    set in_y [expr {$yn + 0.62}]
+    bq::rect m1 [expr {$in_x - 0.1}] [expr {$in_y - 0.13}] $x [expr {$in_y + 0.13}]
+    bias::via_stack $in_x $in_y
+    return [list $n $p [list $in_x $in_y]]
+}
+
+# Two-input NOR: A left, B right. A's pfet has VDD outside and the series node in the middle,
+# B's the series node in the middle and the output outside.
+proc bias::lvt_nor {x yn ring_y rail_y} {
+    set xb [expr {$x + 1.9}]
+    lassign [bias::lvt_pair $x $yn $ring_y] na pa in_a
+    lassign [bias::lvt_pair $xb $yn $ring_y] nb pb in_b
+    lassign [dict get $pa cols] a0 a1 a2
+    lassign [dict get $pb cols] b0 b1 b2
+    foreach col [list $a0 $a2] {
+        bq::rect m1 [expr {$col - 0.115}] [dict get $pa bottom] [expr {$col + 0.115}] $rail_y
+    }
+
+    # series node
+    set series_y [expr {$yn + 2.46}]
+    bq::via via1 $a1 $series_y
+    bq::via via1 $b1 $series_y
+    bias::hline m2 [expr {$a1 - 0.13}] [expr {$b1 + 0.13}] $series_y 0.26
+
+    # output
+    set n_y [expr {$yn - 0.21}]
+    set p_y [expr {$yn + 1.56}]
+    set na_drain [lindex [dict get $na cols] 1]
+    set nb_drain [lindex [dict get $nb cols] 1]
+    foreach {col y} [list $b0 $p_y $b2 $p_y $na_drain $n_y $nb_drain $n_y] {
+        bq::via via1 $col $y
+    }
+    bias::hline m2 [expr {$b0 - 0.13}] [expr {$b2 + 0.13}] $p_y 0.26
+    bias::hline m2 [expr {$na_drain - 0.13}] [expr {$b2 + 0.13}] $n_y 0.26
+    bias::vline m2 $b2 [expr {$n_y - 0.13}] [expr {$p_y + 0.13}] 0.26
+    bq::via via2 $b2 $p_y
+    return [dict create a $in_a b $in_b out [list $b2 $p_y]]
+}
+
+# Inverter: two nfets either side of one pfet, drains in the middle.
+proc bias::lvt_inverter {x yn ring_y rail_y} {
+    variable nlvt
+    variable plvt
+    set p [bq::mos $plvt $x [expr {$yn + 2.01}] w 1.68 l 0.35 nf 2 topc 0]
+    set pad [dict get $p pad_bottom]
+    bq::gate_strap [expr {$x - 0.745}] [expr {$x + 0.745}] $pad
+    lassign [dict get $p cols] p0 p1 p2
+    foreach col [list $p0 $p2] {
+        bq::rect m1 [expr {$col - 0.115}] [dict get $p bottom] [expr {$col + 0.115}] $rail_y
+    }
+    set n_y [expr {$yn - 0.21}]
+    set drains {}
+    foreach side {-1 1} {
+        set xn [expr {$x + $side * 0.6}]
+        set n [bq::mos $nlvt $xn $n_y w 0.84 l 0.15 nf 1 botc 0]
+        lassign [dict get $n cols] left right
+        set source [expr {$side < 0 ? $left : $right}]
+        lappend drains [expr {$side < 0 ? $right : $left}]
+        bq::rect m1 [expr {$source - 0.115}] $ring_y [expr {$source + 0.115}] [dict get $n top]
+        bq::rect m1 [expr {$xn - 0.145}] [expr {[dict get $n pad_top] - 0.115}] [expr {$xn + 0.145}] [expr {$pad + 0.115}]
+        set n_pad [dict get $n pad_top]
+    }
+    bq::rect poly [expr {$x - 0.765}] $n_pad [expr {$x + 0.765}] $pad
+
+    # output
+    set p_y [expr {$yn + 1.56}]
+    foreach col $drains { bq::via via1 $col $n_y }
+    bq::via via1 $p1 $p_y
+    bias::hline m2 [expr {[lindex $drains 0] - 0.13}] [expr {[lindex $drains 1] + 0.13}] $n_y 0.4
+    bias::vline m2 $p1 [expr {$n_y - 0.13}] [expr {$p_y + 0.13}] 0.26
+    bq::via via2 $p1 $p_y
+
+    set in_x [expr {$x - 1.1}]
+    set in_y [expr {$yn + 0.62}]
+    bq::rect m1 [expr {$in_x - 0.1}] [expr {$in_y - 0.13}] [expr {$x - 0.6}] [expr {$in_y + 0.13}]
+    bias::via_stack $in_x $in_y
+    return [dict create in [list $in_x $in_y] out [list $p1 $p_y]]
+}
+
 # DAC ARRAY
 # Right of the switch column, its top under the bank. One metal 4 track for each source and
 # one for the drains (SUM) run over its top row and land on the spines. SUM, the node of
@@ -390,7 +552,8 @@ proc bias::dac {dac exit top vss_y drains sum} {
 # CELL
 # anchors: left and top of the pocket, the y of the bank's ring (VSS) and the y where VG
 # leaves for the tail. Returns the substrate ring, the PMOS ring, the foot of the VG spine
-# and the pins on the bottom edge.
+# and the pins: IREF, EN, QUENCH and I0..I4 on the bottom edge, SUM, STOP and ENB in metal 4
+# on the left edge for sro_precharge.
 proc bias::draw {name anchors} {
     dict with anchors {}
     set dac [bq::mirror ${name}_dac $::sizes::dac_mirror]
@@ -416,15 +579,41 @@ proc bias::draw {name anchors} {
     set clamp [bias::switch 2 [expr {$inner_x1 + 2.9}] [expr {$inner_top - 0.6}] \
         [expr {$inner_x1 - $ring_width / 2.0}] [expr {$vg_x - 0.1}]]
     bias::vline m2 $vg_x [expr {$vg_bottom - 0.15}] [expr {[lindex [dict get $pmos vg] 1] + 0.25}] 0.5
+    set edge [expr {$vg_x - 0.25}]
     lassign [dict get $clamp gate] clamp_x clamp_y
     bq::via via2 $clamp_x $clamp_y
+
+    # STOP up from the clamp's gate to the output's source switch
+    lassign [dict get $pmos stop] stop_x1 stop_y
+    bq::rect m1 [expr {$clamp_x - 0.2}] [expr {$stop_y - 0.115}] $stop_x1 [expr {$stop_y + 0.115}]
+    bias::via_stack $clamp_x $stop_y
+    bias::vline m3 $clamp_x $clamp_y $stop_y 0.3
+
+    # gates on VSS down to the ring: XPDS in metal 2, the cascode in metal 3
+    set ring_top_y [expr {$outer_top - $ring_width / 2.0}]
+    foreach point [dict get $pmos vss_gates] {
+        lassign $point gate_x gate_y layer
+        bias::vline $layer $gate_x [expr {$ring_top_y - 0.15}] [expr {$gate_y + 0.15}] 0.3
+        bq::via via1 $gate_x $ring_top_y
+        if {$layer eq "m3"} { bq::via via2 $gate_x $ring_top_y }
+    }
+
+    # SUM from the left end of the mirror's gate strap to the left edge
+    lassign [dict get $pmos sum_strap] strap_x strap_y
+    set sum_y [expr {$inner_top - 2.0}]
+    bias::via_stack $strap_x $strap_y
+    bq::via via3 $strap_x $strap_y
+    bq::rect m3 [expr {$strap_x - 0.25}] [expr {$strap_y - 0.25}] [expr {$strap_x + 0.25}] [expr {$strap_y + 0.25}]
+    bias::vline m4 $strap_x [expr {$sum_y - 0.2}] [expr {$strap_y + 0.2}] 0.4
+    bias::hline m4 $edge [expr {$strap_x + 0.2}] $sum_y 0.4
+    dict set pins SUM [list m4 $edge [expr {$sum_y - 0.2}] [expr {$edge + 0.6}] [expr {$sum_y + 0.2}]]
     set replica_low [bias::replica [expr {$inner_x1 + 2.8}] [expr {[dict get $clamp low] - 0.6}] $vg_x \
         [expr {$inner_x1 - $ring_width / 2.0}] [expr {$pm_y1 + $ring_width / 2.0}]]
 
     # SWITCH COLUMN
     # Top to bottom in source order, then the IREF pull-down. Gate risers step left.
     dict with ::sizes::dac {}
-    set switches [list SREF [expr {$ref * $switch}] EN SBASE [expr {$base * $switch}] RUN]
+    set switches [list SREF [expr {$ref * $switch}] EN SBASE [expr {$base * $switch}] EN]
     for {set b 0} {$b < int($bits)} {incr b} {
         lappend switches SB$b [expr {(1 << $b) * $switch}] SW$b
     }
@@ -445,7 +634,7 @@ proc bias::draw {name anchors} {
         set y [expr {[dict get $device low] - 0.4}]
     }
     lappend risers STOP $clamp_x $clamp_y
-    lappend risers RUN {*}[dict get $pmos run]
+    lappend risers EN {*}[dict get $pmos en]
     set dac_box [bias::dac $dac $exit $top $vss_y $drains [dict get $pmos sum]]
 
     # GATES AND CHANNEL
@@ -476,19 +665,19 @@ proc bias::draw {name anchors} {
     set x [expr {$inner_x1 + 3.7}]
     set gate [bias::inverter $x $yn $stripe_y2 $rail_y1]
     set riser_list [list EN [dict get $gate in] ENB [dict get $gate out]]
-    set x [expr {$x + 1.9}]
-    set gate [bias::nor $x $yn $stripe_y2 $rail_y1]
+    set x [expr {$x + 2.1}]
+    set gate [bias::lvt_nor $x $yn $stripe_y2 $rail_y1]
     lappend riser_list ENB [dict get $gate a] QUENCH [dict get $gate b] RUN [dict get $gate out]
-    set x [expr {$x + 2.9}]
-    set gate [bias::inverter $x $yn $stripe_y2 $rail_y1]
+    set x [expr {$x + 4.5}]
+    set gate [bias::lvt_inverter $x $yn $stripe_y2 $rail_y1]
     lappend riser_list RUN [dict get $gate in] STOP [dict get $gate out]
-    set x [expr {$x + 1.9}]
+    set x [expr {$x + 2.2}]
     for {set b 0} {$b < int($bits)} {incr b} {
         set gate [bias::inverter $x $yn $stripe_y2 $rail_y1]
         lappend riser_list I$b [dict get $gate in] IB$b [dict get $gate out]
         set x [expr {$x + 1.9}]
         set gate [bias::nor $x $yn $stripe_y2 $rail_y1]
-        lappend riser_list IB$b [dict get $gate a] STOP [dict get $gate b] SW$b [dict get $gate out]
+        lappend riser_list IB$b [dict get $gate a] ENB [dict get $gate b] SW$b [dict get $gate out]
         set x [expr {$x + 2.9}]
     }
     set logic_right [expr {$x - 1.6}]
@@ -533,10 +722,27 @@ proc bias::draw {name anchors} {
         bq::via via3 $rx $channel_y($net)
         dict lappend spans $net $rx
     }
+    foreach net {STOP ENB} {
+        dict lappend spans $net [expr {$edge + 0.2}]
+        set y $channel_y($net)
+        dict set pins $net [list m4 $edge [expr {$y - 0.15}] [expr {$edge + 0.6}] [expr {$y + 0.15}]]
+    }
     dict for {net xs} $spans {
         set track [expr {[string match {IB*} $net] ? "IB" : $net}]
         bias::hline m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] \
             $channel_y($track) 0.3
+    }
+
+    # PORTS
+    lassign [dict get $ring outer] ring_x1 ring_y1
+    set port_boxes [dict create \
+        VDD [list m1 $pm_x1 [expr {$pm_y1 + 1.0}] [expr {$pm_x1 + $ring_width}] [expr {$pm_y1 + 2.0}]] \
+        VSS [list m1 $ring_x1 [expr {$ring_y1 + 1.0}] [expr {$ring_x1 + $ring_width}] [expr {$ring_y1 + 2.0}]] \
+        VG [list m2 [expr {$vg_x - 0.25}] [expr {$vg_bottom - 0.15}] [expr {$vg_x + 0.25}] [expr {$vg_bottom + 0.35}]]]
+    set index 0
+    foreach port {VDD VSS IREF EN QUENCH I4 I3 I2 I1 I0 VG SUM STOP ENB} {
+        set box [expr {[dict exists $pins $port] ? [dict get $pins $port] : [dict get $port_boxes $port]}]
+        bq::pin $port {*}$box [incr index]
     }
 
     tech revert
