@@ -607,6 +607,7 @@ proc bias::draw {name anchors} {
     bias::vline m4 $strap_x [expr {$sum_y - 0.2}] [expr {$strap_y + 0.2}] 0.4
     bias::hline m4 $edge [expr {$strap_x + 0.2}] $sum_y 0.4
     dict set pins SUM [list m4 $edge [expr {$sum_y - 0.2}] [expr {$edge + 0.6}] [expr {$sum_y + 0.2}]]
+
     set replica_low [bias::replica [expr {$inner_x1 + 2.8}] [expr {[dict get $clamp low] - 0.6}] $vg_x \
         [expr {$inner_x1 - $ring_width / 2.0}] [expr {$pm_y1 + $ring_width / 2.0}]]
 
