@@ -31,7 +31,7 @@ endef
 $(PRIMITIVE_GDS) &: layout/primitives.tcl layout/sizes.tcl $(LIBRARY)
 	$(call run_magic,layout/primitives.tcl,$(PRIMITIVE_GDS))
 
-build/gds/sro_core.gds: layout/sro_core.tcl layout/sizes.tcl $(wildcard layout/bias*.tcl) $(LIBRARY)
+build/gds/sro_core.gds: layout/sro_core.tcl layout/sizes.tcl $(wildcard layout/bias*.tcl) layout/precharge.tcl $(LIBRARY)
 	$(call run_magic,layout/sro_core.tcl,$@)
 
 # NETLISTS

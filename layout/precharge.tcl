@@ -3,9 +3,10 @@
 #
 #   row P      VDD n-well: logic pfets, the generator's switch and the generator
 #   row N      logic nfets, the replica pair device, the foot, the segment switches and
-#              S2; the bootstrap's pfets to the right in their own n-well on N1
+#              S2; the bootstrap's pfets to the right in their own n-well on N1, then the
+#              divider's two clamp pfets in a VDD n-well
 #   row C      the bootstrap MiM and C_G of CG[1]
-#   row R      C_G of CG[0], the replica tail and the divider's two high_po chains, whose
+#   row R      C_G of CG[0], the replica tail and the divider's two xhigh_po chains, whose
 #              bars run up under channel C
 #
 #   metal 1    device columns, gate straps, taps
@@ -17,6 +18,7 @@
 namespace eval precharge {
     variable nlvt sky130_fd_pr__nfet_01v8_lvt
     variable plvt sky130_fd_pr__pfet_01v8_lvt
+    variable pfet sky130_fd_pr__pfet_01v8
     variable pitch 0.8                  ;# risers, tracks and spines
 }
 
@@ -127,6 +129,27 @@ proc precharge::tap_stripe {type x1 x2 y net} {
 }
 
 # A row of devices from x, their diffusion tops at top. Each entry: device w l nf nets.
+# The divider's clamps: two pfets on one diffusion, drains at the ends, the shared source in
+# the middle tied down to the gate strap and up to the well's tap stripe at tap_y (VDD).
+proc precharge::clamps {device x_left top w l tap_y nets} {
+    lassign $nets left_drain right_drain
+    set yc [expr {$top - $w / 2.0}]
+    set width [expr {2 * ($l + 0.29) + 0.29}]
+    set mos [bq::mos $device [expr {$x_left + 0.5 + $width / 2.0}] $yc w $w l $l nf 2 topc 0 botc 1]
+    lassign [dict get $mos cols] c0 c1 c2
+    set pad [dict get $mos pad_bottom]
+    set gates [dict get $mos bottom_gates]
+    bq::gate_strap [expr {[lindex $gates 0] - 0.145}] [expr {[lindex $gates end] + 0.145}] $pad
+    precharge::vline m1 $c1 [expr {$pad - 0.115}] $tap_y 0.23
+    set drain_y [expr {$top + 0.45}]
+    foreach column [list $c0 $c2] net [list $left_drain $right_drain] {
+        precharge::vline m1 $column $yc [expr {$drain_y + 0.13}] 0.23
+        precharge::via_stack $column $drain_y
+        precharge::terminal $net $column $drain_y
+    }
+    return [expr {$c2 + 1.0}]
+}
+
 proc precharge::device_row {x top entries} {
     foreach entry $entries {
         lassign $entry device w l nf nets
@@ -147,7 +170,7 @@ proc precharge::chain {x top total longest first_net last_net} {
         incr bars 2
     }
     set segment [bq::on_grid [expr {double($total) / $bars}]]
-    set cell [bq::device_cell sky130_fd_pr__res_high_po_0p35 l $segment nx $bars guard 0]
+    set cell [bq::device_cell sky130_fd_pr__res_xhigh_po_0p35 l $segment nx $bars guard 0]
     lassign [bq::cell_bbox $cell] rx1 ry1 rx2 ry2
     set bbox [bq::place $cell $x [expr {$top - ($ry2 - $ry1)}]]
     lassign $bbox bx1 by1 bx2 by2
@@ -237,11 +260,13 @@ proc precharge::channel {top} {
 }
 
 # CELL
-# anchors: left and top of the cell. Returns the bbox, the substrate ring and the pins,
-# which are on metal 3 at the bottom edge.
+# anchors: left and top of the cell, and optionally exits, a dict of port {y layer}. Returns
+# the bbox, the substrate ring, the pins, which are on metal 3 at the bottom edge, the exits
+# as {layer x1 y1 x2 y2} ending on the right edge, and the probe labels' points.
 proc precharge::draw {name anchors} {
     variable nlvt
     variable plvt
+    variable pfet
     variable pitch
     variable terminals {}
     variable tracks {}
@@ -321,7 +346,14 @@ proc precharge::draw {name anchors} {
     set n1_right [expr {$x + 0.3}]
     precharge::tap_stripe ntap [expr {$n1_left + 0.4}] [expr {$n1_right - 0.4}] $tap_y N1
     bq::rect nwell $n1_left [expr {$n_top - max($pre, $out_p) - 0.7}] $n1_right [expr {$tap_y + 0.6}]
-    set right [expr {max($right, $n1_right)}]
+
+    # divider clamps, 1.3 um from the N1 well
+    set clamp_w 0.42
+    set clamp_left [expr {$n1_right + 1.3}]
+    set clamp_right [precharge::clamps $pfet [expr {$clamp_left + 1.5}] $n_top $clamp_w 1.0 $tap_y {TAP FOOT}]
+    precharge::tap_stripe ntap [expr {$clamp_left + 0.4}] [expr {$clamp_right - 0.4}] $tap_y VDD
+    bq::rect nwell $clamp_left [expr {$n_top - $clamp_w - 0.9}] $clamp_right [expr {$tap_y + 0.6}]
+    set right [expr {max($right, $clamp_right)}]
     set y [precharge::channel [expr {$n_top - $pair_w - 1.3}]]
 
     # ROW C
@@ -337,7 +369,7 @@ proc precharge::draw {name anchors} {
     # ROW R
     # The divider's bars stand right of the replica tail, from just under XCG1 down past this
     # row's channel, under the tracks of both; the row's tap stripe stops short of them. Poly
-    # and metal 1 are free under a channel, and the high_po bars need the height. The MiM sits
+    # and metal 1 are free under a channel, and the 1079 um of bars need the height. The MiM sits
     # left in row C and reaches lower than XCG1, which leaves room under XCG1 for the bars'
     # terminals above channel C's tracks.
     set divider_top [expr {$c_top - $tail_w - 1.3}]
@@ -389,6 +421,27 @@ proc precharge::draw {name anchors} {
     set bottom [expr {$oy1 - 1.0}]
     precharge::via_stack [dict get $spines VSS] [expr {$oy1 + $ring_width / 2.0}]
 
+    # EXITS
+    # A port asked for in exits also leaves by the right edge, at the height nearest the one
+    # asked for that keeps clear of every channel track, since the tracks cross the spines.
+    set blocked [lmap track $tracks { lindex $track 1 }]
+    set exits {}
+    if {[dict exists $anchors exits]} {
+        dict for {net wish} [dict get $anchors exits] {
+            lassign $wish wanted layer
+            set exit_y [precharge::free_y $wanted $blocked [expr {$inner_y1 + 1.0}] [expr {$inner_y2 - 1.0}]]
+            lappend blocked $exit_y
+            dict lappend track_ys $net $exit_y
+            set spine [dict get $spines $net]
+            set half [expr {$layer eq "m4" ? 0.2 : 0.15}]
+            bq::via [expr {$layer eq "m4" ? "via3" : "via2"}] $spine $exit_y
+            precharge::hline $layer [expr {$spine - 0.2}] $ox2 $exit_y [expr {2 * $half}]
+            dict set exits $net [lmap value [list $layer $spine [expr {$exit_y - $half}] $ox2 [expr {$exit_y + $half}]] {
+                expr {[string is double $value] ? [bq::on_grid $value] : $value}
+            }]
+        }
+    }
+
     # PINS
     set pins {}
     dict for {net x} $spines {
@@ -403,12 +456,14 @@ proc precharge::draw {name anchors} {
     }
 
     # Benches probe T, G and N1, so each is labelled on its first track.
+    set probes {}
     foreach net {T G N1} {
         foreach track $tracks {
             lassign $track track_net track_y x1 - layer
             if {$track_net ne $net} continue
             bq::set_box [expr {$x1 - 0.15}] [expr {$track_y - 0.15}] [expr {$x1 + 0.15}] [expr {$track_y + 0.15}]
             label $net FreeSans 0.2 0 0 0 c $layer
+            dict set probes $net [list $layer [bq::on_grid $x1] [bq::on_grid $track_y]]
             break
         }
     }
@@ -416,5 +471,21 @@ proc precharge::draw {name anchors} {
     tech revert
     set bbox [lmap value [list $ox1 $bottom $ox2 $oy2] { bq::on_grid $value }]
     set ring [lmap value [list $ox1 $oy1 $ox2 $oy2] { bq::on_grid $value }]
-    return [dict create bbox $bbox ring $ring pins $pins]
+    return [dict create bbox $bbox ring $ring pins $pins exits $exits probes $probes]
+}
+
+# Height nearest wanted, on the 5 nm grid, at least 0.75 um from every height in blocked.
+proc precharge::free_y {wanted blocked low high} {
+    for {set step 0} {$step < 4000} {incr step} {
+        foreach sign {1 -1} {
+            set y [bq::on_grid [expr {$wanted + $sign * $step * 0.005}]]
+            if {$y < $low || $y > $high} continue
+            set clear 1
+            foreach other $blocked {
+                if {abs($y - $other) < 0.75} { set clear 0; break }
+            }
+            if {$clear} { return $y }
+        }
+    }
+    error "precharge::free_y: no free height near $wanted"
 }

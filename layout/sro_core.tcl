@@ -4,6 +4,7 @@ lappend auto_path [file normalize lib]
 package require bayquench
 source layout/sizes.tcl
 source layout/bias.tcl
+source layout/precharge.tcl
 file mkdir build/gds
 drc off
 
@@ -70,10 +71,10 @@ foreach pad [list $pad_top $pad_bottom] {
     bq::gate_strap [expr {$vg_x - 0.2}] [expr {[lindex $gates end] + 0.155}] $pad
 }
 bq::rect m1 [expr {$vg_x - 0.2}] [dict get $tail_geometry reach_bottom] [expr {$vg_x + 0.2}] [dict get $tail_geometry reach_top]
-bq::rect m1 [expr {$vg_x - 0.2}] [expr {$pad_bottom - 0.65}] [expr {$vg_x + 0.2}] $pad_bottom
-bq::via via1 $vg_x [expr {$pad_bottom - 0.5}]
-set vg_bottom [expr {$tail_oy1 - 1.5}]
-bq::rect m2 [expr {$vg_x - 0.25}] $vg_bottom [expr {$vg_x + 0.25}] [expr {$pad_bottom - 0.35}]
+bq::rect m1 [expr {$vg_x - 0.2}] $pad_top [expr {$vg_x + 0.2}] [expr {$pad_top + 0.65}]
+set vg_strap_y [expr {$pad_top + 0.5}]
+bq::via via1 $vg_x $vg_strap_y
+set vg_bottom [expr {$tail_oy1 - 1.5}]    ;# foot of the bias generator's VG spine
 
 # rings joined in metal 1 along their common left side
 bq::rect m1 $tail_ox1 $tail_oy2 [expr {$tail_ox1 + 0.6}] $pair_y1
@@ -179,9 +180,9 @@ snap internal
 bq::place_origin sro_bias 0 0
 lassign [dict get $bias ring] bias_ox1 bias_oy1 bias_ox2 bias_oy2
 
-# VG along the bottom to the tail's spine
+# VG from the tail's spine to the bias generator's, between the pair and sro_precharge
 lassign [dict get $bias vg] bias_vg_x bias_vg_y
-bq::rect m2 [expr {$vg_x - 0.25}] $bias_vg_y [expr {$bias_vg_x + 0.25}] [expr {$bias_vg_y + 0.5}]
+bq::rect m2 [expr {$vg_x - 0.25}] [expr {$vg_strap_y - 0.25}] [expr {$bias_vg_x + 0.25}] [expr {$vg_strap_y + 0.25}]
 
 # Substrate ring of the bias generator to the pair's ring
 bq::rect m1 [expr {$pair_x2 - 0.6}] [expr {$bias_oy2 - 0.6}] [expr {$bias_ox1 + 0.6}] $bias_oy2
@@ -200,6 +201,99 @@ bq::rect m2 [expr {$vdd_gap_x - 0.25}] [expr {$vdd_run_y - 0.25}] [expr {$vdd_ga
 bq::rect m2 [expr {$vdd_gap_x - 0.25}] [expr {$vdd_run_y - 0.25}] [expr {$bias_left + 0.65}] [expr {$vdd_run_y + 0.25}]
 bq::via via1 [expr {$bias_left + 0.5}] $vdd_run_y
 
+# C_G PRE-CHARGE
+# sro_precharge fills the pocket under the pair, between the tail and the bias generator.
+# Its ports leave by its right edge, level with the bias generator's pins where they can.
+proc middle_y {box} {
+    lassign $box - - y1 - y2
+    return [expr {($y1 + $y2) / 2.0}]
+}
+lassign [dict get $bias pmos] pmos_x1 pmos_y1
+set bias_pins [dict get $bias pins]
+set precharge_left [expr {$tail_ox2 + 1.2}]
+set precharge_top [bq::on_grid [expr {$vg_strap_y - 1.0}]]   ;# under the VG strap
+set precharge_exits [dict create \
+    SUM [list [middle_y [dict get $bias_pins SUM]] m4] \
+    VDD [list [expr {$precharge_top - 4.0}] m4] \
+    VG [list [expr {$precharge_top - 6.0}] m2] \
+    ENB [list [middle_y [dict get $bias_pins ENB]] m4] \
+    STOP [list [middle_y [dict get $bias_pins STOP]] m4] \
+    QUENCH [list [expr {[lindex [dict get $bias_pins QUENCH] 2] - 8.0}] m4]]
+set precharge [precharge::draw sro_precharge [dict create left $precharge_left top $precharge_top exits $precharge_exits]]
+bq::new_cell sro_core
+tech unlock *
+snap internal
+bq::place_origin sro_precharge 0 0
+lassign [dict get $precharge ring] pre_ox1 pre_oy1 pre_ox2 pre_oy2
+set exits [dict get $precharge exits]
+if {$pre_ox2 > $bias_vg_x - 1.5} { error "sro_core: sro_precharge reaches the bias generator's VG spine" }
+
+# substrate ring to the pair's ring at both ends of its top side
+foreach x [list $pre_ox1 [expr {$pre_ox2 - 0.6}]] {
+    bq::rect m1 $x [expr {$pre_oy2 - 0.6}] [expr {$x + 0.6}] [expr {$pair_y1 + 0.6}]
+}
+
+# SUM, ENB and STOP straight across to the bias generator's pins, or with a jog in metal 3
+set jog_x [expr {$pre_ox2 + 1.0}]
+foreach net {SUM ENB STOP} {
+    lassign [dict get $exits $net] - - exit_y1 exit_x2 exit_y2
+    lassign [dict get $bias_pins $net] - pin_x1 pin_y1 pin_x2 pin_y2
+    set exit_y [middle_y [dict get $exits $net]]
+    set pin_y [middle_y [dict get $bias_pins $net]]
+    if {abs($exit_y - $pin_y) < 0.01} {
+        bq::rect m4 $exit_x2 $pin_y1 $pin_x2 $pin_y2
+        continue
+    }
+    bq::rect m4 $exit_x2 $exit_y1 [expr {$jog_x + 0.2}] $exit_y2
+    bq::via via3 $jog_x $exit_y
+    set reach [expr {max(0.2, 0.45 - abs($exit_y - $pin_y) / 2.0)}]
+    bq::rect m3 [expr {$jog_x - 0.15}] [expr {min($exit_y, $pin_y) - $reach}] [expr {$jog_x + 0.15}] [expr {max($exit_y, $pin_y) + $reach}]
+    bq::via via3 $jog_x $pin_y
+    bq::rect m4 [expr {$jog_x - 0.2}] $pin_y1 $pin_x2 $pin_y2
+    set jog_x [expr {$jog_x + 0.8}]
+}
+
+# VG in metal 2 onto the bias generator's spine
+lassign [dict get $exits VG] - - exit_y1 exit_x2 exit_y2
+if {$exit_y1 < $bias_vg_y} { error "sro_core: sro_precharge's VG leaves below the VG spine" }
+bq::rect m2 $exit_x2 $exit_y1 [expr {$bias_vg_x + 0.25}] $exit_y2
+
+# VDD up the gap and over the VG spine onto the left side of the PMOS mirror's n-tap ring
+lassign [dict get $exits VDD] - - exit_y1 exit_x2 exit_y2
+set exit_y [middle_y [dict get $exits VDD]]
+set vdd_tap_x [expr {$pmos_x1 + 0.3}]
+set vdd_tap_y [expr {$pmos_y1 + 1.5}]
+bq::rect m4 $exit_x2 $exit_y1 [expr {$jog_x + 0.2}] $exit_y2
+bq::via via3 $jog_x $exit_y
+bq::rect m3 [expr {$jog_x - 0.15}] [expr {$exit_y - 0.2}] [expr {$jog_x + 0.15}] [expr {$vdd_tap_y + 0.2}]
+bq::via via3 $jog_x $vdd_tap_y
+bq::rect m4 [expr {$jog_x - 0.2}] [expr {$vdd_tap_y - 0.2}] [expr {$vdd_tap_x + 0.2}] [expr {$vdd_tap_y + 0.2}]
+foreach kind {via1 via2 via3} { bq::via $kind $vdd_tap_x $vdd_tap_y }
+bq::rect m3 [expr {$vdd_tap_x - 0.25}] [expr {$vdd_tap_y - 0.25}] [expr {$vdd_tap_x + 0.25}] [expr {$vdd_tap_y + 0.25}]
+
+# bias generator's pins down to the core's bottom edge
+set core_bottom [lindex [dict get $precharge bbox] 1]
+foreach net {IREF EN QUENCH I0 I1 I2 I3 I4} {
+    lassign [dict get $bias_pins $net] layer x1 y1 x2 y2
+    bq::rect $layer $x1 $core_bottom $x2 $y2
+    dict set bias_pins $net [list $layer $x1 $core_bottom $x2 [expr {$core_bottom + 0.5}]]
+}
+
+# QUENCH under the bias generator onto its pin's riser
+lassign [dict get $exits QUENCH] - - exit_y1 exit_x2 exit_y2
+lassign [dict get $bias_pins QUENCH] - pin_x1 - pin_x2 -
+set quench_x [expr {($pin_x1 + $pin_x2) / 2.0}]
+bq::rect m4 $exit_x2 $exit_y1 [expr {$quench_x + 0.2}] $exit_y2
+bq::via via3 $quench_x [middle_y [dict get $exits QUENCH]]
+
+# probe labels on T and G
+dict for {net point} [dict get $precharge probes] {
+    if {$net ni {T G}} continue
+    lassign $point layer x y
+    bq::rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    label $net FreeSans 0.2 0 0 0 c $layer
+}
+
 # PINS
 # The tank pins sit where the rails meet the bank, which holds most of the tank capacitance.
 set pin_x [expr {$rail_right - 6.0}]
@@ -207,15 +301,16 @@ bq::pin VSS m1 $tail_ox1 $tail_oy1 [expr {$tail_ox1 + 0.6}] $tail_oy2 2
 bq::pin TANKP m5 [expr {$pin_x - 2.0}] $p_rail_y1 [expr {$pin_x + 2.0}] $p_rail_y2 3
 bq::pin TANKN m5 [expr {$pin_x - 2.0}] $n_rail_y1 [expr {$pin_x + 2.0}] $n_rail_y2 4
 bq::pin VDD {*}[bank_pin VDD] 1
-set bias_pins [dict get $bias pins]
 foreach {port index} {IREF 5 EN 6 QUENCH 7} {
     bq::pin $port {*}[dict get $bias_pins $port] $index
 }
+bq::pin CG\[1\] {*}[dict get $precharge pins C1] 8
+bq::pin CG\[0\] {*}[dict get $precharge pins C0] 9
 for {set bit 4} {$bit >= 0} {incr bit -1} {
-    bq::pin ICRIT\[$bit\] {*}[dict get $bias_pins I$bit] [expr {12 - $bit}]
+    bq::pin ICRIT\[$bit\] {*}[dict get $bias_pins I$bit] [expr {14 - $bit}]
 }
 for {set bit 6} {$bit >= 0} {incr bit -1} {
-    bq::pin BANK\[$bit\] {*}[bank_pin B$bit] [expr {19 - $bit}]
+    bq::pin BANK\[$bit\] {*}[bank_pin B$bit] [expr {21 - $bit}]
 }
 
 tech revert
