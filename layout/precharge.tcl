@@ -128,7 +128,6 @@ proc precharge::tap_stripe {type x1 x2 y net} {
     precharge::terminal $net $x $y_low
 }
 
-# A row of devices from x, their diffusion tops at top. Each entry: device w l nf nets.
 # The divider's clamps: two pfets on one diffusion, drains at the ends, the shared source in
 # the middle tied down to the gate strap and up to the well's tap stripe at tap_y (VDD).
 proc precharge::clamps {device x_left top w l tap_y nets} {
@@ -150,6 +149,7 @@ proc precharge::clamps {device x_left top w l tap_y nets} {
     return [expr {$c2 + 1.0}]
 }
 
+# A row of devices from x, their diffusion tops at top. Each entry: device w l nf nets.
 proc precharge::device_row {x top entries} {
     foreach entry $entries {
         lassign $entry device w l nf nets
@@ -240,6 +240,7 @@ proc precharge::channel {top} {
         foreach point $terminals {
             lassign $point name x y0
             if {$name ne $net} continue
+            # no riser shorter than 0.9 um, for metal 3's minimum area
             set reach [expr {max(0.2, 0.45 - abs($y0 - $y) / 2.0)}]
             if {$y0 < $y} { set reach [expr {-$reach}] }
             precharge::vline m3 $x [expr {$y0 + $reach}] [expr {$y - $reach}] 0.3
@@ -364,16 +365,17 @@ proc precharge::draw {name anchors} {
         [list $nlvt $tail_w $cap_l [expr {int($cap_hi)}] {Z1 T Z1}]]]
     set right [expr {max($right, $x)}]
     precharge::tap_stripe ptap [expr {$x0 - 0.2}] [expr {$x - 0.4}] $tap_y VSS
-    set y [precharge::channel [expr {min($c_top - $tail_w - 1.3, $cap_bottom - 1.2)}]]
+    set channel_c [expr {min($c_top - $tail_w - 1.3, $cap_bottom - 1.2)}]
+    set y [precharge::channel $channel_c]
 
     # ROW R
     # The divider's bars stand right of the replica tail, from just under XCG1 down past this
     # row's channel, under the tracks of both; the row's tap stripe stops short of them. Poly
-    # and metal 1 are free under a channel, and the 1079 um of bars need the height. The MiM sits
+    # and metal 1 are free under a channel, and 1079 um of bars need the height. The MiM sits
     # left in row C and reaches lower than XCG1, which leaves room under XCG1 for the bars'
     # terminals above channel C's tracks.
     set divider_top [expr {$c_top - $tail_w - 1.3}]
-    set pad_floor [expr {$cap_bottom - 1.3}]   ;# half a pitch above channel C's first track
+    set pad_floor [expr {$channel_c - 0.1}]   ;# 0.5 um above channel C's first track
     set tap_y [expr {$y - 1.3}]
     set r_top [expr {$tap_y - 2.0}]
     set x [precharge::device_row [expr {$x0 + 1.0}] $r_top [list \

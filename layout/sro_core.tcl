@@ -246,7 +246,7 @@ foreach net {SUM ENB STOP} {
     }
     bq::rect m4 $exit_x2 $exit_y1 [expr {$jog_x + 0.2}] $exit_y2
     bq::via via3 $jog_x $exit_y
-    set reach [expr {max(0.2, 0.45 - abs($exit_y - $pin_y) / 2.0)}]
+    set reach [expr {max(0.2, 0.45 - abs($exit_y - $pin_y) / 2.0)}]   ;# metal 3 minimum area
     bq::rect m3 [expr {$jog_x - 0.15}] [expr {min($exit_y, $pin_y) - $reach}] [expr {$jog_x + 0.15}] [expr {max($exit_y, $pin_y) + $reach}]
     bq::via via3 $jog_x $pin_y
     bq::rect m4 [expr {$jog_x - 0.2}] $pin_y1 $pin_x2 $pin_y2
