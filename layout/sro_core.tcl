@@ -210,7 +210,7 @@ proc middle_y {box} {
 }
 lassign [dict get $bias pmos] pmos_x1 pmos_y1
 set bias_pins [dict get $bias pins]
-set precharge_left [expr {$tail_ox2 + 1.2}]
+set precharge_left [bq::on_grid [expr {$tail_ox2 + 1.2}]]
 set precharge_top [bq::on_grid [expr {$vg_strap_y - 1.0}]]   ;# under the VG strap
 set precharge_exits [dict create \
     SUM [list [middle_y [dict get $bias_pins SUM]] m4] \
