@@ -209,27 +209,33 @@ proc bias::pmos {x0 top vss_y} {
         inner [list $inner_x1 $inner_y1 $inner_x2 $inner_y2]]
 }
 
+# Diffusion width of a switch of total width total, in fingers of 2 um at most.
+proc bias::switch_width {total l} {
+    set nf [expr {max(1, int(ceil($total / 2.0 - 1e-9)))}]
+    return [expr {$nf * (max($l, 0.185) + 0.29) + 0.29}]
+}
+
 # Track from a via at x to a via at end, covering both.
 proc bias::span {x end} {
     return [list [expr {min($x, $end) - 0.15}] [expr {max($x, $end) + 0.15}]]
 }
 
 # SOURCE SWITCHES
-# One switch of total width total, its diffusion's right edge at x_right and its top at top.
-# Even columns to VSS on the track above the centre, odd ones to the drain track below it,
-# which runs right to exit. A one-finger switch under 1.5 um has its gate contact on top
-# and both columns brought down. Returns the drain track's y, the gate's point and the
-# switch's lowest y.
-proc bias::switch {total x_right top ring_x exit} {
+# One switch of total width total and length l, its diffusion's right edge at x_right and
+# its top at top. Even columns to VSS on the track above the centre, odd ones to the drain
+# track below it, which runs to exit on either side. A one-finger switch under 1.5 um has
+# its gate contact on top and both columns brought down. Returns the drain track's y, the
+# gate's point and the switch's lowest y.
+proc bias::switch {total x_right top ring_x exit {l 0.15}} {
     variable nlvt
     set nf [expr {max(1, int(ceil($total / 2.0 - 1e-9)))}]
     set w [expr {round(double($total) / $nf * 100.0) / 100.0}]
-    set width [expr {$nf * 0.475 + 0.29}]
+    set width [bias::switch_width $total $l]
     set x [expr {$x_right - $width / 2.0}]
     if {$w < 1.5} {
         if {$nf != 1} { error "bias::switch: $total um needs fingers of 1.5 um or more" }
         set yc [expr {$top - 0.9 - $w / 2.0}]
-        set device [bq::mos $nlvt $x $yc w $w l 0.15 nf 1 botc 0]
+        set device [bq::mos $nlvt $x $yc w $w l $l nf 1 botc 0]
         lassign [dict get $device cols] source drain
         set source_y [expr {$yc - $w / 2.0 - 0.4}]
         bq::rect m1 [expr {$source - 0.115}] [expr {$source_y - 0.13}] [expr {$source + 0.115}] $yc
@@ -243,13 +249,14 @@ proc bias::switch {total x_right top ring_x exit} {
         set low [expr {$source_y - 0.2}]
     } else {
         set yc [expr {$top - 0.4 - $w / 2.0}]
-        set device [bq::mos $nlvt $x $yc w $w l 0.15 nf $nf topc [expr {$nf > 1}]]
+        set device [bq::mos $nlvt $x $yc w $w l $l nf $nf topc [expr {$nf > 1}]]
         set cols [dict get $device cols]
         set offset [expr {min(0.7, $w / 2.0 - 0.55)}]
         set source_y [expr {$yc + $offset}]
         set drain_y [expr {$yc - $offset}]
         bq::column_vias $cols $source_y $drain_y
-        bias::hline m2 {*}[bias::span [lindex $cols 0] $ring_x] $source_y 0.3
+        set far_even [lindex $cols [expr {$nf % 2 ? $nf - 1 : $nf}]]
+        bias::hline m2 [expr {min($ring_x, [lindex $cols 0]) - 0.15}] [expr {max($ring_x, $far_even) + 0.15}] $source_y 0.3
         set gate_x [expr {[lindex $cols 0] - 0.45}]
         set gate_y [dict get $device pad_bottom]
         set top_gates [dict get $device top_gates]
@@ -261,8 +268,9 @@ proc bias::switch {total x_right top ring_x exit} {
         set low [expr {$gate_y - 0.2}]
     }
     bq::via via1 $ring_x $source_y
-    set drain_x [lindex [dict get $device cols] 1]
-    bias::hline m2 {*}[bias::span $drain_x $exit] $drain_y 0.3
+    set cols [dict get $device cols]
+    set far_odd [lindex $cols [expr {$nf % 2 ? $nf : $nf - 1}]]
+    bias::hline m2 [expr {min($exit, [lindex $cols 1]) - 0.15}] [expr {max($exit, $far_odd) + 0.15}] $drain_y 0.3
     bq::via via1 $gate_x $gate_y
     return [dict create drain_y $drain_y gate [list $gate_x $gate_y] low $low]
 }
@@ -575,9 +583,14 @@ proc bias::draw {name anchors} {
     set exit [expr {$pm_x2 + 0.6}]
 
     # VG clamp at the top left: drain left to the VG spine, source to the ring
+    # Anchor the clamp by its gate, 1.83 um in from the ring, whatever its width: the gate's
+    # STOP riser has to clear the VDD riser, also in metal 3, 0.6 um in.
     set vg_x [lindex [dict get $pmos vg] 0]
-    set clamp [bias::switch 2 [expr {$inner_x1 + 2.9}] [expr {$inner_top - 0.6}] \
-        [expr {$inner_x1 - $ring_width / 2.0}] [expr {$vg_x - 0.1}]]
+    set clamp_w [dict get $::sizes::precharge clamp]
+    set clamp_l [dict get $::sizes::precharge switch_l]
+    set clamp_right [expr {$inner_x1 + 2.135 + [bias::switch_width $clamp_w $clamp_l]}]
+    set clamp [bias::switch $clamp_w $clamp_right [expr {$inner_top - 0.6}] \
+        [expr {$inner_x1 - $ring_width / 2.0}] [expr {$vg_x - 0.1}] $clamp_l]
     bias::vline m2 $vg_x [expr {$vg_bottom - 0.15}] [expr {[lindex [dict get $pmos vg] 1] + 0.25}] 0.5
     set edge [expr {$vg_x - 0.25}]
     lassign [dict get $clamp gate] clamp_x clamp_y

@@ -149,6 +149,16 @@ proc precharge::clamps {device x_left top w l tap_y nets} {
     return [expr {$c2 + 1.0}]
 }
 
+# Fingers of one width for a device of total width, none wider than widest and each on the
+# 5 nm grid, l long. Returns {w l nf}.
+proc precharge::fingers {total widest l} {
+    set count [expr {int(ceil(double($total) / $widest - 1e-9))}]
+    while {abs([bq::on_grid [expr {double($total) / $count}]] * $count - $total) > 1e-6} {
+        incr count
+    }
+    return [list [bq::on_grid [expr {double($total) / $count}]] $l $count]
+}
+
 # A row of devices from x, their diffusion tops at top. Each entry: device w l nf nets.
 proc precharge::device_row {x top entries} {
     foreach entry $entries {
@@ -333,10 +343,10 @@ proc precharge::draw {name anchors} {
         [list $nlvt 3.36 0.15 1 {D1 X VSS}] \
         [list $nlvt $out_n 0.15 1 {G X VSS}] \
         [list $nlvt $pair_w $pair_l [expr {int($gen_pair_nf)}] {T VDD GREP}] \
-        [list $nlvt 2 0.15 [expr {int($foot / 2)}] {FOOT PRE2 VSS}] \
-        [list $nlvt 2 0.15 [expr {int($seg_hi / 2)}] {Z1 C1 VSS}] \
-        [list $nlvt 2 0.15 [expr {int($seg_lo / 2)}] {Z0 C0 VSS}] \
-        [list $nlvt 2 0.15 [expr {int($s2 / 2)}] {T G VG}]]]
+        [list $nlvt {*}[precharge::fingers $foot $pair_w $switch_l] {FOOT PRE2 VSS}] \
+        [list $nlvt {*}[precharge::fingers $seg_hi $pair_w $switch_l] {Z1 C1 VSS}] \
+        [list $nlvt {*}[precharge::fingers $seg_lo $pair_w $switch_l] {Z0 C0 VSS}] \
+        [list $nlvt {*}[precharge::fingers $s2 $pair_w $switch_l] {T G VG}]]]
     precharge::tap_stripe ptap [expr {$x0 - 0.2}] [expr {$x - 0.4}] $tap_y VSS
 
     # The bootstrap's pfets sit in a well of their own on N1, which rises above VDD.
