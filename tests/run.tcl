@@ -43,6 +43,35 @@ if {[llength $files] == 0} {
 }
 
 # TEST FILES
+# Up to one file a core runs at a time, each in a tclsh of its own, and the results are read
+# in name order. Every file keeps its own scratch folder, and its ngspice runs single-threaded.
+set jobs 8
+if {![catch {exec nproc} cores] && [string is integer -strict $cores] && $cores > 0} { set jobs $cores }
+array set outputs {}
+array set status {}
+set running 0
+proc drain {channel name} {
+    append ::outputs($name) [read $channel]
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set ::status($name) [catch {close $channel}]
+    incr ::running -1
+}
+set queue {}
+foreach file $files {
+    if {[file isfile $file]} { lappend queue $file }
+}
+foreach file $queue {
+    while {$running >= $jobs} { vwait running }
+    set name [file rootname [file tail $file]]
+    set outputs($name) ""
+    set channel [open |[list [info nameofexecutable] $file 2>@1] r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list drain $channel $name]
+    incr running
+}
+while {$running > 0} { vwait running }
+
 foreach file $files {
     set name [file rootname [file tail $file]]
     puts "== $name"
@@ -51,7 +80,8 @@ foreach file $files {
         puts "  FAIL $name: no such test file"
         continue
     }
-    set code [catch {exec [info nameofexecutable] $file 2>@1} output]
+    set code $status($name)
+    set output $outputs($name)
     foreach line [split $output \n] {
         if {[regexp {^PASS (\S+)} $line -> case]} {
             incr passed

@@ -1,4 +1,4 @@
-# sro_core: pair, tail, tank, tuning bank and critical-current DAC
+# sro_core: pair, tail, tank, tuning bank, critical-current DAC and C_G pre-charge
 
 The core holds the cross-coupled pair, the tail device, the whole tank (a fixed part of anti-parallel MiM units and a 7-bit switched MiM bank) and the first part of the quench bias generator, the 5-bit critical-current DAC, which drives the tail's gate on the internal net VG. VDD feeds the bias generator, the logic and the bank's bias, because the coil's centre tap takes the supply to the drains off chip. The ramp and C_G come in later issues.
 
@@ -79,7 +79,9 @@ Inside the bank every bit owns whole columns of units, with the P-side arrays ab
 
 The bank's ring is joined to the pair's ring in metal 1, because signoff refuses a device that reaches its net only through the substrate.
 
-The quench bias generator (`layout/bias.tcl`, cell `sro_bias`) fills the pocket under the bank and right of the pair, and makes the core 19 um taller. The PMOS mirror lies at the top in one n-well inside its n-tap ring: two rows of output, diode and output fingers, so that both devices share a centroid, with the cascode and the pull-up at the right end. Below it a substrate ring holds the VG clamp and the two replicas at the top left, the gates under them with their channel in metal 4, and the source switches in a column on the right. The DAC array (`bq::mirror`) stands right of the switches, its top just under the bank's N bus; metal 4 tracks over its top row take its source and drain spines, and G is reached at its bottom edge. IREF, EN, QUENCH and ICRIT[4:0] are metal 3 pins on the bottom edge. VG runs in metal 2 under the tail to the tail's gate spine. VDD comes from the bank's logic rail in metal 2, down the gap between the fixed tank and the bank, then along the pair's ring under the pair's metal 3 drain stripes, which it crosses on both sides alike. The replicas sit in the pocket rather than beside the tail, because the pair replica's gate needs VDD, which reaches only the pocket.
+The quench bias generator (`layout/bias.tcl`, cell `sro_bias`) fills the pocket under the bank and right of the pair. The PMOS mirror lies at the top in one n-well inside its n-tap ring: two rows of output, diode and output fingers, so that both devices share a centroid, with the cascode and the pull-up at the right end, and a third row for the two source switches. Below it a substrate ring holds the VG clamp and the two replicas at the top left, the gates under them with their channel in metal 4, and the DAC's source switches in a column on the right. The DAC array (`bq::mirror`) stands right of the switches, its top just under the bank's N bus; metal 4 tracks over its top row take its source and drain spines, and G is reached at its bottom edge. SUM, STOP and ENB leave its left edge in metal 4. VDD comes from the bank's logic rail in metal 2, down the gap between the fixed tank and the bank, then along the pair's ring under the pair's metal 3 drain stripes, which it crosses on both sides alike. The replicas sit in the pocket rather than beside the tail, because the pair replica's gate needs VDD, which reaches only the pocket.
+
+The C_G pre-charge (`layout/precharge.tcl`, cell `sro_precharge`, 115.5 x 79.8 um) sits under the pair, right of the tail, and makes the core 47 um taller. It has four device rows, each with a routing channel under it: the logic PMOS and the generator in a VDD n-well; the logic NMOS and the switches, with the bootstrap's two PMOS in an n-well of their own on the pumped node; the CG[1] capacitors and the bootstrap MiM; the CG[0] capacitors, the replica tail and the divider, whose 58 bars run under the channels. VG runs in metal 2 from the tail's gate strap, above the cell, to sro_bias's VG spine, and S2 reaches it there. SUM, STOP and ENB cross to sro_bias in metal 4. The core's digital pins, CG[1:0] among them, are metal 3 pins on its new bottom edge. T and G carry labels in the top cell, so that a bench can probe them on the extracted netlist (there they are `x3_t` and `x3_g`).
 
 ## Results
 
@@ -124,7 +126,7 @@ The power-down current is 3.0 nA at tt (row at most 200 nA): 2.2 nA from VDD and
 
 | Figure | Value |
 |---|---|
-| sro_core area | 58,754 um2 with the bias generator (stretch row at most 40,000, missed) |
+| sro_core area | 72,500 um2 with the bias generator and the C_G pre-charge (stretch row at most 40,000, missed) |
 | mirror_large area | 3,234 um2 |
 | capbank_large area | 27,509 um2 |
 | DRC (Magic and KLayout), LVS, extraction | pass for sro_core and the nine primitive cells |
