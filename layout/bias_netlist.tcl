@@ -126,8 +126,9 @@ proc bias::precharge {name} {
     # The divider's 6 Mohm keeps its current near 3% of the generator's at code 0. The kit's
     # xhigh_po model turns negative at large voltages, and with the divider floating while
     # running the operating point once found that branch, with the tap at 1.5 kV and VG at
-    # -0.9 V. The drain junctions of two off PMOS (XCLT, XCLF) on the tap and the foot keep the
-    # Newton steps near the rails.
+    # -0.9 V. The drain junctions of two off PMOS (XCLT, XCLF) on the tap and the foot, and of an
+    # off NMOS (XCLN) on the tap, keep the Newton steps near the rails; without XCLN one mismatch
+    # sample of the dac bench found the tap at -1.4 kV and VG at -0.78 V.
     set tail_l [dict get $::sizes::tail l]
     set tail_w [dict get $::sizes::tail w]
     set pair_l [dict get $::sizes::pair l]
@@ -139,6 +140,7 @@ proc bias::precharge {name} {
         lappend lines "XR2 TAP FOOT VSS sky130_fd_pr__res_xhigh_po_0p35 L=[bias::number $r2] mult=1"
         lappend lines "XCLT TAP VDD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42"
         lappend lines "XCLF FOOT VDD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42"
+        lappend lines "XCLN TAP VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42"
         lappend lines "XFOOT FOOT PRE2 VSS VSS $nlvt L=[bias::number $switch_l] W=[bias::number $foot]"
 
         # C_G
