@@ -38,7 +38,7 @@ Findings 1 to 20 come from the first review of the plan. Findings 21 and 22 were
      - serious
      - **A measure that finds nothing voids the run.** Under ``ramp_grounded`` the tail stays one code below I_crit, the 1 mV kick decays and ``t_swing_ns`` is never measured. Under ``cg_open`` the tail settles close to the end of the 400 ns window, where the settling measure can find no crossing. With I_crit interpolated between the bracketing codes, the span figures are non-negative by construction, so a DAC that misses I_crit prints nothing. A voided run catches no fault.
      - Each figure prints a number in all cases. Start-up is one edge with a 1.2 us window and prints 1200 when 200 mV is not reached. Settling is judged over the whole active window and prints the window length when the band is never held. Where G keeps one sign over the DAC range, the I_crit line is extrapolated, so a DAC that misses I_crit gives a negative span (architecture note, sections Calibration and Figures).
-     - For the tank: ``tests/bench_tank.test`` feeds the calibration and the tank bench a tank below and above the sweeps, a code whose resonance leaves the sweep, a core without capacitance and a bank wholly outside the band. Each prints a number, and the row then reads the whole 403.5 MHz or the nearest code's offset. For the DAC: ``tests/bench_dac.test`` feeds the calibration a stand-in core whose conductance keeps one sign over all 32 codes, damped and growing. I_crit is then extrapolated from the two codes at the near end, and the above or below figure is negative by the amount that the extrapolation gives. A conductance that no code moves reads as an I_crit of 1 A, so the above figure fails. For settling: ``tests/bench_settle.test`` feeds ``benches/settle.ngs`` waveforms that never enter the band, leave it at the window's end or settle 10.2% low, and each prints the 400 ns window. A missing, garbled or too short waveform, a reference that is not positive and a window outside the waveform stop the run with an ngspice error and no figure. The ``cg_open`` fault is a ``[[fault]]`` of ``signoff/sro_core.toml``. The ``ramp_grounded`` fault and the start-up measurement are planned with ramp and start-up.
+     - For the tank: ``tests/bench_tank.test`` feeds the calibration and the tank bench a tank below and above the sweeps, a code whose resonance leaves the sweep, a core without capacitance and a bank wholly outside the band. Each prints a number, and the row then reads the whole 403.5 MHz or the nearest code's offset. For the DAC: ``tests/bench_dac.test`` feeds the calibration a stand-in core whose conductance keeps one sign over all 32 codes, damped and growing. I_crit is then extrapolated from the two codes at the near end, and the above or below figure is negative by the amount that the extrapolation gives. A conductance that no code moves reads as an I_crit of 1 A, so the above figure fails. For settling: ``tests/bench_settle.test`` feeds ``benches/settle.ngs`` waveforms that never enter the band, leave it at the window's end or settle 10.2% low, and each prints the 400 ns window. A missing, garbled or too short waveform, a reference that is not positive and a window outside the waveform stop the run with an ngspice error and no figure. The ``cg_open`` patch exists, but the settling row does not catch it (finding 6), so it stands on the pending list with its figures. The ``ramp_grounded`` fault and the start-up measurement are planned with ramp and start-up.
    * - 3
      - serious
      - **The half-width pair is caught by no row.** Halving the pair width doubles its inversion coefficient and raises I_crit by about 5% at tt and 14% at ss. The bank search re-tunes the 1.7 MHz shift, code 31 at 1.5 x nominal still spans the faulted ss I_crit of about 1.32 x nominal, and start-up moves by 7%.
@@ -58,7 +58,7 @@ Findings 1 to 20 come from the first review of the plan. Findings 21 and 22 were
      - serious
      - **VG lands too far from V_crit for the diode to finish in 100 ns.** With a resistive ratio, C_G (MiM, -11.6% at low caps) and C_VG (MOS gate) drift apart over corners. At C_G / C_VG = 3, VG lands 13 mV low at ff (-34% current) and takes about 2 residual time constants, 180 to 215 ns, to settle.
      - The landing ratio is taken against a MOS replica of the tail gate and a copy of any VG filter capacitor. VG lands within -5 mV and +10 mV of V_crit, and (C_G + C_VG)/g_m,diode is at most 45 ns. A short boost of DAC and diode at equal current density is allowed. Without C_G settling is expected near 130 to 150 ns.
-     - C_G is 24 fingers of the tail's own device, so the ratio follows the gate oxide, and V_pre comes from a replica of the diode at its current density through a divider (doc/sro_core.md, section C_G pre-charge). No VG filter capacitor is drawn. The hand sizing gives a landing of -0.2 to +3.1 mV and a residual time constant of 31 to 37 ns. The settle bench prints the settling with CG = 3 (the row) and with CG = 0 at every corner. Without C_G the diode now settles in 60 to 105 ns rather than the 130 to 150 ns expected, because the DAC keeps running while quenched (finding 18).
+     - C_G is 24 fingers of the tail's own device, so the ratio follows the gate oxide, and V_pre comes from a replica of the diode at its current density through a divider (doc/sro_core.md, section C_G pre-charge). No VG filter capacitor is drawn. The hand sizing gives a landing of -0.2 to +3.1 mV and a residual time constant of 31 to 37 ns. The settle bench prints the settling with CG = 3 (the row) and with CG = 0 at every corner. Without C_G the diode now settles in 88 to 97 ns on the extracted netlist rather than the 130 to 150 ns expected, because the DAC keeps running while quenched (finding 18), so the row does not catch the ``cg_open`` patch (doc/sro_core.md).
    * - 7
      - serious
      - **The bank range leaves out the MiM edge term and the switch off-capacitance.** The PDK moves each MiM edge by 95 nm besides the 11.5% area term, so a 6 um unit moves by +15% and -14%. The off-state capacitance of lvt switches sized for the loss budget is 15 to 25% of each unit. 2.2 pF of on-capacitance then gives only 1.7 to 1.9 pF of range, and all bits on at ff with low caps land near 406.8 MHz.

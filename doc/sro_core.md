@@ -142,6 +142,25 @@ The extracted tank holds about 1.5 pF more than the schematic with every bit off
 
 The area row is missed mainly by the bank (27,509 um2 against the 6,000 that the plan budgeted for 3 pF of on-capacitance) and by the fixed row left of it, whose height the bank sets.
 
+### Quench-edge settling
+
+From `signoff run signoff/sro_core.toml` at commit 6cc2265 (extracted netlist) and `signoff sim signoff/sro_core.toml settle --schematic` at commit 343bfbd. The row is judged at the second edge, with CG = 3; the figure without C_G comes from the third edge, with CG = 0.
+
+| Figure | tt | ss, 0.70 V, 70 C | ff, 0.80 V, 0 C |
+|---|---|---|---|
+| Settling with C_G, extracted (ns; row at most 100) | 19.4 | 31.8 | 14.4 |
+| Settling without C_G, extracted (ns) | 90.3 | 96.9 | 87.6 |
+| I_crit and calibrated code, extracted | 199.5 uA, 14 | 219.3 uA, 17 | 199.6 uA, 13 |
+| Settling with C_G, schematic (ns) | 10.4 | 14.5 | 8.5 |
+| Settling without C_G, schematic (ns) | 100.8 | 81.1 | 104.0 |
+| I_crit and calibrated code, schematic | 144.8 uA, 3 | 198.9 uA, 12 | 125.2 uA, 0 |
+
+C_G brings the settling from about 90 ns to 14 to 32 ns. Without it the diode alone settles within the row at every sign-off corner on the extracted netlist, because the DAC and the PMOS mirror keep running while quenched and only VG has to be charged at the edge. The architecture expected 130 to 150 ns there, with the DAC gated off. So cutting C_G is not caught by the row, and the `cg_open` patch (`tests/faults/cg_open.patch`, S2 cut from VG) stays on the pending list with these figures rather than as a `[[fault]]`.
+
+The landing was checked against the charge-sharing formula on the extracted netlist at tt (`tests/landing_extracted.test`, commit 82830c3 on the layout of that time): V_pre 577.5 mV, V_d 505.4 mV, C_VG 1.070 pF and C_G 6.42 pF from C-V sweeps at 10 MHz give 495.0 mV, and the transient reads 500.3 mV, 5.3 mV apart against the 10 mV allowed. C_VG is 0.2 pF above the schematic's, mostly the VG wiring under the pair, which is why R1 was raised from 139 to 144 um afterwards.
+
+The power-down current rose to 32.7 nA at tt (row at most 200 nA), 31.9 nA of it from VDD: the gates on the quench edge's path are now lvt devices.
+
 ## Crossings
 
 We ran the dac bench outside CI on the extracted netlist at the same crossings (`tclsh benches/crossings.tcl -bench dac`, commit 215999f, on the netlist of `signoff extract signoff/sro_core.toml sro_core`).
