@@ -4,7 +4,7 @@
 #   row P      VDD n-well: logic pfets, the generator's switch and the generator
 #   row N      logic nfets, the replica pair device, the foot, the segment switches and
 #              S2; the bootstrap's pfets to the right in their own n-well on N1, then the
-#              divider's two clamp pfets in a VDD n-well
+#              divider's two clamp pfets in a VDD n-well, and its clamp nfet in substrate
 #   row C      the bootstrap MiM and C_G of CG[1]
 #   row R      C_G of CG[0], the replica tail and the divider's two xhigh_po chains, whose
 #              bars run up under channel C
@@ -19,6 +19,7 @@ namespace eval precharge {
     variable nlvt sky130_fd_pr__nfet_01v8_lvt
     variable plvt sky130_fd_pr__pfet_01v8_lvt
     variable pfet sky130_fd_pr__pfet_01v8
+    variable nfet sky130_fd_pr__nfet_01v8
     variable pitch 0.8                  ;# risers, tracks and spines
 }
 
@@ -278,6 +279,7 @@ proc precharge::draw {name anchors} {
     variable nlvt
     variable plvt
     variable pfet
+    variable nfet
     variable pitch
     variable terminals {}
     variable tracks {}
@@ -364,7 +366,14 @@ proc precharge::draw {name anchors} {
     set clamp_right [precharge::clamps $pfet [expr {$clamp_left + 1.5}] $n_top $clamp_w 1.0 $tap_y {TAP FOOT}]
     precharge::tap_stripe ntap [expr {$clamp_left + 0.4}] [expr {$clamp_right - 0.4}] $tap_y VDD
     bq::rect nwell $clamp_left [expr {$n_top - $clamp_w - 0.9}] $clamp_right [expr {$tap_y + 0.6}]
-    set right [expr {max($right, $clamp_right)}]
+
+    # divider's nfet clamp, with its own substrate tap
+    # Packed to the well's edge: the core has under 3 um to spare between this cell and the
+    # bias generator's VG spine.
+    set cln_tap [expr {$clamp_right + 0.3}]
+    set cln_right [precharge::single $nfet [expr {$cln_tap + 0.9}] $n_top $clamp_w 1.0 {TAP VSS VSS}]
+    precharge::tap_stripe ptap $cln_tap [expr {$cln_right - 0.4}] $tap_y VSS
+    set right [expr {max($right, $cln_right)}]
     set y [precharge::channel [expr {$n_top - $pair_w - 1.3}]]
 
     # ROW C
