@@ -144,16 +144,16 @@ The area row is missed mainly by the bank (27,509 um2 against the 6,000 that the
 
 ### Quench-edge settling
 
-From `signoff run signoff/sro_core.toml` at commit 6cc2265 (extracted netlist) and `signoff sim signoff/sro_core.toml settle --schematic` at commit 343bfbd. The row is judged at the second edge, with CG = 3; the figure without C_G comes from the third edge, with CG = 0.
+From `signoff run signoff/sro_core.toml` at commit 6cc2265 (extracted netlist) and `signoff sim signoff/sro_core.toml settle --schematic` at commit 16219c0. The row is judged at the second edge, with CG = 3; the figure without C_G comes from the third edge, with CG = 0.
 
 | Figure | tt | ss, 0.70 V, 70 C | ff, 0.80 V, 0 C |
 |---|---|---|---|
 | Settling with C_G, extracted (ns; row at most 100) | 19.4 | 31.8 | 14.4 |
 | Settling without C_G, extracted (ns) | 90.3 | 96.9 | 87.6 |
 | I_crit and calibrated code, extracted | 199.5 uA, 14 | 219.3 uA, 17 | 199.6 uA, 13 |
-| Settling with C_G, schematic (ns) | 10.4 | 14.5 | 8.5 |
-| Settling without C_G, schematic (ns) | 100.8 | 81.1 | 104.0 |
-| I_crit and calibrated code, schematic | 144.8 uA, 3 | 198.9 uA, 12 | 125.2 uA, 0 |
+| Settling with C_G, schematic (ns) | 11.9 | 16.5 | 9.4 |
+| Settling without C_G, schematic (ns) | 101.0 | 81.6 | 104.6 |
+| I_crit and calibrated code, schematic | 144.8 uA, 3 | 198.9 uA, 12 | 125.7 uA, 0 |
 
 C_G brings the settling from about 90 ns to 14 to 32 ns. Without it the diode alone settles within the row at every sign-off corner on the extracted netlist, because the DAC and the PMOS mirror keep running while quenched and only VG has to be charged at the edge. The architecture expected 130 to 150 ns there, with the DAC gated off. So cutting C_G is not caught by the row, and the `cg_open` patch (`tests/faults/cg_open.patch`, S2 cut from VG) stays on the pending list with these figures rather than as a `[[fault]]`.
 
@@ -162,6 +162,18 @@ The landing was checked against the charge-sharing formula on the extracted netl
 The power-down current rose to 32.7 nA at tt (row at most 200 nA), 31.9 nA of it from VDD: the gates on the quench edge's path are now lvt devices.
 
 ## Crossings
+
+We ran the settle bench outside CI at the same crossings, on the schematic (`tclsh benches/crossings.tcl -bench settle build/xschem/sro_core.spice`, commit 16219c0) and on the extracted netlist (`tclsh benches/crossings.tcl -bench settle`, benches of commit 6cc2265 on the netlist that `signoff extract signoff/sro_core.toml sro_core` wrote at commit 57ba8a4).
+
+| Crossing | With C_G, schematic (ns) | Without, schematic (ns) | With C_G, extracted (ns) | Without, extracted (ns) | I_crit, extracted (uA) |
+|---|---|---|---|---|---|
+| ss, 0.70 V, 0 C, high passives | 42.7 | 91.8 | 100.3 | 115.3 | 180.7 |
+| ff, 0.70 V, 70 C, low passives | 11.8 | 83.5 | 17.8 | 70.7 | 260.9 |
+| ss, 0.70 V, 70 C, low passives | 16.9 | 88.3 | 32.3 | 81.1 | 266.6 |
+| ff, 0.80 V, 0 C, high passives | 9.2 | 102.9 | 14.5 | 103.4 | 173.9 |
+
+On the extracted netlist at ss, 0.70 V, 0 C the settling misses the 100 ns row by 0.3 ns. The waveforms of that run (VG, T, S2's gate and the tap current, written once by hand from the same deck) show why: the lvt gates on the edge's path are slow there, so STOP opens the clamp and the PMOS output 18 ns after the edge, and S2's gate rises only 38 ns after it. By then the PMOS output has raised VG to 0.13 V, C_G adds its full charge on top, VG overshoots to 5.6 mV above V_d (the tail 27% above I_crit) and comes back through the residual time constant. The mend is to release the clamp together with S2, not ahead of it, when C_G is on. It is listed in `signoff/pending` under the crossings row.
+
 
 We ran the dac bench outside CI on the extracted netlist at the same crossings (`tclsh benches/crossings.tcl -bench dac`, commit 215999f, on the netlist of `signoff extract signoff/sro_core.toml sro_core`).
 
