@@ -201,7 +201,10 @@ The row holds at every crossing. The tank conductance at the tuned code is highe
 
 Everything not met or not built stands in `signoff/pending`. For this block:
 
-- the settling, start-up, supply and model rows, until C_G, the ramp and their benches exist
+- the start-up, supply and model rows, until the ramp and its benches exist
+- the `cg_open` patch, which the settling row does not catch (section Quench-edge settling)
+- the settling at ss, 0.70 V, 0 C on the extracted netlist, 0.3 ns over the row, until the clamp is released together with S2
+- the bank's switches, still 0.15 um long, keep only about 50 mV of overdrive at ss, 0.70 V, 0 C against the 100 mV rule for switches (design review, finding 4); the tank bench's crossing at that corner holds its row
 - the bank's loss at its worst code and at slow transistors with low passives, which raises I_crit to about 260 uA there and leaves the DAC 11% of range
-- the area stretch row
-- the CI time: 84 CPU-minutes and 19.5 minutes of wall time on 8 cores at commit db77769, of which the dac bench's 33 runs take about 60, because every DC point of the extracted core costs about 2 s and every analysis after the first about 10 s
+- the area stretch row, now 72,500 um2
+- the CI time: the settle bench adds about 11 minutes a corner on the extracted core (about 0.17 s a time step), and the sro_core sign-off run took 26 minutes of wall time and 132 CPU-minutes at commit 6cc2265, over the 100 CPU-minutes that finding 8 allows
