@@ -22,19 +22,6 @@ namespace eval bias {
     variable pfet sky130_fd_pr__pfet_01v8
 }
 
-proc bias::via_stack {x y} {
-    bq::via via1 $x $y
-    bq::via via2 $x $y
-}
-
-proc bias::hline {layer x1 x2 y width} {
-    bq::rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-}
-
-proc bias::vline {layer x y1 y2 width} {
-    bq::rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
-}
-
 # PMOS MIRROR
 # Tracks over each row: the sources above the centre (POS under the outputs, PDS under the
 # diode), Y on it, VG or SUM below it. The source switches take a third row at the bottom,
@@ -97,7 +84,7 @@ proc bias::pmos {x0 top vss_y} {
             set geometry [bq::mos $plvt $x $yc w $w l $l nf $nf]
             set device_cols [dict get $geometry cols]
             bq::column_vias $device_cols $source_y [expr {$role eq "out" ? $low_y : $yc}]
-            bias::hline m2 [expr {[lindex $device_cols 0] - 0.25}] [expr {[lindex $device_cols end] + 0.25}] $source_y $track
+            bq::hline m2 [expr {[lindex $device_cols 0] - 0.25}] [expr {[lindex $device_cols end] + 0.25}] $source_y $track
             set cols($role,$x) $device_cols
         }
         foreach x [list $pos_a $pds_x $pos_b] {
@@ -107,11 +94,11 @@ proc bias::pmos {x0 top vss_y} {
         set last [lindex $cols(out,$xb) end]
         foreach pad [list [expr {$yc + $pad_offset}] [expr {$yc - $pad_offset}]] {
             bq::gate_strap $strap_x1 [expr {$x_sum + 0.2}] $pad
-            bias::via_stack $x_sum $pad
+            bq::via_stack $x_sum $pad
         }
 
         # VG (the row 2 track leaves the ring on the left), Y
-        bias::hline m2 [expr {$row == 2 ? $x0 - 1.25 : $first - 0.3}] [expr {$last + 0.3}] $low_y $track
+        bq::hline m2 [expr {$row == 2 ? $x0 - 1.25 : $first - 0.3}] [expr {$last + 0.3}] $low_y $track
         bq::via via2 $xa $low_y
         bq::via via2 $xb $low_y
         bq::via via2 $xd $yc
@@ -121,8 +108,8 @@ proc bias::pmos {x0 top vss_y} {
             set cascode [bq::mos $plvt $xc $yc w $w l $cascode_l nf $cascode_nf botc 0]
             set cascode_cols [dict get $cascode cols]
             bq::column_vias $cascode_cols $yc $low_y
-            bias::hline m2 [lindex $diode_cols 0] [expr {[lindex $cascode_cols end] + 0.3}] $yc $track
-            bias::hline m2 [expr {$x_sum - 0.3}] [expr {[lindex $cascode_cols end] + 0.3}] $low_y $track
+            bq::hline m2 [lindex $diode_cols 0] [expr {[lindex $cascode_cols end] + 0.3}] $yc $track
+            bq::hline m2 [expr {$x_sum - 0.3}] [expr {[lindex $cascode_cols end] + 0.3}] $low_y $track
             set cascode_pad [dict get $cascode pad_top]
             set cascode_gates [dict get $cascode top_gates]
             bq::gate_strap [expr {[lindex $cascode_gates 0] - 0.2}] [expr {[lindex $cascode_gates end] + 0.2}] $cascode_pad
@@ -131,14 +118,14 @@ proc bias::pmos {x0 top vss_y} {
             # own ring as well, so that the cell is whole on its own.
             set gate_x [lindex $cascode_gates end]
             bq::via via1 $gate_x $cascode_pad
-            bias::vline m2 $gate_x $cascode_pad [expr {$vss_y + 0.2}] 0.3
+            bq::vline m2 $gate_x $cascode_pad [expr {$vss_y + 0.2}] 0.3
             bq::via via1 $gate_x $vss_y
             set cascode_gate [list [expr {$gate_x + 0.1}] $cascode_pad]
             bq::via via2 {*}$cascode_gate
             set sum_y $low_y
             set sum_x [expr {[lindex $cascode_cols end] + 0.3}]
         } else {
-            bias::hline m2 [lindex $diode_cols 0] [expr {[lindex $diode_cols end] + 0.3}] $yc $track
+            bq::hline m2 [lindex $diode_cols 0] [expr {[lindex $diode_cols end] + 0.3}] $yc $track
 
             # Pull-up under the cascode: source down to the ring, drain to SUM, gate to EN.
             set pullup [bq::mos $plvt $xc $yc w 1 l 0.35 nf 1 botc 0]
@@ -146,22 +133,22 @@ proc bias::pmos {x0 top vss_y} {
             bq::rect m1 [expr {$source - 0.115}] $inner_y1 [expr {$source + 0.115}] [dict get $pullup top]
             bq::rect m1 [expr {$drain - 0.115}] [expr {$low_y - 0.2}] [expr {$drain + 0.115}] [dict get $pullup top]
             bq::via via1 $drain $low_y
-            bias::hline m2 [expr {$x_sum - 0.3}] [expr {$drain + 0.2}] $low_y $track
+            bq::hline m2 [expr {$x_sum - 0.3}] [expr {$drain + 0.2}] $low_y $track
             set en_y [dict get $pullup pad_top]
             set en_x [expr {$drain + 1.0}]
             set gate [dict get $pullup gates]
             bq::rect m1 [expr {$gate - 0.145}] [expr {$en_y - 0.115}] [expr {$en_x + 0.2}] [expr {$en_y + 0.115}]
-            bias::via_stack $en_x $en_y
+            bq::via_stack $en_x $en_y
         }
     }
 
     # joins between the rows
     set row2_low [expr {$yc2 - 1.5}]
     foreach x [list $xa $xb] {
-        bias::vline m3 $x [expr {$row2_low - 0.2}] [expr {$yc1 - 1.3}] 0.4
+        bq::vline m3 $x [expr {$row2_low - 0.2}] [expr {$yc1 - 1.3}] 0.4
     }
-    bias::vline m3 $xd [expr {$yc2 - 0.2}] [expr {$yc1 + 0.2}] 0.4
-    bias::vline m3 $x_sum [expr {$yc2 - $pad_offset - 0.2}] [expr {$yc1 + $pad_offset + 0.2}] 0.4
+    bq::vline m3 $xd [expr {$yc2 - 0.2}] [expr {$yc1 + 0.2}] 0.4
+    bq::vline m3 $x_sum [expr {$yc2 - $pad_offset - 0.2}] [expr {$yc1 + $pad_offset + 0.2}] 0.4
 
     # SOURCE SWITCHES
     # XPOS (gate STOP) under the left output half, XPDS (gate VSS) right of the POS join.
@@ -192,14 +179,14 @@ proc bias::pmos {x0 top vss_y} {
     bq::via via1 $pds_gate_x $switch_pad
     set pds_last [lindex [dict get $switches(pds) cols] end-1]
     set pos_first [lindex [dict get $switches(pos) cols] 1]
-    bias::hline m2 [expr {min($pos_a - 0.25, $pos_first - 0.2)}] [expr {$pos_b + 0.25}] $pos_y 0.5
-    bias::hline m2 [expr {$pds_x - 0.25}] [expr {$pds_last + 0.2}] $pds_y 0.5
+    bq::hline m2 [expr {min($pos_a - 0.25, $pos_first - 0.2)}] [expr {$pos_b + 0.25}] $pos_y 0.5
+    bq::hline m2 [expr {$pds_x - 0.25}] [expr {$pds_last + 0.2}] $pds_y 0.5
     foreach x [list $pos_a $pos_b] {
         bq::via via2 $x $pos_y
-        bias::vline m3 $x [expr {$pos_y - 0.2}] [expr {$yc1 + 1.7}] 0.4
+        bq::vline m3 $x [expr {$pos_y - 0.2}] [expr {$yc1 + 1.7}] 0.4
     }
     bq::via via2 $pds_x $pds_y
-    bias::vline m3 $pds_x [expr {$pds_y - 0.2}] [expr {$yc1 + 1.7}] 0.4
+    bq::vline m3 $pds_x [expr {$pds_y - 0.2}] [expr {$yc1 + 1.7}] 0.4
 
     return [dict create outer [list $ox1 $oy1 $ox2 $oy2] nwell_bottom [expr {$oy1 - 0.18}] \
         vg [list [expr {$x0 - 1.0}] $row2_low] en [list $en_x $en_y] sum [list $sum_x $sum_y] \
@@ -240,7 +227,7 @@ proc bias::switch {total x_right top ring_x exit {l 0.15}} {
         set source_y [expr {$yc - $w / 2.0 - 0.4}]
         bq::rect m1 [expr {$source - 0.115}] [expr {$source_y - 0.13}] [expr {$source + 0.115}] $yc
         bq::via via1 $source $source_y
-        bias::hline m2 {*}[bias::span $source $ring_x] $source_y 0.3
+        bq::hline m2 {*}[bias::span $source $ring_x] $source_y 0.3
         bq::via via1 $drain $yc
         set drain_y $yc
         set gate_y [dict get $device pad_top]
@@ -256,7 +243,7 @@ proc bias::switch {total x_right top ring_x exit {l 0.15}} {
         set drain_y [expr {$yc - $offset}]
         bq::column_vias $cols $source_y $drain_y
         set far_even [lindex $cols [expr {$nf % 2 ? $nf - 1 : $nf}]]
-        bias::hline m2 [expr {min($ring_x, [lindex $cols 0]) - 0.15}] [expr {max($ring_x, $far_even) + 0.15}] $source_y 0.3
+        bq::hline m2 [expr {min($ring_x, [lindex $cols 0]) - 0.15}] [expr {max($ring_x, $far_even) + 0.15}] $source_y 0.3
         set gate_x [expr {[lindex $cols 0] - 0.45}]
         set gate_y [dict get $device pad_bottom]
         set top_gates [dict get $device top_gates]
@@ -270,7 +257,7 @@ proc bias::switch {total x_right top ring_x exit {l 0.15}} {
     bq::via via1 $ring_x $source_y
     set cols [dict get $device cols]
     set far_odd [lindex $cols [expr {$nf % 2 ? $nf : $nf - 1}]]
-    bias::hline m2 [expr {min($exit, [lindex $cols 1]) - 0.15}] [expr {max($exit, $far_odd) + 0.15}] $drain_y 0.3
+    bq::hline m2 [expr {min($exit, [lindex $cols 1]) - 0.15}] [expr {max($exit, $far_odd) + 0.15}] $drain_y 0.3
     bq::via via1 $gate_x $gate_y
     return [dict create drain_y $drain_y gate [list $gate_x $gate_y] low $low]
 }
@@ -298,7 +285,7 @@ proc bias::replica {x top spine_x ring_x vdd_y} {
     }
     bq::rect m1 [expr {$x - 0.115}] [dict get $tail pad_bottom] [expr {$x + 0.115}] [dict get $tail pad_top]
     bq::via via1 $x $vg_y
-    bias::hline m2 {*}[bias::span [lindex $tail_cols end] $ring_x] $vss_y 0.3
+    bq::hline m2 {*}[bias::span [lindex $tail_cols end] $ring_x] $vss_y 0.3
     bq::via via1 $ring_x $vss_y
 
     set pair_width [expr {$pair_nf * (max($pair_l, 0.185) + 0.29) + 0.29}]
@@ -312,11 +299,11 @@ proc bias::replica {x top spine_x ring_x vdd_y} {
     }
     bq::rect m1 [expr {$gate_x - 0.115}] [dict get $pair pad_bottom] [expr {$gate_x + 0.115}] [dict get $pair pad_top]
     bq::via via1 $gate_x [dict get $pair pad_top]
-    bias::vline m2 $gate_x [dict get $pair pad_top] [expr {$vdd_y + 0.2}] 0.3
+    bq::vline m2 $gate_x [dict get $pair pad_top] [expr {$vdd_y + 0.2}] 0.3
     bq::via via1 $gate_x $vdd_y
 
-    bias::hline m2 {*}[bias::span [lindex $tail_cols 1] [lindex $pair_cols end]] $rep_y 0.3
-    bias::hline m2 {*}[bias::span $spine_x [lindex $pair_cols end-1]] $vg_y 0.3
+    bq::hline m2 {*}[bias::span [lindex $tail_cols 1] [lindex $pair_cols end]] $rep_y 0.3
+    bq::hline m2 {*}[bias::span $spine_x [lindex $pair_cols end-1]] $vg_y 0.3
     return [expr {[dict get $tail pad_bottom] - 0.2}]
 }
 
@@ -336,7 +323,7 @@ proc bias::gate_column {x yn pw} {
     set in_x [expr {$x - 0.45}]
     set in_y [expr {$yn + 0.62}]
     bq::rect m1 [expr {$in_x - 0.1}] [expr {$in_y - 0.13}] $x [expr {$in_y + 0.13}]
-    bias::via_stack $in_x $in_y
+    bq::via_stack $in_x $in_y
     return [list $n $p [list $in_x $in_y]]
 }
 
@@ -362,7 +349,7 @@ proc bias::inverter {x yn ring_y rail_y} {
     lassign [bias::gate_column $x $yn 0.84] n p in
     bias::gate_supplies $n $p $ring_y $rail_y
     set bx [bias::gate_bracket $x $yn $p [expr {$yn + 0.62}]]
-    bias::via_stack $bx [expr {$yn + 0.62}]
+    bq::via_stack $bx [expr {$yn + 0.62}]
     return [dict create in $in out [list $bx [expr {$yn + 0.62}]]]
 }
 
@@ -388,7 +375,7 @@ proc bias::nor {x yn ring_y rail_y} {
     bq::rect m1 [expr {$na_drain - 0.115}] [expr {$low - 0.13}] [expr {$na_drain + 0.115}] [dict get $na top]
     bq::via via1 $na_drain $low
     bq::via via1 $bx $low
-    bias::hline m2 [expr {$na_drain - 0.13}] [expr {$bx + 0.13}] $low 0.26
+    bq::hline m2 [expr {$na_drain - 0.13}] [expr {$bx + 0.13}] $low 0.26
     bq::via via2 $bx $low
     return [dict create a $in_a b $in_b out [list $bx $low]]
 }
@@ -412,7 +399,7 @@ proc bias::lvt_pair {x yn ring_y} {
     set in_x [expr {$x - 0.5}]
     set in_y [expr {$yn + 0.62}]
     bq::rect m1 [expr {$in_x - 0.1}] [expr {$in_y - 0.13}] $x [expr {$in_y + 0.13}]
-    bias::via_stack $in_x $in_y
+    bq::via_stack $in_x $in_y
     return [list $n $p [list $in_x $in_y]]
 }
 
@@ -432,7 +419,7 @@ proc bias::lvt_nor {x yn ring_y rail_y} {
     set series_y [expr {$yn + 2.46}]
     bq::via via1 $a1 $series_y
     bq::via via1 $b1 $series_y
-    bias::hline m2 [expr {$a1 - 0.13}] [expr {$b1 + 0.13}] $series_y 0.26
+    bq::hline m2 [expr {$a1 - 0.13}] [expr {$b1 + 0.13}] $series_y 0.26
 
     # output
     set n_y [expr {$yn - 0.21}]
@@ -442,9 +429,9 @@ proc bias::lvt_nor {x yn ring_y rail_y} {
     foreach {col y} [list $b0 $p_y $b2 $p_y $na_drain $n_y $nb_drain $n_y] {
         bq::via via1 $col $y
     }
-    bias::hline m2 [expr {$b0 - 0.13}] [expr {$b2 + 0.13}] $p_y 0.26
-    bias::hline m2 [expr {$na_drain - 0.13}] [expr {$b2 + 0.13}] $n_y 0.26
-    bias::vline m2 $b2 [expr {$n_y - 0.13}] [expr {$p_y + 0.13}] 0.26
+    bq::hline m2 [expr {$b0 - 0.13}] [expr {$b2 + 0.13}] $p_y 0.26
+    bq::hline m2 [expr {$na_drain - 0.13}] [expr {$b2 + 0.13}] $n_y 0.26
+    bq::vline m2 $b2 [expr {$n_y - 0.13}] [expr {$p_y + 0.13}] 0.26
     bq::via via2 $b2 $p_y
     return [dict create a $in_a b $in_b out [list $b2 $p_y]]
 }
@@ -478,14 +465,14 @@ proc bias::lvt_inverter {x yn ring_y rail_y} {
     set p_y [expr {$yn + 1.56}]
     foreach col $drains { bq::via via1 $col $n_y }
     bq::via via1 $p1 $p_y
-    bias::hline m2 [expr {[lindex $drains 0] - 0.13}] [expr {[lindex $drains 1] + 0.13}] $n_y 0.4
-    bias::vline m2 $p1 [expr {$n_y - 0.13}] [expr {$p_y + 0.13}] 0.26
+    bq::hline m2 [expr {[lindex $drains 0] - 0.13}] [expr {[lindex $drains 1] + 0.13}] $n_y 0.4
+    bq::vline m2 $p1 [expr {$n_y - 0.13}] [expr {$p_y + 0.13}] 0.26
     bq::via via2 $p1 $p_y
 
     set in_x [expr {$x - 1.1}]
     set in_y [expr {$yn + 0.62}]
     bq::rect m1 [expr {$in_x - 0.1}] [expr {$in_y - 0.13}] [expr {$x - 0.6}] [expr {$in_y + 0.13}]
-    bias::via_stack $in_x $in_y
+    bq::via_stack $in_x $in_y
     return [dict create in [list $in_x $in_y] out [list $p1 $p_y]]
 }
 
@@ -532,12 +519,12 @@ proc bias::dac {dac exit top vss_y drains sum} {
         lassign [expr {$net eq "SUM" ? $sum : [dict get $drains $net]}] fx fy
         set track_net [expr {$net eq "SUM" ? "SUM" : "S[lsearch $sources $net]"}]
         set track [dict get $tracks $track_net]
-        bias::hline m2 $fx [expr {$x + 0.19}] $fy 0.3
+        bq::hline m2 $fx [expr {$x + 0.19}] $fy 0.3
         bq::via via2 $x $fy
-        bias::vline m3 $x [expr {$fy - 0.2}] [expr {$track + 0.2}] 0.4
+        bq::vline m3 $x [expr {$fy - 0.2}] [expr {$track + 0.2}] 0.4
         bq::via via3 $x $track
         set xs [list $x {*}[dict get $reach $track_net]]
-        bias::hline m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $track 0.3
+        bq::hline m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $track 0.3
     }
 
     # IREF along the array's lower ring side to the G spine
@@ -545,11 +532,11 @@ proc bias::dac {dac exit top vss_y drains sum} {
     set g_x [expr {($gx1 + $gx2) / 2.0 + $dx}]
     set iref_y [expr {$dac_bottom + 0.3}]
     lassign [dict get $drains IREF] fx fy
-    bias::hline m2 $fx [expr {$iref_x + 0.19}] $fy 0.3
+    bq::hline m2 $fx [expr {$iref_x + 0.19}] $fy 0.3
     bq::via via2 $iref_x $fy
-    bias::vline m3 $iref_x [expr {$iref_y - 0.2}] [expr {$fy + 0.2}] 0.4
-    bias::hline m3 [expr {$iref_x - 0.2}] [expr {$g_x + 0.2}] $iref_y 0.4
-    bias::vline m3 $g_x [expr {$iref_y - 0.2}] [expr {$gy1 + $dy + 0.5}] 0.4
+    bq::vline m3 $iref_x [expr {$iref_y - 0.2}] [expr {$fy + 0.2}] 0.4
+    bq::hline m3 [expr {$iref_x - 0.2}] [expr {$g_x + 0.2}] $iref_y 0.4
+    bq::vline m3 $g_x [expr {$iref_y - 0.2}] [expr {$gy1 + $dy + 0.5}] 0.4
 
     # substrate: the mirror's ring to the bank's ring above
     set ring_x2 [expr {$bx2 + $dx}]
@@ -591,7 +578,7 @@ proc bias::draw {name anchors} {
     set clamp_right [expr {$inner_x1 + 2.135 + [bias::switch_width $clamp_w $clamp_l]}]
     set clamp [bias::switch $clamp_w $clamp_right [expr {$inner_top - 0.6}] \
         [expr {$inner_x1 - $ring_width / 2.0}] [expr {$vg_x - 0.1}] $clamp_l]
-    bias::vline m2 $vg_x [expr {$vg_bottom - 0.15}] [expr {[lindex [dict get $pmos vg] 1] + 0.25}] 0.5
+    bq::vline m2 $vg_x [expr {$vg_bottom - 0.15}] [expr {[lindex [dict get $pmos vg] 1] + 0.25}] 0.5
     set edge [expr {$vg_x - 0.25}]
     lassign [dict get $clamp gate] clamp_x clamp_y
     bq::via via2 $clamp_x $clamp_y
@@ -599,14 +586,14 @@ proc bias::draw {name anchors} {
     # STOP up from the clamp's gate to the output's source switch
     lassign [dict get $pmos stop] stop_x1 stop_y
     bq::rect m1 [expr {$clamp_x - 0.2}] [expr {$stop_y - 0.115}] $stop_x1 [expr {$stop_y + 0.115}]
-    bias::via_stack $clamp_x $stop_y
-    bias::vline m3 $clamp_x $clamp_y $stop_y 0.3
+    bq::via_stack $clamp_x $stop_y
+    bq::vline m3 $clamp_x $clamp_y $stop_y 0.3
 
     # gates on VSS down to the ring: XPDS in metal 2, the cascode in metal 3
     set ring_top_y [expr {$outer_top - $ring_width / 2.0}]
     foreach point [dict get $pmos vss_gates] {
         lassign $point gate_x gate_y layer
-        bias::vline $layer $gate_x [expr {$ring_top_y - 0.15}] [expr {$gate_y + 0.15}] 0.3
+        bq::vline $layer $gate_x [expr {$ring_top_y - 0.15}] [expr {$gate_y + 0.15}] 0.3
         bq::via via1 $gate_x $ring_top_y
         if {$layer eq "m3"} { bq::via via2 $gate_x $ring_top_y }
     }
@@ -614,11 +601,11 @@ proc bias::draw {name anchors} {
     # SUM from the left end of the mirror's gate strap to the left edge
     lassign [dict get $pmos sum_strap] strap_x strap_y
     set sum_y [expr {$inner_top - 2.0}]
-    bias::via_stack $strap_x $strap_y
+    bq::via_stack $strap_x $strap_y
     bq::via via3 $strap_x $strap_y
     bq::rect m3 [expr {$strap_x - 0.25}] [expr {$strap_y - 0.25}] [expr {$strap_x + 0.25}] [expr {$strap_y + 0.25}]
-    bias::vline m4 $strap_x [expr {$sum_y - 0.2}] [expr {$strap_y + 0.2}] 0.4
-    bias::hline m4 $edge [expr {$strap_x + 0.2}] $sum_y 0.4
+    bq::vline m4 $strap_x [expr {$sum_y - 0.2}] [expr {$strap_y + 0.2}] 0.4
+    bq::hline m4 $edge [expr {$strap_x + 0.2}] $sum_y 0.4
     dict set pins SUM [list m4 $edge [expr {$sum_y - 0.2}] [expr {$edge + 0.6}] [expr {$sum_y + 0.2}]]
 
     set replica_low [bias::replica [expr {$inner_x1 + 2.8}] [expr {[dict get $clamp low] - 0.6}] $vg_x \
@@ -640,7 +627,7 @@ proc bias::draw {name anchors} {
     foreach {net total gate_net} $switches {
         set device [bias::switch $total $x_right $y $ring_mid_x2 $exit]
         lassign [dict get $device gate] gate_x gate_y
-        bias::hline m2 {*}[bias::span $riser_x $gate_x] $gate_y 0.26
+        bq::hline m2 {*}[bias::span $riser_x $gate_x] $gate_y 0.26
         bq::via via2 $riser_x $gate_y
         lappend risers $gate_net $riser_x $gate_y
         dict set drains $net [list $exit [dict get $device drain_y]]
@@ -672,7 +659,7 @@ proc bias::draw {name anchors} {
 
     # substrate rings joined along the ring's lower side; IREF down to the edge
     bq::rect m1 $inner_x2 [expr {$inner_y1 - $ring_width}] [expr {$dac_x1 + 0.6}] $inner_y1
-    bias::vline m3 $iref_x $bottom $iref_y 0.4
+    bq::vline m3 $iref_x $bottom $iref_y 0.4
     dict set pins IREF [list m3 [expr {$iref_x - 0.2}] $bottom [expr {$iref_x + 0.2}] [expr {$bottom + 0.5}]]
 
     # gates along the ring
@@ -711,10 +698,10 @@ proc bias::draw {name anchors} {
     bq::ring_segments nsc [expr {$inner_x1 + 0.7}] [expr {$rail_y1 + 0.115}] [expr {$logic_right - 0.2}] [expr {$rail_y2 - 0.115}]
     bq::rect mcon [expr {$inner_x1 + 0.7}] [expr {$rail_y1 + 0.115}] [expr {$logic_right - 0.2}] [expr {$rail_y2 - 0.115}]
     set rail_y [expr {($rail_y1 + $rail_y2) / 2.0}]
-    bias::via_stack $vdd_x $rail_y
+    bq::via_stack $vdd_x $rail_y
     set pm_ring_y [expr {$pm_y1 + $ring_width / 2.0}]
-    bias::via_stack $vdd_x $pm_ring_y
-    bias::vline m3 $vdd_x [expr {$rail_y - 0.2}] [expr {$pm_ring_y + 0.2}] 0.3
+    bq::via_stack $vdd_x $pm_ring_y
+    bq::vline m3 $vdd_x [expr {$rail_y - 0.2}] [expr {$pm_ring_y + 0.2}] 0.3
 
     # RISERS
     # Pins drop to the bottom edge; every other riser reaches its channel track.
@@ -722,17 +709,17 @@ proc bias::draw {name anchors} {
     foreach {net point} $riser_list {
         lassign $point rx ry
         if {$net in {EN QUENCH} || [string match {I[0-9]} $net]} {
-            bias::vline m3 $rx $bottom $ry 0.3
+            bq::vline m3 $rx $bottom $ry 0.3
             dict set pins $net [list m3 [expr {$rx - 0.15}] $bottom [expr {$rx + 0.15}] [expr {$bottom + 0.5}]]
             if {$net ne "EN"} continue
         }
         set track [expr {[string match {IB*} $net] ? "IB" : $net}]
-        bias::vline m3 $rx $ry $channel_y($track) 0.3
+        bq::vline m3 $rx $ry $channel_y($track) 0.3
         bq::via via3 $rx $channel_y($track)
         dict lappend spans $net $rx
     }
     foreach {net rx ry} $risers {
-        bias::vline m3 $rx $ry $channel_y($net) 0.3
+        bq::vline m3 $rx $ry $channel_y($net) 0.3
         bq::via via3 $rx $channel_y($net)
         dict lappend spans $net $rx
     }
@@ -743,7 +730,7 @@ proc bias::draw {name anchors} {
     }
     dict for {net xs} $spans {
         set track [expr {[string match {IB*} $net] ? "IB" : $net}]
-        bias::hline m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] \
+        bq::hline m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] \
             $channel_y($track) 0.3
     }
 

@@ -23,19 +23,6 @@ namespace eval precharge {
     variable pitch 0.8                  ;# risers, tracks and spines
 }
 
-proc precharge::via_stack {x y} {
-    bq::via via1 $x $y
-    bq::via via2 $x $y
-}
-
-proc precharge::hline {layer x1 x2 y width} {
-    bq::rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-}
-
-proc precharge::vline {layer x y1 y2 width} {
-    bq::rect $layer [expr {$x - $width / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $width / 2.0}] [expr {max($y1, $y2)}]
-}
-
 # Terminal of a net at (x, y), already on metal 3; its riser drops to the row's channel.
 proc precharge::terminal {net x y} {
     variable terminals
@@ -58,13 +45,13 @@ proc precharge::single {device x_left top w l nets} {
     set gate_x [expr {$c0 - 1.35}]
     set pad [dict get $mos pad_bottom]
 
-    precharge::vline m1 $c0 $yc [expr {$source_y + 0.13}] 0.23
-    precharge::hline m1 $source_x $c0 $source_y 0.26
-    precharge::vline m1 $c1 $yc [expr {$drain_y + 0.13}] 0.23
-    precharge::hline m1 $c1 $drain_x $drain_y 0.26
+    bq::vline m1 $c0 $yc [expr {$source_y + 0.13}] 0.23
+    bq::hline m1 $source_x $c0 $source_y 0.26
+    bq::vline m1 $c1 $yc [expr {$drain_y + 0.13}] 0.23
+    bq::hline m1 $c1 $drain_x $drain_y 0.26
     bq::gate_strap [expr {$gate_x - 0.1}] [expr {[dict get $mos gates] + 0.145}] $pad
     foreach net [list $source $drain $gate] px [list $source_x $drain_x $gate_x] py [list $source_y $drain_y $pad] {
-        precharge::via_stack $px $py
+        bq::via_stack $px $py
         precharge::terminal $net $px $py
     }
     return [expr {$drain_x + 0.3}]
@@ -85,8 +72,8 @@ proc precharge::multi {device x_left top w l nf nets} {
     bq::column_vias $cols $even_y $odd_y
     set even_x [expr {$c0 - 1.25}]
     set odd_x [expr {[lindex $cols end] + 0.55}]
-    precharge::hline m2 [expr {$even_x - 0.2}] [expr {[lindex $cols end-[expr {$nf % 2}]] + 0.15}] $even_y 0.3
-    precharge::hline m2 [expr {[lindex $cols 1] - 0.15}] [expr {$odd_x + 0.2}] $odd_y 0.3
+    bq::hline m2 [expr {$even_x - 0.2}] [expr {[lindex $cols end-[expr {$nf % 2}]] + 0.15}] $even_y 0.3
+    bq::hline m2 [expr {[lindex $cols 1] - 0.15}] [expr {$odd_x + 0.2}] $odd_y 0.3
     bq::via via2 $even_x $even_y
     bq::via via2 $odd_x $odd_y
     precharge::terminal $source $even_x $even_y
@@ -99,9 +86,9 @@ proc precharge::multi {device x_left top w l nf nets} {
     bq::gate_strap [expr {$gate_x - 0.115}] [expr {[lindex [dict get $mos bottom_gates] end] + 0.145}] $bottom_pad
     if {[llength $top_gates]} {
         bq::gate_strap [expr {$gate_x - 0.115}] [expr {[lindex $top_gates end] + 0.145}] $top_pad
-        precharge::vline m1 $gate_x [expr {$bottom_pad - 0.115}] [expr {$top_pad + 0.115}] 0.23
+        bq::vline m1 $gate_x [expr {$bottom_pad - 0.115}] [expr {$top_pad + 0.115}] 0.23
     }
-    precharge::via_stack $gate_x $bottom_pad
+    bq::via_stack $gate_x $bottom_pad
     precharge::terminal $gate $gate_x $bottom_pad
     return [expr {$odd_x + 0.3}]
 }
@@ -124,8 +111,8 @@ proc precharge::tap_stripe {type x1 x2 y net} {
     bq::rect mcon [expr {$x1 + 0.25}] [expr {$y - 0.085}] [expr {$x2 - 0.25}] [expr {$y + 0.085}]
     set x [expr {$x1 + 0.5}]
     set y_low [expr {$y - 1.2}]
-    precharge::vline m1 $x $y $y_low 0.3
-    precharge::via_stack $x $y_low
+    bq::vline m1 $x $y $y_low 0.3
+    bq::via_stack $x $y_low
     precharge::terminal $net $x $y_low
 }
 
@@ -140,11 +127,11 @@ proc precharge::clamps {device x_left top w l tap_y nets} {
     set pad [dict get $mos pad_bottom]
     set gates [dict get $mos bottom_gates]
     bq::gate_strap [expr {[lindex $gates 0] - 0.145}] [expr {[lindex $gates end] + 0.145}] $pad
-    precharge::vline m1 $c1 [expr {$pad - 0.115}] $tap_y 0.23
+    bq::vline m1 $c1 [expr {$pad - 0.115}] $tap_y 0.23
     set drain_y [expr {$top + 0.45}]
     foreach column [list $c0 $c2] net [list $left_drain $right_drain] {
-        precharge::vline m1 $column $yc [expr {$drain_y + 0.13}] 0.23
-        precharge::via_stack $column $drain_y
+        bq::vline m1 $column $yc [expr {$drain_y + 0.13}] 0.23
+        bq::via_stack $column $drain_y
         precharge::terminal $net $column $drain_y
     }
     return [expr {$c2 + 1.0}]
@@ -198,7 +185,7 @@ proc precharge::chain {x top total longest first_net last_net} {
     set pad_y [expr {$by2 - 1.04}]
     set last [expr {$first + ($bars - 1) * 0.83}]
     foreach bar_x [list $first $last] net [list $first_net $last_net] {
-        precharge::via_stack $bar_x $pad_y
+        bq::via_stack $bar_x $pad_y
         precharge::terminal $net $bar_x $pad_y
     }
     return [list {*}$bbox $pad_y]
@@ -221,10 +208,10 @@ proc precharge::mim {x top side bottom_net top_net} {
     lassign [bq::layer_bbox $cell mimcap] capx1 capy1 capx2 capy2
     set plate_x [expr {$m3x1 + $dx + 0.8}]
     set plate_y [expr {$m3y1 + $dy}]
-    precharge::vline m3 $plate_x [expr {$plate_y + 0.5}] [expr {$plate_y - 0.3}] 0.4
+    bq::vline m3 $plate_x [expr {$plate_y + 0.5}] [expr {$plate_y - 0.3}] 0.4
     precharge::terminal $bottom_net $plate_x [expr {$plate_y - 0.3}]
     set mid_y [expr {($capy1 + $capy2) / 2.0 + $dy}]
-    precharge::hline m4 [expr {$drop_x - 0.3}] [expr {$capx1 + $dx + 1.0}] $mid_y 0.6
+    bq::hline m4 [expr {$drop_x - 0.3}] [expr {$capx1 + $dx + 1.0}] $mid_y 0.6
     bq::via via3 $drop_x $mid_y
     precharge::terminal $top_net $drop_x $mid_y
     return [list $x [expr {$plate_y - 0.5}] [lindex $bbox 2] [lindex $bbox 3]]
@@ -254,7 +241,7 @@ proc precharge::channel {top} {
             # no riser shorter than 0.9 um, for metal 3's minimum area
             set reach [expr {max(0.2, 0.45 - abs($y0 - $y) / 2.0)}]
             if {$y0 < $y} { set reach [expr {-$reach}] }
-            precharge::vline m3 $x [expr {$y0 + $reach}] [expr {$y - $reach}] 0.3
+            bq::vline m3 $x [expr {$y0 + $reach}] [expr {$y - $reach}] 0.3
             bq::via [expr {$layer eq "m4" ? "via3" : "via2"}] $x $y
             lappend riser_xs $x
         }
@@ -431,7 +418,7 @@ proc precharge::draw {name anchors} {
             set x2 [dict get $spines $net]
             bq::via [expr {$layer eq "m4" ? "via3" : "via2"}] $x2 $track_y
         }
-        precharge::hline $layer [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] $track_y 0.3
+        bq::hline $layer [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] $track_y 0.3
     }
 
     # SUBSTRATE RING
@@ -440,7 +427,7 @@ proc precharge::draw {name anchors} {
     set ring [bq::guard $inner_x1 $inner_y1 $inner_x2 $inner_y2 -width $ring_width]
     lassign [dict get $ring outer] ox1 oy1 ox2 oy2
     set bottom [expr {$oy1 - 1.0}]
-    precharge::via_stack [dict get $spines VSS] [expr {$oy1 + $ring_width / 2.0}]
+    bq::via_stack [dict get $spines VSS] [expr {$oy1 + $ring_width / 2.0}]
 
     # EXITS
     # A port asked for in exits also leaves by the right edge, at the height nearest the one
@@ -456,7 +443,7 @@ proc precharge::draw {name anchors} {
             set spine [dict get $spines $net]
             set half [expr {$layer eq "m4" ? 0.2 : 0.15}]
             bq::via [expr {$layer eq "m4" ? "via3" : "via2"}] $spine $exit_y
-            precharge::hline $layer [expr {$spine - 0.2}] $ox2 $exit_y [expr {2 * $half}]
+            bq::hline $layer [expr {$spine - 0.2}] $ox2 $exit_y [expr {2 * $half}]
             dict set exits $net [lmap value [list $layer $spine [expr {$exit_y - $half}] $ox2 [expr {$exit_y + $half}]] {
                 expr {[string is double $value] ? [bq::on_grid $value] : $value}
             }]
@@ -468,7 +455,7 @@ proc precharge::draw {name anchors} {
     dict for {net x} $spines {
         set ys [dict get $track_ys $net]
         set low [expr {$net in $ports ? $bottom : [tcl::mathfunc::min {*}$ys] - 0.2}]
-        precharge::vline m3 $x [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] $low 0.3
+        bq::vline m3 $x [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] $low 0.3
         if {$net in $ports} {
             set box [lmap value [list [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$bottom + 0.5}]] { bq::on_grid $value }]
             bq::pin $net m3 {*}$box

@@ -35,6 +35,21 @@ proc bq::via {kind x y {width 0} {height 0}} {
     }
 }
 
+# Via 1 over via 2, for a metal 1 to metal 3 riser
+proc bq::via_stack {x y} {
+    bq::via via1 $x $y
+    bq::via via2 $x $y
+}
+
+# Wires by centre line and width
+proc bq::hline {layer x1 x2 y width} {
+    bq::rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc bq::vline {layer x y1 y2 width} {
+    bq::rect $layer [expr {$x - $width / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $width / 2.0}] [expr {max($y1, $y2)}]
+}
+
 # Port label on metal, in the current edit cell.
 proc bq::pin {name layer x1 y1 x2 y2 {index ""}} {
     bq::set_box $x1 $y1 $x2 $y2

@@ -172,7 +172,7 @@ We ran the settle bench outside CI at the same crossings, on the schematic (`tcl
 | ss, 0.70 V, 70 C, low passives | 16.9 | 88.3 | 32.3 | 81.1 | 266.6 |
 | ff, 0.80 V, 0 C, high passives | 9.2 | 102.9 | 14.5 | 103.4 | 173.9 |
 
-On the extracted netlist at ss, 0.70 V, 0 C the settling misses the 100 ns row by 0.3 ns. The waveforms of that run (VG, T, S2's gate and the tap current, written once by hand from the same deck) show why: the lvt gates on the edge's path are slow there, so STOP opens the clamp and the PMOS output 18 ns after the edge, and S2's gate rises only 38 ns after it. By then the PMOS output has raised VG to 0.13 V, C_G adds its full charge on top, VG overshoots to 5.6 mV above V_d (the tail 27% above I_crit) and comes back through the residual time constant. The mend is to release the clamp together with S2, not ahead of it, when C_G is on. It is listed in `signoff/pending` under the crossings row.
+On the extracted netlist at ss, 0.70 V, 0 C the settling misses the 100 ns row by 0.3 ns. The waveforms of that run (VG, T, S2's gate and the tap current, from the same deck run once more with a wrdata line) show why: the lvt gates on the edge's path are slow there, so STOP opens the clamp and the PMOS output 18 ns after the edge, and S2's gate rises only 38 ns after it. By then the PMOS output has raised VG to 0.13 V, C_G adds its full charge on top, VG overshoots to 5.6 mV above V_d (the tail 27% above I_crit) and comes back through the residual time constant. The mend is to release the clamp together with S2, not ahead of it, when C_G is on. It is listed in `signoff/pending` under the crossings row.
 
 
 We ran the dac bench outside CI on the extracted netlist at the same crossings (`tclsh benches/crossings.tcl -bench dac`, commit 215999f, on the netlist of `signoff extract signoff/sro_core.toml sro_core`).
