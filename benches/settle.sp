@@ -14,12 +14,11 @@ rn coiln TANKN 0.78
 * QUENCH AND C_G SEQUENCE
 * Quenched from t = 0, then three edges a period apart. C_G is at its nominal code for the first
 * two, and the row is judged at the second, after a whole period and the shortest quench. CG goes
-* to 0 during the second quench, and the third edge gives the settling without C_G. The ramp is
-* off throughout. The calibration runs with QUENCH at 0, because quench_on holds the waveform off
+* to 0 during the second quench, and the third edge gives the settling without C_G. The core has
+* no ramp yet. The calibration runs with QUENCH at 0, because quench_on holds the waveform off
 * until the transient.
 .include benches/operating.inc
 .param edge_ns = 20
-.param stop_ns = {edge_ns + 2 * period_ns + t_on_ns}
 .param cg_off_ns = {edge_ns + period_ns + t_on_ns + 200}
 vquench_on quench_on 0 0
 vwave quench_wave 0 pwl(0 {vdd} {edge_ns*1n} {vdd} {edge_ns*1n + 0.2n} 0
@@ -54,7 +53,8 @@ set num_threads=1
 
 * TRANSIENT
 * The 0.1 ns step sets the grid on which the 5 ns average is taken. Steps of up to 1 ns follow
-* the tail, which moves over nanoseconds; the extracted core costs about 0.17 s a step.
+* the tail, which moves over nanoseconds; the extracted core costs about 0.17 s a step. At the
+* default gmin of 1e-12 the schematic stopped with a time step too small where CG falls.
 setplot const
 let settle_ref_ua = cal_icrit * 1e6
 let settle_edge = (@vedge[dc] + @vperiod[dc]) * 1e-9

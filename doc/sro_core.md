@@ -33,7 +33,7 @@ The budget is 71 uS (10% of the coil). The slow corners tune to low codes, becau
 
 ## Quench bias generator
 
-The DAC sets the tail current as a multiple of IREF. IREF (1.0 uA) runs into eight reference units, and the DAC's units mirror them at 0.125 uA each: 22 base units and binary groups of 1, 2, 4, 8 and 16. Every group is switched at its sources by an lvt nfet of 1 um per unit, with its gate at VDD or VSS. A switch at the drains would sit near 0.3 V and would not conduct at 0.70 V, and a gate switch on the bias line would need a transmission gate near mid-rail. The reference has its own source switch at the same density, so the drops cancel.
+The DAC sets the tail current as a multiple of IREF. IREF (1.0 uA) runs into eight reference units, and the DAC's units mirror them at 0.125 uA each: 19 base units and binary groups of 1, 2, 4, 8 and 16. Every group is switched at its sources by an lvt nfet of 1 um per unit, with its gate at VDD or VSS. A switch at the drains would sit near 0.3 V and would not conduct at 0.70 V, and a gate switch on the bias line would need a transmission gate near mid-rail. The reference has its own source switch at the same density, so the drops cancel.
 
 The DAC's drains meet on SUM, the gate of a PMOS mirror whose output feeds VG. At ss, 0.70 V, 0 C the PMOS diode needs about 0.55 V, and with its drain on its gate it saw 0.35 V more drain voltage than the output, whose drain sits at VG. The mirror then lost 18% at that corner and 5% at tt. A cascode with its gate on VSS now holds the diode's drain one PMOS gate voltage above VSS, close to VG, and the gain from IREF to the tail stays within 3% over the three sign-off corners and ss, 0.70 V, 0 C.
 
@@ -43,9 +43,10 @@ RUN = EN and not QUENCH. The DAC runs whenever EN is 1. While QUENCH is 1, VG is
 
 | Device | Drawn |
 |---|---|
-| DAC and reference unit | `nfet_01v8_lvt` 2 x 16 um, 8 reference, 22 base, 1, 2, 4, 8 and 16 per bit |
+| DAC and reference unit | `nfet_01v8_lvt` 2 x 16 um, 8 reference, 19 base, 1, 2, 4, 8 and 16 per bit |
 | Source switches | `nfet_01v8_lvt` L = 0.15 um, 1 um per unit |
-| PMOS diode, output, cascode | `pfet_01v8_lvt`, 24 and 38 fingers of 5/1 um, 6 fingers of 5/0.5 um |
+| PMOS diode, output, generator, cascode | `pfet_01v8_lvt`, 24, 52 and 26 fingers of 5/1 um, 6 fingers of 5/0.5 um |
+| PMOS source switches | `pfet_01v8_lvt` L = 0.35 um, 1 um per finger of the branch they open |
 | Replica tail, replica pair device | `nfet_01v8_lvt`, 2 x 10/0.35 um, 12 x 4/0.15 um |
 | Logic of the DAC bits | inverters and NOR2 gates, `nfet_01v8` 0.42/0.15 um and `pfet_01v8` 0.84 or 1.68/0.15 um |
 | Logic on the quench edge's path | lvt inverters and NOR gates, `nfet_01v8_lvt` 0.15 um and `pfet_01v8_lvt` 0.35 um long, up to eight times the unit widths |
