@@ -83,6 +83,33 @@ else
   setplot const
   let cal_swept = {$cal_sweep}.cal_sweep_itap
   destroy $cal_sweep
+
+* DEAD STRETCHES
+* Now and then the sweep steps into an operating point with VG, T and the divider below VSS
+* and the tail off, and stays there for several codes (two mismatch samples in 30, CI at
+* commit d542fa9). Below a fifth of the largest tap current a code is taken from a second
+* sweep run downwards from code 31, which starts on the live branch; a code that is dead in
+* both sweeps keeps its value, so a real fault still fails its row.
+  let crit_floor = 0.2 * vecmax(cal_swept)
+  if vecmin(cal_swept) < crit_floor
+    option reltol=1e-5 gmin=1e-10
+    dc vicrit 31.25 0.25 -1
+    option reltol=1e-3 gmin=1e-12
+    let cal_sweep_back = i(vtap)
+    set cal_sweep = $curplot
+    setplot const
+    let cal_swept_back = {$cal_sweep}.cal_sweep_back
+    destroy $cal_sweep
+    let crit_index = 0
+    while crit_index < cal_dac_codes
+      let crit_back = cal_swept_back[cal_dac_codes - 1 - crit_index]
+      if cal_swept[crit_index] < crit_floor and crit_back >= crit_floor
+        let cal_swept[crit_index] = crit_back
+        let cal_remeasured = cal_remeasured + 1
+      end
+      let crit_index = crit_index + 1
+    end
+  end
   let crit_index = 0
   while crit_index < cal_dac_codes
     let crit_gray = 0
