@@ -75,41 +75,82 @@ let crit_code = 0
 * that needs no critical current skips the sweep.
 if $?cal_no_icrit
 else
+  let cal_kcl_limit = 0.5e-6
   option reltol=1e-5 gmin=1e-10
   dc vicrit 0.25 31.25 1
   option reltol=1e-3 gmin=1e-12
+  source benches/balance.ngs
   let cal_sweep_itap = i(vtap)
   set cal_sweep = $curplot
   setplot const
   let cal_swept = {$cal_sweep}.cal_sweep_itap
+  let cal_swept_kcl = {$cal_sweep}.balance_a
   destroy $cal_sweep
 
-* DEAD STRETCHES
-* Now and then the sweep steps into an operating point with VG, T and the divider below VSS
-* and the tail off, and stays there for several codes (two mismatch samples in 30, CI at
-* commit d542fa9). Below a fifth of the largest tap current a code is taken from a second
-* sweep run downwards from code 31, which starts on the live branch; a code that is dead in
-* both sweeps keeps its value, so a real fault still fails its row.
-  let crit_floor = 0.2 * vecmax(cal_swept)
-  if vecmin(cal_swept) < crit_floor
+* FALSE SOLUTIONS
+* Now and then ngspice stops a sweep point on a state that breaks Kirchhoff's current law: the
+* sources to ground deliver milliamperes that go nowhere. At tt, dac mismatch sample 30 ran from
+* code 12 into VG, T and the divider near -0.9 V with the tail off, while 2.96 mA came out of
+* VSS (signoff's spice set-up, commit 1fee9cf). Which points do so differs from run to run. On
+* a true solution the sources add up to what rshunt takes to ground, 0.11 uA on the extracted
+* core, so a point whose sources miss by more than cal_kcl_limit (0.5 uA) is measured again: first
+* by a sweep run downwards from code 31, then by an operating point of its own. A point that is
+* still off after both stops the run with an ngspice error. A real fault, a dead DAC group, keeps
+* the law and its value, and fails its row. An analysis starts from the solution that the one
+* before it left, so a reset (which keeps a mismatch sample's draw) comes before each of them.
+  let cal_false = abs(cal_swept_kcl) gt cal_kcl_limit
+  if vecmax(cal_false) gt 0
+    reset
     option reltol=1e-5 gmin=1e-10
     dc vicrit 31.25 0.25 -1
     option reltol=1e-3 gmin=1e-12
+    source benches/balance.ngs
     let cal_sweep_back = i(vtap)
     set cal_sweep = $curplot
     setplot const
     let cal_swept_back = {$cal_sweep}.cal_sweep_back
+    let cal_swept_back_kcl = {$cal_sweep}.balance_a
     destroy $cal_sweep
     let crit_index = 0
     while crit_index < cal_dac_codes
-      let crit_back = cal_swept_back[cal_dac_codes - 1 - crit_index]
-      if cal_swept[crit_index] < crit_floor and crit_back >= crit_floor
-        let cal_swept[crit_index] = crit_back
+      let crit_back = cal_dac_codes - 1 - crit_index
+      if cal_false[crit_index] and (abs(cal_swept_back_kcl[crit_back]) le cal_kcl_limit)
+        let cal_swept[crit_index] = cal_swept_back[crit_back]
+        let cal_false[crit_index] = 0
         let cal_remeasured = cal_remeasured + 1
       end
       let crit_index = crit_index + 1
     end
   end
+  let crit_index = 0
+  while crit_index < cal_dac_codes
+    if cal_false[crit_index]
+      let crit_level = crit_index + 0.25
+      reset
+      alter vicrit dc = $&crit_level
+      option gmin=1e-10
+      op
+      option gmin=1e-12
+      source benches/balance.ngs
+      let crit_current = i(vtap)
+      set crit_plot = $curplot
+      setplot const
+      let crit_kcl = {$crit_plot}.balance_a
+      if abs(crit_kcl) le cal_kcl_limit
+        let cal_swept[crit_index] = {$crit_plot}.crit_current
+        let cal_false[crit_index] = 0
+        let cal_remeasured = cal_remeasured + 1
+      else
+        echo calibrate.inc: sweep index $&crit_index breaks the current law in both sweeps and alone
+      end
+      destroy $crit_plot
+    end
+    let crit_index = crit_index + 1
+  end
+  if vecmax(cal_false) gt 0
+    let cal_stopped = cal_false_solution_remains
+  end
+  alter vicrit dc = 31.25
   let crit_index = 0
   while crit_index < cal_dac_codes
     let crit_gray = 0
@@ -124,33 +165,54 @@ else
     let crit_index = crit_index + 1
   end
 
-* SPIKES
-* Now and then a sweep point that needed gmin stepping lands off its neighbours by most of the
-* tail current. A code whose steps on both sides stand out from the mean step by more than the
-* mean step, in opposite senses, is measured again by an operating point of its own, which
-* replaces the swept value; a real fault keeps its value there and still fails its row.
-  let crit_mean = (cal_itap[cal_dac_codes - 1] - cal_itap[0]) / (cal_dac_codes - 1)
-  let crit_code = 0
-  while crit_code < cal_dac_codes
-    let crit_spike = 0
-    if crit_code > 0 and crit_code < cal_dac_codes - 1
-      let crit_below = cal_itap[crit_code] - cal_itap[crit_code - 1] - crit_mean
-      let crit_above = cal_itap[crit_code + 1] - cal_itap[crit_code] - crit_mean
-      let crit_spike = (crit_below * crit_above) lt (0 - crit_mean * crit_mean)
+* OUTLYING STEPS
+* A false state can also keep the current law to within a microampere: on the same sample, in
+* another run, sweep indices 24 to 28 read 25% low with the sources 1.4 uA off. Both codes of
+* every step that differs from the mean step by more than the mean step are measured again by an
+* operating point of their own after a reset, and the passes repeat while they find a code not
+* yet measured so, at most four times. A real fault keeps its value there and fails its row.
+  let cal_alone = vector(32) * 0
+  let crit_pass = 0
+  let crit_found = 1
+  while crit_found gt 0
+    let crit_found = 0
+    let crit_mean = (cal_itap[cal_dac_codes - 1] - cal_itap[0]) / (cal_dac_codes - 1)
+    let crit_code = 0
+    while crit_code < cal_dac_codes
+      let crit_out = 0
+      if crit_code > 0
+        let crit_out = abs(cal_itap[crit_code] - cal_itap[crit_code - 1] - crit_mean) gt abs(crit_mean)
+      end
+      if crit_code < cal_dac_codes - 1
+        let crit_out = crit_out + (abs(cal_itap[crit_code + 1] - cal_itap[crit_code] - crit_mean) gt abs(crit_mean))
+      end
+      if (crit_out gt 0) and (cal_alone[crit_code] eq 0)
+        reset
+        source benches/icrit.ngs
+        option gmin=1e-10
+        op
+        option gmin=1e-12
+        source benches/balance.ngs
+        let crit_current = i(vtap)
+        set crit_plot = $curplot
+        setplot const
+        let cal_itap[crit_code] = {$crit_plot}.crit_current
+        let crit_kcl = {$crit_plot}.balance_a
+        if abs(crit_kcl) gt cal_kcl_limit
+          echo calibrate.inc: code $&crit_code, measured again alone, breaks the current law
+          let cal_stopped = cal_false_solution_remains
+        end
+        destroy $crit_plot
+        let cal_alone[crit_code] = 1
+        let crit_found = 1
+        let cal_remeasured = cal_remeasured + 1
+      end
+      let crit_code = crit_code + 1
     end
-    if crit_spike
-      source benches/icrit.ngs
-      option gmin=1e-10
-      op
-      option gmin=1e-12
-      let crit_current = i(vtap)
-      set crit_plot = $curplot
-      setplot const
-      let cal_itap[crit_code] = {$crit_plot}.crit_current
-      destroy $crit_plot
-      let cal_remeasured = cal_remeasured + 1
+    let crit_pass = crit_pass + 1
+    if crit_pass ge 4
+      let crit_found = 0
     end
-    let crit_code = crit_code + 1
   end
   if cal_remeasured > 0
     let crit_code = 16

@@ -193,13 +193,13 @@ case largest_step_early_and_late {
     }
 }
 
-# A code that stands out from both neighbours is measured again on its own. The stand-in keeps it
-# there, so the step row still sees it.
+# Both codes of each step that stands out are measured again on their own: a code 40 uA high
+# brings its neighbours along. The stand-in keeps the values, so the step row still sees them.
 case spike_measured_again_and_kept {
     set currents [even_currents]
     lset currents 17 [expr {[lindex $currents 17] + 40.0}]
     set figures [dac_figures spike $currents [line_conductance $currents 150.0 2.0]]
-    expect {[dict get $figures remeasured] == 1} "[dict get $figures remeasured] codes measured again"
+    expect {[dict get $figures remeasured] == 3} "[dict get $figures remeasured] codes measured again"
     expect_near [dict get $figures step_pct] 45.0 1e-6 "step_pct"
 }
 
@@ -214,6 +214,107 @@ case falling_step_counts {
     set currents [one_large_step 9 -6.0]
     set figures [dac_figures step_down $currents [line_conductance $currents 150.0 2.0]]
     expect_near [dict get $figures step_pct] 6.0 1e-6 "step_pct"
+}
+
+# FALSE SOLUTIONS
+# A stand-in whose tail state s is bistable at some sweep indices. Its sweep index comes back from
+# the Gray-coded ICRIT bits in one expression of comparisons, and the tables read it rounded, so
+# that Newton sees no slope in them and s stays near the root it starts from. At each index the
+# bias table sets s: -10 leaves only s = 0 (live), +10 only s = 1, 0 both. At an index marked in the leak table, s = 1 turns the tail off and
+# draws the given current from VSS to ground inside the core, so the bench's sources no longer
+# add up: what ngspice gave on dac mismatch sample 30. Where the leak table is 0, s = 1 changes
+# nothing, unless a factor table scales the tail there.
+proc false_core {currents bias leak_a {factor ""}} {
+    if {$factor eq ""} { set factor [lmap leak $leak_a { expr {$leak > 1e-3 ? 0.0 : 1.0} }] }
+    set lines [split [dac_core $currents [line_conductance $currents 150.0 2.0]] \n]
+    set core [lrange $lines 0 end-1]
+    set upper "(v(ICRIT\[4\]) > 0.5*v(VDD))"
+    set terms [list "16*$upper"]
+    foreach bit {3 2 1 0} {
+        set upper "abs((v(ICRIT\[$bit\]) > 0.5*v(VDD)) - $upper)"
+        lappend terms "[expr {1 << $bit}]*$upper"
+    }
+    lappend core "bindex index 0 V=\{[join $terms { + }]\}"
+    set points {bias {} leak {} factor {}}
+    for {set index 0} {$index < 32} {incr index} {
+        dict lappend points bias $index [lindex $bias $index]
+        dict lappend points leak $index [lindex $leak_a $index]
+        dict lappend points factor $index [lindex $factor $index]
+    }
+    set table {pwl(floor(v(index) + 0.5), %s)}
+    lappend core "bstate s 0 I=\{v(s) - 0.5 - 0.5*tanh(16*(v(s) - 0.5) + [format $table [join [dict get $points bias] {, }]])\}"
+    lappend core "bleak VSS 0 I=\{v(s) * [format $table [join [dict get $points leak] {, }]]\}"
+    set scale " * (1 - v(s) * (1 - [format $table [join [dict get $points factor] {, }]]))"
+    set core [lmap line $core {
+        if {[regexp {^btail[pn] } $line]} { regsub {\}$} $line "$scale\}" line }
+        set line
+    }]
+    lappend core ".ends"
+    return [join $core \n]
+}
+
+proc false_figures {name core} {
+    set text [tank::text [file join $harness::root benches dac.sp]]
+    regsub -line {^\.include benches/icrit_nominal\.inc$} $text \
+        ".param icrit_nominal_ua = 100 bank_nominal = 5 bank_nominal_mhz = 403.5" text
+    return [tank::checked_run $name $core [join [lrange [split $text \n] 1 end] \n] $::figure_names]
+}
+
+# Sweep indices 13 and 16 have s = 1 alone, harmless there; below 13 only s = 0 exists. The
+# upward sweep keeps s = 1 from 13 on, so 14, 15 and 17 to 31 break the current law. The
+# downward sweep starts at 31 on s = 0 and holds it down to 17; 16 forces s = 1, which 15 and
+# 14 keep. Those two are then measured by operating points of their own, which start from 0.
+case false_points_measured_again {
+    set currents [even_currents]
+    set bias [lrepeat 32 0]
+    for {set index 0} {$index < 13} {incr index} { lset bias $index -10 }
+    lset bias 13 10
+    lset bias 16 10
+    set leak [lrepeat 32 3e-3]
+    for {set index 0} {$index < 13} {incr index} { lset leak $index 0 }
+    lset leak 13 0
+    lset leak 16 0
+    set figures [false_figures false_fixed [false_core $currents $bias $leak]]
+    expect {[dict get $figures remeasured] == 17} "[dict get $figures remeasured] points measured again"
+    expect_near [dict get $figures step_pct] 5.0 1e-4 "step_pct"
+    expect_near [dict get $figures code0_ua] 100.0 1e-4 "code0_ua"
+    expect_near [dict get $figures code31_ua] 255.0 1e-4 "code31_ua"
+}
+
+# A point that breaks the law in every analysis stops the run.
+case false_point_everywhere_fails {
+    set leak [lrepeat 32 0]
+    lset leak 20 3e-3
+    expect_error { false_figures false_stays [false_core [even_currents] [lrepeat 32 10] $leak] } "ngspice*"
+}
+
+# The limit is 0.5 uA: 0.51 uA missing at one index stops the run, 0.49 uA does not.
+case false_limit_just_past {
+    set leak [lrepeat 32 0]
+    lset leak 7 0.51e-6
+    expect_error { false_figures false_past [false_core [even_currents] [lrepeat 32 10] $leak] } "ngspice*"
+}
+
+case false_limit_just_inside {
+    set leak [lrepeat 32 0]
+    lset leak 7 0.49e-6
+    set figures [false_figures false_inside [false_core [even_currents] [lrepeat 32 10] $leak]]
+    expect {[dict get $figures remeasured] == 0} "[dict get $figures remeasured] points measured again"
+}
+
+# A false state that keeps the current law: index 24 forces s = 1, and 25 to 27 keep it with the
+# tail 25% low, which are codes 21, 23 and 22. The step into that run stands out, so codes 20
+# and 21 are measured alone, and as each value is put right the next low code stands out in turn,
+# 22 and then 23; code 24 then no longer does.
+case balanced_false_run_measured_again {
+    set bias [lrepeat 32 -10]
+    lset bias 24 10
+    foreach index {25 26 27} { lset bias $index 0 }
+    set factor [lrepeat 32 1.0]
+    foreach index {25 26 27} { lset factor $index 0.75 }
+    set figures [false_figures false_run [false_core [even_currents] $bias [lrepeat 32 0] $factor]]
+    expect {[dict get $figures remeasured] == 4} "[dict get $figures remeasured] codes measured again"
+    expect_near [dict get $figures step_pct] 5.0 1e-4 "step_pct"
 }
 
 # BROKEN INPUT
