@@ -160,7 +160,7 @@ From `signoff run signoff/sro_core.toml` at commit 6cc2265 (extracted netlist) a
 
 C_G brings the settling from about 90 ns to 14 to 32 ns. Without it the diode alone settles within the row at every sign-off corner on the extracted netlist, because the DAC and the PMOS mirror keep running while quenched and only VG has to be charged at the edge. The architecture expected 130 to 150 ns there, with the DAC gated off. So cutting C_G is not caught by the row, and the `cg_open` patch (`tests/faults/cg_open.patch`, S2 cut from VG) stays on the pending list with these figures rather than as a `[[fault]]`.
 
-The landing was checked against the charge-sharing formula on the extracted netlist at tt (`tests/landing_extracted.test`, commit 82830c3 on the layout of that time): V_pre 577.5 mV, V_d 505.4 mV, C_VG 1.070 pF and C_G 6.42 pF from C-V sweeps at 10 MHz give 495.0 mV, and the transient reads 500.3 mV, 5.3 mV apart against the 10 mV allowed. C_VG is 0.2 pF above the schematic's, mostly the VG wiring under the pair, which is why R1 was raised from 139 to 144 um afterwards.
+The landing was checked against the charge-sharing formula on the extracted netlist at tt (`tests/landing_extracted.test` in `.ci/run` on a clean clone at commit 1fee9cf): V_pre 580.6 mV, V_d 505.4 mV, C_VG 1.063 pF and C_G 6.37 pF from C-V sweeps at 10 MHz give 497.5 mV, and the transient reads 503.7 mV, 6.2 mV apart against the 10 mV allowed. On the layout of commit 82830c3, C_VG was 1.070 pF, 0.2 pF above the schematic's, mostly the VG wiring under the pair, which is why R1 was raised from 139 to 144 um afterwards.
 
 The power-down current rose to 32.7 nA at tt (row at most 200 nA), 31.9 nA of it from VDD: the gates on the quench edge's path are now lvt devices.
 
@@ -176,6 +176,8 @@ We ran the settle bench outside CI at the same crossings, on the schematic (`tcl
 | ff, 0.80 V, 0 C, high passives | 9.2 | 102.9 | 14.5 | 103.4 | 173.9 |
 
 On the extracted netlist at ss, 0.70 V, 0 C the settling misses the 100 ns row by 0.3 ns. The waveforms of that run (VG, T, S2's gate and the tap current, from the same deck run once more with a wrdata line) show why: the lvt gates on the edge's path are slow there, so STOP opens the clamp and the PMOS output 18 ns after the edge, and S2's gate rises only 38 ns after it. By then the PMOS output has raised VG to 0.13 V, C_G adds its full charge on top, VG overshoots to 5.6 mV above V_d (the tail 27% above I_crit) and comes back through the residual time constant. The mend is to release the clamp together with S2, not ahead of it, when C_G is on. It is listed in `signoff/pending` under the crossings row.
+
+We tried that mend: the clamp moved into sro_precharge with its gate CL = STOP or not (SEL or CGN), from an OAI gate and an inverter. On the extracted netlist at this crossing the settling fell to 92.6 ns, with CL below 0.4 V 33.7 ns after the edge and S2 on at 38.6 ns, and DRC and LVS passed. But in the CI run of that layout every DC sweep of the extracted core needed gmin stepping at nearly every point (30 to 70 times a run, none before), a dac mismatch sample took 500 to 1150 s instead of about 130 s, and the run would not have ended within the hour. The schematic's sweeps needed none. Until the cause is found, the change is kept off main.
 
 
 We ran the dac bench outside CI on the extracted netlist at the same crossings (`tclsh benches/crossings.tcl -bench dac`, commit 215999f, on the netlist of `signoff extract signoff/sro_core.toml sro_core`).
