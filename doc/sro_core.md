@@ -160,7 +160,7 @@ From `signoff run signoff/sro_core.toml` at commit 6cc2265 (extracted netlist) a
 
 C_G brings the settling from about 90 ns to 14 to 32 ns. Without it the diode alone settles within the row at every sign-off corner on the extracted netlist, because the DAC and the PMOS mirror keep running while quenched and only VG has to be charged at the edge. The architecture expected 130 to 150 ns there, with the DAC gated off. So cutting C_G is not caught by the row, and the `cg_open` patch (`tests/faults/cg_open.patch`, S2 cut from VG) stays on the pending list with these figures rather than as a `[[fault]]`.
 
-The landing was checked against the charge-sharing formula on the extracted netlist at tt (`tests/landing_extracted.test` in `.ci/run` on a clean clone at commit 1fee9cf): V_pre 580.6 mV, V_d 505.4 mV, C_VG 1.063 pF and C_G 6.37 pF from C-V sweeps at 10 MHz give 497.5 mV, and the transient reads 503.7 mV, 6.2 mV apart against the 10 mV allowed. On the layout of commit 82830c3, C_VG was 1.070 pF, 0.2 pF above the schematic's, mostly the VG wiring under the pair, which is why R1 was raised from 139 to 144 um afterwards.
+The landing was checked against the charge-sharing formula on the extracted netlist at tt (`tclsh tests/landing_extracted.test` on the build that `.ci/run` left in a clean clone at commit 1fee9cf): V_pre 580.6 mV, V_d 505.4 mV, C_VG 1.063 pF and C_G 6.37 pF from C-V sweeps at 10 MHz give 497.5 mV, and the transient reads 503.7 mV, 6.2 mV apart against the 10 mV allowed. On the layout of commit 82830c3, C_VG was 1.070 pF, 0.2 pF above the schematic's, mostly the VG wiring under the pair, which is why R1 was raised from 139 to 144 um afterwards.
 
 The power-down current rose to 32.7 nA at tt (row at most 200 nA), 31.9 nA of it from VDD: the gates on the quench edge's path are now lvt devices.
 
