@@ -123,7 +123,7 @@ I_crit on the extracted netlist is 38% above the schematic's 145 uA at tt. The l
 
 The tap currents come from one DC sweep over the 32 codes in Gray order, so each point switches one group. In CI at commit ad849cb one sample in 30 had a point that needed gmin stepping land 180 uA off its neighbours, so the calibration measures outlying codes again by an operating point of their own (`cal_remeasured`), as described below; a real fault keeps its value there. Mismatch moved I_crit by 0.024 uA (sigma) over the 30 samples, so in CI a sample takes the tt run's I_crit and bank code (`benches/icrit_nominal.inc`) and measures only its 32 tap currents. That saves two AC analyses, about 13 s each, per sample. Code 0 and code 31 spread by about 4% (sigma) over the samples, which is the gain error of the reference, the PMOS mirror and the replica, as the 19 base units alone would give about 0.5%.
 
-A rarer failure is a point that ngspice reports as converged but that breaks Kirchhoff's current law. On dac mismatch sample 30 at tt (the sign-off deck of commit 1fee9cf, rerun by hand with signoff's start-up file), the sweep went from code 12 into a state with VG, T and the divider near -0.9 V and the tail off, while 2.96 mA came out of VSS and went nowhere. The same deck gave that state for sweep indices 13 to 22 here, and three samples in 30 failed on the project's CI machine, so which points are hit depends on the machine's arithmetic. On a true solution the sources to ground add up to what the rshunt resistors take, 0.11 uA on the extracted core. The calibration therefore measures every point that misses by more than 0.5 uA again, by a downward sweep after a reset and then by an operating point of its own, and stops the run with an ngspice error when a point still misses. The reset matters because ngspice starts each analysis from the solution the one before it left. In a second run of the same sample, sweep indices 24 to 28 read 25% low while the sources missed by only 1.4 uA, so the calibration also measures both codes of every step that differs from the mean step by more than the mean step again, by an operating point after a reset. This replaces the spike test of commit ad849cb. Operating points started from scratch at indices 10 to 23 of that sample all kept the law and matched the live sweep.
+A rarer failure is a point that ngspice reports as converged but that breaks Kirchhoff's current law. On dac mismatch sample 30 at tt (the sign-off deck of commit 1fee9cf, run again with signoff's start-up file), the sweep went from code 12 into a state with VG, T and the divider near -0.9 V and the tail off, while 2.96 mA came out of VSS and went nowhere. The same deck gave that state for sweep indices 13 to 22 on this machine, three samples in 30 failed on the project's CI machine, and two runs of the dac bench here hit different samples, so which points are hit changes from run to run. On a true solution the sources to ground add up to what the rshunt resistors take, 0.11 uA on the extracted core. The calibration therefore measures every point that misses by more than 0.5 uA again, by a downward sweep after a reset and then by an operating point of its own, and stops the run with an ngspice error when a point still misses. The reset matters because ngspice starts each analysis from the solution the one before it left. In a second run of the same sample, sweep indices 24 to 28 read 25% low while the sources missed by only 1.4 uA, so the calibration also measures both codes of every step that differs from the mean step by more than the mean step again, by an operating point after a reset. This replaces the spike test of commit ad849cb. Operating points started from scratch at indices 10 to 23 of that sample all kept the law and matched the live sweep.
 
 The power-down current is 3.0 nA at tt (row at most 200 nA): 2.2 nA from VDD and 0.8 nA from the coil's tap (`signoff run` at commit 215999f).
 
