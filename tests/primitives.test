@@ -106,7 +106,7 @@ case capbank_netlist_devices {
 
 case capbank_at_limits {
     bq::capbank_netlist bank_test {unit 2 bits 1 finger 1 fingers 1 bias 10}
-    bq::capbank_netlist bank_test {unit 30 bits 8 finger 10 fingers 64 bias 2000}
+    bq::capbank_netlist bank_test {unit 30 bits 8 finger 100 fingers 64 bias 2000}
 }
 
 foreach {label params pattern} {
@@ -116,7 +116,7 @@ foreach {label params pattern} {
     bits_high     {unit 4 bits 9 finger 2 fingers 4 bias 40}      "*bits = 9 must be*"
     bits_fraction {unit 4 bits 2.5 finger 2 fingers 4 bias 40}    "*bits = 2.5 must be*"
     finger_low    {unit 4 bits 2 finger 0.995 fingers 4 bias 40}  "*finger = 0.995 um is outside*"
-    finger_high   {unit 4 bits 2 finger 10.005 fingers 4 bias 40} "*finger = 10.005 um is outside*"
+    finger_high   {unit 4 bits 2 finger 100.005 fingers 4 bias 40} "*finger = 100.005 um is outside*"
     fingers_low   {unit 4 bits 2 finger 2 fingers 0 bias 40}      "*fingers = 0 must be*"
     fingers_high  {unit 4 bits 2 finger 2 fingers 65 bias 40}     "*fingers = 65 must be*"
     bias_low      {unit 4 bits 2 finger 2 fingers 4 bias 9.995}   "*bias = 9.995 um is outside*"

@@ -129,13 +129,8 @@ proc bq::capbank {name params} {
     set ncell [bq::device_cell sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 m 1 guard 0 full_metal 1 topc 1 botc 0]
     set pcell [bq::device_cell sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 m 1 guard 0 full_metal 1 topc 1 botc 0]
 
-    # Left of a switch: tap stripe; right of it: the D lane, then the next bit's gate riser.
-    set pad_x [expr {$finger / 2.0 + 0.275}]
-    set strap_edge [expr {$plate / 2.0 - $pad_x - 0.115}]
-    if {$strap_edge < 1.05 || $plate + 0.45 - ($plate - $strap_edge) < 0.7} {
-        error "bq::capbank: a switch finger of $finger um leaves no room for its tap and D lane under a $unit um unit"
-    }
-    set lane_offset [expr {($plate - $strap_edge + $plate + 0.45) / 2.0}]
+    set switch_left 1.05
+    set tie_offset 0.45
 
     # Logic width sets where the first column starts.
     set ring_x 0.0
@@ -147,18 +142,37 @@ proc bq::capbank {name params} {
     set x0 [expr {max($ring_x + 0.9, $logic_right + 0.6 - ($last_bar - 0.15))}]
 
     # SWITCH CELLS
-    set columns {}
-    set x $x0
-    set top_max 0.0
+    # Each column's switch stands upright under its arrays, fingers as tall as the size asks.
+    # Left of it lies the tap stripe, right of it the gate tie and, after a bit's last column,
+    # the D lane. The next bit's gate riser sits in the gap between columns.
+    set switches [dict create]
+    set half_max 0.0
     foreach slice $slices {
         lassign $slice b nx ny
-        set cell [bq::device_cell sky130_fd_pr__nfet_01v8_lvt w $finger l 0.15 nf [expr {$fingers * $ny}] m 1 guard 0 full_metal 1]
+        set nf [expr {$fingers * $ny}]
+        if {[dict exists $switches $nf]} continue
+        set cell [bq::mos_cell sky130_fd_pr__nfet_01v8_lvt w $finger l 0.15 nf $nf]
+        lassign [bq::layer_bbox $cell ndiff] dx1 dy1 dx2 dy2
         lassign [bq::cell_bbox $cell] ux1 uy1 ux2 uy2
-        set half [expr {($ux2 - $ux1) / 2.0}]
-        set top_max [expr {max($top_max, $half)}]
+        set middle [expr {($dy1 + $dy2) / 2.0}]
+        set half [expr {max($uy2 - $middle, $middle - $uy1)}]
+        set width [expr {$dx2 - $dx1}]
+        if {$switch_left + $width + $tie_offset + 0.15 + 0.14 > $pitch - 0.75} {
+            error "bq::capbank: a switch of $nf fingers ([format %.2f $width] um) leaves no room for its tap, gate tie and D lane under a $unit um unit"
+        }
+        dict set switches $nf [dict create width $width half $half]
+        set half_max [expr {max($half_max, $half)}]
+    }
+
+    set columns {}
+    set x $x0
+    foreach slice $slices {
+        lassign $slice b nx ny
+        set nf [expr {$fingers * $ny}]
         for {set c 0} {$c < $nx} {incr c} {
-            lappend columns [list $b $c $x $cell $half [expr {$fingers * $ny}]]
+            lappend columns [list $b $c $x $nf]
             dict set slice_right $b [expr {$x + $plate}]
+            dict set lanes $b [expr {$x + $switch_left + [dict get $switches $nf width] + $tie_offset + 0.2}]
             if {$c == 0} { dict set slice_left $b $x }
             set x [expr {$x + $pitch}]
         }
@@ -166,10 +180,9 @@ proc bq::capbank {name params} {
     set last_right [expr {$x - $pitch + $plate}]
 
     # LEVELS
-    set res_low [expr {$top_max + 1.3}]
-    set zero_half [lindex $columns 0 4]
-    set res_zero [expr {$zero_half + 1.3}]
-    set zone_low [expr {max($res_zero + $res_height + 0.8, $res_low + $resistor_head + 0.6)}]
+    set switch_top $half_max
+    set res_low [expr {$switch_top + 1.3}]
+    set zone_low [expr {$res_low + max($res_height + 0.8, $resistor_head + 0.6)}]
     set zone_top [expr {$zone_low + $bits * $block}]
     set inner_top [expr {max($res_low + $res_height, $zone_top) + 0.8}]
 
@@ -237,38 +250,47 @@ proc bq::capbank {name params} {
 
     # COLUMNS
     foreach column $columns {
-        lassign $column b c x cell half nf
-        set centre [expr {$x + $plate / 2.0}]
-        bq::set_box $centre 0 $centre 0
-        getcell $cell 90 child 0 0 parent [bq::on_grid $centre]um 0um
-        magic::select clear
-        set top $half
-        set bp_x [bq::on_grid [expr {$centre - $finger / 4.0}]]
-        set bn_x [bq::on_grid [expr {$centre + $finger / 4.0}]]
-        set step [expr {(2.0 * $half - 0.29) / $nf}]
-        for {set k 0} {$k <= $nf} {incr k} {
-            bq::via via1 [expr {$k % 2 ? $bn_x : $bp_x}] [expr {-$half + 0.145 + $k * $step}]
-        }
+        lassign $column b c x nf
+        set width [dict get $switches $nf width]
+        set mos [bq::mos sky130_fd_pr__nfet_01v8_lvt [expr {$x + $switch_left + $width / 2.0}] 0 w $finger l 0.15 nf $nf]
+        set cols [dict get $mos cols]
+        set right [dict get $mos right]
+        set pad_top [dict get $mos pad_top]
+        set pad_bottom [dict get $mos pad_bottom]
+        set tie [expr {$right + $tie_offset}]
 
-        # tracks, plate vias, gate straps and tap
-        bq::rect m2 [expr {$bp_x - $half_track}] -$top [expr {$bp_x + $half_track}] $top
-        bq::rect m2 [expr {$bn_x - $half_track}] -$top [expr {$bn_x + $half_track}] $top
-        bq::via via2 $bp_x [expr {$gap / 2.0 - $bar / 2.0}]
-        bq::via via2 $bn_x [expr {-$gap / 2.0 + $bar / 2.0}]
-        foreach side {-1 1} {
-            set xs [expr {$centre + $side * $pad_x}]
-            bq::rect m1 [expr {$xs - 0.115}] -$top [expr {$xs + 0.115}] [expr {$top + 0.55}]
+        # Drains to the P bar and sources to the N bar, along the centre line.
+        set drains {}
+        set sources {}
+        for {set k 0} {$k < [llength $cols]} {incr k} {
+            lappend [expr {$k % 2 ? "sources" : "drains"}] [lindex $cols $k]
         }
-        bq::rect psd [expr {$x + 0.45}] -$top [expr {$x + 0.75}] $top
-        bq::rect li [expr {$x + 0.45}] -$top [expr {$x + 0.75}] $top
-        bq::ring_segments psc [expr {$x + 0.515}] [expr {-$top + 0.2}] [expr {$x + 0.685}] [expr {$top - 0.2}]
+        foreach net {drains sources} sign {1 -1} {
+            set list [set $net]
+            set y [expr {$sign * ($gap / 2.0 - $bar / 2.0)}]
+            set x1 [lindex $list 0]
+            set x2 [lindex $list end]
+            foreach column_x $list { bq::via via1 $column_x $y }
+            bq::rect m2 [expr {$x1 - 0.13}] [expr {$y - $half_track}] [expr {$x2 + 0.13}] [expr {$y + $half_track}]
+            bq::via via2 [expr {($x1 + $x2) / 2.0}] $y [expr {$x2 - $x1 + 0.28}]
+        }
+        set bp_x [lindex $drains 0]
+        set bn_x [lindex $sources 0]
+
+        # Gate strap over the lower pads, tied right of the switch to the stub over the upper ones.
+        bq::rect m1 [expr {[lindex $cols 0] + 0.1}] [expr {$pad_bottom - 0.115}] [expr {$tie + 0.15}] [expr {$pad_bottom + 0.115}]
+        bq::rect m1 [expr {$tie - 0.15}] [expr {$pad_bottom - 0.115}] [expr {$tie + 0.15}] [expr {$pad_top + 0.115}]
+
+        bq::rect psd [expr {$x + 0.45}] -$switch_top [expr {$x + 0.75}] $switch_top
+        bq::rect li [expr {$x + 0.45}] -$switch_top [expr {$x + 0.75}] $switch_top
+        bq::ring_segments psc [expr {$x + 0.515}] [expr {-$switch_top + 0.2}] [expr {$x + 0.685}] [expr {$switch_top - 0.2}]
 
         # Gate stub across the bit, from its riser left of the first column.
         set riser [expr {[dict get $slice_left $b] - 0.6}]
-        bq::rect m1 [expr {$riser - 0.15}] [expr {$top + 0.25}] [expr {$centre + $pad_x + 0.115}] [expr {$top + 0.55}]
+        bq::rect m1 [expr {$riser - 0.15}] [expr {$pad_top - 0.115}] [expr {$tie + 0.15}] [expr {$pad_top + 0.115}]
         if {$c != 0} continue
         set g_y [dict get $tracks $b G]
-        bq::rect m1 [expr {$riser - 0.15}] [expr {$top + 0.25}] [expr {$riser + 0.15}] [expr {$g_y + 0.115}]
+        bq::rect m1 [expr {$riser - 0.15}] [expr {$pad_top - 0.115}] [expr {$riser + 0.15}] [expr {$g_y + 0.115}]
         if {$b == 0} {
             bq::rect m1 [expr {$riser - 0.15}] [expr {$g_y - 0.115}] [expr {$xn + 0.3}] [expr {$g_y + 0.115}]
         } else {
@@ -277,15 +299,15 @@ proc bq::capbank {name params} {
         }
 
         # BIAS RESISTORS
-        set low [expr {$b == 0 ? $res_zero : $res_low}]
+        set low $res_low
         set rx [expr {$x + ($plate - $res_width) / 2.0}]
         set upper [bq::capbank_resistor $resistor $bars $rx $low $res_height bottom]
         set lower [bq::capbank_resistor $resistor $bars $rx [expr {-$low - $res_height}] $res_height top]
         foreach chain [list $upper $lower] net_x [list $bp_x $bn_x] sign {1 -1} {
             set first [dict get $chain first]
             set pad [dict get $chain inner_pad]
-            set jog [expr {$sign * ($top + 0.85)}]
-            bq::rect m2 [expr {$net_x - $half_track}] [expr {$sign * $top}] [expr {$net_x + $half_track}] [expr {$jog + $sign * $half_track}]
+            set jog [expr {$sign * ($switch_top + 0.85)}]
+            bq::rect m2 [expr {$net_x - $half_track}] [expr {$sign * ($gap / 2.0 - $bar / 2.0)}] [expr {$net_x + $half_track}] [expr {$jog + $sign * $half_track}]
             bq::rect m2 [expr {min($net_x, $first) - $half_track}] [expr {$jog - $half_track}] [expr {max($net_x, $first) + $half_track}] [expr {$jog + $half_track}]
             bq::rect m2 [expr {$first - $half_track}] $jog [expr {$first + $half_track}] $pad
             bq::via via1 $first $pad
@@ -300,11 +322,11 @@ proc bq::capbank {name params} {
     set pins {}
     for {set b 0} {$b < $bits} {incr b} {
         set info [dict get $tracks $b]
-        set lane [expr {[dict get $slice_right $b] - $plate + $lane_offset}]
         set d_y [dict get $info D]
         set upper [dict get $info upper]
         set lower [dict get $info lower]
         set last [dict get $upper last]
+        set lane [expr {max([dict get $lanes $b], $last - 0.2)}]
         set n_y [expr {[dict get $lower body_inner] - 0.8}]
         bq::rect m2 $via_x [expr {$d_y - $half_wire}] [expr {$lane + $half_track}] [expr {$d_y + $half_wire}]
         bq::rect m2 [expr {$lane - $half_track}] [expr {$n_y - $half_wire}] [expr {$lane + $half_track}] [expr {$d_y + $half_wire}]

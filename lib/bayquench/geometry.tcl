@@ -187,18 +187,24 @@ proc bq::layer_bbox {cellname layer} {
     return $layer_boxes($cellname,$layer)
 }
 
-# A kit MOS drawn with guard 0 and placed with its diffusion centred on (x, y). Returns its
-# contact columns, its gates, and the gates contacted above (top) and below (bottom).
-# Under 0.26 um of length the generator alternates the contacts, first finger below,
-# and contacts a single finger above.
-proc bq::mos {device x y args} {
+# One generated cell for each device and size that bq::mos draws.
+proc bq::mos_cell {device args} {
     variable mos_cells
     set params [dict merge {m 1 guard 0 full_metal 1 topc 1 botc 1} $args]
     set key [list $device $params]
     if {![info exists mos_cells($key)]} {
         set mos_cells($key) [bq::device_cell $device {*}$params]
     }
-    set cellname $mos_cells($key)
+    return $mos_cells($key)
+}
+
+# A kit MOS drawn with guard 0 and placed with its diffusion centred on (x, y). Returns its
+# contact columns, its gates, and the gates contacted above (top) and below (bottom).
+# Under 0.26 um of length the generator alternates the contacts, first finger below,
+# and contacts a single finger above.
+proc bq::mos {device x y args} {
+    set params [dict merge {m 1 guard 0 full_metal 1 topc 1 botc 1} $args]
+    set cellname [bq::mos_cell $device {*}$args]
     set kind [expr {[string match *pfet* $device] ? "p" : "n"}]
     lassign [bq::layer_bbox $cellname ${kind}diff] dx1 dy1 dx2 dy2
     bq::place_origin $cellname [expr {$x - ($dx1 + $dx2) / 2.0}] [expr {$y - ($dy1 + $dy2) / 2.0}]

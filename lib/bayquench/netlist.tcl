@@ -60,7 +60,7 @@ proc bq::capbank_check {params} {
     dict with params {
         if {$unit < 2.0 || $unit > 30.0} { error "bq::capbank: unit = $unit um is outside the cap_mim_m3_1 range of 2 to 30 um" }
         if {$bits != int($bits) || $bits < 1 || $bits > 8} { error "bq::capbank: bits = $bits must be a whole number from 1 to 8" }
-        if {$finger < 1.0 || $finger > 10.0} { error "bq::capbank: finger = $finger um is outside 1 to 10 um (two metal 2 tracks per switch)" }
+        if {$finger < 1.0 || $finger > 100.0} { error "bq::capbank: finger = $finger um is outside 1 to 100 um" }
         if {$fingers != int($fingers) || $fingers < 1 || $fingers > 64} { error "bq::capbank: fingers = $fingers must be a whole number from 1 to 64" }
         if {$bias < 10.0 || $bias > 2000.0} { error "bq::capbank: bias = $bias um is outside 10 to 2000 um" }
     }
