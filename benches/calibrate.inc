@@ -100,6 +100,7 @@ else
 * before it left, so a reset (which keeps a mismatch sample's draw) comes before each of them.
   let cal_false = abs(cal_swept_kcl) gt cal_kcl_limit
   if vecmax(cal_false) gt 0
+    echo calibrate.inc: reset before the downward sweep
     reset
     option reltol=1e-5 gmin=1e-10
     dc vicrit 31.25 0.25 -1
@@ -126,6 +127,7 @@ else
   while crit_index < cal_dac_codes
     if cal_false[crit_index]
       let crit_level = crit_index + 0.25
+      echo calibrate.inc: reset before sweep index $&crit_index alone
       reset
       alter vicrit dc = $&crit_level
       option gmin=1e-10
@@ -187,6 +189,7 @@ else
         let crit_out = crit_out + (abs(cal_itap[crit_code + 1] - cal_itap[crit_code] - crit_mean) gt abs(crit_mean))
       end
       if (crit_out gt 0) and (cal_alone[crit_code] eq 0)
+        echo calibrate.inc: reset before code $&crit_code alone
         reset
         source benches/icrit.ngs
         option gmin=1e-10
