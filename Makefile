@@ -10,7 +10,7 @@ PRIMITIVE_GDS := $(PRIMITIVES:%=build/gds/%.gds)
 PRIMITIVE_SPICE := $(PRIMITIVES:%=build/spice/%.spice)
 CONFIGS := primitives sro_core
 
-.PHONY: all layout netlists test unit signoff lock clean $(CONFIGS:%=signoff-%)
+.PHONY: all layout netlists test unit signoff cost lock clean $(CONFIGS:%=signoff-%)
 
 all: layout netlists
 
@@ -67,6 +67,11 @@ $(CONFIGS:%=signoff-%): signoff-%: all
 	cat build/log/signoff-$*.txt; exit $$status
 
 signoff: $(CONFIGS:%=signoff-%)
+
+# SIMULATION COST
+# Runs one deck of a few minutes on the extracted core; not part of make test.
+cost: build/extracted/sro_core.spice
+	tclsh benches/cost.tcl build/extracted/sro_core.spice build/cost/report.md
 
 # Developers only: copies the locked specification in. CI never reads ../shared.
 lock:
