@@ -70,6 +70,17 @@ The transient benches read the active window T_on (400 ns of the 1 us period) fr
 
 A bench moves to another code by setting `bank_code` and sourcing `benches/bank.ngs`. It measures the resonance at the present code by setting `res_guess` (in Hz, 0 for the wide sweep) and sourcing `benches/resonance.ngs`, which leaves `res_mhz` and the tank conductance `res_g` (in S). The scripts are found through ngspice's sourcepath, which signoff sets to the project root, and the tests set it the same way. Note that the codes are stepped with `alter`, so a core must read its code from the BANK nets, and the `bank` parameter only follows at the next reset.
 
+## Simulation cost
+
+Every figure comes from ngspice on the flat extracted netlist, so its cost is a budget of its own: at most 1,600 kit devices in the core, 60 CPU-s to set a run up, 0.06 CPU-s an oscillating time point at tt, and 100 CPU-minutes for CI. `make cost` reads `build/extracted/sro_core.spice` and writes `build/cost/report.md`:
+
+- the kit devices by name, the resistors (all, on a VSS net, on a VDD net) and the capacitors, with the instance count against the cap;
+- one fixed deck at tt in `build/cost/tt/`: an operating point, a 6-point AC analysis and 20 ns of oscillation from a kick at ICRIT code 31, with ngspice's own counters and the process CPU from `/usr/bin/time`;
+- the sign-off run priced from those costs, bench by bench, after the plan in `benches/cost_plan.tcl`, which we keep up to date as the benches change;
+- the runs and resets of the last `signoff run`, read from `build/signoff/sro_core/spec`.
+
+The deck takes a few CPU-minutes, so `make test` does not run it. CPU times move with the load on a shared machine, while the counts of equations, points and iterations do not. `calibrate.inc` echoes a line starting with `calibrate.inc: reset` before each reset, which is how the report counts them.
+
 ## Tools
 
 | Tool | Used for |
