@@ -218,8 +218,8 @@ proc cost::deck_figures {log_text cpu} {
     set op [cost::rusage [dict get $blocks op] [list $total] "rusage after op"]
     set ac [cost::rusage [dict get $blocks ac] [list $total] "rusage after ac"]
     set tran [cost::rusage [dict get $blocks tran] [list "Circuit Equations" "Transient timepoints" \
-        "Transient iterations" "Transient load time" "Transient factor time" $total \
-        "Netlist loading time" "Netlist parsing time"] "rusage after tran"]
+        "Transient iterations" "Transient load time" "Transient factor time" "Transient analysis time" $total \
+        "Netlist loading time" "Subckt and Param expansion time" "Netlist parsing time"] "rusage after tran"]
 
     set points [dict get $tran "Transient timepoints"]
     set iterations [dict get $tran "Transient iterations"]
@@ -229,7 +229,9 @@ proc cost::deck_figures {log_text cpu} {
     set dc_cpu [dict get $op $total]
     set ac_cpu [expr {[dict get $ac $total] - $dc_cpu}]
     set tran_cpu [expr {$analysis - [dict get $ac $total]}]
-    if {$tran_cpu <= 0} { error "the transient took no analysis time" }
+    set stepping [dict get $tran "Transient analysis time"]
+    if {$stepping <= 0} { error "the transient took no analysis time" }
+    if {$stepping > $tran_cpu} { error "the transient's own time $stepping s exceeds the time it added, $tran_cpu s" }
 
     cost::number $cpu "process CPU"
     set setup [expr {$cpu - $analysis}]
@@ -239,9 +241,10 @@ proc cost::deck_figures {log_text cpu} {
         points [expr {int($points)}] iterations [expr {int($iterations)}] \
         load_s [dict get $tran "Transient load time"] factor_s [dict get $tran "Transient factor time"] \
         loading_s [dict get $tran "Netlist loading time"] parsing_s [dict get $tran "Netlist parsing time"] \
+        expansion_s [dict get $tran "Subckt and Param expansion time"] \
         analysis_s $analysis process_s $cpu setup_s $setup dc_s $dc_cpu \
-        ac_s $ac_cpu tran_s $tran_cpu \
-        point_s [expr {$tran_cpu / $points}] iterations_per_point [expr {double($iterations) / $points}] \
+        ac_s $ac_cpu tran_s $tran_cpu tran_start_s [expr {$tran_cpu - $stepping}] \
+        point_s [expr {double($stepping) / $points}] iterations_per_point [expr {double($iterations) / $points}] \
         factor_ms [expr {1e3 * [dict get $tran "Transient factor time"] / $iterations}] \
         load_ms [expr {1e3 * [dict get $tran "Transient load time"] / $iterations}] \
         points_per_cycle [expr {$points / (($cost::stop_ns - 1) * 1e-3 * $cost::carrier_mhz)}]]
@@ -250,7 +253,7 @@ proc cost::deck_figures {log_text cpu} {
 # BUDGET
 
 namespace eval cost::plan {
-    variable fields {runs setups dc ac quiet oscillating}
+    variable fields {runs setups dc ac tran quiet oscillating}
     variable rows {}
 }
 
@@ -295,7 +298,7 @@ proc cost::read_plan {path} {
 # CPU seconds of one run of a row at the measured costs
 proc cost::run_seconds {row costs} {
     return [expr {[dict get $row setups] * [dict get $costs setup_s] + [dict get $row dc] * [dict get $costs dc_s] \
-        + [dict get $row ac] * [dict get $costs ac_s] \
+        + [dict get $row ac] * [dict get $costs ac_s] + [dict get $row tran] * [dict get $costs tran_start_s] \
         + ([dict get $row quiet] + [dict get $row oscillating]) * [dict get $costs point_s]}]
 }
 
@@ -357,19 +360,20 @@ proc cost::counts_section {counts} {
 proc cost::deck_section {figures bank_code folder} {
     set f $figures
     set lines [list "## Fixed deck at tt" ""]
-    lappend lines "The deck in $folder runs an operating point, a $cost::ac_points-point AC sweep and a transient to $cost::stop_ns ns on the extracted core at tt, 0.75 V, 27 C, with ICRIT code 31, BANK code $bank_code, EN = 1, QUENCH = 0 and CG = 3. A current kick across the tank at 1 ns starts 20 ns of growing oscillation. CPU times come from one run on a shared machine and move from run to run; the counts of equations, points and iterations do not." ""
+    lappend lines "The deck in $folder runs an operating point, a $cost::ac_points-point AC sweep and a transient to $cost::stop_ns ns on the extracted core at tt, 0.75 V, 27 C, with ICRIT code 31, BANK code $bank_code, EN = 1, QUENCH = 0 and CG = 3. A current kick across the tank at 1 ns starts 20 ns of growing oscillation. The 0.1 ns step limit of the transient allows no fewer than 25 points a carrier cycle. A time point is priced from ngspice's transient analysis time, and the rest of the time that the transient added, its operating point and the device set-up that every analysis after the first repeats, is its start. CPU times come from one run on a shared machine and move from run to run; the counts of equations, points and iterations do not." ""
     lappend lines "| Figure | Value |" "|---|---|"
     lappend lines "| Circuit equations | [dict get $f equations] |"
     lappend lines "| Transient time points | [dict get $f points] ([format %.1f [dict get $f points_per_cycle]] per carrier cycle) |"
     lappend lines "| Transient iterations | [dict get $f iterations] ([format %.2f [dict get $f iterations_per_point]] per point) |"
     lappend lines "| Transient load time | [format %.2f [dict get $f load_s]] s ([format %.2f [dict get $f load_ms]] ms per iteration) |"
     lappend lines "| Transient factor time | [format %.2f [dict get $f factor_s]] s ([format %.2f [dict get $f factor_ms]] ms per iteration) |"
-    lappend lines "| Netlist loading, parsing | [format %.2f [dict get $f loading_s]] s, [format %.2f [dict get $f parsing_s]] s |"
+    lappend lines "| Netlist loading, subcircuit and parameter expansion, parsing | [format %.2f [dict get $f loading_s]] s, [format %.2f [dict get $f expansion_s]] s, [format %.2f [dict get $f parsing_s]] s |"
     lappend lines "| Total analysis time | [format %.2f [dict get $f analysis_s]] s |"
     lappend lines "| ngspice process CPU | [format %.2f [dict get $f process_s]] s |"
     lappend lines "| DC point (op, the first analysis) | [format %.2f [dict get $f dc_s]] s |"
     lappend lines "| AC analysis of $cost::ac_points points, its operating point included | [format %.2f [dict get $f ac_s]] s |"
-    lappend lines "| Transient | [format %.2f [dict get $f tran_s]] s |" ""
+    lappend lines "| Transient, in all | [format %.2f [dict get $f tran_s]] s |"
+    lappend lines "| Transient start, before its first step | [format %.2f [dict get $f tran_start_s]] s |" ""
     set setup [dict get $f setup_s]
     set point [dict get $f point_s]
     lappend lines "- Set-up (process CPU less analysis time): [format %.2f $setup] CPU-s against $cost::setup_cap, [cost::verdict $setup $cost::setup_cap]"
@@ -380,27 +384,27 @@ proc cost::deck_section {figures bank_code folder} {
 proc cost::budget_section {plan costs} {
     set budget [cost::budget $plan $costs]
     set lines [list "## Budget" ""]
-    lappend lines "A sign-off run priced at the costs above, in CPU-minutes. Every AC analysis is priced as the measured one, because on the extracted core an analysis costs several seconds whatever its points. A quiet time point is priced as an oscillating one, which overstates it, and a DC point as the deck's first operating point, which skips the device set-up that later analyses repeat and so understates it." ""
-    lappend lines "| Row | Bench | Runs | Set-ups a run | DC points | AC analyses | Quiet points | Oscillating points | CPU-min a run | CPU-min |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
+    lappend lines "A sign-off run priced at the costs above, in CPU-minutes. Every AC analysis is priced as the measured one and every transient's start as the deck's, because on the extracted core an analysis costs several seconds whatever its points. A quiet time point is priced as an oscillating one, which overstates it, and a DC point as the deck's first operating point, which skips the device set-up that later analyses repeat and so understates it." ""
+    lappend lines "| Row | Bench | Runs | Set-ups a run | DC points | AC analyses | Transients | Quiet points | Oscillating points | CPU-min a run | CPU-min |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|"
     foreach {name row} $plan {
         set run [cost::run_seconds $row $costs]
         set cells [list $name [dict get $row bench]]
         foreach field $cost::plan::fields {
             lappend cells [format %.0f [dict get $row $field]]
         }
-        lappend cells [format %.2f [expr {$run / 60}]] [format %.1f [expr {[dict get $row runs] * $run / 60}]]
+        lappend cells [format %.2f [expr {$run / 60.0}]] [format %.1f [expr {[dict get $row runs] * $run / 60.0}]]
         lappend lines "| [join $cells " | "] |"
     }
     lappend lines ""
     dict for {bench seconds} [dict get $budget benches] {
-        lappend lines "- $bench: [format %.1f [expr {$seconds / 60}]] CPU-min"
+        lappend lines "- $bench: [format %.1f [expr {$seconds / 60.0}]] CPU-min"
     }
-    set minutes [expr {[dict get $budget total_s] / 60}]
+    set minutes [expr {[dict get $budget total_s] / 60.0}]
     lappend lines "- All benches: [format %.1f $minutes] CPU-min against the CI line of $cost::ci_minutes, [cost::verdict $minutes $cost::ci_minutes]"
     lappend lines "- Largest bench: [dict get $budget largest]"
     if {[dict exists $plan quench]} {
-        lappend lines "" "Quench bench, expected CPU per corner: [format %.1f [expr {[cost::run_seconds [dict get $plan quench] $costs] / 60}]] CPU-min"
+        lappend lines "" "Quench bench, expected CPU per corner: [format %.1f [expr {[cost::run_seconds [dict get $plan quench] $costs] / 60.0}]] CPU-min"
     }
     set notes {}
     foreach {name row} $plan {

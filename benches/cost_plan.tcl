@@ -5,26 +5,26 @@
 # TANK
 # Eight 89-point bank sweeps, the three codes around the predicted one and the all-on code, each
 # one 6-point AC when its narrow window holds the crossing (three when it does not).
-row tank runs 3 setups 1 dc 0 ac 12 quiet 0 oscillating 0 \
+row tank runs 3 setups 1 dc 0 ac 12 tran 0 quiet 0 oscillating 0 \
     note "AC count assumes every resonance search finds its crossing in the narrow window"
 
 # DAC
 # The 32-point tap-current sweep, two bank sweeps (cal_fast) and the two codes around the
 # nominal I_crit. A false sweep point adds a reset and a sweep or an operating point.
-row dac runs 3 setups 1 dc 32 ac 4 quiet 0 oscillating 0 \
+row dac runs 3 setups 1 dc 32 ac 4 tran 0 quiet 0 oscillating 0 \
     note "no reset assumed; the last run's markers show how many there were"
 
 # Mismatch samples take the tt bank code and I_crit, so only the sweep runs.
-row dac_mismatch bench dac runs 30 setups 1 dc 32 ac 0 quiet 0 oscillating 0 \
+row dac_mismatch bench dac runs 30 setups 1 dc 32 ac 0 tran 0 quiet 0 oscillating 0 \
     note "30 samples at tt; no reset assumed"
 
 # POWERDOWN
-row powerdown runs 1 setups 1 dc 1 ac 0 quiet 0 oscillating 0
+row powerdown runs 1 setups 1 dc 1 ac 0 tran 0 quiet 0 oscillating 0
 
 # SETTLE
 # Calibrated as the dac bench, then 2,420 ns of transient with steps of at most 1 ns. The tank
 # does not grow below I_crit, so every point is quiet.
-row settle runs 4 setups 1 dc 32 ac 4 quiet 3900 oscillating 0 \
+row settle runs 4 setups 1 dc 32 ac 4 tran 1 quiet 3900 oscillating 0 \
     note "quiet points estimated from the design note's 11 minutes a corner at about 0.17 s a step"
 
 # QUENCH
@@ -32,5 +32,5 @@ row settle runs 4 setups 1 dc 32 ac 4 quiet 3900 oscillating 0 \
 # held and the 550 ns rest of the last quench, at the 1.6 points a nanosecond that settle takes.
 # The 400 ns active window and about 50 ns of decay after its quench edge oscillate: 182 cycles
 # of the 403.5 MHz carrier at about 40 points a cycle.
-row quench runs 3 setups 1 dc 32 ac 4 quiet 2500 cycles 182 points_per_cycle 40 \
+row quench runs 3 setups 1 dc 32 ac 4 tran 1 quiet 2500 cycles 182 points_per_cycle 40 \
     note "planned bench; quiet points and 40 points a carrier cycle are estimates"

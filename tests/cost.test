@@ -111,7 +111,9 @@ case figures_from_stand_in_log {
     expect_near [dict get $figures dc_s] 4 1e-9 "DC point"
     expect_near [dict get $figures ac_s] 10 1e-9 "AC analysis"
     expect_near [dict get $figures tran_s] 100 1e-9 "transient"
-    expect_near [dict get $figures point_s] 0.1 1e-9 "CPU per point"
+    expect_near [dict get $figures tran_start_s] 1 1e-9 "transient start"
+    expect_near [dict get $figures point_s] 0.099 1e-9 "CPU per point"
+    expect_near [dict get $figures expansion_s] 0.8 1e-9 "expansion"
     expect_near [dict get $figures iterations_per_point] 3 1e-9 "iterations per point"
     expect_near [dict get $figures factor_ms] 20 1e-9 "factor per iteration"
     expect_near [dict get $figures load_ms] 10 1e-9 "load per iteration"
@@ -141,6 +143,11 @@ case missing_block_fails {
     expect_error { cost::deck_figures $text 152 } "*no rusage block after the tran"
 }
 
+case transient_time_past_its_share_fails {
+    set text [string map {"Transient analysis time = 99" "Transient analysis time = 101"} [log_text]]
+    expect_error { cost::deck_figures $text 152 } "*exceeds the time it added*"
+}
+
 case process_cpu_at_most_analysis_fails {
     expect_error { cost::deck_figures [log_text] 100 } "*not above the analysis time*"
 }
@@ -151,16 +158,16 @@ case time_record_without_cpu_fails {
 }
 
 # BUDGET
-# 190 for big (two runs of 95), 84 for small (three of 12 and four of 12), 274 in all.
+# 196 for big (two runs of 98), 84 for small (three of 12 and four of 12), 280 in all.
 case budget_hand_sum_both_orders {
-    set costs {setup_s 10 dc_s 1 ac_s 5 point_s 0.1}
+    set costs {setup_s 10 dc_s 1 ac_s 5 tran_start_s 3 point_s 0.1}
     foreach name {plan_order_a.tcl plan_order_b.tcl} {
         set plan [cost::read_plan [fixture $name]]
         expect {[dict get $plan big oscillating] == 400} "$name: oscillating points"
         set budget [cost::budget $plan $costs]
-        expect_near [dict get $budget benches big] 190 1e-9 "$name: big"
+        expect_near [dict get $budget benches big] 196 1e-9 "$name: big"
         expect_near [dict get $budget benches small] 84 1e-9 "$name: small"
-        expect_near [dict get $budget total_s] 274 1e-9 "$name: total"
+        expect_near [dict get $budget total_s] 280 1e-9 "$name: total"
         expect {[dict get $budget largest] eq "big"} "$name: largest [dict get $budget largest]"
     }
 }
@@ -170,7 +177,7 @@ case plan_row_missing_field_fails {
 }
 
 case plan_garbled_fails {
-    expect_error { cost::read_plan [write garbled_plan.tcl "row tank runs three setups 1 dc 0 ac 1 quiet 0 oscillating 0\n"] } "*runs is not a number*"
+    expect_error { cost::read_plan [write garbled_plan.tcl "row tank runs three setups 1 dc 0 ac 1 tran 0 quiet 0 oscillating 0\n"] } "*runs is not a number*"
     expect_error { cost::read_plan [write odd_plan.tcl "row tank runs\n"] } "*name and value pairs"
     expect_error { cost::read_plan [write empty_plan.tcl "# nothing\n"] } "*no plan row"
 }
