@@ -6,7 +6,7 @@ namespace eval sizes {
     variable tail {w 10 l 0.35 nf 48}
     variable tank_unit {w 19 l 19}
     variable tank_pattern {X Y Y X}          ;# X: top plate on TANKP, Y: top plate on TANKN
-    variable bank {unit 7.2 bits 7 finger 95 fingers 1 bias 240}
+    variable bank {unit 7.2 bits 7 finger 95 fingers 1 lsb_fingers 4 bias 240}
 
     # QUENCH BIAS GENERATOR
     # DAC units and their source switches (um per unit), counted in units of IREF / ref.
@@ -40,7 +40,7 @@ namespace eval sizes {
         ccpair_medium {w 3 l 0.15 nf 4 units 2} \
         ccpair_large  $pair \
         capbank_small  {unit 4 bits 2 finger 8 fingers 1 bias 40} \
-        capbank_medium {unit 5 bits 4 finger 24 fingers 1 bias 120} \
+        capbank_medium {unit 5 bits 4 finger 24 fingers 1 lsb_fingers 2 bias 120} \
         capbank_large  $bank \
         mirror_small  {w 1 l 1 ratios {1 1}} \
         mirror_medium {w 2 l 4 ratios {4 1 2 4}} \

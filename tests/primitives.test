@@ -104,6 +104,16 @@ case capbank_netlist_devices {
     expect {[regexp -line {^\.ends bank_test$} $text]}
 }
 
+# Bit 0 split into narrower fingers keeps its width; the other bits keep theirs.
+case capbank_netlist_lsb_fingers {
+    set text [bq::capbank_netlist bank_test {unit 4 bits 2 finger 8 fingers 1 lsb_fingers 4 bias 40}]
+    expect {[regexp -line {^XS0 BP0 G0 BN0 VSS sky130_fd_pr__nfet_01v8_lvt L=0\.15 W=8 nf=4 ad=1\.16 as=1\.74 pd=9\.16 ps=13\.74$} $text]} \
+        "switch of bit 0: $text"
+    expect {[regexp -line {^XS1 BP1 G1 BN1 VSS sky130_fd_pr__nfet_01v8_lvt L=0\.15 W=16 nf=2 } $text]} "switch of bit 1: $text"
+    set plain [bq::capbank_netlist bank_test {unit 4 bits 2 finger 8 fingers 1 bias 40}]
+    expect {[regexp -line {^XS0 BP0 G0 BN0 VSS sky130_fd_pr__nfet_01v8_lvt L=0\.15 W=8 nf=1 } $plain]} "bit 0 without lsb_fingers: $plain"
+}
+
 case capbank_at_limits {
     bq::capbank_netlist bank_test {unit 2 bits 1 finger 1 fingers 1 bias 10}
     bq::capbank_netlist bank_test {unit 30 bits 8 finger 100 fingers 64 bias 2000}
@@ -121,6 +131,10 @@ foreach {label params pattern} {
     fingers_high  {unit 4 bits 2 finger 2 fingers 65 bias 40}     "*fingers = 65 must be*"
     bias_low      {unit 4 bits 2 finger 2 fingers 4 bias 9.995}   "*bias = 9.995 um is outside*"
     bias_high     {unit 4 bits 2 finger 2 fingers 4 bias 2000.5}  "*bias = 2000.5 um is outside*"
+    lsb_low       {unit 4 bits 2 finger 8 fingers 1 lsb_fingers 0 bias 40}   "*lsb_fingers = 0 must be*"
+    lsb_high      {unit 4 bits 2 finger 8 fingers 1 lsb_fingers 65 bias 40}  "*lsb_fingers = 65 must be*"
+    lsb_fraction  {unit 4 bits 2 finger 8 fingers 1 lsb_fingers 1.5 bias 40} "*lsb_fingers = 1.5 must be*"
+    lsb_off_grid  {unit 4 bits 2 finger 95 fingers 1 lsb_fingers 3 bias 40}  "*3 fingers of bit 0 split its 95 um off the 5 nm grid*"
 } {
     case capbank_${label}_past_limit [list expect_error [list bq::capbank_netlist bank_test $params] $pattern]
 }

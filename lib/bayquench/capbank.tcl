@@ -142,16 +142,18 @@ proc bq::capbank {name params} {
     set x0 [expr {max($ring_x + 0.9, $logic_right + 0.6 - ($last_bar - 0.15))}]
 
     # SWITCH CELLS
-    # Each column's switch stands upright under its arrays, fingers as tall as the size asks.
-    # Left of it lies the tap stripe, right of it the gate tie and, after a bit's last column,
-    # the D lane. The next bit's gate riser sits in the gap between columns.
+    # Each column's switch stands upright under its arrays, one finger per unit as wide as the
+    # unit's switch. Bit 0 splits its unit into lsb_fingers narrower fingers, so that its column,
+    # and the logic over it, stays low. Left of a switch lies the tap stripe, right of it the
+    # gate tie and, after a bit's last column, the D lane. The next bit's gate riser sits in the
+    # gap between columns.
     set switches [dict create]
-    set half_max 0.0
     foreach slice $slices {
         lassign $slice b nx ny
-        set nf [expr {$fingers * $ny}]
-        if {[dict exists $switches $nf]} continue
-        set cell [bq::mos_cell sky130_fd_pr__nfet_01v8_lvt w $finger l 0.15 nf $nf]
+        set per_unit [expr {$b == 0 ? $lsb_fingers : $fingers}]
+        set nf [expr {$per_unit * $ny}]
+        set w [bq::on_grid [expr {$finger * $fingers / double($per_unit)}]]
+        set cell [bq::mos_cell sky130_fd_pr__nfet_01v8_lvt w $w l 0.15 nf $nf]
         lassign [bq::layer_bbox $cell ndiff] dx1 dy1 dx2 dy2
         lassign [bq::cell_bbox $cell] ux1 uy1 ux2 uy2
         set middle [expr {($dy1 + $dy2) / 2.0}]
@@ -160,19 +162,17 @@ proc bq::capbank {name params} {
         if {$switch_left + $width + $tie_offset + 0.15 + 0.14 > $pitch - 0.75} {
             error "bq::capbank: a switch of $nf fingers ([format %.2f $width] um) leaves no room for its tap, gate tie and D lane under a $unit um unit"
         }
-        dict set switches $nf [dict create width $width half $half]
-        set half_max [expr {max($half_max, $half)}]
+        dict set switches $b [dict create nf $nf w $w width $width half $half]
     }
 
     set columns {}
     set x $x0
     foreach slice $slices {
         lassign $slice b nx ny
-        set nf [expr {$fingers * $ny}]
         for {set c 0} {$c < $nx} {incr c} {
-            lappend columns [list $b $c $x $nf]
+            lappend columns [list $b $c $x]
             dict set slice_right $b [expr {$x + $plate}]
-            dict set lanes $b [expr {$x + $switch_left + [dict get $switches $nf width] + $tie_offset + 0.2}]
+            dict set lanes $b [expr {$x + $switch_left + [dict get $switches $b width] + $tie_offset + 0.2}]
             if {$c == 0} { dict set slice_left $b $x }
             set x [expr {$x + $pitch}]
         }
@@ -180,9 +180,14 @@ proc bq::capbank {name params} {
     set last_right [expr {$x - $pitch + $plate}]
 
     # LEVELS
-    set switch_top $half_max
-    set res_low [expr {$switch_top + 1.3}]
-    set zone_low [expr {$res_low + max($res_height + 0.8, $resistor_head + 0.6)}]
+    # Bit 0's resistors sit on its own switch, the others' on the tallest switch.
+    set half_max 0.0
+    dict for {b switch} $switches {
+        if {$b > 0 || $bits == 1} { set half_max [expr {max($half_max, [dict get $switch half])}] }
+    }
+    set res_low [expr {$half_max + 1.3}]
+    set res_zero [expr {[dict get $switches 0 half] + 1.3}]
+    set zone_low [expr {max($res_zero + $res_height + 0.8, $res_low + $resistor_head + 0.6)}]
     set zone_top [expr {$zone_low + $bits * $block}]
     set inner_top [expr {max($res_low + $res_height, $zone_top) + 0.8}]
 
@@ -250,9 +255,10 @@ proc bq::capbank {name params} {
 
     # COLUMNS
     foreach column $columns {
-        lassign $column b c x nf
-        set width [dict get $switches $nf width]
-        set mos [bq::mos sky130_fd_pr__nfet_01v8_lvt [expr {$x + $switch_left + $width / 2.0}] 0 w $finger l 0.15 nf $nf]
+        lassign $column b c x
+        set switch [dict get $switches $b]
+        lassign [lmap key {nf w width half} { dict get $switch $key }] nf w width switch_top
+        set mos [bq::mos sky130_fd_pr__nfet_01v8_lvt [expr {$x + $switch_left + $width / 2.0}] 0 w $w l 0.15 nf $nf]
         set cols [dict get $mos cols]
         set right [dict get $mos right]
         set pad_top [dict get $mos pad_top]
@@ -299,7 +305,7 @@ proc bq::capbank {name params} {
         }
 
         # BIAS RESISTORS
-        set low $res_low
+        set low [expr {$b == 0 ? $res_zero : $res_low}]
         set rx [expr {$x + ($plate - $res_width) / 2.0}]
         set upper [bq::capbank_resistor $resistor $bars $rx $low $res_height bottom]
         set lower [bq::capbank_resistor $resistor $bars $rx [expr {-$low - $res_height}] $res_height top]

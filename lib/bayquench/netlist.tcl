@@ -51,7 +51,10 @@ proc bq::ccpair_netlist {name params} {
 
 # SWITCHED MIM BANK
 proc bq::capbank_check {params} {
-    foreach key {unit bits finger fingers bias} {
+    if {![dict exists $params lsb_fingers] && [dict exists $params fingers]} {
+        dict set params lsb_fingers [dict get $params fingers]
+    }
+    foreach key {unit bits finger fingers bias lsb_fingers} {
         if {![dict exists $params $key]} { error "bq::capbank: missing size parameter $key" }
         if {![string is double -strict [dict get $params $key]]} {
             error "bq::capbank: $key is not a number: [dict get $params $key]"
@@ -63,6 +66,13 @@ proc bq::capbank_check {params} {
         if {$finger < 1.0 || $finger > 100.0} { error "bq::capbank: finger = $finger um is outside 1 to 100 um" }
         if {$fingers != int($fingers) || $fingers < 1 || $fingers > 64} { error "bq::capbank: fingers = $fingers must be a whole number from 1 to 64" }
         if {$bias < 10.0 || $bias > 2000.0} { error "bq::capbank: bias = $bias um is outside 10 to 2000 um" }
+        if {$lsb_fingers != int($lsb_fingers) || $lsb_fingers < 1 || $lsb_fingers > 64} {
+            error "bq::capbank: lsb_fingers = $lsb_fingers must be a whole number from 1 to 64"
+        }
+        set grid_steps [expr {double($finger) * $fingers / $lsb_fingers / 0.005}]
+        if {abs($grid_steps - round($grid_steps)) > 1e-6} {
+            error "bq::capbank: $lsb_fingers fingers of bit 0 split its [expr {$finger * $fingers}] um off the 5 nm grid"
+        }
     }
     return $params
 }
@@ -84,8 +94,10 @@ proc bq::capbank_netlist {name params} {
         set width [bq::spice_number [expr {$finger * $fingers * $units}]]
         lappend lines "XCP$b P BP$b $cap W=$side L=$side m=$units"
         lappend lines "XCN$b N BN$b $cap W=$side L=$side m=$units"
-        set count [expr {$fingers * $units}]
-        lappend lines "XS$b BP$b G$b BN$b VSS $switch L=0.15 W=$width nf=$count [bq::junctions $finger $count]"
+        set per_unit [expr {$b == 0 ? int($lsb_fingers) : $fingers}]
+        set count [expr {$per_unit * $units}]
+        set finger_w [expr {$finger * $fingers / double($per_unit)}]
+        lappend lines "XS$b BP$b G$b BN$b VSS $switch L=0.15 W=$width nf=$count [bq::junctions $finger_w $count]"
         lappend lines "XRP$b BP$b D$b VSS $resistor L=[bq::spice_number $bias] mult=1"
         lappend lines "XRN$b BN$b D$b VSS $resistor L=[bq::spice_number $bias] mult=1"
         lappend lines "XI${b}N D$b B$b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1"
