@@ -169,7 +169,7 @@ proc cost::run_deck {deck folder} {
     cost::write_text [file join $folder deck.sp] $deck
     set log [file join $folder run.log]
     set times [file join $folder time.txt]
-    set code [catch {exec /usr/bin/time -f "cpu %U %S" -o $times ngspice -b [file join $folder deck.sp] >$log 2>@1} message]
+    set code [catch {exec /usr/bin/time -f "cpu %U %S wall %e" -o $times ngspice -b [file join $folder deck.sp] >$log 2>@1} message]
     if {$code} { error "ngspice failed ($message); see $log" }
     return [list $log $times]
 }
@@ -203,13 +203,19 @@ proc cost::rusage {text names what} {
     return $values
 }
 
-proc cost::process_cpu {path} {
+# Process CPU and wall seconds of the run, from /usr/bin/time
+proc cost::process_times {path} {
     set text [cost::read_text $path]
-    if {![regexp -line {^cpu (\S+) (\S+)\s*$} $text -> user system]} { error "$path holds no CPU time line" }
-    return [expr {[cost::number $user "user CPU"] + [cost::number $system "system CPU"]}]
+    if {![regexp -line {^cpu (\S+) (\S+) wall (\S+)\s*$} $text -> user system wall]} { error "$path holds no CPU time line" }
+    set cpu [expr {[cost::number $user "user CPU"] + [cost::number $system "system CPU"]}]
+    set wall [cost::number $wall "wall time"]
+    if {$wall <= 0} { error "$path gives no wall time" }
+    return [list $cpu $wall]
 }
 
-proc cost::deck_figures {log_text cpu} {
+# ngspice's rusage timers read the wall clock, so on a loaded machine they are scaled by the
+# process's own CPU share before they are priced as CPU.
+proc cost::deck_figures {log_text cpu {wall ""}} {
     set total "Total analysis time (seconds)"
     set blocks [cost::blocks $log_text]
     foreach stage {op ac tran} {
@@ -220,6 +226,18 @@ proc cost::deck_figures {log_text cpu} {
     set tran [cost::rusage [dict get $blocks tran] [list "Circuit Equations" "Transient timepoints" \
         "Transient iterations" "Transient load time" "Transient factor time" "Transient analysis time" $total \
         "Netlist loading time" "Subckt and Param expansion time" "Netlist parsing time"] "rusage after tran"]
+
+    cost::number $cpu "process CPU"
+    if {$wall eq ""} { set wall $cpu }
+    cost::number $wall "process wall time"
+    if {$wall <= 0} { error "process wall time $wall s is not positive" }
+    set share [expr {double($cpu) / $wall}]
+    if {$share > 1.05} { error "process CPU $cpu s exceeds its wall time $wall s: ngspice ran on more than one thread" }
+    foreach block {op ac tran} {
+        dict for {name value} [set $block] {
+            if {[regexp { time( \(seconds\))?$} $name]} { dict set $block $name [expr {$value * $share}] }
+        }
+    }
 
     set points [dict get $tran "Transient timepoints"]
     set iterations [dict get $tran "Transient iterations"]
@@ -233,7 +251,6 @@ proc cost::deck_figures {log_text cpu} {
     if {$stepping <= 0} { error "the transient took no analysis time" }
     if {$stepping > $tran_cpu} { error "the transient's own time $stepping s exceeds the time it added, $tran_cpu s" }
 
-    cost::number $cpu "process CPU"
     set setup [expr {$cpu - $analysis}]
     if {$setup <= 0} { error "process CPU $cpu s is not above the analysis time $analysis s" }
 
@@ -242,7 +259,7 @@ proc cost::deck_figures {log_text cpu} {
         load_s [dict get $tran "Transient load time"] factor_s [dict get $tran "Transient factor time"] \
         loading_s [dict get $tran "Netlist loading time"] parsing_s [dict get $tran "Netlist parsing time"] \
         expansion_s [dict get $tran "Subckt and Param expansion time"] \
-        analysis_s $analysis process_s $cpu setup_s $setup dc_s $dc_cpu \
+        analysis_s $analysis process_s $cpu wall_s $wall cpu_share $share setup_s $setup dc_s $dc_cpu \
         ac_s $ac_cpu tran_s $tran_cpu tran_start_s [expr {$tran_cpu - $stepping}] \
         point_s [expr {double($stepping) / $points}] iterations_per_point [expr {double($iterations) / $points}] \
         factor_ms [expr {1e3 * [dict get $tran "Transient factor time"] / $iterations}] \
@@ -360,7 +377,7 @@ proc cost::counts_section {counts} {
 proc cost::deck_section {figures bank_code folder} {
     set f $figures
     set lines [list "## Fixed deck at tt" ""]
-    lappend lines "The deck in $folder runs an operating point, a $cost::ac_points-point AC sweep and a transient to $cost::stop_ns ns on the extracted core at tt, 0.75 V, 27 C, with ICRIT code 31, BANK code $bank_code, EN = 1, QUENCH = 0 and CG = 3. A current kick across the tank at 1 ns starts 20 ns of growing oscillation. The 0.1 ns step limit of the transient allows no fewer than 25 points a carrier cycle. A time point is priced from ngspice's transient analysis time, and the rest of the time that the transient added, its operating point and the device set-up that every analysis after the first repeats, is its start. CPU times come from one run on a shared machine and move from run to run; the counts of equations, points and iterations do not." ""
+    lappend lines "The deck in $folder runs an operating point, a $cost::ac_points-point AC sweep and a transient to $cost::stop_ns ns on the extracted core at tt, 0.75 V, 27 C, with ICRIT code 31, BANK code $bank_code, EN = 1, QUENCH = 0 and CG = 3. A current kick across the tank at 1 ns starts 20 ns of growing oscillation. The 0.1 ns step limit of the transient allows no fewer than 25 points a carrier cycle. A time point is priced from ngspice's transient analysis time, and the rest of the time that the transient added, its operating point and the device set-up that every analysis after the first repeats, is its start. ngspice's timers read the wall clock, so each is scaled by the run's CPU share (process CPU over wall time) before it is priced. CPU times come from one run on a shared machine and move from run to run; the counts of equations, points and iterations do not." ""
     lappend lines "| Figure | Value |" "|---|---|"
     lappend lines "| Circuit equations | [dict get $f equations] |"
     lappend lines "| Transient time points | [dict get $f points] ([format %.1f [dict get $f points_per_cycle]] per carrier cycle) |"
@@ -370,6 +387,7 @@ proc cost::deck_section {figures bank_code folder} {
     lappend lines "| Netlist loading, subcircuit and parameter expansion, parsing | [format %.2f [dict get $f loading_s]] s, [format %.2f [dict get $f expansion_s]] s, [format %.2f [dict get $f parsing_s]] s |"
     lappend lines "| Total analysis time | [format %.2f [dict get $f analysis_s]] s |"
     lappend lines "| ngspice process CPU | [format %.2f [dict get $f process_s]] s |"
+    lappend lines "| ngspice process wall time, CPU share | [format %.2f [dict get $f wall_s]] s, [format %.2f [dict get $f cpu_share]] |"
     lappend lines "| DC point (op, the first analysis) | [format %.2f [dict get $f dc_s]] s |"
     lappend lines "| AC analysis of $cost::ac_points points, its operating point included | [format %.2f [dict get $f ac_s]] s |"
     lappend lines "| Transient, in all | [format %.2f [dict get $f tran_s]] s |"
@@ -441,7 +459,7 @@ proc cost::report {netlist {report ""}} {
     set folder [file join $root build cost tt]
     set deck [cost::deck_text $netlist $counts $bank_code [models::header tt 0.75 27]]
     lassign [cost::run_deck $deck $folder] log times
-    set figures [cost::deck_figures [cost::read_text $log] [cost::process_cpu $times]]
+    set figures [cost::deck_figures [cost::read_text $log] {*}[cost::process_times $times]]
 
     set sections [list "# Simulation cost of sro_core" "" "Netlist: $netlist" ""]
     lappend sections [cost::counts_section $counts] "" [cost::deck_section $figures $bank_code $folder] ""

@@ -102,7 +102,7 @@ case deck_port_mismatch_fails {
 
 # RUSAGE
 case figures_from_stand_in_log {
-    set figures [cost::deck_figures [log_text] [cost::process_cpu [fixture time.txt]]]
+    set figures [cost::deck_figures [log_text] {*}[cost::process_times [fixture time.txt]]]
     expect {[dict get $figures equations] == 40000}
     expect {[dict get $figures points] == 1000}
     expect {[dict get $figures iterations] == 3000}
@@ -153,8 +153,26 @@ case process_cpu_at_most_analysis_fails {
 }
 
 case time_record_without_cpu_fails {
-    expect_error { cost::process_cpu [write time.txt "Command terminated by signal 9\n"] } "*no CPU time line"
-    expect_error { cost::process_cpu [file join $::work none.txt] } "no file*"
+    expect_error { cost::process_times [write time.txt "Command terminated by signal 9\n"] } "*no CPU time line"
+    expect_error { cost::process_times [write time.txt "cpu 150.00 2.00\n"] } "*no CPU time line"
+    expect_error { cost::process_times [write time.txt "cpu 150.00 2.00 wall 0.00\n"] } "*no wall time"
+    expect_error { cost::process_times [file join $::work none.txt] } "no file*"
+}
+
+# A run that had half a core: ngspice's wall-clock timers count double, and the figures halve them.
+case timers_scaled_by_cpu_share {
+    set figures [cost::deck_figures [log_text] 152 304]
+    expect_near [dict get $figures cpu_share] 0.5 1e-9 "CPU share"
+    expect_near [dict get $figures analysis_s] 57 1e-9 "analysis"
+    expect_near [dict get $figures setup_s] 95 1e-9 "set-up"
+    expect_near [dict get $figures point_s] 0.0495 1e-9 "CPU per point"
+    expect_near [dict get $figures factor_ms] 10 1e-9 "factor per iteration"
+    expect {[dict get $figures points] == 1000} "points are counts and are not scaled"
+}
+
+case cpu_past_wall_fails {
+    expect_error { cost::deck_figures [log_text] 152 144 } "*ran on more than one thread"
+    cost::deck_figures [log_text] 152 145
 }
 
 # BUDGET
