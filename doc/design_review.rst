@@ -48,22 +48,22 @@ Findings 1 to 20 come from the first review of the plan. Findings 21 and 22 were
      - serious
      - **The C_G switch cannot finish charge sharing at 0.70 to 0.75 V.** At VG = V_crit (about 0.37 V at tt) an lvt nfet pass device has Vgs = 0.38 V against a threshold of about 0.43 V plus body effect, and a pfet has Vsg = 0.37 V against 0.47 V. A transmission gate therefore has a dead band around V_crit. VG lands 75 to 120 mV short at tt and about 0.25 V short at ss, 0.70 V, 0 C, and settling is left to the diode.
      - Each switch on the C_G, VG and bank paths has Vgs - Vth of 100 mV or more at its final node voltage at ss, 0.70 V, 0 C. Two styles are accepted, bootstrapped switch gates or C_G switched by its far plate from rail-referenced drivers.
-     - S2 is an lvt nfet whose gate is bootstrapped to 1.32 to 1.47 V. ``sizing/precharge_op.tcl`` lists every switch on the C_G and VG paths at the four corners (sizing/README.md). At ss, 0.70 V, 0 C the nfet switches kept only 18 to 69 mV at the minimum length, because the lvt threshold there is 0.65 V; at 0.5 um it is 0.56 V, and every switch now keeps 133 mV or more. The settle bench runs at the three corners in CI and at ss, 0.70 V, 0 C as a crossing (doc/sro_core.md). The bank's switches are still 0.15 um long and keep about 50 mV there; the tank bench's crossing at that corner holds its row.
+     - S2 is an lvt nfet whose gate is bootstrapped to 1.32 to 1.47 V. ``sizing/precharge_op.tcl`` lists every switch on the C_G and VG paths at the four corners (hand-sizing notes). At ss, 0.70 V, 0 C the nfet switches kept only 18 to 69 mV at the minimum length, because the lvt threshold there is 0.65 V; at 0.5 um it is 0.56 V, and every switch now keeps 133 mV or more. The settle bench runs at the three corners in CI and at ss, 0.70 V, 0 C as a crossing (sro_core design note). The bank's switches are still 0.15 um long and keep about 50 mV there; the tank bench's crossing at that corner holds its row.
    * - 5
      - serious
      - **The worst case for V_pre and tail headroom is cold.** The lvt threshold at ss, 0 C is about 60 mV above ss, 70 C, so V_crit is about 18% higher. A pre-charge ratio sized at ss, 70 C puts V_pre near 0.73 V, above the 0.70 V supply, and leaves about 0.09 V of tail headroom, under 4 kT/q.
      - All budgets are set at ss, 0.70 V, 0 C as well as at the three sign-off corners. C_G / C_VG is about 2 or more.
-     - C_G is about seven times C_VG, so V_pre is at most 1.15 V_d. The hand sizing judges V_pre's margin below VDD at ss, 0.70 V, 0 C, 71 mV against the 70 mV that keeps the generator's PMOS in saturation. The settle bench's crossing at ss, 0.70 V, 0 C runs on the schematic and the extracted netlist (doc/sro_core.md).
+     - C_G is about seven times C_VG, so V_pre is at most 1.15 V_d. The hand sizing judges V_pre's margin below VDD at ss, 0.70 V, 0 C, 71 mV against the 70 mV that keeps the generator's PMOS in saturation. The settle bench's crossing at ss, 0.70 V, 0 C runs on the schematic and the extracted netlist (sro_core design note).
    * - 6
      - serious
      - **VG lands too far from V_crit for the diode to finish in 100 ns.** With a resistive ratio, C_G (MiM, -11.6% at low caps) and C_VG (MOS gate) drift apart over corners. At C_G / C_VG = 3, VG lands 13 mV low at ff (-34% current) and takes about 2 residual time constants, 180 to 215 ns, to settle.
      - The landing ratio is taken against a MOS replica of the tail gate and a copy of any VG filter capacitor. VG lands within -5 mV and +10 mV of V_crit, and (C_G + C_VG)/g_m,diode is at most 45 ns. A short boost of DAC and diode at equal current density is allowed. Without C_G settling is expected near 130 to 150 ns.
-     - C_G is 24 fingers of the tail's own device, so the ratio follows the gate oxide, and V_pre comes from a replica of the diode at its current density through a divider (doc/sro_core.md, section C_G pre-charge). No VG filter capacitor is drawn. The hand sizing gives a landing of -0.2 to +3.1 mV and a residual time constant of 31 to 37 ns. The settle bench prints the settling with CG = 3 (the row) and with CG = 0 at every corner. Without C_G the diode now settles in 88 to 97 ns on the extracted netlist rather than the 130 to 150 ns expected, because the DAC keeps running while quenched (finding 18), so the row does not catch the ``cg_open`` patch (doc/sro_core.md).
+     - C_G is 24 fingers of the tail's own device, so the ratio follows the gate oxide, and V_pre comes from a replica of the diode at its current density through a divider (sro_core design note, section C_G pre-charge). No VG filter capacitor is drawn. The hand sizing gives a landing of -0.2 to +3.1 mV and a residual time constant of 31 to 37 ns. The settle bench prints the settling with CG = 3 (the row) and with CG = 0 at every corner. Without C_G the diode now settles in 88 to 97 ns on the extracted netlist rather than the 130 to 150 ns expected, because the DAC keeps running while quenched (finding 18), so the row does not catch the ``cg_open`` patch (sro_core design note).
    * - 7
      - serious
      - **The bank range leaves out the MiM edge term and the switch off-capacitance.** The PDK moves each MiM edge by 95 nm besides the 11.5% area term, so a 6 um unit moves by +15% and -14%. The off-state capacitance of lvt switches sized for the loss budget is 15 to 25% of each unit. 2.2 pF of on-capacitance then gives only 1.7 to 1.9 pF of range, and all bits on at ff with low caps land near 406.8 MHz.
      - The on-minus-off range covers 0.80 to 1.20 of the MiM nominal (about 3 pF of on-capacitance, 6 bits, about 1.1 MHz per step). The hand-sizing script derives it from the PDK area and edge terms at the drawn unit size, the junction corners and the off-state residual. Switches are lvt, and bottom-plate bias resistors of 1 Mohm or more are counted in the loss at each code.
-     - The hand-sizing script prints the range, step and loss budgets of the drawn 7-bit bank (7.2 um units, 95 um of switch per unit) from the kit's area and edge terms and the switch's measured off capacitance. The window passes (6.88 pF of on-capacitance against 6.69 pF needed, all-off end at 411 MHz). The tank bench passes ``tank_in_band`` at the three corners on the extracted netlist, 0.02 to 0.43 MHz from 403.5 MHz, and on the schematic. The loss budget is missed at the worst code at tt and at both slow corners, because the lvt switch at 0.70 V cannot be both wide enough for that and small enough in off capacitance (``doc/sro_core.md``). The tank bench holds the row at the four crossings outside CI, ss and ff each with high and low passives (``benches/crossings.tcl``).
+     - The hand-sizing script prints the range, step and loss budgets of the drawn 7-bit bank (7.2 um units, 95 um of switch per unit) from the kit's area and edge terms and the switch's measured off capacitance. The window passes (6.88 pF of on-capacitance against 6.69 pF needed, all-off end at 411 MHz). The tank bench passes ``tank_in_band`` at the three corners on the extracted netlist, 0.02 to 0.43 MHz from 403.5 MHz, and on the schematic. The loss budget is missed at the worst code at tt and at both slow corners, because the lvt switch at 0.70 V cannot be both wide enough for that and small enough in off capacitance (sro_core design note). The tank bench holds the row at the four crossings outside CI, ss and ff each with high and low passives (``benches/crossings.tcl``).
    * - 8
      - serious
      - **CI does not fit 60 minutes on a 2-core machine.** Start-up, supply, model, select and settle transients of about 30 to 50 us in all at 40 points per carrier period, with each fault simulated again, need far more than the roughly 100 CPU-minutes that 60 minutes on 2 cores allow.
@@ -158,12 +158,12 @@ Findings 1 to 20 come from the first review of the plan. Findings 21 and 22 were
      - serious
      - **The DAC range budget named the corner with the lowest I_crit.** Code 31 sized to clear I_crit at ss, 0.70 V, 0 C (114 uA in the feasibility probe) plus three sigma comes to about 132 uA, which is 15% under the 155 uA of ss, 0.70 V, 70 C. The drawn DAC passes its rows, but at the crossing with slow transistors, 70 C and low passives I_crit is 263 uA. Code 31 clears it there by 11%, less than three sigma of the measured 4% gain spread.
      - Code 31 must clear the highest I_crit of the four corners and of the crossing runs, plus three sigma of the measured gain spread (architecture note, section Budgets).
-     - The dac bench passes at the sign-off corners today. At the crossing with slow transistors, 70 C and low passives, code 31 clears I_crit by only 11% (doc/sro_core.md). A check of code 31 against the highest I_crit of the four corners and the crossing runs, plus three sigma of the measured gain spread, is planned with the settling issue.
+     - The dac bench passes at the sign-off corners today. At the crossing with slow transistors, 70 C and low passives, code 31 clears I_crit by only 11% (sro_core design note). A check of code 31 against the highest I_crit of the four corners and the crossing runs, plus three sigma of the measured gain spread, is planned with the settling issue.
    * - 27
      - minor
      - **The instance cap could not be met by the cut that the plan named.** With every finger of the bank's switches deleted, 1,256 instances remain, over the cap of 1,200 before any switch is drawn back. Set-up costs about 95 ms for each switch finger and 26 ms for any other instance. Most of the cost of a time point goes into factoring the VSS resistor network, which the cap does not limit.
      - The cap is 1,600 kit-device instances. The set-up and the cost of a time point that ``make cost`` prints are budgeted as well (architecture note, sections Budgets and Simulation cost).
-     - ``make cost``, which exists, counts the instances by device and prints the set-up and the cost of a time point. The bank's switches are now drawn as one upright finger of 95 um per unit, and the extracted core has 1,376 instances. The figures and the commit they were taken at are in doc/sro_core.md, section Simulation cost.
+     - ``make cost``, which exists, counts the instances by device and prints the set-up and the cost of a time point. The bank's switches are now drawn as one upright finger of 95 um per unit (four of 23.75 um for bit 0), and the extracted core has 1,379 instances. The oscillating time point is still over its budget. The figures and the commit they were taken at are in the sro_core design note, section Simulation cost.
    * - 28
      - minor
      - **The behavioural model had no standing current.** At ss, 0.70 V, 70 C the bias branches draw 18 of the 137 uA (13%), and a model of the tail alone leaves them out. That uses two thirds of the 20% allowed for the model's current.
