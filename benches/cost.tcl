@@ -21,13 +21,7 @@ namespace eval cost {
 source [file join $cost::root benches models.tcl]
 source [file join $cost::root benches icrit_nominal.tcl]
 
-proc cost::read_text {path} {
-    if {![file isfile $path]} { error "no file $path" }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+interp alias {} cost::read_text {} nominal::read_text
 
 proc cost::write_text {path text} {
     file mkdir [file dirname $path]

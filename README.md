@@ -37,7 +37,7 @@ Sign-off is the `signoff` command installed on the machine, configured by `signo
 
 Every bench that needs the operating point includes `benches/calibrate.inc` after its circuit, and names its coil's tap source `vtap`. The include drives the BANK nets from seven sources set by one `bank` parameter, the ICRIT nets from one code voltage decoded into bits, IREF from an ideal 1.0 uA source on a supply of its own, EN, QUENCH and CG (at 3), places the differential AC probe across the tank and selects the KLU solver. Its control block runs ahead of the bench's own. It sweeps the tap current over the 32 ICRIT codes, finds the bank code nearest 403.5 MHz at ICRIT code 16, then finds I_crit, and leaves the core at both calibrated codes.
 
-Every analysis of the extracted core costs several seconds, whatever its number of points, so the include does not sweep the codes one by one. The bank's bits are separate branches across the tank, so the tank admittance of a code is that of code 0 plus what each of its bits adds alone. The include sweeps code 0 and the seven one-bit codes once from 300 to 520 MHz, adds up the resonance of every code from them, and then measures the predicted nearest code and its two neighbours directly. The tank bench measures code 127 as well and prints how far its sum strays (`sum_error_khz`).
+Every analysis of the extracted core costs a few seconds, whatever its number of points, so the include does not sweep the codes one by one. The bank's bits are separate branches across the tank, so the tank admittance of a code is that of code 0 plus what each of its bits adds alone. The include sweeps code 0 and the seven one-bit codes once from 300 to 520 MHz, adds up the resonance of every code from them, and then measures the predicted nearest code and its two neighbours directly. The tank bench measures code 127 as well and prints how far its sum strays (`sum_error_khz`).
 
 | Vector | Contents |
 |---|---|
@@ -62,7 +62,7 @@ I_crit is found from the conductance at resonance at a few ICRIT codes: the two 
 | `cal_bank`, `cal_bank_mhz` | runs at that bank code, with that resonance as the guess, without a bank search |
 | `cal_icrit_guess` | starts the critical-current search at that tap current (uA) |
 
-The dac bench uses all but the first: a bank code or two off moves I_crit by far less than a DAC step, its search starts at the nominal I_crit, and a mismatch sample (the kit's `mc_mm_switch` is 1) runs at the bank code of the tt run. Every analysis after the first costs about 10 s on the extracted core, so these save most of a sample's time.
+The dac bench uses all but the first: a bank code or two off moves I_crit by far less than a DAC step, its search starts at the nominal I_crit, and a mismatch sample (the kit's `mc_mm_switch` is 1) runs at the bank code of the tt run. Every analysis after the first repeats the device set-up, about 2 s on the extracted core of commit d5cc15b (`make cost`), so these save most of a sample's time.
 
 The step row of the dac bench divides by the nominal I_crit, the tt figure of the extracted netlist, kept in `benches/icrit_nominal.inc` with the bank code and resonance of the same run. `tclsh benches/icrit_nominal.tcl` writes it from the tt run of the last `signoff run`, and the check in `tests/after_signoff` fails when I_crit differs by more than 2% or the bank code differs.
 

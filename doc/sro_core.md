@@ -12,7 +12,7 @@ Every drawn size is set once, in `layout/sizes.tcl`. The layout, the primitive n
 | Tail | `nfet_01v8_lvt`, 48 fingers x 10 um = 480 um, L = 0.35 um | W/L of 1371 against the 1361 that holds the tail in saturation at that drain voltage |
 | Fixed tank | 4 x `cap_mim_m3_1`, 19 x 19 um, two in each direction (2.94 pF differential at typical) | inside the 2.24 to 3.33 pF that the script allows for this bank, with the extracted parasitic |
 | Bank unit | two `cap_mim_m3_1` of 7.2 x 7.2 um in series, 54 fF differential at typical | 127 units give 6.88 pF of on-capacitance against the 6.69 pF that the 0.80 to 1.20 MiM window needs |
-| Bank switch | `nfet_01v8_lvt`, 19 fingers x 5 um = 95 um per unit, L = 0.15 um, bit b has 2^b units | balances the switch loss at the tuned code against the off-state residual (below) |
+| Bank switch | `nfet_01v8_lvt`, 95 um per unit in one upright finger (bit 0 in four fingers of 23.75 um), L = 0.15 um, bit b has 2^b units | balances the switch loss at the tuned code against the off-state residual (below); one finger per unit keeps the extracted core small enough to simulate (section Simulation cost) |
 | Bias resistors | `res_xhigh_po_0p35`, 240 um, about 1.4 Mohm, two per bit | hold the bottom plates at VSS (bit on) or VDD (bit off), 3.5 uS of loss for seven bits |
 | Bank logic | two inverters per bit, `nfet_01v8` 0.42/0.15 and `pfet_01v8` 0.84/0.15 | static, at VDD levels |
 
@@ -30,6 +30,16 @@ The switch sets a trade-off that the plan did not foresee. Its on resistance at 
 | ff, 0.80 V, 0 C | 41 | 57 | 20 |
 
 The budget is 71 uS (10% of the coil). The slow corners tune to low codes, because the MiM sits high there, so the loss that the core sees stays within budget at the three sign-off corners. The worst-code budget is missed at tt and at both slow corners, and at ss, 0.70 V, 0 C with typical MiM the tuned code misses by 43%. Note that this raises I_crit there by about 4% over the budgeted figure, which the DAC issue must carry.
+
+We measured the tank's loss at tt with the core quenched, so that the pair and the tail are off, as the conductance Re(1/Z) at resonance less the coil's own 698 uS there (the calibration's resonance script on a copy of the tank bench with QUENCH at VDD, outside CI):
+
+| Netlist | Code | Loss beyond the coil (uS) | Script, switches and bias resistors at that code (uS) |
+|---|---|---|---|
+| schematic, commit d5cc15b | 72 | 103 | 75 |
+| extracted, commit 7cd71da (19 fingers of 5 um) | 38 | 408 | 40 |
+| extracted, commit d5cc15b (one finger of 95 um) | 38 | 353 | 40 |
+
+The schematic lies 37% above the script, which leaves out the off switches' junctions, the pair's off-state and the MiM models, so the script's loss figure holds to well within a factor of two. On the extracted netlist the loss at the tuned code is five times the 71 uS budget. The wide fingers took 55 uS off it, and I_crit at tt fell from 200.0 to 191.8 uA. We attribute this to the drains and sources, which now reach their bars through rows of via 2 at the centre line, where the 5 um fingers fed two metal 2 tracks up to 34 um long and a single via 2 each. We did not separate the two by simulation. The rest is layout loss that the schematic does not have, and it is listed under Open.
 
 ## Quench bias generator
 
@@ -76,7 +86,7 @@ The landing is V_pre C_G/(C_G + C_VG) by charge sharing, and the ratio R1/R2 = 0
 
 The pair is drawn by `bq::ccpair` and the bank by `bq::capbank`. The bank stands right of the fixed tank, with its N bus on the level of the pair's N bus. Its own P and N buses, extended left as 8 um of metal 4 doubled in metal 5, are the tank rails, so the bank's current never leaves them. The fixed units sit in one row between the rails and reach them with wide bands. The pair's P bus climbs to the P rail in metal 5 left of the row. TANKP and TANKN are placed where the rails meet the bank.
 
-Inside the bank every bit owns whole columns of units, with the P-side arrays above the centre line and the N-side arrays below it. The bottom plates of a bit are joined by metal 3 bars along the centre gap, and the switches lie under the arrays, turned on their side and reaching both bars through via 2. The bias resistors lie under the outer rows and the logic sits in the first column. Three DRC rules shaped it: no other metal 3 within 1.34 um of a MiM (capm.11), a p-tap within 15 um of every n-diffusion (LU.2, a tap stripe beside every switch), and 0.48 um from a resistor to diffusion (poly.9).
+Inside the bank every bit owns whole columns of units, with the P-side arrays above the centre line and the N-side arrays below it. The bottom plates of a bit are joined by metal 3 bars along the centre gap. Each column's switch stands upright under its arrays, one finger per unit, so a column of eight units holds eight fingers of 95 um side by side. Its drains are strapped in metal 2 along the P bar and its sources along the N bar, each strap reaching its bar through a row of via 2, and both gate pad rows are tied right of the switch. Bit 0 splits its unit into four fingers of 23.75 um, because a 95 um finger would lift its bias resistors, the logic that sits over them and so the whole bank by about 24 um on each side of the centre line (capbank_large 39,448 against 30,441 um2). The bias resistors lie under the outer rows and the logic sits in the first column. Three DRC rules shaped it: no other metal 3 within 1.34 um of a MiM (capm.11), a p-tap within 15 um of every n-diffusion (LU.2, a tap stripe beside every switch), and 0.48 um from a resistor to diffusion (poly.9).
 
 The bank's ring is joined to the pair's ring in metal 1, because signoff refuses a device that reaches its net only through the substrate.
 
@@ -86,83 +96,108 @@ The C_G pre-charge (`layout/precharge.tcl`, cell `sro_precharge`, 115.5 x 79.8 u
 
 ## Results
 
-From `signoff run signoff/sro_core.toml` at commit ab39c22 (extracted netlist, `parasitics = "rc"`) and `signoff sim signoff/sro_core.toml tank --schematic` at the same commit. The tank bench biases the tail near 60 uA from a bench diode, below I_crit. The table of the schematic run is kept in `doc/tank_schematic.md`.
+The extracted figures are from `.ci/run` on a clean clone of main at commit d5cc15b, the first build with the bank's switches in wide fingers (`parasitics = "rc"`). The schematic figures are from `signoff sim signoff/sro_core.toml tank --schematic` at commit ab39c22, before that change; the schematic's bank netlist has only changed in its junction areas since. The tank bench runs at ICRIT code 16, near I_crit.
 
 | Figure | tt | ss, 0.70 V, 70 C | ff, 0.80 V, 0 C |
 |---|---|---|---|
-| Distance of the nearest code from 403.5 MHz, extracted (MHz; row at most 1.5) | 0.017 | 0.434 | 0.052 |
-| Nearest code, extracted | 39 | 16 | 69 |
-| Resonance range, extracted (MHz) | 348.9 to 437.4 | 329.7 to 419.4 | 370.4 to 457.2 |
-| Largest step touching the band, extracted (MHz; budget at most 1.5) | 0.81 | 0.96 | 0.67 |
-| Largest step over all codes, extracted (MHz) | 0.99 | 1.02 | 0.95 |
-| Code 127 measured against its bit-by-bit sum, extracted (kHz) | 112 | 129 | 107 |
+| Distance of the nearest code from 403.5 MHz, extracted (MHz; row at most 1.5) | 0.076 | 0.329 | 0.319 |
+| Nearest code, extracted | 38 | 16 | 68 |
+| Resonance range, extracted (MHz) | 348.2 to 436.7 | 329.0 to 418.6 | 369.4 to 456.5 |
+| Largest step touching the band, extracted (MHz; budget at most 1.5) | 0.94 | 1.16 | 0.69 |
+| Largest step over all codes, extracted (MHz) | 1.15 | 1.18 | 1.11 |
+| Code 127 measured against its bit-by-bit sum, extracted (kHz) | 98 | 114 | 94 |
 | Distance of the nearest code from 403.5 MHz, schematic (MHz) | 0.303 | 0.278 | 0.110 |
 | Nearest code, schematic | 73 | 50 | 103 |
 | Resonance range, schematic (MHz) | 362.1 to 493.4 | 340.6 to 470.3 | 386.3 to 518.9 |
 | Largest step touching the band, schematic (MHz) | 0.98 | 1.08 | 0.81 |
 | Largest step over all codes, schematic (MHz) | 1.65 | 1.67 | 1.63 |
 
-At commit db77769 (`.ci/run`, the bias generator in place and the tank bench at ICRIT code 16) the row reads 0.157, 0.465 and 0.244 MHz at tt, ss, 0.70 V, 70 C and ff, 0.80 V, 0 C, at bank codes 38, 16 and 68.
+With the 5 um fingers the extracted row read 0.157, 0.465 and 0.244 MHz at codes 38, 16 and 68 (`.ci/run` at commit db77769), and the largest extracted step touching the band was at most 0.96 MHz (commit ab39c22). The steps grew by up to 0.2 MHz with the wide fingers and stay inside the 1.5 MHz budget.
 
 ### Critical-current DAC
 
-From `signoff sim signoff/sro_core.toml dac` at commit d2e7289, on the extracted netlist, where every mismatch sample still searched its own I_crit. The span figures are in percent of that run's I_crit, the step in percent of the nominal 199.66 uA.
+From the same CI run at commit d5cc15b, on the extracted netlist. A mismatch sample takes the tt run's I_crit and bank code from `benches/icrit_nominal.inc`, now 191.84 uA at code 38 from `signoff sim signoff/sro_core.toml dac --corner tt` at the layout of commit 477d85d. The span figures are in percent of the I_crit that the run uses, the step in percent of that nominal.
 
 | Figure | tt | ss, 0.70 V, 70 C | ff, 0.80 V, 0 C | 30 samples at tt |
 |---|---|---|---|---|
-| I_crit (uA) | 199.8 | 219.6 | 199.7 | 199.86 to 199.97 |
-| Code 0 (uA) | 117.9 | 116.7 | 121.6 | 105.7 to 127.0 |
-| Code 31 (uA) | 294.3 | 291.0 | 298.3 | 265.3 to 313.4 |
-| Code 0 below I_crit (%; row at least 0) | 41.0 | 46.8 | 39.1 | 36.5 or more |
-| Code 31 above I_crit (%; row at least 0) | 47.3 | 32.5 | 49.4 | 32.7 or more |
-| Largest step (% of nominal; row at most 5) | 2.96 | 2.97 | 2.98 | 3.46 at most |
-| Calibrated ICRIT code | 14 | 17 | 13 | 11 to 18 |
+| I_crit (uA) | 192.1 | 212.3 | 190.8 | 191.84 (taken) |
+| Code 0 (uA) | 117.9 | 116.8 | 121.5 | 107.6 to 128.3 |
+| Code 31 (uA) | 294.0 | 290.9 | 297.8 | 270.2 to 316.2 |
+| Code 0 below I_crit (%; row at least 0) | 38.6 | 45.0 | 36.3 | 33.1 or more |
+| Code 31 above I_crit (%; row at least 0) | 53.0 | 37.0 | 56.1 | 40.8 or more |
+| Largest step (% of nominal; row at most 5) | 3.07 | 3.09 | 3.09 | 2.96 to 3.88 |
+| Calibrated ICRIT code | 12 | 16 | 11 | 10 to 15 |
 | Bank code | 38 | 16 | 68 | 38 |
 
-I_crit on the extracted netlist is 38% above the schematic's 145 uA at tt. The layout adds tank loss, mostly in the bank's plate wiring, and the DAC was centred on the extracted figure: code 0 sits at 0.59 of the nominal I_crit and the step at 3.0%. On the schematic the same DAC gives code 0 at 16% below the schematic's I_crit at tt.
+The wide fingers took about 4% off I_crit at every corner (200.0, 219.8 and 199.4 uA before), because the bank's loss fell (section Tuning bank). The DAC's currents follow IREF and did not move, so code 31 now clears I_crit by 5 to 7 points more and code 0 by about 2 points less. Two mismatch samples needed resets in the calibration, three in all, and 47 codes were measured again over the 30 samples.
+
+I_crit on the extracted netlist is 32% above the schematic's 145 uA at tt (38% with the 5 um fingers). The layout adds tank loss (section Tuning bank), and the DAC was centred on the extracted figure: code 0 sits at 0.61 of the nominal I_crit and the step at 3.1%. On the schematic the same DAC gives code 0 at 16% below the schematic's I_crit at tt.
 
 The tap currents come from one DC sweep over the 32 codes in Gray order, so each point switches one group. In CI at commit ad849cb one sample in 30 had a point that needed gmin stepping land 180 uA off its neighbours, so the calibration measures outlying codes again by an operating point of their own (`cal_remeasured`), as described below; a real fault keeps its value there. Mismatch moved I_crit by 0.024 uA (sigma) over the 30 samples, so in CI a sample takes the tt run's I_crit and bank code (`benches/icrit_nominal.inc`) and measures only its 32 tap currents. That saves two AC analyses, about 13 s each, per sample. Code 0 and code 31 spread by about 4% (sigma) over the samples, which is the gain error of the reference, the PMOS mirror and the replica, as the 19 base units alone would give about 0.5%.
 
 A rarer failure is a point that ngspice reports as converged but that breaks Kirchhoff's current law. On dac mismatch sample 30 at tt (the sign-off deck of commit 1fee9cf, run again with signoff's start-up file), the sweep went from code 12 into a state with VG, T and the divider near -0.9 V and the tail off, while 2.96 mA came out of VSS and went nowhere. The same deck gave that state for sweep indices 13 to 22 on this machine, three samples in 30 failed on the project's CI machine, and two runs of the dac bench here hit different samples, so which points are hit changes from run to run. On a true solution the sources to ground add up to what the rshunt resistors take, 0.11 uA on the extracted core. The calibration therefore measures every point that misses by more than 0.5 uA again, by a downward sweep after a reset and then by an operating point of its own, and stops the run with an ngspice error when a point still misses. The reset matters because ngspice starts each analysis from the solution the one before it left. In a second run of the same sample, sweep indices 24 to 28 read 25% low while the sources missed by only 1.4 uA, so the calibration also measures both codes of every step that differs from the mean step by more than the mean step again, by an operating point after a reset. This replaces the spike test of commit ad849cb. Operating points started from scratch at indices 10 to 23 of that sample all kept the law and matched the live sweep.
 
-The power-down current is 3.0 nA at tt (row at most 200 nA): 2.2 nA from VDD and 0.8 nA from the coil's tap (`signoff run` at commit 215999f).
+The power-down current is 32.7 nA at tt (row at most 200 nA): 31.9 nA from VDD and 0.8 nA from the coil's tap (CI at commit d5cc15b). It was 3.0 nA before the lvt gates on the quench edge's path (commit 215999f).
 
 | Figure | Value |
 |---|---|
-| sro_core area | 72,500 um2 with the bias generator and the C_G pre-charge (stretch row at most 40,000, missed) |
+| sro_core area | 77,031 um2 with the bias generator and the C_G pre-charge (stretch row at most 40,000, missed); 72,500 with the 5 um fingers |
 | mirror_large area | 3,234 um2 |
-| capbank_large area | 27,509 um2 |
+| capbank_large area | 30,441 um2 (27,509 with the 5 um fingers) |
 | DRC (Magic and KLayout), LVS, extraction | pass for sro_core and the nine primitive cells |
 
-The resonance that the calibration finds was checked against 1/(2 pi sqrt(L C)), with C the differential capacitance of the netlist alone at 403.5 MHz and the coil removed (`tclsh tests/tank_capacitance.test build/xschem/sro_core.spice build/extracted/sro_core.spice` at commit ab39c22, tt):
+The resonance that the calibration finds was checked against 1/(2 pi sqrt(L C)), with C the differential capacitance of the netlist alone at 403.5 MHz and the coil removed (`tclsh tests/tank_capacitance.test build/xschem/sro_core.spice build/extracted/sro_core.spice` on the build of commit 477d85d, whose netlists commit d5cc15b keeps, tt):
 
 | Netlist | Code | Bench resonance (MHz) | C (pF) | Off the formula |
 |---|---|---|---|---|
-| schematic | 73 | 403.803 | 8.3878 | -0.055% |
-| extracted | 39 | 403.476 | 8.4004 | -0.061% |
+| schematic | 72 | 403.780 | 8.3886 | -0.056% |
+| extracted | 38 | 403.576 | 8.3916 | -0.089% |
 
-The extracted tank holds about 1.5 pF more than the schematic with every bit off and 0.8 pF more with every bit on, so the off-state residual of the drawn bank is about 0.7 pF above the schematic's. The hand-sizing script takes the 1.5 pF as a stated input for the all-off end. The largest steps over all codes lie at the top of the range, far above the band.
+From the resonance ranges, the extracted tank still holds about 1.5 pF more than the schematic with every bit off and 0.8 pF more with every bit on, so the off-state residual of the drawn bank is about 0.7 pF above the schematic's. The hand-sizing script takes the 1.5 pF as a stated input for the all-off end. The largest steps over all codes lie at the top of the range, far above the band.
 
-The area row is missed mainly by the bank (27,509 um2 against the 6,000 that the plan budgeted for 3 pF of on-capacitance) and by the fixed row left of it, whose height the bank sets.
+The area row is missed mainly by the bank (30,441 um2 against the 6,000 that the plan budgeted for 3 pF of on-capacitance) and by the fixed row left of it, whose height the bank sets.
 
 ### Quench-edge settling
 
-From `signoff run signoff/sro_core.toml` at commit 6cc2265 (extracted netlist) and `signoff sim signoff/sro_core.toml settle --schematic` at commit 16219c0. The row is judged at the second edge, with CG = 3; the figure without C_G comes from the third edge, with CG = 0.
+The extracted figures are from the CI run at commit d5cc15b, now at the four corners of the locked limits, and the schematic figures from `signoff sim signoff/sro_core.toml settle --schematic` at commit 16219c0. The row is judged at the second edge, with CG = 3; the figure without C_G comes from the third edge, with CG = 0.
 
-| Figure | tt | ss, 0.70 V, 70 C | ff, 0.80 V, 0 C |
+| Figure | tt | ss, 0.70 V, 70 C | ff, 0.80 V, 0 C | ss, 0.70 V, 0 C |
+|---|---|---|---|---|
+| Settling with C_G, extracted (ns; row at most 100) | 19.8 | 31.9 | 14.7 | 99.3 |
+| Settling without C_G, extracted (ns) | 97.6 | 98.1 | 94.2 | 123.6 |
+| I_crit and calibrated code, extracted | 192.1 uA, 12 | 212.3 uA, 16 | 190.8 uA, 11 | 172.4 uA, 9 |
+| Settling with C_G, schematic (ns) | 11.9 | 16.5 | 9.4 | 42.7 |
+| Settling without C_G, schematic (ns) | 101.0 | 81.6 | 104.6 | 91.8 |
+| I_crit and calibrated code, schematic | 144.8 uA, 3 | 198.9 uA, 12 | 125.7 uA, 0 | |
+
+C_G brings the settling from about 95 ns to 15 to 32 ns at the three corners of the specification table. At ss, 0.70 V, 0 C the row now holds by 0.7 ns (100.3 ns in the crossing run with the 5 um fingers, and 98.1 ns in the sign-off run of commit 077bcfb), so it leaves the pending list, but the margin is no more than the spread between extractions. The clamp that opens ahead of S2 there (section Crossings) is still the cause. Without C_G the diode alone settles within the row at the three table corners, because the DAC and the PMOS mirror keep running while quenched and only VG has to be charged at the edge. At ss, 0.70 V, 0 C it takes 123.6 ns, so the row may now catch the `cg_open` patch (`tests/faults/cg_open.patch`, S2 cut from VG) at that corner. The patch has not been run on this layout, and it stays on the pending list until the settling issue enters it as a `[[fault]]`.
+
+The landing was checked against the charge-sharing formula on the extracted netlist at tt (`tclsh tests/landing_extracted.test` on the build of commit 477d85d): V_pre 580.6 mV, V_d 505.4 mV, C_VG 1.063 pF and C_G 6.36 pF from C-V sweeps at 10 MHz give 497.5 mV, and the transient reads 503.7 mV, 6.2 mV apart against the 10 mV allowed. The build of commit 1fee9cf gave the same figures but for C_G, 6.37 pF. On the layout of commit 82830c3, C_VG was 1.070 pF, 0.2 pF above the schematic's, mostly the VG wiring under the pair, which is why R1 was raised from 139 to 144 um afterwards.
+
+
+## Simulation cost
+
+Every row is judged by ngspice on the flat extracted core, and signoff starts a fresh ngspice for each corner and each mismatch sample, so the size of the extracted netlist is a budget of its own (architecture note, sections Budgets and Simulation cost). `make cost` counts the netlist, runs one fixed deck on it at tt and prices a sign-off run from a plan of every bench (README, section Simulation cost).
+
+The bank's 127 units used to carry 19 switch fingers of 5 um each, 2,413 extracted devices. Each unit now has one upright finger of 95 um and bit 0 has four of 23.75 um, which leaves 134. The figures before are from `tclsh benches/cost.tcl` of commit 0945e7f on the extracted netlist of commit 7cd71da, built in a clean clone; the figures after are from `make cost` on the build of commit 477d85d, whose layout commit d5cc15b keeps. Both ran on an otherwise idle machine.
+
+| Figure | Before (7cd71da) | After (477d85d) | Budget |
 |---|---|---|---|
-| Settling with C_G, extracted (ns; row at most 100) | 19.4 | 31.8 | 14.4 |
-| Settling without C_G, extracted (ns) | 90.3 | 96.9 | 87.6 |
-| I_crit and calibrated code, extracted | 199.5 uA, 14 | 219.3 uA, 17 | 199.6 uA, 13 |
-| Settling with C_G, schematic (ns) | 11.9 | 16.5 | 9.4 |
-| Settling without C_G, schematic (ns) | 101.0 | 81.6 | 104.6 |
-| I_crit and calibrated code, schematic | 144.8 uA, 3 | 198.9 uA, 12 | 125.7 uA, 0 |
+| Kit-device instances | 3,662 | 1,379 | at most 1,600 |
+| of which `nfet_01v8_lvt` | 2,946 | 663 | |
+| Resistors, on VSS, on VDD | 60,690, 28,129, 3,577 | 42,162, 26,244, 3,560 | |
+| Capacitors | 8,035 | 7,915 | |
+| Circuit equations | 32,114 | 12,317 | |
+| Set-up (CPU-s) | 187 | 12.5 | at most 60 |
+| Oscillating time point (CPU-s) | 0.195 | 0.108 | at most 0.06 |
+| Newton iterations per point | 2.88 | 2.85 | |
+| Factoring, device loading per iteration (ms) | 33.7, 23.3 | 22.1, 10.8 | |
+| Sign-off run priced by the plan (CPU-minutes) | 337 | 118 | 100 for CI |
+| Quench bench, expected per corner (CPU-minutes) | 36.8 | 18.7 | |
 
-C_G brings the settling from about 90 ns to 14 to 32 ns. Without it the diode alone settles within the row at every sign-off corner on the extracted netlist, because the DAC and the PMOS mirror keep running while quenched and only VG has to be charged at the edge. The architecture expected 130 to 150 ns there, with the DAC gated off. So cutting C_G is not caught by the row, and the `cg_open` patch (`tests/faults/cg_open.patch`, S2 cut from VG) stays on the pending list with these figures rather than as a `[[fault]]`.
+Most of the old set-up was ngspice's subcircuit and parameter expansion of the 72,000-line netlist (185 s), which the smaller netlist brings down to 10 s. The instance count and the set-up now meet their budgets.
 
-The landing was checked against the charge-sharing formula on the extracted netlist at tt (`tclsh tests/landing_extracted.test` on the build that `.ci/run` left in a clean clone at commit 1fee9cf): V_pre 580.6 mV, V_d 505.4 mV, C_VG 1.063 pF and C_G 6.37 pF from C-V sweeps at 10 MHz give 497.5 mV, and the transient reads 503.7 mV, 6.2 mV apart against the 10 mV allowed. On the layout of commit 82830c3, C_VG was 1.070 pF, 0.2 pF above the schematic's, mostly the VG wiring under the pair, which is why R1 was raised from 139 to 144 um afterwards.
-
-The power-down current rose to 32.7 nA at tt (row at most 200 nA), 31.9 nA of it from VDD: the gates on the quench edge's path are now lvt devices.
+The oscillating time point is still 80% over. In a diagnostic copy of the new netlist with every VSS and VDD fragment merged into its port, the same deck took 0.040 CPU-s a point, with 3.7 ms of factoring an iteration instead of 22.1 ms. So the rest of the cost lies in the supply nets. signoff's reduction leaves VSS as 1,712 nodes, 1,015 of them device terminals, joined by 26,244 resistors, up to 87 at one node, and a factorisation of that mesh fills in heavily. The largest group of VSS terminals is the bodies of the pair's 304 fingers of 4 um. Drawn as 38 fingers of 8 um a side, `ccpair_large` alone extracts with 2,417 VSS resistors instead of 4,817. But `layout/sro_core.tcl` places the bias generator right of the pair and the C_G pre-charge in the pocket under it, and with the shorter pair the script stops ("sro_precharge reaches the bias generator's VG spine"). We therefore left the pair as it is in this issue. From the pair's share of the VSS network we expect that change to take 10 to 20% off the time point, not the 45% needed, so the supply mesh as a whole has to shrink. The devices whose body or source reaches VSS are the lever there.
 
 ## Crossings
 
@@ -207,9 +242,11 @@ The row holds at every crossing. The tank conductance at the tuned code is highe
 Everything not met or not built stands in `signoff/pending`. For this block:
 
 - the start-up, supply and model rows, until the ramp and its benches exist
-- the `cg_open` patch, which the settling row does not catch (section Quench-edge settling)
-- the settling at ss, 0.70 V, 0 C on the extracted netlist, 0.3 ns over the row, until the clamp is released together with S2
+- the `cg_open` patch, which the settling row may now catch at ss, 0.70 V, 0 C but which is not entered as a `[[fault]]` yet (section Quench-edge settling)
+- the settling at ss, 0.70 V, 0 C, which holds by only 0.7 ns on the extracted netlist, until the clamp is released together with S2
+- the oscillating time point of the extracted core, 0.108 CPU-s against the 0.06 budget, set by the supply nets' resistor mesh (section Simulation cost); the pair's 4 um fingers are the next structure to take, with a floorplan that keeps the C_G pre-charge's pocket
+- the tank's layout loss, 353 uS beyond the coil at the tuned code at tt against the bank's 71 uS budget (section Tuning bank); its place in the layout has not been found
 - the bank's switches, still 0.15 um long, keep only about 50 mV of overdrive at ss, 0.70 V, 0 C against the 100 mV rule for switches (design review, finding 4); the tank bench's crossing at that corner holds its row
-- the bank's loss at its worst code and at slow transistors with low passives, which raises I_crit to about 260 uA there and leaves the DAC 11% of range
-- the area stretch row, now 72,500 um2
-- the CI time: the settle bench adds about 11 minutes a corner on the extracted core (about 0.17 s a time step), and the sro_core sign-off run took 26 minutes of wall time and 132 CPU-minutes at commit 6cc2265, over the 100 CPU-minutes that finding 8 allows
+- the bank's loss at its worst code and at slow transistors with low passives, which raised I_crit to about 260 uA there and left the DAC 11% of range with the 5 um fingers; the crossings have not been run again
+- the area stretch row, now 77,031 um2
+- the CI time: `.ci/run` took 1,217 s of wall time and 89 CPU-minutes at commit d5cc15b, and `make cost` prices a run with the planned quench bench at 111 CPU-minutes, over the 100 CPU-minutes that finding 8 allows
