@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan in the bayquench architecture note was reviewed once, before any design work started. The three reviewers had no part in the plan and were given only the bayquench statement of work and the architecture note. One looked for faults in normal operation, one at limits, errors and mode changes, and one recomputed the budgets. Each finding is a concrete case worked by hand from the PDK model files, and no simulation was run for the review. The findings were checked against the plan and the PDK, and the plan was then fixed as given in the Fix column. No requirement of the statement of work was eased (bayquench statement of work, section Design review).
+The plan in the bayquench architecture note was reviewed before any design work started, and twice more as it was amended (findings 21 to 28, below). In the first round the three reviewers had no part in the plan and were given only the bayquench statement of work and the architecture note. One looked for faults in normal operation, one at limits, errors and mode changes, and one recomputed the budgets. Each finding is a concrete case worked by hand from the PDK model files, and no simulation was run for the review. The findings were checked against the plan and the PDK, and the plan was then fixed as given in the Fix column. No requirement of the statement of work was eased (bayquench statement of work, section Design review).
 
 The last column names the test or run that covers each finding. So far the following exist:
 
@@ -10,7 +10,8 @@ The last column names the test or run that covers each finding. So far the follo
 - the critical-current calibration in the same include, the dac bench ``benches/dac.sp`` and the powerdown bench ``benches/powerdown.sp``, with the stand-in tests in ``tests/bench_dac.test`` and the forced-tail transient in ``tests/icrit_transient.test``
 - the C_G characterisation ``sizing/precharge_op.tcl`` with its test, and the C_G section of the hand sizing
 - the settle bench ``benches/settle.sp`` with its measurement ``benches/settle.ngs`` and the tests in ``tests/bench_settle.test``
-- DRC, LVS, extraction, the tank row, the six DAC rows, the power-down row and the settling row by ``signoff run`` in CI on ``signoff/sro_core.toml`` and ``signoff/primitives.toml``
+- DRC, LVS, extraction, the tank row, the six DAC rows, the power-down row and the settling row at four corners by ``signoff run`` in CI on ``signoff/sro_core.toml`` and ``signoff/primitives.toml``
+- the simulation-cost report ``make cost`` (``benches/cost.tcl``, its plan ``benches/cost_plan.tcl`` and ``tests/cost.test``), which ``.ci/run`` prints at each landing
 - the CI wall and CPU time that ``.ci/run`` prints at each landing
 
 Everything else in that column is planned, and is named with the part of the work it lands with.

@@ -179,7 +179,7 @@ The landing was checked against the charge-sharing formula on the extracted netl
 
 Every row is judged by ngspice on the flat extracted core, and signoff starts a fresh ngspice for each corner and each mismatch sample, so the size of the extracted netlist is a budget of its own (architecture note, sections Budgets and Simulation cost). `make cost` counts the netlist, runs one fixed deck on it at tt and prices a sign-off run from a plan of every bench (README, section Simulation cost).
 
-The bank's 127 units used to carry 19 switch fingers of 5 um each, 2,413 extracted devices. Each unit now has one upright finger of 95 um and bit 0 has four of 23.75 um, which leaves 134. The figures before are from `tclsh benches/cost.tcl` of commit 0945e7f on the extracted netlist of commit 7cd71da, built in a clean clone; the figures after are from `make cost` on the build of commit 477d85d, whose layout commit d5cc15b keeps. Both ran on an otherwise idle machine.
+The bank's 127 units used to carry 19 switch fingers of 5 um each, 2,413 extracted devices. Each unit now has one upright finger of 95 um and bit 0 has four of 23.75 um, which leaves 134. Both columns below come from `benches/cost.tcl` of commit 7ecfd96, run one after the other on an otherwise idle machine: on the extracted netlist of commit 7cd71da, built in a clean clone, and as `make cost` on the build of commit 477d85d, whose layout commit d5cc15b keeps. The `.ci/run` of commit d5cc15b printed 0.104 CPU-s a point and 12.3 CPU-s of set-up, and a run beside another ngspice read up to 30% higher, so the CPU figures hold to about that.
 
 | Figure | Before (7cd71da) | After (477d85d) | Budget |
 |---|---|---|---|
@@ -188,16 +188,18 @@ The bank's 127 units used to carry 19 switch fingers of 5 um each, 2,413 extract
 | Resistors, on VSS, on VDD | 60,690, 28,129, 3,577 | 42,162, 26,244, 3,560 | |
 | Capacitors | 8,035 | 7,915 | |
 | Circuit equations | 32,114 | 12,317 | |
-| Set-up (CPU-s) | 187 | 12.5 | at most 60 |
-| Oscillating time point (CPU-s) | 0.195 | 0.108 | at most 0.06 |
+| Set-up (CPU-s) | 196 | 11.0 | at most 60 |
+| Oscillating time point (CPU-s) | 0.176 | 0.109 | at most 0.06 |
 | Newton iterations per point | 2.88 | 2.85 | |
-| Factoring, device loading per iteration (ms) | 33.7, 23.3 | 22.1, 10.8 | |
-| Sign-off run priced by the plan (CPU-minutes) | 337 | 118 | 100 for CI |
-| Quench bench, expected per corner (CPU-minutes) | 36.8 | 18.7 | |
+| Factoring, device loading per iteration (ms) | 30.1, 21.0 | 22.2, 10.9 | |
+| Sign-off run priced by the plan (CPU-minutes) | 318 | 103 | 100 for CI |
+| Quench bench, expected per corner (CPU-minutes) | 32.8 | 17.6 | |
 
-Most of the old set-up was ngspice's subcircuit and parameter expansion of the 72,000-line netlist (185 s), which the smaller netlist brings down to 10 s. The instance count and the set-up now meet their budgets.
+The plan prices a run with the quench bench that does not exist yet, at 3 corners and 7,280 oscillating points each. The resets of the calibration are counted from the run itself: the CI run of commit d5cc15b took 3 resets in its 33 dac runs, at most 2 in one mismatch sample, and none in the tank, settle and powerdown runs. Every other search step was an `alter`.
 
-The oscillating time point is still 80% over. In a diagnostic copy of the new netlist with every VSS and VDD fragment merged into its port, the same deck took 0.040 CPU-s a point, with 3.7 ms of factoring an iteration instead of 22.1 ms. So the rest of the cost lies in the supply nets. signoff's reduction leaves VSS as 1,712 nodes, 1,015 of them device terminals, joined by 26,244 resistors, up to 87 at one node, and a factorisation of that mesh fills in heavily. The largest group of VSS terminals is the bodies of the pair's 304 fingers of 4 um. Drawn as 38 fingers of 8 um a side, `ccpair_large` alone extracts with 2,417 VSS resistors instead of 4,817. But `layout/sro_core.tcl` places the bias generator right of the pair and the C_G pre-charge in the pocket under it, and with the shorter pair the script stops ("sro_precharge reaches the bias generator's VG spine"). We therefore left the pair as it is in this issue. From the pair's share of the VSS network we expect that change to take 10 to 20% off the time point, not the 45% needed, so the supply mesh as a whole has to shrink. The devices whose body or source reaches VSS are the lever there.
+Most of the old set-up was ngspice's subcircuit and parameter expansion of the 72,000-line netlist (194 s), which the smaller netlist brings down to 10 s. The instance count and the set-up now meet their budgets.
+
+The oscillating time point is still 82% over. In a diagnostic copy of the same netlist with every VSS and VDD fragment renamed to its port (outside CI), the same deck took 0.040 CPU-s a point, with 3.7 ms of factoring an iteration instead of 22.2 ms. So the rest of the cost lies in the supply nets. signoff's reduction leaves VSS as 1,712 nodes, 1,015 of them device terminals, joined by 26,244 resistors, up to 82 at one node, and a factorisation of that mesh fills in heavily. The largest group of VSS terminals is the bodies of the 326 fingers of 4 um, 304 of them the pair's. Drawn as 38 fingers of 8 um a side, `ccpair_large` alone extracts with 2,417 VSS resistors instead of 4,817. But `layout/sro_core.tcl` places the bias generator right of the pair and the C_G pre-charge in the pocket under it, and with the shorter pair the script stops ("sro_precharge reaches the bias generator's VG spine"). We therefore left the pair as it is in this issue. From the pair's share of the VSS network we expect that change to take 10 to 20% off the time point, not the 45% needed, so the supply mesh as a whole has to shrink. The devices whose body or source reaches VSS are the lever there.
 
 ## Crossings
 
@@ -244,9 +246,9 @@ Everything not met or not built stands in `signoff/pending`. For this block:
 - the start-up, supply and model rows, until the ramp and its benches exist
 - the `cg_open` patch, which the settling row may now catch at ss, 0.70 V, 0 C but which is not entered as a `[[fault]]` yet (section Quench-edge settling)
 - the settling at ss, 0.70 V, 0 C, which holds by only 0.7 ns on the extracted netlist, until the clamp is released together with S2
-- the oscillating time point of the extracted core, 0.108 CPU-s against the 0.06 budget, set by the supply nets' resistor mesh (section Simulation cost); the pair's 4 um fingers are the next structure to take, with a floorplan that keeps the C_G pre-charge's pocket
+- the oscillating time point of the extracted core, 0.109 CPU-s against the 0.06 budget, set by the supply nets' resistor mesh (section Simulation cost); the pair's 4 um fingers are the next structure to take, with a floorplan that keeps the C_G pre-charge's pocket
 - the tank's layout loss, 353 uS beyond the coil at the tuned code at tt against the bank's 71 uS budget (section Tuning bank); its place in the layout has not been found
 - the bank's switches, still 0.15 um long, keep only about 50 mV of overdrive at ss, 0.70 V, 0 C against the 100 mV rule for switches (design review, finding 4); the tank bench's crossing at that corner holds its row
 - the bank's loss at its worst code and at slow transistors with low passives, which raised I_crit to about 260 uA there and left the DAC 11% of range with the 5 um fingers; the crossings have not been run again
 - the area stretch row, now 77,031 um2
-- the CI time: `.ci/run` took 1,217 s of wall time and 89 CPU-minutes at commit d5cc15b, and `make cost` prices a run with the planned quench bench at 111 CPU-minutes, over the 100 CPU-minutes that finding 8 allows
+- the CI time: `.ci/run` took 1,217 s of wall time and 89 CPU-minutes at commit d5cc15b, and `make cost` prices a run with the planned quench bench at 103 CPU-minutes, over the 100 CPU-minutes that finding 8 allows
