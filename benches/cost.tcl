@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Simulation cost of the extracted core: what its netlist holds, what one fixed deck at tt costs
-# ngspice, and what the sign-off benches should cost at that rate.
 
 namespace eval cost {
     variable root [file normalize [file join [file dirname [info script]] ..]]

@@ -1,12 +1,13 @@
 # SWITCHED MIM BANK
 # Every bit owns one or more columns of MiM units, P-side arrays above the centre line
 # and N-side arrays below it, their bottom plates joined per bit by metal 3 bars along
-# the centre gap. Under each column a switch, turned on its side, straddles the centre
-# line and reaches both bars through via 2. Bias resistors lie under the outer rows,
-# RP above and RN below, and the logic of every bit sits above RP of bit 0.
+# the centre gap. Under each column a switch stands upright across the centre line, one
+# finger per unit, its drains and sources strapped to the bars through via 2. Bias
+# resistors lie under the outer rows, RP above and RN below, and the logic of every bit
+# sits above RP of bit 0.
 #
-#   metal 1  switch stripes, gate straps and stubs, gate risers left of each bit, logic
-#   metal 2  switch tracks, plate risers, tracks from the logic, D lanes right of each bit
+#   metal 1  switch stripes, gate straps, ties and stubs, gate risers left of each bit, logic
+#   metal 2  switch straps, plate risers, tracks from the logic, D lanes right of each bit
 #   metal 3  bottom plates and the centre bars
 #   metal 4  top plates and the P and N buses
 #
@@ -142,11 +143,9 @@ proc bq::capbank {name params} {
     set x0 [expr {max($ring_x + 0.9, $logic_right + 0.6 - ($last_bar - 0.15))}]
 
     # SWITCH CELLS
-    # Each column's switch stands upright under its arrays, one finger per unit as wide as the
-    # unit's switch. Bit 0 splits its unit into lsb_fingers narrower fingers, so that its column,
-    # and the logic over it, stays low. Left of a switch lies the tap stripe, right of it the
-    # gate tie and, after a bit's last column, the D lane. The next bit's gate riser sits in the
-    # gap between columns.
+    # Bit 0 splits its unit into lsb_fingers fingers, so that its column and the logic over it
+    # stay low. Left of a switch lies the tap stripe, right of it the gate tie and, after a
+    # bit's last column, the D lane; the next bit's gate riser sits in the gap.
     set switches [dict create]
     foreach slice $slices {
         lassign $slice b nx ny
