@@ -69,7 +69,7 @@ $(CONFIGS:%=signoff-%): signoff-%: all
 signoff: $(CONFIGS:%=signoff-%)
 
 # SIMULATION COST
-# Runs one deck of a few minutes on the extracted core; not part of make test.
+# One fixed deck on the extracted core, about a CPU-minute; .ci/run calls it after make test.
 cost: build/extracted/sro_core.spice
 	tclsh benches/cost.tcl build/extracted/sro_core.spice build/cost/report.md
 

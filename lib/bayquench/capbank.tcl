@@ -149,9 +149,9 @@ proc bq::capbank {name params} {
     set switches [dict create]
     foreach slice $slices {
         lassign $slice b nx ny
-        set per_unit [expr {$b == 0 ? $lsb_fingers : $fingers}]
+        lassign [bq::capbank_fingers $params $b] per_unit w
         set nf [expr {$per_unit * $ny}]
-        set w [bq::on_grid [expr {$finger * $fingers / double($per_unit)}]]
+        set w [bq::on_grid $w]
         set cell [bq::mos_cell sky130_fd_pr__nfet_01v8_lvt w $w l 0.15 nf $nf]
         lassign [bq::layer_bbox $cell ndiff] dx1 dy1 dx2 dy2
         lassign [bq::cell_bbox $cell] ux1 uy1 ux2 uy2

@@ -188,9 +188,14 @@ proc bq::layer_bbox {cellname layer} {
 }
 
 # One generated cell for each device and size that bq::mos draws.
+namespace eval bq {
+    variable mos_defaults {m 1 guard 0 full_metal 1 topc 1 botc 1}
+}
+
 proc bq::mos_cell {device args} {
     variable mos_cells
-    set params [dict merge {m 1 guard 0 full_metal 1 topc 1 botc 1} $args]
+    variable mos_defaults
+    set params [dict merge $mos_defaults $args]
     set key [list $device $params]
     if {![info exists mos_cells($key)]} {
         set mos_cells($key) [bq::device_cell $device {*}$params]
@@ -203,7 +208,7 @@ proc bq::mos_cell {device args} {
 # Under 0.26 um of length the generator alternates the contacts, first finger below,
 # and contacts a single finger above.
 proc bq::mos {device x y args} {
-    set params [dict merge {m 1 guard 0 full_metal 1 topc 1 botc 1} $args]
+    set params [dict merge $bq::mos_defaults $args]
     set cellname [bq::mos_cell $device {*}$args]
     set kind [expr {[string match *pfet* $device] ? "p" : "n"}]
     lassign [bq::layer_bbox $cellname ${kind}diff] dx1 dy1 dx2 dy2

@@ -77,6 +77,13 @@ proc bq::capbank_check {params} {
     return $params
 }
 
+# Fingers per unit and finger width of bit b's switch: bit 0 splits its unit into lsb_fingers.
+proc bq::capbank_fingers {params b} {
+    dict with params {}
+    set per_unit [expr {$b == 0 ? int($lsb_fingers) : int($fingers)}]
+    return [list $per_unit [expr {double($finger) * $fingers / $per_unit}]]
+}
+
 proc bq::capbank_netlist {name params} {
     set params [bq::capbank_check $params]
     dict with params {}
@@ -94,9 +101,8 @@ proc bq::capbank_netlist {name params} {
         set width [bq::spice_number [expr {$finger * $fingers * $units}]]
         lappend lines "XCP$b P BP$b $cap W=$side L=$side m=$units"
         lappend lines "XCN$b N BN$b $cap W=$side L=$side m=$units"
-        set per_unit [expr {$b == 0 ? int($lsb_fingers) : $fingers}]
+        lassign [bq::capbank_fingers $params $b] per_unit finger_w
         set count [expr {$per_unit * $units}]
-        set finger_w [expr {$finger * $fingers / double($per_unit)}]
         lappend lines "XS$b BP$b G$b BN$b VSS $switch L=0.15 W=$width nf=$count [bq::junctions $finger_w $count]"
         lappend lines "XRP$b BP$b D$b VSS $resistor L=[bq::spice_number $bias] mult=1"
         lappend lines "XRN$b BN$b D$b VSS $resistor L=[bq::spice_number $bias] mult=1"
