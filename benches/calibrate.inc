@@ -76,6 +76,7 @@ let crit_code = 0
 if $?cal_no_icrit
 else
   let cal_kcl_limit = 0.5e-6
+  let cal_vg_floor = -0.1
   option reltol=1e-5 gmin=1e-10
   dc vicrit 0.25 31.25 1
   option reltol=1e-3 gmin=1e-12
@@ -85,6 +86,7 @@ else
   setplot const
   let cal_swept = {$cal_sweep}.cal_sweep_itap
   let cal_swept_kcl = {$cal_sweep}.balance_a
+  let cal_swept_vg = {$cal_sweep}.balance_vg
   destroy $cal_sweep
 
 * FALSE SOLUTIONS
@@ -98,7 +100,11 @@ else
 * still off after both stops the run with an ngspice error. A real fault, a dead DAC group, keeps
 * the law and its value, and fails its row. An analysis starts from the solution that the one
 * before it left, so a reset (which keeps a mismatch sample's draw) comes before each of them.
-  let cal_false = abs(cal_swept_kcl) gt cal_kcl_limit
+* A false state can also keep the law: on dac mismatch sample 10 at tt (CI at commit f3e1e24)
+* the sweep's cold first point, and an operating point alone, held VG at -0.79 V with the tail
+* off. VG below cal_vg_floor (-0.1 V) marks a point false as well; the downward sweep, which
+* reaches code 0 from code 1, put that point right.
+  let cal_false = ((abs(cal_swept_kcl) gt cal_kcl_limit) + (cal_swept_vg lt cal_vg_floor)) gt 0
   if vecmax(cal_false) gt 0
     echo calibrate.inc: reset before the downward sweep
     reset
@@ -111,11 +117,12 @@ else
     setplot const
     let cal_swept_back = {$cal_sweep}.cal_sweep_back
     let cal_swept_back_kcl = {$cal_sweep}.balance_a
+    let cal_swept_back_vg = {$cal_sweep}.balance_vg
     destroy $cal_sweep
     let crit_index = 0
     while crit_index < cal_dac_codes
       let crit_back = cal_dac_codes - 1 - crit_index
-      if cal_false[crit_index] and (abs(cal_swept_back_kcl[crit_back]) le cal_kcl_limit)
+      if cal_false[crit_index] and (abs(cal_swept_back_kcl[crit_back]) le cal_kcl_limit) and (cal_swept_back_vg[crit_back] ge cal_vg_floor)
         let cal_swept[crit_index] = cal_swept_back[crit_back]
         let cal_false[crit_index] = 0
         let cal_remeasured = cal_remeasured + 1
@@ -138,12 +145,13 @@ else
       set crit_plot = $curplot
       setplot const
       let crit_kcl = {$crit_plot}.balance_a
-      if abs(crit_kcl) le cal_kcl_limit
+      let crit_vg = {$crit_plot}.balance_vg
+      if (abs(crit_kcl) le cal_kcl_limit) and (crit_vg ge cal_vg_floor)
         let cal_swept[crit_index] = {$crit_plot}.crit_current
         let cal_false[crit_index] = 0
         let cal_remeasured = cal_remeasured + 1
       else
-        echo calibrate.inc: sweep index $&crit_index breaks the current law in both sweeps and alone
+        echo calibrate.inc: sweep index $&crit_index is a false state in both sweeps and alone
       end
       destroy $crit_plot
     end
@@ -201,8 +209,9 @@ else
         setplot const
         let cal_itap[crit_code] = {$crit_plot}.crit_current
         let crit_kcl = {$crit_plot}.balance_a
-        if abs(crit_kcl) gt cal_kcl_limit
-          echo calibrate.inc: code $&crit_code, measured again alone, breaks the current law
+        let crit_vg = {$crit_plot}.balance_vg
+        if (abs(crit_kcl) gt cal_kcl_limit) or (crit_vg lt cal_vg_floor)
+          echo calibrate.inc: code $&crit_code, measured again alone, is a false state
           let cal_stopped = cal_false_solution_remains
         end
         destroy $crit_plot

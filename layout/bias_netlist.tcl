@@ -107,7 +107,7 @@ proc bias::precharge {name} {
     lappend lines {*}[bias::nor3 ENB QB CGN PRE 1 lvt]
     lappend lines {*}[bias::inv PRE PREB 4 lvt]
     lappend lines {*}[bias::inv PREB PRE2 2 lvt]
-    lappend lines {*}[bias::nor2 STOP CGN SEL 2 lvt]
+    lappend lines {*}[bias::nor2 STOP CGN SEL 4 lvt]
     lappend lines {*}[bias::inv SEL X 8 lvt]
     lappend lines {*}[bias::inv X D1 8 lvt]
 

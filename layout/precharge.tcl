@@ -300,8 +300,8 @@ proc precharge::draw {name anchors} {
         [list $plvt 2.52 0.35 1 {PRE CGN MBPRE}] \
         [list $plvt 3.36 0.35 1 {PREB PRE VDD}] \
         [list $plvt 1.68 0.35 1 {PRE2 PREB VDD}] \
-        [list $plvt 3.36 0.35 1 {MSEL STOP VDD}] \
-        [list $plvt 3.36 0.35 1 {SEL CGN MSEL}] \
+        [list $plvt 3.36 0.35 2 {MSEL STOP VDD}] \
+        [list $plvt 3.36 0.35 2 {SEL CGN MSEL}] \
         [list $plvt 3.36 0.35 2 {X SEL VDD}] \
         [list $plvt 3.36 0.35 2 {D1 X VDD}] \
         [list $plvt 2 0.35 [expr {int($switch * $gen / 2)}] {PGS PREB VDD}] \
@@ -326,8 +326,8 @@ proc precharge::draw {name anchors} {
         [list $nlvt 0.42 0.15 1 {PRE CGN VSS}] \
         [list $nlvt 1.68 0.15 1 {PREB PRE VSS}] \
         [list $nlvt 0.84 0.15 1 {PRE2 PREB VSS}] \
-        [list $nlvt 0.84 0.15 1 {SEL STOP VSS}] \
-        [list $nlvt 0.84 0.15 1 {SEL CGN VSS}] \
+        [list $nlvt 1.68 0.15 1 {SEL STOP VSS}] \
+        [list $nlvt 1.68 0.15 1 {SEL CGN VSS}] \
         [list $nlvt 3.36 0.15 1 {X SEL VSS}] \
         [list $nlvt 3.36 0.15 1 {D1 X VSS}] \
         [list $nlvt $out_n 0.15 1 {G X VSS}] \

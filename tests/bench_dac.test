@@ -317,6 +317,61 @@ case balanced_false_run_measured_again {
     expect_near [dict get $figures step_pct] 5.0 1e-4 "step_pct"
 }
 
+# A stand-in whose VG follows a table by sweep index, and at index 0 also a state s that is
+# bistable there and forced to 1 elsewhere. With s = 0 the tail is off and VG stands 0.9 V
+# lower, and the sources still add up: what ngspice gave on dac mismatch sample 10 from a cold
+# start at code 0. The upward sweep and an operating point alone start cold; the downward
+# sweep reaches index 0 from index 1 with s = 1.
+proc vg_core {currents cold vg_volts} {
+    set lines [split [dac_core $currents [line_conductance $currents 150.0 2.0]] \n]
+    set core [lsearch -all -inline -not -regexp [lrange $lines 0 end-1] {^rvg }]
+    set upper "(v(ICRIT\[4\]) > 0.5*v(VDD))"
+    set terms [list "16*$upper"]
+    foreach bit {3 2 1 0} {
+        set upper "abs((v(ICRIT\[$bit\]) > 0.5*v(VDD)) - $upper)"
+        lappend terms "[expr {1 << $bit}]*$upper"
+    }
+    lappend core "bindex index 0 V=\{[join $terms { + }]\}"
+    set bias [lrepeat 32 10]
+    if {$cold} { lset bias 0 0 }
+    set bias_points {}
+    set vg_points {}
+    for {set index 0} {$index < 32} {incr index} {
+        lappend bias_points $index [lindex $bias $index]
+        lappend vg_points $index [lindex $vg_volts $index]
+    }
+    set table {pwl(floor(v(index) + 0.5), %s)}
+    lappend core "bstate s 0 I=\{v(s) - 0.5 - 0.5*tanh(16*(v(s) - 0.5) + [format $table [join $bias_points {, }]])\}"
+    lappend core "bvg vg VSS V=\{[format $table [join $vg_points {, }]] - 0.9*(1 - v(s))\}"
+    set core [lmap line $core {
+        if {[regexp {^btail[pn] } $line]} { regsub {\}$} $line " * v(s)\}" line }
+        set line
+    }]
+    lappend core ".ends"
+    return [join $core \n]
+}
+
+case cold_false_state_put_right {
+    set figures [false_figures vg_cold [vg_core [even_currents] 1 [lrepeat 32 0.4]]]
+    expect {[dict get $figures remeasured] == 1} "[dict get $figures remeasured] points measured again"
+    expect_near [dict get $figures code0_ua] 100.0 1e-4 "code0_ua"
+    expect_near [dict get $figures step_pct] 5.0 1e-4 "step_pct"
+}
+
+# The floor is -0.1 V: VG at -0.11 V at one index in every analysis stops the run, -0.09 V does not.
+case vg_floor_just_past {
+    set vg [lrepeat 32 0.4]
+    lset vg 7 -0.11
+    expect_error { false_figures vg_past [vg_core [even_currents] 0 $vg] } "ngspice*"
+}
+
+case vg_floor_just_inside {
+    set vg [lrepeat 32 0.4]
+    lset vg 7 -0.09
+    set figures [false_figures vg_inside [vg_core [even_currents] 0 $vg]]
+    expect {[dict get $figures remeasured] == 0} "[dict get $figures remeasured] points measured again"
+}
+
 # BROKEN INPUT
 case missing_core_fails {
     expect_error { tank::checked_run dac_missing "" [join [lrange [split [tank::text [file join $harness::root benches dac.sp]] \n] 1 end] \n] $::figure_names } "ngspice*"

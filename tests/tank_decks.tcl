@@ -7,8 +7,9 @@ namespace eval tank {
     variable pi [expr {acos(-1)}]
     variable ports "VDD VSS TANKP TANKN IREF EN QUENCH CG\[1\] CG\[0\] ICRIT\[4\] ICRIT\[3\] ICRIT\[2\] ICRIT\[1\] ICRIT\[0\] BANK\[6\] BANK\[5\] BANK\[4\] BANK\[3\] BANK\[2\] BANK\[1\] BANK\[0\]"
     variable scratch ""
-    # IREF sinks its current in the real core, so every stand-in gives it a path to VSS.
-    variable reference_load "riref IREF VSS 500k"
+    # IREF sinks its current in the real core, so every stand-in gives it a path to VSS. The
+    # calibration reads VG to reject false states, so every stand-in has that net too.
+    variable reference_load "riref IREF VSS 500k\nrvg vg VSS 1meg"
 }
 
 # NGSPICE SET-UP

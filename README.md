@@ -48,7 +48,7 @@ Every analysis of the extracted core costs a few seconds, whatever its number of
 | `cal_table` | resonance of every code measured directly, -1 for the others |
 | `cal_g` | tank conductance at `cal_code` (S) |
 | `cal_itap` | tap current at each ICRIT code (A), from one DC sweep in Gray order |
-| `cal_remeasured` | codes of that sweep measured again: where the sources to ground missed Kirchhoff's current law by more than 0.5 uA, by a second sweep run downwards after a reset and then by an operating point of their own; and both codes of any step that differs from the mean step by more than the mean step, by an operating point after a reset |
+| `cal_remeasured` | codes of that sweep measured again: where the sources to ground missed Kirchhoff's current law by more than 0.5 uA or VG lay below -0.1 V, by a second sweep run downwards after a reset and then by an operating point of their own; and both codes of any step that differs from the mean step by more than the mean step, by an operating point after a reset |
 | `cal_gcode` | tank conductance at resonance at each ICRIT code measured, 1e9 at the others (S) |
 | `cal_icrit` | I_crit, the tap current at which that conductance crosses zero (A) |
 | `cal_icrit_code` | the highest ICRIT code whose tap current lies below I_crit |
