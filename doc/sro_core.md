@@ -96,7 +96,7 @@ The C_G pre-charge (`layout/precharge.tcl`, cell `sro_precharge`, 115.5 x 79.8 u
 
 ## Results
 
-The extracted figures are from `.ci/run` on a clean clone of main at commit d5cc15b, the first build with the bank's switches in wide fingers (`parasitics = "rc"`). The schematic figures are from `signoff sim signoff/sro_core.toml tank --schematic` at commit ab39c22, before that change; the schematic's bank netlist has only changed in its junction areas since. The tank bench runs at ICRIT code 16, near I_crit.
+The extracted figures are from `.ci/run` on a clean clone of main at commit 15874a0, with the bank's switches in wide fingers (`parasitics = "rc"`); the tank and the DAC's corner figures were the same to every printed digit at commit d5cc15b. The schematic figures are from `signoff sim signoff/sro_core.toml tank --schematic` at commit ab39c22, before that change; the schematic's bank netlist has only changed in its junction areas since. The tank bench runs at ICRIT code 16, near I_crit.
 
 | Figure | tt | ss, 0.70 V, 70 C | ff, 0.80 V, 0 C |
 |---|---|---|---|
@@ -116,20 +116,20 @@ With the 5 um fingers the extracted row read 0.157, 0.465 and 0.244 MHz at codes
 
 ### Critical-current DAC
 
-From the same CI run at commit d5cc15b, on the extracted netlist. A mismatch sample takes the tt run's I_crit and bank code from `benches/icrit_nominal.inc`, now 191.84 uA at code 38 from `signoff sim signoff/sro_core.toml dac --corner tt` at the layout of commit 477d85d. The span figures are in percent of the I_crit that the run uses, the step in percent of that nominal.
+From the same CI run at commit 15874a0, on the extracted netlist. A mismatch sample takes the tt run's I_crit and bank code from `benches/icrit_nominal.inc`, now 191.84 uA at code 38 from `signoff sim signoff/sro_core.toml dac --corner tt` at the layout of commit 477d85d. The span figures are in percent of the I_crit that the run uses, the step in percent of that nominal.
 
 | Figure | tt | ss, 0.70 V, 70 C | ff, 0.80 V, 0 C | 30 samples at tt |
 |---|---|---|---|---|
 | I_crit (uA) | 192.1 | 212.3 | 190.8 | 191.84 (taken) |
-| Code 0 (uA) | 117.9 | 116.8 | 121.5 | 107.6 to 128.3 |
-| Code 31 (uA) | 294.0 | 290.9 | 297.8 | 270.2 to 316.2 |
-| Code 0 below I_crit (%; row at least 0) | 38.6 | 45.0 | 36.3 | 33.1 or more |
-| Code 31 above I_crit (%; row at least 0) | 53.0 | 37.0 | 56.1 | 40.8 or more |
-| Largest step (% of nominal; row at most 5) | 3.07 | 3.09 | 3.09 | 2.96 to 3.88 |
-| Calibrated ICRIT code | 12 | 16 | 11 | 10 to 15 |
+| Code 0 (uA) | 117.9 | 116.8 | 121.5 | 130.3 or less |
+| Code 31 (uA) | 294.0 | 290.9 | 297.8 | 281.3 or more |
+| Code 0 below I_crit (%; row at least 0) | 38.6 | 45.0 | 36.3 | 32.1 or more |
+| Code 31 above I_crit (%; row at least 0) | 53.0 | 37.0 | 56.1 | 46.6 or more |
+| Largest step (% of nominal; row at most 5) | 3.07 | 3.09 | 3.09 | 3.00 to 3.63 |
+| Calibrated ICRIT code | 12 | 16 | 11 | 9 to 14 |
 | Bank code | 38 | 16 | 68 | 38 |
 
-The wide fingers took about 4% off I_crit at every corner (200.0, 219.8 and 199.4 uA before), because the bank's loss fell (section Tuning bank). The DAC's currents follow IREF and did not move, so code 31 now clears I_crit by 5 to 7 points more and code 0 by about 2 points less. Two mismatch samples needed resets in the calibration, three in all, and 47 codes were measured again over the 30 samples.
+The wide fingers took about 4% off I_crit at every corner (200.0, 219.8 and 199.4 uA before), because the bank's loss fell (section Tuning bank). The DAC's currents follow IREF and did not move, so code 31 now clears I_crit by 5 to 7 points more and code 0 by about 2 points less. One mismatch sample needed a reset in the calibration, and 15 codes were measured again over the 30 samples.
 
 I_crit on the extracted netlist is 32% above the schematic's 145 uA at tt (38% with the 5 um fingers). The layout adds tank loss (section Tuning bank), and the DAC was centred on the extracted figure: code 0 sits at 0.61 of the nominal I_crit and the step at 3.1%. On the schematic the same DAC gives code 0 at 16% below the schematic's I_crit at tt.
 
@@ -137,7 +137,9 @@ The tap currents come from one DC sweep over the 32 codes in Gray order, so each
 
 A rarer failure is a point that ngspice reports as converged but that breaks Kirchhoff's current law. On dac mismatch sample 30 at tt (the sign-off deck of commit 1fee9cf, run again with signoff's start-up file), the sweep went from code 12 into a state with VG, T and the divider near -0.9 V and the tail off, while 2.96 mA came out of VSS and went nowhere. The same deck gave that state for sweep indices 13 to 22 on this machine, three samples in 30 failed on the project's CI machine, and two runs of the dac bench here hit different samples, so which points are hit changes from run to run. On a true solution the sources to ground add up to what the rshunt resistors take, 0.11 uA on the extracted core. The calibration therefore measures every point that misses by more than 0.5 uA again, by a downward sweep after a reset and then by an operating point of its own, and stops the run with an ngspice error when a point still misses. The reset matters because ngspice starts each analysis from the solution the one before it left. In a second run of the same sample, sweep indices 24 to 28 read 25% low while the sources missed by only 1.4 uA, so the calibration also measures both codes of every step that differs from the mean step by more than the mean step again, by an operating point after a reset. This replaces the spike test of commit ad849cb. Operating points started from scratch at indices 10 to 23 of that sample all kept the law and matched the live sweep.
 
-The power-down current is 32.7 nA at tt (row at most 200 nA): 31.9 nA from VDD and 0.8 nA from the coil's tap (CI at commit d5cc15b). It was 3.0 nA before the lvt gates on the quench edge's path (commit 215999f).
+A false state can also keep the law. On dac mismatch sample 10 at tt (CI at commit f3e1e24) the sweep's cold first point at code 0, and an operating point of its own, both held VG at -0.79 V with the tail off, and the sample read a step of 66%. A point whose VG lies below -0.1 V is therefore treated as false as well. On that sample's deck the downward sweep, which reaches code 0 from code 1, then read 120.8 uA, and the step fell to 3.19%.
+
+The power-down current is 37.1 nA at tt (row at most 200 nA): 36.3 nA from VDD and 0.8 nA from the coil's tap (CI at commit 15874a0). It was 3.0 nA before the lvt gates on the quench edge's path (commit 215999f), and 32.7 nA before SEL's NOR was doubled.
 
 | Figure | Value |
 |---|---|
@@ -159,18 +161,18 @@ The area row is missed mainly by the bank (30,441 um2 against the 6,000 that the
 
 ### Quench-edge settling
 
-The extracted figures are from the CI run at commit d5cc15b, now at the four corners of the locked limits, and the schematic figures from `signoff sim signoff/sro_core.toml settle --schematic` at commit 16219c0. The row is judged at the second edge, with CG = 3; the figure without C_G comes from the third edge, with CG = 0.
+The extracted figures are from the CI run at commit 15874a0, now at the four corners of the locked limits, and the schematic figures from `signoff sim signoff/sro_core.toml settle --schematic` at commit 16219c0. The row is judged at the second edge, with CG = 3; the figure without C_G comes from the third edge, with CG = 0.
 
 | Figure | tt | ss, 0.70 V, 70 C | ff, 0.80 V, 0 C | ss, 0.70 V, 0 C |
 |---|---|---|---|---|
-| Settling with C_G, extracted (ns; row at most 100) | 19.8 | 31.9 | 14.7 | 99.3 |
-| Settling without C_G, extracted (ns) | 97.6 | 98.1 | 94.2 | 123.6 |
+| Settling with C_G, extracted (ns; row at most 100) | 18.9 | 30.3 | 14.3 | 89.3 |
+| Settling without C_G, extracted (ns) | 97.6 | 98.4 | 94.2 | 124.4 |
 | I_crit and calibrated code, extracted | 192.1 uA, 12 | 212.3 uA, 16 | 190.8 uA, 11 | 172.4 uA, 9 |
 | Settling with C_G, schematic (ns) | 11.9 | 16.5 | 9.4 | 42.7 |
 | Settling without C_G, schematic (ns) | 101.0 | 81.6 | 104.6 | 91.8 |
 | I_crit and calibrated code, schematic | 144.8 uA, 3 | 198.9 uA, 12 | 125.7 uA, 0 | |
 
-C_G brings the settling from about 95 ns to 15 to 32 ns at the three corners of the specification table. At ss, 0.70 V, 0 C the row now holds by 0.7 ns (100.3 ns in the crossing run with the 5 um fingers, and 98.1 ns in the sign-off run of commit 077bcfb), so it leaves the pending list, but the margin is no more than the spread between extractions. The clamp that opens ahead of S2 there (section Crossings) is still the cause. Without C_G the diode alone settles within the row at the three table corners, because the DAC and the PMOS mirror keep running while quenched and only VG has to be charged at the edge. At ss, 0.70 V, 0 C it takes 123.6 ns, so the row may now catch the `cg_open` patch (`tests/faults/cg_open.patch`, S2 cut from VG) at that corner. The patch has not been run on this layout, and it stays on the pending list until the settling issue enters it as a `[[fault]]`.
+C_G brings the settling from about 95 ns to 14 to 30 ns at the three corners of the specification table. At ss, 0.70 V, 0 C the clamp opens ahead of S2 (section Crossings), so the PMOS output has already raised VG when C_G lands and the tail overshoots. With the 95 um bank fingers that corner settled in 99.3 ns on one extraction and 100.6 ns on another of the same GDS (CI at commits d5cc15b and f3e1e24): Magic numbered the nets differently, and the calibrated I_crit moved by 0.6%, enough to move the crossing of the band's edge by a nanosecond. We therefore doubled SEL's NOR gate (drive 4, so its series PMOS are 6.72 um), which drives S2's bootstrap through X. In a copy of the extracted netlist with that NOR doubled the corner settled in 92.0 ns, and tripled in 88.3 ns, against 100.6 ns; doubling the inverter that drives S2's gate gave 101.5 ns. On the layout the corner now settles in 89.3 ns, and the other corners gained up to 1.6 ns. The clamp release of the settling issue is still the real mend. Without C_G the diode alone settles within the row at the three table corners, because the DAC and the PMOS mirror keep running while quenched and only VG has to be charged at the edge. At ss, 0.70 V, 0 C it takes 124.4 ns, so the row may now catch the `cg_open` patch (`tests/faults/cg_open.patch`, S2 cut from VG) at that corner. The patch has not been run on this layout, and it stays on the pending list until the settling issue enters it as a `[[fault]]`.
 
 The landing was checked against the charge-sharing formula on the extracted netlist at tt (`tclsh tests/landing_extracted.test` on the build of commit 477d85d): V_pre 580.6 mV, V_d 505.4 mV, C_VG 1.063 pF and C_G 6.36 pF from C-V sweeps at 10 MHz give 497.5 mV, and the transient reads 503.7 mV, 6.2 mV apart against the 10 mV allowed. The build of commit 1fee9cf gave the same figures but for C_G, 6.37 pF. On the layout of commit 82830c3, C_VG was 1.070 pF, 0.2 pF above the schematic's, mostly the VG wiring under the pair, which is why R1 was raised from 139 to 144 um afterwards.
 
@@ -195,7 +197,7 @@ The bank's 127 units used to carry 19 switch fingers of 5 um each, 2,413 extract
 | Sign-off run priced by the plan (CPU-minutes) | 318 | 103 | 100 for CI |
 | Quench bench, expected per corner (CPU-minutes) | 32.8 | 17.6 | |
 
-The plan prices a run with the quench bench that does not exist yet, at 3 corners and 7,280 oscillating points each. The resets of the calibration are counted from the run itself: the CI run of commit d5cc15b took 3 resets in its 33 dac runs, at most 2 in one mismatch sample, and none in the tank, settle and powerdown runs. Every other search step was an `alter`.
+The plan prices a run with the quench bench that does not exist yet, at 3 corners and 7,280 oscillating points each. The resets of the calibration are counted from the run itself: the CI run of commit d5cc15b took 3 resets in its 33 dac runs, at most 2 in one mismatch sample, and the CI run of commit 15874a0 took one; the tank, settle and powerdown runs took none. Every other search step was an `alter`.
 
 Most of the old set-up was ngspice's subcircuit and parameter expansion of the 72,000-line netlist (194 s), which the smaller netlist brings down to 10 s. The instance count and the set-up now meet their budgets.
 
@@ -245,10 +247,10 @@ Everything not met or not built stands in `signoff/pending`. For this block:
 
 - the start-up, supply and model rows, until the ramp and its benches exist
 - the `cg_open` patch, which the settling row may now catch at ss, 0.70 V, 0 C but which is not entered as a `[[fault]]` yet (section Quench-edge settling)
-- the settling at ss, 0.70 V, 0 C, which holds by only 0.7 ns on the extracted netlist, until the clamp is released together with S2
+- the settling at ss, 0.70 V, 0 C, 89.3 ns against the 100 ns row since SEL's NOR was doubled, until the clamp is released together with S2
 - the oscillating time point of the extracted core, 0.109 CPU-s against the 0.06 budget, set by the supply nets' resistor mesh (section Simulation cost); the pair's 4 um fingers are the next structure to take, with a floorplan that keeps the C_G pre-charge's pocket
 - the tank's layout loss, 353 uS beyond the coil at the tuned code at tt against the bank's 71 uS budget (section Tuning bank); its place in the layout has not been found
 - the bank's switches, still 0.15 um long, keep only about 50 mV of overdrive at ss, 0.70 V, 0 C against the 100 mV rule for switches (design review, finding 4); the tank bench's crossing at that corner holds its row
 - the bank's loss at its worst code and at slow transistors with low passives, which raised I_crit to about 260 uA there and left the DAC 11% of range with the 5 um fingers; the crossings have not been run again
 - the area stretch row, now 77,031 um2
-- the CI time: `.ci/run` took 1,217 s of wall time and 89 CPU-minutes at commit d5cc15b, and `make cost` prices a run with the planned quench bench at 103 CPU-minutes, over the 100 CPU-minutes that finding 8 allows
+- the CI time: `.ci/run` took 1,217 s of wall time and 89 CPU-minutes at commit d5cc15b and 1,489 s and 115 CPU-minutes at commit 15874a0, on a machine that ran every step about 15% slower that time (the same DRC took 81 s against 74 s); `make cost` prices a run with the planned quench bench at 103 CPU-minutes, over the 100 CPU-minutes that finding 8 allows
