@@ -10,7 +10,7 @@ PRIMITIVE_GDS := $(PRIMITIVES:%=build/gds/%.gds)
 PRIMITIVE_SPICE := $(PRIMITIVES:%=build/spice/%.spice)
 CONFIGS := primitives sro_core
 
-.PHONY: all layout netlists test unit signoff cost lock clean $(CONFIGS:%=signoff-%)
+.PHONY: all layout netlists test unit signoff cost stepping lock clean $(CONFIGS:%=signoff-%)
 
 all: layout netlists
 
@@ -72,6 +72,11 @@ signoff: $(CONFIGS:%=signoff-%)
 # One fixed deck on the extracted core, about a CPU-minute; .ci/run calls it after make test.
 cost: build/extracted/sro_core.spice
 	tclsh benches/cost.tcl build/extracted/sro_core.spice build/cost/report.md
+
+# GMIN AND SOURCE STEPPING
+# Counts the analyses of the last sign-off run of sro_core whose operating point stepped.
+stepping:
+	tclsh benches/stepping.tcl build/signoff/sro_core/spec build/stepping/report.md
 
 # Developers only: copies the locked specification in. CI never reads ../shared.
 lock:

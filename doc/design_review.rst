@@ -139,7 +139,7 @@ Findings 1 to 20 come from the first review of the plan. Findings 21 and 22 were
      - serious
      - **Only the first quench edge was measured.** Every transient bench started from a quenched operating point, where C_G is fully pre-charged. In operation C_G has about 550 ns to recharge. With V_crit = 0.35 V, C_G = 2 C_VG and a V_pre generator of 500 ns time constant, C_G rises from about 0.38 V toward 0.525 V and ends 48 mV short. VG then lands 32 mV low, the tail starts near 45% of I_crit and needs about 110 ns to come within 10%, yet every row passes. A ramp path that does not reset in time is hidden the same way.
      - Each transient bench runs one full operating period with the ramp on, quenches for 1 us minus T_on and measures from the second edge. The settle bench sets RAMP to 0 during that quench. C_G, V_pre and the ramp path must be back within 1 mV of their quenched state inside the shortest quench.
-     - The settle bench runs a whole period with C_G on, quenches for 600 ns and judges the second edge; the ramp does not exist yet, so RAMP is absent throughout. The startup and supply benches, planned with ramp and start-up, follow the same sequence, and the pending rows of ``startup_swing`` and ``supply_average`` name this rule.
+     - The settle bench runs a whole period with C_G on, quenches for 600 ns and judges the second edge; the ramp does not exist yet, so RAMP is absent throughout. Since the settling issue the VG clamp lets go together with S2 (sro_core design note, section C_G pre-charge), and the ``tail_settle`` row passes at the four corners of the locked limits on the extracted core, ss, 0.70 V, 0 C included; the ``cg_open`` fault shows that the row fails without C_G at that corner. The startup and supply benches, planned with ramp and start-up, follow the same sequence, and the pending rows of ``startup_swing`` and ``supply_average`` name this rule.
    * - 23
      - serious
      - **The average-current budget left out the ramp's shape and the standing branches.** Take ss, 0.70 V, 70 C with T_on = 450 ns, I_crit = 155 uA and I_end = 335 uA. The budget's formula, (T_on/T)(I_crit + I_end)/2, gives 110 uA. A linear ramp held flat after 350 ns averages 119 uA, and a low-pass ramp that reaches 2.1 I_crit at 350 ns averages 130 uA. The 18 uA of standing branches in the first cut bring the last to 148 uA, against the 150 uA row. On the extracted core I_crit is 220 uA at that corner, which leaves even less margin.
@@ -149,7 +149,7 @@ Findings 1 to 20 come from the first review of the plan. Findings 21 and 22 were
      - serious
      - **The CI budget counted time points but not the set-up of each run.** Each of the 30 mismatch samples pays the set-up of the extracted core, which took 262 CPU-s on the core of commit 7cd71da, and a search that resets the deck pays it again at every step. At about 13 search steps a sample, the mismatch runs alone would take tens of CPU-hours. The mismatch rows also named no corners, so with a fourth corner added they would run at all four.
      - The mismatch rows name tt in the locked limits. A search steps codes with ``alter`` and resets the deck only to measure again a point that broke the current law. The sum over every bench of runs times set-up, plus time points times the cost of a point, is kept against the CI line (architecture note, section Simulation cost).
-     - ``make cost`` (``benches/cost.tcl`` with its plan table ``benches/cost_plan.tcl``, tested in ``tests/cost.test``), which exists. It prices every bench of a sign-off run as runs times set-up plus time points times the cost of a point, against the CI line of 100 CPU-minutes. It also counts the resets of the last sign-off run from a marker that ``benches/calibrate.inc`` echoes before each reset. The mismatch rows name tt in the locked limits, and the searches step codes with ``alter``. The CI time is printed by ``.ci/run`` at every landing.
+     - ``make cost`` (``benches/cost.tcl`` with its plan table ``benches/cost_plan.tcl``, tested in ``tests/cost.test``), which exists. It prices every bench of a sign-off run as runs times set-up plus time points times the cost of a point, against the CI line of 100 CPU-minutes. It also counts the resets of the last sign-off run from a marker that ``benches/calibrate.inc`` echoes before each reset. ``make stepping`` (``benches/stepping.tcl``, tested in ``tests/stepping.test``) counts the analyses of the last sign-off run whose operating point needed gmin or source stepping, which multiplies the cost of a DC point, and gives each run's wall time. The mismatch rows name tt in the locked limits, and the searches step codes with ``alter``. The CI time is printed by ``.ci/run`` at every landing.
    * - 25
      - serious
      - **The unkicked first period oscillated anyway.** An unmatched 0.1 fF on a net that swings at the edge puts 75 aC on one tank node, which is 4.5 uV across the tank. At 2.3 I_crit the ramp grows this by 9 nepers or more in one active window, to about 36 mV, and the simulator then follows every carrier cycle of the first period. That costs 20,000 oscillating time points a corner, or 53 CPU-minutes at the measured cost per point. Once the ramp exists, the settle bench pays the same.
@@ -159,7 +159,7 @@ Findings 1 to 20 come from the first review of the plan. Findings 21 and 22 were
      - serious
      - **The DAC range budget named the corner with the lowest I_crit.** Code 31 sized to clear I_crit at ss, 0.70 V, 0 C (114 uA in the feasibility probe) plus three sigma comes to about 132 uA, which is 15% under the 155 uA of ss, 0.70 V, 70 C. The drawn DAC passes its rows, but at the crossing with slow transistors, 70 C and low passives I_crit is 263 uA. Code 31 clears it there by 11%, less than three sigma of the measured 4% gain spread.
      - Code 31 must clear the highest I_crit of the four corners and of the crossing runs, plus three sigma of the measured gain spread (architecture note, section Budgets).
-     - The dac bench passes at the sign-off corners today. At the crossing with slow transistors, 70 C and low passives, code 31 clears I_crit by only 11% (sro_core design note). A check of code 31 against the highest I_crit of the four corners and the crossing runs, plus three sigma of the measured gain spread, is planned with the settling issue.
+     - The DAC's base went from 19 to 20 units, so code 31 rose by 2% with the step unchanged. The dac bench's crossing runs (``tclsh benches/crossings.tcl -bench dac``, outside CI) were run again on the new layout: the highest I_crit of the four corners and the crossings is now 250.6 uA, with slow transistors, 70 C and low passives, and code 31 clears it by 18.3%, against 11.0% for three sigma of the gain spread that the 30 mismatch samples gave at code 31 (sro_core design note, section Crossings). This is a hand comparison of bench figures; no check in CI judges it.
    * - 27
      - minor
      - **The instance cap could not be met by the cut that the plan named.** With every finger of the bank's switches deleted, 1,256 instances remain, over the cap of 1,200 before any switch is drawn back. Set-up costs about 95 ms for each switch finger and 26 ms for any other instance. Most of the cost of a time point goes into factoring the VSS resistor network, which the cap does not limit.

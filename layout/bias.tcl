@@ -5,14 +5,14 @@
 #   top      PMOS mirror in one n-well with its n-tap ring: two rows of output | diode |
 #            output, so that both devices share a centroid, the cascode and the pull-up right,
 #            and the source switches of the output and the diode in a third row under them
-#   below    substrate ring with the VG clamp and the replicas top left, the gates under
+#   below    substrate ring with the replicas top left, the gates under
 #            them on a substrate stripe, and the source switches in a column on the right
 #   right    the DAC array (bq::mirror), its sources and drains wired over its top row
 #
 #   metal 1  device columns, gate straps, rings
 #   metal 2  tracks over the devices and the horizontal wiring
 #   metal 3  vertical wiring
-#   metal 4  the gates' channel, the tracks over the DAC array, and SUM, STOP and ENB out to
+#   metal 4  the gates' channel, the tracks over the DAC array, and SUM and ENB out to
 #            the left edge, where sro_precharge meets them
 
 namespace eval bias {
@@ -547,7 +547,7 @@ proc bias::dac {dac exit top vss_y drains sum} {
 # CELL
 # anchors: left and top of the pocket, the y of the bank's ring (VSS) and the y where VG
 # leaves for the tail. Returns the substrate ring, the PMOS ring, the foot of the VG spine
-# and the pins: IREF, EN, QUENCH and I0..I4 on the bottom edge, SUM, STOP and ENB in metal 4
+# and the pins: IREF, EN, QUENCH and I0..I4 on the bottom edge, SUM and ENB in metal 4
 # on the left edge for sro_precharge.
 proc bias::draw {name anchors} {
     dict with anchors {}
@@ -569,25 +569,17 @@ proc bias::draw {name anchors} {
     set ring_mid_x2 [expr {$inner_x2 + $ring_width / 2.0}]
     set exit [expr {$pm_x2 + 0.6}]
 
-    # VG clamp at the top left: drain left to the VG spine, source to the ring
-    # Anchor the clamp by its gate, 1.83 um in from the ring, whatever its width: the gate's
-    # STOP riser has to clear the VDD riser, also in metal 3, 0.6 um in.
+    # STOP up to the output's source switch, 1.83 um in from the ring, clear of the VDD riser
+    # (also metal 3, 0.6 um in); the replicas start under the riser's elbow.
     set vg_x [lindex [dict get $pmos vg] 0]
-    set clamp_w [dict get $::sizes::precharge clamp]
-    set clamp_l [dict get $::sizes::precharge switch_l]
-    set clamp_right [expr {$inner_x1 + 2.135 + [bias::switch_width $clamp_w $clamp_l]}]
-    set clamp [bias::switch $clamp_w $clamp_right [expr {$inner_top - 0.6}] \
-        [expr {$inner_x1 - $ring_width / 2.0}] [expr {$vg_x - 0.1}] $clamp_l]
     bq::vline m2 $vg_x [expr {$vg_bottom - 0.15}] [expr {[lindex [dict get $pmos vg] 1] + 0.25}] 0.5
     set edge [expr {$vg_x - 0.25}]
-    lassign [dict get $clamp gate] clamp_x clamp_y
-    bq::via via2 $clamp_x $clamp_y
-
-    # STOP up from the clamp's gate to the output's source switch
+    set stop_riser_x [expr {$inner_x1 + 1.83}]
+    set stop_riser_y [expr {$inner_top - 3.275}]
     lassign [dict get $pmos stop] stop_x1 stop_y
-    bq::rect m1 [expr {$clamp_x - 0.2}] [expr {$stop_y - 0.115}] $stop_x1 [expr {$stop_y + 0.115}]
-    bq::via_stack $clamp_x $stop_y
-    bq::vline m3 $clamp_x $clamp_y $stop_y 0.3
+    bq::rect m1 [expr {$stop_riser_x - 0.2}] [expr {$stop_y - 0.115}] $stop_x1 [expr {$stop_y + 0.115}]
+    bq::via_stack $stop_riser_x $stop_y
+    bq::vline m3 $stop_riser_x $stop_riser_y $stop_y 0.3
 
     # gates on VSS down to the ring: XPDS in metal 2, the cascode in metal 3
     set ring_top_y [expr {$outer_top - $ring_width / 2.0}]
@@ -608,7 +600,7 @@ proc bias::draw {name anchors} {
     bq::hline m4 $edge [expr {$strap_x + 0.2}] $sum_y 0.4
     dict set pins SUM [list m4 $edge [expr {$sum_y - 0.2}] [expr {$edge + 0.6}] [expr {$sum_y + 0.2}]]
 
-    set replica_low [bias::replica [expr {$inner_x1 + 2.8}] [expr {[dict get $clamp low] - 0.6}] $vg_x \
+    set replica_low [bias::replica [expr {$inner_x1 + 2.8}] [expr {$stop_riser_y - 0.8}] $vg_x \
         [expr {$inner_x1 - $ring_width / 2.0}] [expr {$pm_y1 + $ring_width / 2.0}]]
 
     # SWITCH COLUMN
@@ -634,7 +626,7 @@ proc bias::draw {name anchors} {
         set riser_x [expr {$riser_x - 0.8}]
         set y [expr {[dict get $device low] - 0.4}]
     }
-    lappend risers STOP $clamp_x $clamp_y
+    lappend risers STOP $stop_riser_x $stop_riser_y
     lappend risers EN {*}[dict get $pmos en]
     set dac_box [bias::dac $dac $exit $top $vss_y $drains [dict get $pmos sum]]
 
@@ -723,7 +715,7 @@ proc bias::draw {name anchors} {
         bq::via via3 $rx $channel_y($net)
         dict lappend spans $net $rx
     }
-    foreach net {STOP ENB} {
+    foreach net {ENB} {
         dict lappend spans $net [expr {$edge + 0.2}]
         set y $channel_y($net)
         dict set pins $net [list m4 $edge [expr {$y - 0.15}] [expr {$edge + 0.6}] [expr {$y + 0.15}]]
@@ -741,7 +733,7 @@ proc bias::draw {name anchors} {
         VSS [list m1 $ring_x1 [expr {$ring_y1 + 1.0}] [expr {$ring_x1 + $ring_width}] [expr {$ring_y1 + 2.0}]] \
         VG [list m2 [expr {$vg_x - 0.25}] [expr {$vg_bottom - 0.15}] [expr {$vg_x + 0.25}] [expr {$vg_bottom + 0.35}]]]
     set index 0
-    foreach port {VDD VSS IREF EN QUENCH I4 I3 I2 I1 I0 VG SUM STOP ENB} {
+    foreach port {VDD VSS IREF EN QUENCH I4 I3 I2 I1 I0 VG SUM ENB} {
         set box [expr {[dict exists $pins $port] ? [dict get $pins $port] : [dict get $port_boxes $port]}]
         bq::pin $port {*}$box [incr index]
     }

@@ -17,8 +17,14 @@
 # VG near V_d. CG[1:0] selects the C_G segments at their channel side; CG = 0 leaves S2 open
 # and the generator off. EN = 0 also pulls IREF to VSS and opens the reference's switch.
 #
-# Two cells: sro_bias (DAC, PMOS mirror, replica, clamp, RUN and STOP) and sro_precharge (the
-# generator, C_G, S2, its bootstrap and their logic), joined by SUM, STOP, ENB and VG.
+# The clamp and S2 take the edge from QUENCH through their own gates in sro_precharge: the
+# clamp's gate CL = not RUN falls two gates after QUENCH, S2's gate three gates after it
+# (SEL, X, G), so the clamp lets go of VG just before C_G lands on it and never drains C_G.
+# With CG = 0 the clamp lets go at the same time and the diode charges VG alone.
+#
+# Two cells: sro_bias (DAC, PMOS mirror, replica, RUN and STOP for the PMOS output) and
+# sro_precharge (the generator, C_G, S2, its bootstrap, the VG clamp and their logic), joined by
+# SUM, ENB and VG.
 
 namespace eval bias {}
 
@@ -36,7 +42,7 @@ proc bias::netlist {name} {
     set bits [expr {int($bits)}]
     set ports [list VDD VSS IREF EN QUENCH]
     for {set b [expr {$bits - 1}]} {$b >= 0} {incr b -1} { lappend ports I$b }
-    lappend ports VG SUM STOP ENB
+    lappend ports VG SUM ENB
     set lines [list ".subckt $name [join $ports]"]
 
     # LOGIC
@@ -77,7 +83,7 @@ proc bias::netlist {name} {
         lappend lines "XPC SUM VSS Y VDD $plvt L=[bias::number $l] W=[bias::number [expr {$w * $nf}]] nf=[expr {int($nf)}]"
     }
 
-    # REPLICA AND CLAMP
+    # REPLICA
     set tail_l [dict get $::sizes::tail l]
     set tail_w [dict get $::sizes::tail w]
     set pair_l [dict get $::sizes::pair l]
@@ -85,10 +91,6 @@ proc bias::netlist {name} {
         lappend lines "XRP VG VDD REP VSS $nlvt L=[bias::number $pair_l] W=[bias::number [expr {$pair_w * $pair_nf}]] nf=[expr {int($pair_nf)}]"
         lappend lines "XRT REP VG VSS VSS $nlvt L=[bias::number $tail_l] W=[bias::number [expr {$tail_w * $tail_nf}]] nf=[expr {int($tail_nf)}]"
     }
-    dict with ::sizes::precharge {
-        lappend lines "XCLAMP VG STOP VSS VSS $nlvt L=[bias::number $switch_l] W=[bias::number $clamp]"
-    }
-
     lappend lines ".ends $name"
     return "[join $lines \n]\n"
 }
@@ -99,7 +101,7 @@ proc bias::precharge {name} {
     }
     set nlvt sky130_fd_pr__nfet_01v8_lvt
     set plvt sky130_fd_pr__pfet_01v8_lvt
-    set lines [list ".subckt $name VDD VSS QUENCH ENB STOP C1 C0 SUM VG"]
+    set lines [list ".subckt $name VDD VSS QUENCH ENB C1 C0 SUM VG"]
 
     # LOGIC
     lappend lines {*}[bias::inv QUENCH QB 1 lvt]
@@ -107,9 +109,13 @@ proc bias::precharge {name} {
     lappend lines {*}[bias::nor3 ENB QB CGN PRE 1 lvt]
     lappend lines {*}[bias::inv PRE PREB 4 lvt]
     lappend lines {*}[bias::inv PREB PRE2 2 lvt]
-    lappend lines {*}[bias::nor2 STOP CGN SEL 4 lvt]
+    # QUENCH drives the edge's last pfet in SEL's and RUN's stacks, whose other pfets are
+    # already on, so that both rise one gate after it.
+    lappend lines {*}[bias::nor3 ENB CGN QUENCH SEL 4 lvt]
     lappend lines {*}[bias::inv SEL X 8 lvt]
     lappend lines {*}[bias::inv X D1 8 lvt]
+    lappend lines {*}[bias::nor2 ENB QUENCH RUN 4 lvt]
+    lappend lines {*}[bias::inv RUN CL 4 lvt]
 
     # GENERATOR CURRENT
     dict with ::sizes::pmirror {
@@ -151,6 +157,7 @@ proc bias::precharge {name} {
         lappend lines "XZ1 Z1 C1 VSS VSS $nlvt L=[bias::number $switch_l] W=[bias::number $seg_hi]"
         lappend lines "XZ0 Z0 C0 VSS VSS $nlvt L=[bias::number $switch_l] W=[bias::number $seg_lo]"
         lappend lines "XS2 T G VG VSS $nlvt L=[bias::number $switch_l] W=[bias::number $s2]"
+        lappend lines "XCLAMP VG CL VSS VSS $nlvt L=[bias::number $switch_l] W=[bias::number $clamp]"
     }
 
     # BOOTSTRAP FOR S2

@@ -1,13 +1,15 @@
 # C_G PRE-CHARGE
 # Drawn as the cell sro_precharge. Devices stand in rows, each row over its own channel:
 #
-#   row P      VDD n-well: logic pfets, the generator's switch and the generator
-#   row N      logic nfets, the replica pair device, the foot, the segment switches and
-#              S2; the bootstrap's pfets to the right in their own n-well on N1, then the
-#              divider's two clamp pfets in a VDD n-well, and its clamp nfet in substrate
+#   row P      VDD n-well: logic pfets
+#   row N      logic nfets, the replica pair device, the foot, the segment switches, S2 and
+#              the VG clamp
 #   row C      the bootstrap MiM and C_G of CG[1]
 #   row R      C_G of CG[0], the replica tail and the divider's two xhigh_po chains, whose
 #              bars run up under channel C
+#   row G      VDD n-well: the generator's switch and the generator; the bootstrap's pfets in
+#              their own n-well on N1, then the divider's two clamp pfets in a VDD n-well, and
+#              its clamp nfet in substrate
 #
 #   metal 1    device columns, gate straps, taps
 #   metal 2    contact tracks over the multi-finger devices, every other channel track
@@ -300,17 +302,19 @@ proc precharge::draw {name anchors} {
         [list $plvt 2.52 0.35 1 {PRE CGN MBPRE}] \
         [list $plvt 3.36 0.35 1 {PREB PRE VDD}] \
         [list $plvt 1.68 0.35 1 {PRE2 PREB VDD}] \
-        [list $plvt 3.36 0.35 2 {MSEL STOP VDD}] \
-        [list $plvt 3.36 0.35 2 {SEL CGN MSEL}] \
+        [list $plvt 3.36 0.35 3 {MASEL ENB VDD}] \
+        [list $plvt 3.36 0.35 3 {MBSEL CGN MASEL}] \
+        [list $plvt 3.36 0.35 3 {SEL QUENCH MBSEL}] \
+        [list $plvt 3.36 0.35 2 {MRUN ENB VDD}] \
+        [list $plvt 3.36 0.35 2 {RUN QUENCH MRUN}] \
+        [list $plvt 3.36 0.35 1 {CL RUN VDD}] \
         [list $plvt 3.36 0.35 2 {X SEL VDD}] \
-        [list $plvt 3.36 0.35 2 {D1 X VDD}] \
-        [list $plvt 2 0.35 [expr {int($switch * $gen / 2)}] {PGS PREB VDD}] \
-        [list $plvt $w $l [expr {int($gen)}] {T SUM PGS}]]]
+        [list $plvt 3.36 0.35 2 {D1 X VDD}]]]
     set vdd_right [expr {$x + 0.3}]
     precharge::tap_stripe ntap [expr {$x0 - 0.2}] [expr {$vdd_right - 0.4}] $tap_y VDD
 
     set right $vdd_right
-    set p_bottom [expr {$p_top - $w - 1.0}]
+    set p_bottom [expr {$p_top - 3.36 - 1.0}]
     bq::rect nwell [expr {$x0 - 0.6}] [expr {$p_bottom + 0.3}] $vdd_right $well_top
     set y [precharge::channel [expr {$p_bottom - 0.3}]]
 
@@ -326,8 +330,12 @@ proc precharge::draw {name anchors} {
         [list $nlvt 0.42 0.15 1 {PRE CGN VSS}] \
         [list $nlvt 1.68 0.15 1 {PREB PRE VSS}] \
         [list $nlvt 0.84 0.15 1 {PRE2 PREB VSS}] \
-        [list $nlvt 1.68 0.15 1 {SEL STOP VSS}] \
+        [list $nlvt 1.68 0.15 1 {SEL ENB VSS}] \
         [list $nlvt 1.68 0.15 1 {SEL CGN VSS}] \
+        [list $nlvt 1.68 0.15 1 {SEL QUENCH VSS}] \
+        [list $nlvt 1.68 0.15 1 {RUN ENB VSS}] \
+        [list $nlvt 1.68 0.15 1 {RUN QUENCH VSS}] \
+        [list $nlvt 1.68 0.15 1 {CL RUN VSS}] \
         [list $nlvt 3.36 0.15 1 {X SEL VSS}] \
         [list $nlvt 3.36 0.15 1 {D1 X VSS}] \
         [list $nlvt $out_n 0.15 1 {G X VSS}] \
@@ -335,32 +343,11 @@ proc precharge::draw {name anchors} {
         [list $nlvt {*}[precharge::fingers $foot $pair_w $switch_l] {FOOT PRE2 VSS}] \
         [list $nlvt {*}[precharge::fingers $seg_hi $pair_w $switch_l] {Z1 C1 VSS}] \
         [list $nlvt {*}[precharge::fingers $seg_lo $pair_w $switch_l] {Z0 C0 VSS}] \
-        [list $nlvt {*}[precharge::fingers $s2 $pair_w $switch_l] {T G VG}]]]
+        [list $nlvt {*}[precharge::fingers $s2 $pair_w $switch_l] {T G VG}] \
+        [list $nlvt {*}[precharge::fingers $clamp $pair_w $switch_l] {VG CL VSS}]]]
     precharge::tap_stripe ptap [expr {$x0 - 0.2}] [expr {$x - 0.4}] $tap_y VSS
 
-    # The bootstrap's pfets sit in a well of their own on N1, which rises above VDD.
-    set n1_left [expr {$x + 1.6}]
-    set x [precharge::device_row [expr {$n1_left + 1.4}] $n_top [list \
-        [list $plvt $pre 0.35 1 {N1 G VDD}] \
-        [list $plvt $out_p 0.35 1 {G X N1}]]]
-    set n1_right [expr {$x + 0.3}]
-    precharge::tap_stripe ntap [expr {$n1_left + 0.4}] [expr {$n1_right - 0.4}] $tap_y N1
-    bq::rect nwell $n1_left [expr {$n_top - max($pre, $out_p) - 0.7}] $n1_right [expr {$tap_y + 0.6}]
-
-    # divider clamps, 1.3 um from the N1 well
-    set clamp_w 0.42
-    set clamp_left [expr {$n1_right + 1.3}]
-    set clamp_right [precharge::clamps $pfet [expr {$clamp_left + 1.5}] $n_top $clamp_w 1.0 $tap_y {TAP FOOT}]
-    precharge::tap_stripe ntap [expr {$clamp_left + 0.4}] [expr {$clamp_right - 0.4}] $tap_y VDD
-    bq::rect nwell $clamp_left [expr {$n_top - $clamp_w - 0.9}] $clamp_right [expr {$tap_y + 0.6}]
-
-    # divider's nfet clamp, with its own substrate tap
-    # Packed to the well's edge: the core has under 3 um to spare between this cell and the
-    # bias generator's VG spine.
-    set cln_tap [expr {$clamp_right + 0.3}]
-    set cln_right [precharge::single $nfet [expr {$cln_tap + 0.9}] $n_top $clamp_w 1.0 {TAP VSS VSS}]
-    precharge::tap_stripe ptap $cln_tap [expr {$cln_right - 0.4}] $tap_y VSS
-    set right [expr {max($right, $cln_right)}]
+    set right [expr {max($right, $x)}]
     set y [precharge::channel [expr {$n_top - $pair_w - 1.3}]]
 
     # ROW C
@@ -397,9 +384,46 @@ proc precharge::draw {name anchors} {
     set y [precharge::channel [expr {$r_top - $tail_w - 1.3}]]
     set y [expr {min($y, $r1_bottom - 0.6, $r2_bottom - 0.6)}]
 
+    # ROW G
+    # VDD n-well: the generator's switch and the generator; then the bootstrap's pfets in a well
+    # of their own on N1, which rises above VDD; then the divider's two clamp pfets in a VDD
+    # well and its clamp nfet in substrate.
+    set well_top [expr {$y - 0.5}]
+    set tap_y [expr {$well_top - 0.6}]
+    set g_top [expr {$tap_y - 2.0}]
+    set x [precharge::device_row [expr {$x0 + 1.0}] $g_top [list \
+        [list $plvt 2 0.35 [expr {int($switch * $gen / 2)}] {PGS PREB VDD}] \
+        [list $plvt $w $l [expr {int($gen)}] {T SUM PGS}]]]
+    set vdd_right [expr {$x + 0.3}]
+    precharge::tap_stripe ntap [expr {$x0 - 0.2}] [expr {$vdd_right - 0.4}] $tap_y VDD
+    set g_bottom [expr {$g_top - $w - 1.0}]
+    bq::rect nwell [expr {$x0 - 0.6}] [expr {$g_bottom + 0.3}] $vdd_right $well_top
+
+    set n1_left [expr {$vdd_right + 1.4}]
+    set x [precharge::device_row [expr {$n1_left + 1.4}] $g_top [list \
+        [list $plvt $pre 0.35 1 {N1 G VDD}] \
+        [list $plvt $out_p 0.35 1 {G X N1}]]]
+    set n1_right [expr {$x + 0.3}]
+    precharge::tap_stripe ntap [expr {$n1_left + 0.4}] [expr {$n1_right - 0.4}] $tap_y N1
+    bq::rect nwell $n1_left [expr {$g_top - max($pre, $out_p) - 0.7}] $n1_right [expr {$tap_y + 0.6}]
+
+    # divider clamps, 1.3 um from the N1 well
+    set clamp_w 0.42
+    set clamp_left [expr {$n1_right + 1.3}]
+    set clamp_right [precharge::clamps $pfet [expr {$clamp_left + 1.5}] $g_top $clamp_w 1.0 $tap_y {TAP FOOT}]
+    precharge::tap_stripe ntap [expr {$clamp_left + 0.4}] [expr {$clamp_right - 0.4}] $tap_y VDD
+    bq::rect nwell $clamp_left [expr {$g_top - $clamp_w - 0.9}] $clamp_right [expr {$tap_y + 0.6}]
+
+    # divider's nfet clamp, with its own substrate tap
+    set cln_tap [expr {$clamp_right + 0.3}]
+    set cln_right [precharge::single $nfet [expr {$cln_tap + 0.9}] $g_top $clamp_w 1.0 {TAP VSS VSS}]
+    precharge::tap_stripe ptap $cln_tap [expr {$cln_right - 0.4}] $tap_y VSS
+    set right [expr {max($right, $cln_right)}]
+    set y [precharge::channel [expr {$g_top - $w - 1.3}]]
+
     # SPINES
     # A net on more than one channel, or a port, has a spine right of the rows.
-    set ports {VDD VSS QUENCH ENB STOP C1 C0 SUM VG}
+    set ports {VDD VSS QUENCH ENB C1 C0 SUM VG}
     foreach track $tracks {
         dict lappend track_ys [lindex $track 0] [lindex $track 1]
     }

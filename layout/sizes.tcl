@@ -10,7 +10,7 @@ namespace eval sizes {
 
     # QUENCH BIAS GENERATOR
     # DAC units and their source switches (um per unit), counted in units of IREF / ref.
-    variable dac {w 2 l 16 ref 8 base 19 bits 5 switch 1}
+    variable dac {w 2 l 16 ref 8 base 20 bits 5 switch 1}
     # PMOS mirror from the DAC sum: fingers of the diode, of the output to VG and of the
     # pre-charge generator, and the source switch width per finger. The cascode holds the
     # diode's drain near VG (gate on VSS).

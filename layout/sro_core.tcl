@@ -217,7 +217,6 @@ set precharge_exits [dict create \
     VDD [list [expr {$precharge_top - 4.0}] m4] \
     VG [list [expr {$precharge_top - 6.0}] m2] \
     ENB [list [middle_y [dict get $bias_pins ENB]] m4] \
-    STOP [list [middle_y [dict get $bias_pins STOP]] m4] \
     QUENCH [list [expr {[lindex [dict get $bias_pins QUENCH] 2] - 8.0}] m4]]
 set precharge [precharge::draw sro_precharge [dict create left $precharge_left top $precharge_top exits $precharge_exits]]
 bq::new_cell sro_core
@@ -233,9 +232,9 @@ foreach x [list $pre_ox1 [expr {$pre_ox2 - 0.6}]] {
     bq::rect m1 $x [expr {$pre_oy2 - 0.6}] [expr {$x + 0.6}] [expr {$pair_y1 + 0.6}]
 }
 
-# SUM, ENB and STOP straight across to the bias generator's pins, or with a jog in metal 3
+# SUM and ENB straight across to the bias generator's pins, or with a jog in metal 3
 set jog_x [expr {$pre_ox2 + 1.0}]
-foreach net {SUM ENB STOP} {
+foreach net {SUM ENB} {
     lassign [dict get $exits $net] - - exit_y1 exit_x2 exit_y2
     lassign [dict get $bias_pins $net] - pin_x1 pin_y1 pin_x2 pin_y2
     set exit_y [middle_y [dict get $exits $net]]

@@ -84,6 +84,8 @@ namespace eval sizing {
         dac_bits                5
         dac_mirror_diode        24
         dac_mirror_out          38
+        dac_mirror_gen          26
+        precharge_code          15
         tail_fingers            48
         replica_tail_fingers    2
         limit_dac_code0         0.7
@@ -100,26 +102,26 @@ namespace eval sizing {
         tt_vd_mv                504.8
         tt_vpre_mv              580
         tt_vg_charge_fc         441.1
-        tt_cg_charge_fc         462.2
-        tt_diode_gm_us          206.5
+        tt_cg_charge_fc         462.3
+        tt_diode_gm_us          206.4
         ss_70c_vdd              0.70
-        ss_70c_vd_mv            503
-        ss_70c_vpre_mv          577
-        ss_70c_vg_charge_fc     444.2
+        ss_70c_vd_mv            502.9
+        ss_70c_vpre_mv          576.9
+        ss_70c_vg_charge_fc     444.1
         ss_70c_cg_charge_fc     442.5
-        ss_70c_diode_gm_us      183.3
+        ss_70c_diode_gm_us      183.1
         ss_0c_vdd               0.70
-        ss_0c_vd_mv             553
-        ss_0c_vpre_mv           629
-        ss_0c_vg_charge_fc      461.5
+        ss_0c_vd_mv             552.8
+        ss_0c_vpre_mv           628.9
+        ss_0c_vg_charge_fc      461.2
         ss_0c_cg_charge_fc      474.7
-        ss_0c_diode_gm_us       217.5
+        ss_0c_diode_gm_us       216.8
         ff_0c_vdd               0.80
         ff_0c_vd_mv             496.9
-        ff_0c_vpre_mv           570.9
+        ff_0c_vpre_mv           571.2
         ff_0c_vg_charge_fc      435.9
-        ff_0c_cg_charge_fc      457.8
-        ff_0c_diode_gm_us       224.9
+        ff_0c_cg_charge_fc      459.9
+        ff_0c_diode_gm_us       224.8
         cg_fingers              24
         cg_length_um            4
         divider_r1_um           144
@@ -144,7 +146,7 @@ namespace eval sizing {
     variable bank_corners {tt typical ss_70c high ss_0c typical ff_0c low}
 
     # The C_G figures (V_d, V_pre, the charges of VG and C_G, the diode's g_m) come from one run of
-    # sizing/precharge_op.tcl on the schematic at DAC code 16 and CG = 3, copied here with the C_G
+    # sizing/precharge_op.tcl on the schematic at DAC code 15 and CG = 3, copied here with the C_G
     # and divider sizes they were taken at. The landing and the residual are judged at the sign-off
     # corners, the V_pre margin at the coldest slow one. That margin is the drain voltage of the
     # generator's PMOS (XPG) and its switch; at 3 kT/q (71 mV at 0 C) XPG, in weak inversion, keeps
@@ -587,7 +589,7 @@ proc sizing::run {kit overrides} {
     dict for {name value} $inputs {
         dict set inputs $name [expr {double($value)}]
     }
-    foreach name {bank_bits fixed_units dac_ref_units dac_base_units dac_bits dac_mirror_diode dac_mirror_out
+    foreach name {bank_bits fixed_units dac_ref_units dac_base_units dac_bits dac_mirror_diode dac_mirror_out dac_mirror_gen
             tail_fingers replica_tail_fingers cg_fingers cg_fingers_characterised} {
         if {![dict exists $inputs $name]} { error "no stated input $name" }
         set value [dict get $inputs $name]
@@ -888,6 +890,7 @@ proc sizing::run {kit overrides} {
     budget dac_step_3sigma_of_nominal [expr {$step_pct * (1.0 + 3.0 * $carry_sigma)}] % <= $limit_dac_step_row_pct
 
     precharge $inputs
+    replica_ratio $inputs
     return $lines
 }
 
@@ -902,6 +905,78 @@ proc sizing::landing {vd_mv vpre_mv vg_charge_fc cg_charge_fc} {
     set cg_pf [expr {$cg_charge_fc / ($vpre_mv - $vd_mv)}]
     set landing [expr {$cg_pf * $vpre_mv / ($cg_pf + $vg_pf)}]
     return [dict create vg_pf $vg_pf cg_pf $cg_pf landing_mv $landing error_mv [expr {$landing - $vd_mv}]]
+}
+
+# VG SETTLING
+# VG charged by the diode's current I from the PMOS output while the replica diode takes
+# I exp(x), x = (V - V_d) / (n U_T): C dV/dt = I (1 - exp(x)). With tau0 = C n U_T / I = C / g_m,
+# dx/dt = (1 - exp(x)) / tau0, whose integral is F(x) = x - ln|1 - exp(x)|. The tail current
+# (K times the replica's) lies within 10% of I_crit once exp(x) is inside 0.9 to 1.1. Returns ns
+# for C in pF and g_m in uS, from x0 (0 when x0 is already inside the band).
+proc sizing::vg_settle_ns {c_pf gm_us x0} {
+    if {$c_pf <= 0 || $gm_us <= 0} { error "vg_settle_ns needs a positive C and g_m, got $c_pf pF and $gm_us uS" }
+    set tau [expr {$c_pf / $gm_us * 1e3}]
+    set ratio [expr {exp($x0)}]
+    if {$ratio >= 0.9 && $ratio <= 1.1} { return 0.0 }
+    set x1 [expr {$ratio < 1.0 ? log(0.9) : log(1.1)}]
+    set f0 [expr {$x0 - log(abs(1.0 - $ratio))}]
+    set f1 [expr {$x1 - log(abs(1.0 - exp($x1)))}]
+    return [expr {$tau * ($f1 - $f0)}]
+}
+
+# REPLICA RATIO K
+# The tail mirrors the replica diode K : 1, so the diode, the DAC and the V_pre generator carry
+# I_crit / K and its mirrors, and the diode's g_m falls with K. For each whole replica (K
+# dividing the tail's fingers) this prints the standing current, running and quenched, and the
+# settling with and without C_G from the moment VG is released (the edge's gate delay comes on
+# top; the settle bench measures from the quench edge). I_crit is the nominal figure at every
+# corner. n U_T comes from the characterised g_m at the diode's current at precharge_code, and
+# C_VG and C_G from the characterised charges; the replica's own gate, 1/K of the tail's, is left
+# out of C_VG.
+proc sizing::replica_ratio {inputs} {
+    variable precharge_corners
+    dict with inputs {}
+    set drawn_k [expr {$tail_fingers / $replica_tail_fingers}]
+    set mirror [expr {$dac_mirror_out / $dac_mirror_diode}]
+    set char_ua [expr {($dac_base_units + $precharge_code) / $dac_ref_units * $iref_ua * $mirror}]
+    heading "REPLICA RATIO K"
+    line replica_ratio_drawn $drawn_k ""
+    line diode_current_characterised $char_ua uA
+    foreach corner {tt ss_0c} {
+        if {$corner ni $precharge_corners} { error "no precharge corner $corner" }
+        set vd [dict get $inputs ${corner}_vd_mv]
+        set shared [landing $vd [dict get $inputs ${corner}_vpre_mv] \
+            [dict get $inputs ${corner}_vg_charge_fc] [dict get $inputs ${corner}_cg_charge_fc]]
+        set nut_${corner} [expr {$char_ua / [dict get $inputs ${corner}_diode_gm_us] * 1e3}]
+        line diode_nut_$corner [set nut_${corner}] mV
+        set shared_${corner} $shared
+    }
+    for {set replica 1} {$replica <= $tail_fingers} {incr replica} {
+        if {int($tail_fingers) % $replica} continue
+        set k [expr {int($tail_fingers) / $replica}]
+        if {$k < 4} continue
+        set diode [expr {$icrit_nominal_ua / $k}]
+        set dac [expr {$diode / $mirror}]
+        set generator [expr {$dac * $dac_mirror_gen / $dac_mirror_diode}]
+        set running [expr {$iref_ua + $dac + $diode}]
+        set quenched [expr {$iref_ua + $dac + $generator}]
+        set average [expr {($running * $t_on_ns + $quenched * ($period_ns - $t_on_ns)) / $period_ns}]
+        set tag k[show $k][expr {$k == $drawn_k ? "_drawn" : ""}]
+        line ${tag}_diode_current $diode uA
+        line ${tag}_standing_running $running uA
+        line ${tag}_standing_quenched $quenched uA
+        line ${tag}_standing_average $average uA
+        foreach corner {tt ss_0c} {
+            set shared [set shared_${corner}]
+            set nut [set nut_${corner}]
+            set gm [expr {$diode / $nut * 1e3}]
+            set vg_pf [dict get $shared vg_pf]
+            set with [vg_settle_ns [expr {$vg_pf + [dict get $shared cg_pf]}] $gm [expr {[dict get $shared error_mv] / $nut}]]
+            set without [vg_settle_ns $vg_pf $gm [expr {-[dict get $inputs ${corner}_vd_mv] / $nut}]]
+            line ${tag}_settle_cg_$corner $with ns
+            line ${tag}_settle_nocg_$corner $without ns
+        }
+    }
 }
 
 proc sizing::precharge {inputs} {
@@ -980,7 +1055,7 @@ proc sizing::drawn {path} {
     }
     set drawn {}
     foreach {variable keys} {pair {w l nf units} tail {w l nf} tank_unit {w l} tank_pattern {}
-            bank {unit bits finger fingers bias} dac {w l ref base bits} pmirror {diode out}
+            bank {unit bits finger fingers bias} dac {w l ref base bits} pmirror {diode out gen}
             replica {tail_nf} precharge {cap_hi cap_lo cap_l r1 r2}} {
         if {[catch {$child eval [list set sizes::$variable]} value]} {
             interp delete $child
@@ -1012,6 +1087,7 @@ proc sizing::drawn {path} {
     dict set drawn dac_bits [dict get $dac bits]
     dict set drawn dac_mirror_diode [dict get $pmirror diode]
     dict set drawn dac_mirror_out [dict get $pmirror out]
+    dict set drawn dac_mirror_gen [dict get $pmirror gen]
     dict set drawn tail_fingers [dict get $tail nf]
     dict set drawn replica_tail_fingers [dict get $replica tail_nf]
     dict set drawn cg_fingers [expr {[dict get $precharge cap_hi] + [dict get $precharge cap_lo]}]

@@ -17,7 +17,7 @@ namespace eval precharge {
         s2    {x3.xs2 nfet edge}
         z1    {x3.xz1 nfet quenched}
         z0    {x3.xz0 nfet quenched}
-        clamp {x2.xclamp nfet quenched}
+        clamp {x3.xclamp nfet quenched}
         pgs   {x3.xpgs pfet quenched}
         foot  {x3.xfoot nfet quenched}
         pos   {x2.xpos pfet running}
@@ -28,7 +28,7 @@ namespace eval precharge {
     variable sweep_mhz 10
     variable vg_points 24
     variable t_points 16
-    variable dac_code 16
+    variable dac_code 15
     variable folder ""
     variable pending 0
     variable failures {}

@@ -815,4 +815,60 @@ case nominal_include_missing_or_garbled {
     expect_error { sizing::nominal_icrit $path } "*no numeric icrit_nominal_ua*"
 }
 
+# REPLICA RATIO K
+# F(x) = x - ln|1 - exp(x)|; tau = C / g_m = 1 pF / 100 uS = 10 ns.
+case vg_settle_from_half {
+    set t [sizing::vg_settle_ns 1.0 100.0 [expr {log(0.5)}]]
+    expect_near $t [expr {10.0 * (log(0.9) - log(0.1))}] 1e-9 "settle from half"
+}
+
+case vg_settle_from_above {
+    set t [sizing::vg_settle_ns 1.0 100.0 [expr {log(1.5)}]]
+    expect_near $t [expr {10.0 * ((log(1.1) - log(0.1)) - (log(1.5) - log(0.5)))}] 1e-9 "settle from above"
+}
+
+# The closed form against a step-by-step integration of C dV/dt = I (1 - exp(x)).
+case vg_settle_against_integration {
+    foreach x0 {-11.0 -2.0 0.9} {
+        set x $x0
+        set t 0.0
+        set dt 0.001
+        while {exp($x) < 0.9 || exp($x) > 1.1} {
+            set x [expr {$x + $dt * (1.0 - exp($x)) / 10.0}]
+            set t [expr {$t + $dt}]
+            if {$t > 1e4} { error "no landing from $x0" }
+        }
+        expect_near [sizing::vg_settle_ns 1.0 100.0 $x0] $t 0.002 "settle from x0 = $x0"
+    }
+}
+
+case vg_settle_band_edges {
+    expect {[sizing::vg_settle_ns 1.0 100.0 [expr {log(0.901)}]] == 0.0} "inside the low edge"
+    expect {[sizing::vg_settle_ns 1.0 100.0 [expr {log(0.899)}]] > 0.0} "just past the low edge"
+    expect {[sizing::vg_settle_ns 1.0 100.0 [expr {log(1.099)}]] == 0.0} "inside the high edge"
+    expect {[sizing::vg_settle_ns 1.0 100.0 [expr {log(1.101)}]] > 0.0} "just past the high edge"
+}
+
+case vg_settle_needs_positive_terms {
+    expect_error {sizing::vg_settle_ns 0 100.0 -1.0} "*positive*"
+    expect_error {sizing::vg_settle_ns 1.0 -5 -1.0} "*positive*"
+}
+
+case replica_ratio_table {
+    set figures [standin_run]
+    set drawn [value $figures replica_ratio_drawn]
+    expect {$drawn == 24} "drawn K $drawn"
+    set icrit [value $figures icrit_nominal]
+    expect_near [value $figures k24_drawn_diode_current] [expr {$icrit / 24.0}] 1e-3 "diode current at K = 24"
+    expect_near [value $figures k12_diode_current] [expr {$icrit / 12.0}] 1e-3 "diode current at K = 12"
+    # a smaller K costs current and buys speed without C_G
+    expect {[value $figures k12_standing_running] > [value $figures k24_drawn_standing_running]}
+    expect {[value $figures k12_settle_nocg_tt] < [value $figures k24_drawn_settle_nocg_tt]}
+    expect {![dict exists $figures k5_diode_current]} "K = 5 leaves a part of a tail finger"
+}
+
+case replica_ratio_needs_precharge_code {
+    expect_error {sizing::run $::standin {precharge_code x}} "*not a number*"
+}
+
 finish

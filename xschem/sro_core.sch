@@ -126,14 +126,12 @@ C {devices/lab_pin.sym} -500 -180 0 0 {name=p48 sig_type=std_logic lab=ICRIT[2]}
 C {devices/lab_pin.sym} -500 -160 0 0 {name=p49 sig_type=std_logic lab=ICRIT[1]}
 C {devices/lab_pin.sym} -500 -140 0 0 {name=p50 sig_type=std_logic lab=ICRIT[0]}
 C {devices/lab_pin.sym} -300 -180 0 1 {name=p63 sig_type=std_logic lab=SUM}
-C {devices/lab_pin.sym} -300 -160 0 1 {name=p64 sig_type=std_logic lab=STOP}
 C {devices/lab_pin.sym} -300 -140 0 1 {name=p65 sig_type=std_logic lab=ENB}
 C {sro_precharge.sym} -400 200 0 0 {name=x3}
 C {devices/lab_pin.sym} -400 80 3 0 {name=p66 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -400 320 1 0 {name=p67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -500 140 0 0 {name=p68 sig_type=std_logic lab=QUENCH}
 C {devices/lab_pin.sym} -500 160 0 0 {name=p69 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} -500 180 0 0 {name=p70 sig_type=std_logic lab=STOP}
 C {devices/lab_pin.sym} -500 200 0 0 {name=p59 sig_type=std_logic lab=CG[1]}
 C {devices/lab_pin.sym} -500 220 0 0 {name=p60 sig_type=std_logic lab=CG[0]}
 C {devices/lab_pin.sym} -500 240 0 0 {name=p71 sig_type=std_logic lab=SUM}

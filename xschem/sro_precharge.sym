@@ -17,7 +17,6 @@ L 4 0 -120 0 -100 {}
 L 4 0 100 0 120 {}
 L 4 -100 -60 -80 -60 {}
 L 4 -100 -40 -80 -40 {}
-L 4 -100 -20 -80 -20 {}
 L 4 -100 0 -80 0 {}
 L 4 -100 20 -80 20 {}
 L 4 -100 40 -80 40 {}
@@ -26,7 +25,6 @@ B 5 -2.5 -122.5 2.5 -117.5 {name=VDD dir=inout}
 B 5 -2.5 117.5 2.5 122.5 {name=VSS dir=inout}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=QUENCH dir=in}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=ENB dir=in}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=STOP dir=in}
 B 5 -102.5 -2.5 -97.5 2.5 {name=C1 dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=C0 dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=SUM dir=in}
@@ -37,7 +35,6 @@ T {VDD} -10 -95 0 0 0.2 0.2 {}
 T {VSS} -10 80 0 0 0.2 0.2 {}
 T {QUENCH} -75 -66 0 0 0.2 0.2 {}
 T {ENB} -75 -46 0 0 0.2 0.2 {}
-T {STOP} -75 -26 0 0 0.2 0.2 {}
 T {C1} -75 -6 0 0 0.2 0.2 {}
 T {C0} -75 14 0 0 0.2 0.2 {}
 T {SUM} -75 34 0 0 0.2 0.2 {}

@@ -81,6 +81,8 @@ Every figure comes from ngspice on the flat extracted netlist, so its cost is a 
 
 The deck takes a few CPU-minutes, so `make test` does not run it. CPU times move with the load on a shared machine, while the counts of equations, points and iterations do not. `calibrate.inc` echoes a line starting with `calibrate.inc: reset` before each reset, which is how the report counts them.
 
+`make stepping` reads the ngspice logs of the last `signoff run` of `sro_core` and writes `build/stepping/report.md`: for each bench, the analyses that finished, those whose operating point needed gmin or source stepping (each such episode costs many extra solves of the extracted core), and each run's wall time from its deck to the end of its log. `.ci/run` runs both after `make test`.
+
 ## Tools
 
 | Tool | Used for |

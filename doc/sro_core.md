@@ -43,17 +43,17 @@ The schematic lies 37% above the script, which leaves out the off switches' junc
 
 ## Quench bias generator
 
-The DAC sets the tail current as a multiple of IREF. IREF (1.0 uA) runs into eight reference units, and the DAC's units mirror them at 0.125 uA each: 19 base units and binary groups of 1, 2, 4, 8 and 16. Every group is switched at its sources by an lvt nfet of 1 um per unit, with its gate at VDD or VSS. A switch at the drains would sit near 0.3 V and would not conduct at 0.70 V, and a gate switch on the bias line would need a transmission gate near mid-rail. The reference has its own source switch at the same density, so the drops cancel.
+The DAC sets the tail current as a multiple of IREF. IREF (1.0 uA) runs into eight reference units, and the DAC's units mirror them at 0.125 uA each: 20 base units and binary groups of 1, 2, 4, 8 and 16. Every group is switched at its sources by an lvt nfet of 1 um per unit, with its gate at VDD or VSS. A switch at the drains would sit near 0.3 V and would not conduct at 0.70 V, and a gate switch on the bias line would need a transmission gate near mid-rail. The reference has its own source switch at the same density, so the drops cancel.
 
 The DAC's drains meet on SUM, the gate of a PMOS mirror whose output feeds VG. At ss, 0.70 V, 0 C the PMOS diode needs about 0.55 V, and with its drain on its gate it saw 0.35 V more drain voltage than the output, whose drain sits at VG. The mirror then lost 18% at that corner and 5% at tt. A cascode with its gate on VSS now holds the diode's drain one PMOS gate voltage above VSS, close to VG, and the gain from IREF to the tail stays within 3% over the three sign-off corners and ss, 0.70 V, 0 C.
 
 VG is the gate of the tail and of a replica tail (2 of its 48 fingers), whose drain is the source of a replica pair device (12 fingers of 4 um, gate at VDD). The replica's drain is VG, so the replica tail sees the tail's own drain voltage, and the tail carries 24 times the replica's current also where its drain voltage is low. On the schematic the ratio stays between 24.2 and 24.4 over the corners.
 
-RUN = EN and not QUENCH. The DAC runs whenever EN is 1. While QUENCH is 1, VG is clamped to VSS and the PMOS output is opened at its source (a PMOS switch of 1 um per finger, with a matching always-on switch at the diode), so no DAC current reaches the clamp (design review, finding 18). The DAC's current then runs the C_G generator instead. EN = 0 opens every DAC group, pulls SUM to VDD, opens the reference's switch and clamps IREF to VSS.
+RUN = EN and not QUENCH. The DAC runs whenever EN is 1. While QUENCH is 1, VG is clamped to VSS and the PMOS output is opened at its source (a PMOS switch of 1 um per finger, with a matching always-on switch at the diode, gate STOP = not RUN), so no DAC current reaches the clamp (design review, finding 18). The DAC's current then runs the C_G generator instead. EN = 0 opens every DAC group, pulls SUM to VDD, opens the reference's switch and clamps IREF to VSS. The VG clamp itself sits in `sro_precharge` with S2 (section C_G pre-charge).
 
 | Device | Drawn |
 |---|---|
-| DAC and reference unit | `nfet_01v8_lvt` 2 x 16 um, 8 reference, 19 base, 1, 2, 4, 8 and 16 per bit |
+| DAC and reference unit | `nfet_01v8_lvt` 2 x 16 um, 8 reference, 20 base, 1, 2, 4, 8 and 16 per bit |
 | Source switches | `nfet_01v8_lvt` L = 0.15 um, 1 um per unit |
 | PMOS diode, output, generator, cascode | `pfet_01v8_lvt`, 24, 52 and 26 fingers of 5/1 um, 6 fingers of 5/0.5 um |
 | PMOS source switches | `pfet_01v8_lvt` L = 0.35 um, 1 um per finger of the branch they open |
@@ -63,7 +63,7 @@ RUN = EN and not QUENCH. The DAC runs whenever EN is 1. While QUENCH is 1, VG is
 
 Sizes are in `layout/sizes.tcl` and the schematic is written from them by `layout/bias_netlist.tcl`.
 
-The unit is 32 um2 of gate for a threshold sigma of 0.96 mV, so the 15 to 16 carry, which adds 31 unit errors, stays well inside the 5% row (design review, finding 15). The base and the step were set from the schematic's I_crit: code 0 near 0.7 of the tt figure, code 31 about 20% above the ss, 0.70 V, 70 C figure, and a step near 3.2% of nominal.
+The unit is 32 um2 of gate for a threshold sigma of 0.96 mV, so the 15 to 16 carry, which adds 31 unit errors, stays well inside the 5% row (design review, finding 15). The base and the step were first set from the schematic's I_crit: code 0 near 0.7 of the tt figure, code 31 about 20% above the ss, 0.70 V, 70 C figure, and a step near 3.2% of nominal. The base went from 19 to 20 units in the settling issue, so that code 31 clears the highest I_crit of the corners and crossings by more than three sigma of the measured gain spread (design review, finding 26; section Critical-current DAC). The step is unchanged, 6.5 uA by hand, 3.39% of the nominal 191.84 uA.
 
 ### C_G pre-charge
 
@@ -72,6 +72,7 @@ Without help the diode would charge VG from VSS with its 5 to 13 uA, and the tai
 - **C_G** is 24 fingers of the tail's own device (`nfet_01v8_lvt`, 10 um wide, 4 um long) with their gates on node T, about 6 pF. Being the tail's gate oxide, it follows C_VG over process. CG[1] connects 16 fingers and CG[0] 8 at their channel side to VSS.
 - **The generator** holds T at V_pre while quenched. A PMOS with 26 of the output's 52 fingers, on SUM, feeds T, and a replica of the VG diode (6 pair fingers and one tail finger, the diode's current density) has its gate on the tap of a divider R1/R2 on T. T therefore settles at V_d (R1 + R2)/R2, with V_d the diode's voltage at the present code. The divider is 144 and 940 um of 0.35 um xhigh_po, about 6 Mohm, so it takes 3% of the generator's current at code 0. Running, the generator is opened at its PMOS source and its foot, in that order.
 - **S2** (10 um wide, 0.5 um long) joins T to VG at the edge. Its gate is bootstrapped: a 14 um MiM, charged to VDD while quenched, lifts S2's gate to 1.32 to 1.47 V (a pre-charge PMOS and an output PMOS share an n-well on the pumped node). At V_d, S2 keeps 133 mV or more of overdrive at ss, 0.70 V, 0 C (design review, finding 4).
+- **The edge.** The clamp (4 um, 0.5 um long) and S2 take the quench edge from QUENCH through gates of their own in `sro_precharge`. The clamp's gate CL = not RUN falls two gates after QUENCH (a NOR2 of ENB and QUENCH, then an inverter, both at four times the unit widths), and S2's gate three gates after it: SEL = NOR3(ENB, CGN, QUENCH), X, then the bootstrap's output. QUENCH drives the last PMOS of each stack, so the others are already on when it falls. The clamp therefore lets go of VG just before C_G lands on it and never drains C_G (the release breaks before S2 makes), and with CG = 0 it lets go at the same time and the diode charges VG alone. The PMOS output keeps its switch on STOP in `sro_bias`, which falls between the two.
 - **Switch lengths.** Every nfet switch on the C_G and VG paths (S2, the segment switches, the foot and the VG clamp) is 0.5 um long. The kit's lvt device has a reverse short-channel effect: at ss, 0 C its threshold is 0.65 V at 0.15 um and 0.56 V at 0.5 um, where it also carries more current.
 - **Divider model.** The kit's xhigh_po model has a voltage coefficient that turns the resistance negative at large voltages. With the divider floating while running, one operating point at ss, 70 C converged with the tap at 1.5 kV. The drain junctions of two off PMOS on the tap and the foot keep Newton's steps near the rails, and a linear high_po divider of the same area would have taken ten times the current.
 

@@ -68,7 +68,7 @@ The hand model reads the tail headroom 1 to 4 mV low and gm/Id 3 to 6% high. The
 
 ## C_G pre-charge characterisation
 
-`precharge_op.tcl` drives ngspice on the schematic netlist (`build/xschem/sro_core.spice`, or `-netlist`) at tt, 0.75 V, 27 C, ss, 0.70 V, 70 C and ss, 0.70 V, 0 C with high passives, and ff, 0.80 V, 0 C with low passives, with the DAC at code 16, CG = 3 and the bank at code 0. Every run is single-threaded in a folder of its own under `build/sizing/precharge_op`, and the four corners run side by side (about 10 s). The script exits with 1 when the netlist is missing, ngspice fails, or a figure is missing or not a number.
+`precharge_op.tcl` drives ngspice on the schematic netlist (`build/xschem/sro_core.spice`, or `-netlist`) at tt, 0.75 V, 27 C, ss, 0.70 V, 70 C and ss, 0.70 V, 0 C with high passives, and ff, 0.80 V, 0 C with low passives, with the DAC at code 15, CG = 3 and the bank at code 0. Every run is single-threaded in a folder of its own under `build/sizing/precharge_op`, and the four corners run side by side (about 10 s). The script exits with 1 when the netlist is missing, ngspice fails, or a figure is missing or not a number.
 
 ```
 tclsh sizing/precharge_op.tcl [-netlist FILE] [-out DIR]
