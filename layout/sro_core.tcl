@@ -285,7 +285,10 @@ set quench_x [expr {($pin_x1 + $pin_x2) / 2.0}]
 bq::rect m4 $exit_x2 $exit_y1 [expr {$quench_x + 0.2}] $exit_y2
 bq::via via3 $quench_x [middle_y [dict get $exits QUENCH]]
 
-# probe labels on T and G
+# probe labels on T and G, and on VG at the tail's gate strap: a bench under a layout fault
+# reaches only nets labelled here, and the calibration reads VG
+bq::set_box [expr {$vg_x - 0.15}] [expr {$vg_strap_y - 0.15}] [expr {$vg_x + 0.15}] [expr {$vg_strap_y + 0.15}]
+label VG FreeSans 0.2 0 0 0 c m2
 dict for {net point} [dict get $precharge probes] {
     if {$net ni {T G}} continue
     lassign $point layer x y

@@ -928,8 +928,9 @@ proc sizing::vg_settle_ns {c_pf gm_us x0} {
 # The tail mirrors the replica diode K : 1, so the diode, the DAC and the V_pre generator carry
 # I_crit / K and its mirrors, and the diode's g_m falls with K. For each whole replica (K
 # dividing the tail's fingers) this prints the standing current, running and quenched, and the
-# settling with and without C_G from the moment VG is released (the edge's gate delay comes on
-# top; the settle bench measures from the quench edge). I_crit is the nominal figure at every
+# residual time constant (C_G + C_VG) / g_m and the settling with and without C_G from the moment
+# VG is released (the edge's gate delay comes on top; the settle bench measures from the quench
+# edge). I_crit is the nominal figure at every
 # corner. n U_T comes from the characterised g_m at the diode's current at precharge_code, and
 # C_VG and C_G from the characterised charges; the replica's own gate, 1/K of the tail's, is left
 # out of C_VG.
@@ -973,6 +974,7 @@ proc sizing::replica_ratio {inputs} {
             set vg_pf [dict get $shared vg_pf]
             set with [vg_settle_ns [expr {$vg_pf + [dict get $shared cg_pf]}] $gm [expr {[dict get $shared error_mv] / $nut}]]
             set without [vg_settle_ns $vg_pf $gm [expr {-[dict get $inputs ${corner}_vd_mv] / $nut}]]
+            line ${tag}_residual_time_constant_$corner [expr {($vg_pf + [dict get $shared cg_pf]) / $gm * 1e3}] ns
             line ${tag}_settle_cg_$corner $with ns
             line ${tag}_settle_nocg_$corner $without ns
         }

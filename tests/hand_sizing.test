@@ -865,6 +865,11 @@ case replica_ratio_table {
     expect {[value $figures k12_standing_running] > [value $figures k24_drawn_standing_running]}
     expect {[value $figures k12_settle_nocg_tt] < [value $figures k24_drawn_settle_nocg_tt]}
     expect {![dict exists $figures k5_diode_current]} "K = 5 leaves a part of a tail finger"
+    # the residual time constant doubles with K, and the drawn one is the judged C_G line's
+    expect_near [value $figures k48_residual_time_constant_tt] [expr {2.0 * [value $figures k24_drawn_residual_time_constant_tt]}] 1e-3 "residual at K = 48"
+    # the C_G section takes g_m at the characterised current, the table at I_crit / K
+    set scale [expr {[value $figures diode_current_characterised] / ($icrit / 24.0)}]
+    expect_near [value $figures k24_drawn_residual_time_constant_tt] [expr {[value $figures residual_time_constant_tt] * $scale}] 1e-3 "residual at the drawn K"
 }
 
 case replica_ratio_needs_precharge_code {

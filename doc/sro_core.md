@@ -78,6 +78,20 @@ Without help the diode would charge VG from VSS with its 5 to 13 uA, and the tai
 
 The landing is V_pre C_G/(C_G + C_VG) by charge sharing, and the ratio R1/R2 = 0.153 sets it. `sizing/precharge_op.tcl` characterises the charges on the schematic and `sizing/hand_sizing.tcl` judges the landing, the residual time constant (C_G + C_VG)/g_m,diode and V_pre's margin below VDD (sizing/README.md): landing -0.2 to +3.1 mV of V_d by hand and +2.3 to +3.9 mV in the transient, residual 31 to 37 ns, V_pre 71 mV below VDD at ss, 0.70 V, 0 C. V_pre stays at most 1.15 V_d, so C_G is about 7 times C_VG (design review, finding 5).
 
+#### Replica ratio K
+
+The tail mirrors the replica diode K : 1, and K sets the standing current that the diode, the DAC and the V_pre generator draw against the diode's speed. `tclsh sizing/hand_sizing.tcl` prints, for every K that keeps whole tail fingers in the replica, the standing current at the nominal I_crit of 191.84 uA and the settling from the moment VG is let go (section REPLICA RATIO K of its report; the edge's gates come on top). The settling without C_G integrates C_VG dV/dt = I_d (1 - exp((V - V_d)/n U_T)) from VSS to the 10% band; with C_G the landing, a few millivolts from V_d by hand, lies inside the band at every K, so the hand settling with C_G is zero and the figure that matters is the residual time constant that a landing error decays with.
+
+| K | Diode (uA) | Standing, running / quenched / average over T_on = 400 ns (uA) | Residual time constant at tt (ns) | Settling without C_G, tt / ss, 0.70 V, 0 C (ns) |
+|---|---|---|---|---|
+| 48 | 4.0 | 6.8 / 4.8 / 5.6 | 80.7 | 132.4 / 135.5 |
+| 24 (drawn) | 8.0 | 12.7 / 8.7 / 10.3 | 40.3 | 66.2 / 67.7 |
+| 16 | 12.0 | 18.5 / 12.5 / 14.9 | 26.9 | 44.1 / 45.2 |
+| 12 | 16.0 | 24.4 / 16.4 / 19.6 | 20.2 | 33.1 / 33.9 |
+| 8 | 24.0 | 36.1 / 24.1 / 28.9 | 13.5 | 22.1 / 22.6 |
+
+We draw K = 24: it is the largest ratio with whole replica fingers whose residual time constant stays inside the 45 ns that the hand sizing allows (34 to 37 ns at the characterised current, 40 ns at the nominal I_crit), and it keeps the standing current near 10 uA of the 150 uA supply row, which finding 23 shows to be tight. A smaller K would buy speed only where C_G is off, at 4.6 uA more on average for K = 16. The hand settling without C_G at K = 24, 66 ns at tt, is about a third shorter than the 97.1 ns of the extracted core (section Quench-edge settling): it leaves out the gates before the release, the PMOS output's own turn-on, and the tail's lag behind VG, which the 5 ns average of the bench adds to.
+
 ### Critical current
 
 `benches/calibrate.inc` finds I_crit as the tap current at which the tank conductance at resonance crosses zero (README, section Benches). `tests/icrit_transient.test` checks it on the schematic at tt with the tail forced by a bench current source and the DAC held off: with a 1 mV kick, the swing over 440 ns shrinks to 0.36 of its start at 0.95 I_crit and grows 2.77 times at 1.05 I_crit, which places the AC figure within a fraction of a percent of the true threshold. The hand-sizing estimate 2 g_m,eff / (gm/Id), with gm/Id = 24.0 read from the pair's operating point at I_crit, gives 130 uA against the 145 uA of the AC figure (-10%). The hand figure leaves out the bank's loss beyond its 10% allowance and the wiring.
@@ -91,9 +105,9 @@ Inside the bank every bit owns whole columns of units, with the P-side arrays ab
 
 The bank's ring is joined to the pair's ring in metal 1, because signoff refuses a device that reaches its net only through the substrate.
 
-The quench bias generator (`layout/bias.tcl`, cell `sro_bias`) fills the pocket under the bank and right of the pair. The PMOS mirror lies at the top in one n-well inside its n-tap ring: two rows of output, diode and output fingers, so that both devices share a centroid, with the cascode and the pull-up at the right end, and a third row for the two source switches. Below it a substrate ring holds the VG clamp and the two replicas at the top left, the gates under them with their channel in metal 4, and the DAC's source switches in a column on the right. The DAC array (`bq::mirror`) stands right of the switches, its top just under the bank's N bus; metal 4 tracks over its top row take its source and drain spines, and G is reached at its bottom edge. SUM, STOP and ENB leave its left edge in metal 4. VDD comes from the bank's logic rail in metal 2, down the gap between the fixed tank and the bank, then along the pair's ring under the pair's metal 3 drain stripes, which it crosses on both sides alike. The replicas sit in the pocket rather than beside the tail, because the pair replica's gate needs VDD, which reaches only the pocket.
+The quench bias generator (`layout/bias.tcl`, cell `sro_bias`) fills the pocket under the bank and right of the pair. The PMOS mirror lies at the top in one n-well inside its n-tap ring: two rows of output, diode and output fingers, so that both devices share a centroid, with the cascode and the pull-up at the right end, and a third row for the two source switches. Below it a substrate ring holds the two replicas at the top left, the gates under them with their channel in metal 4, and the DAC's source switches in a column on the right. The DAC array (`bq::mirror`) stands right of the switches, its top just under the bank's N bus; metal 4 tracks over its top row take its source and drain spines, and G is reached at its bottom edge. SUM and ENB leave its left edge in metal 4; STOP climbs from the gates to the output's source switch at the ring's left side. VDD comes from the bank's logic rail in metal 2, down the gap between the fixed tank and the bank, then along the pair's ring under the pair's metal 3 drain stripes, which it crosses on both sides alike. The replicas sit in the pocket rather than beside the tail, because the pair replica's gate needs VDD, which reaches only the pocket.
 
-The C_G pre-charge (`layout/precharge.tcl`, cell `sro_precharge`, 115.5 x 79.8 um) sits under the pair, right of the tail, and makes the core 47 um taller. It has four device rows, each with a routing channel under it: the logic PMOS and the generator in a VDD n-well; the logic NMOS and the switches, with the bootstrap's two PMOS in an n-well of their own on the pumped node; the CG[1] capacitors and the bootstrap MiM; the CG[0] capacitors, the replica tail and the divider, whose 58 bars run under the channels. VG runs in metal 2 from the tail's gate strap, above the cell, to sro_bias's VG spine, and S2 reaches it there. SUM, STOP and ENB cross to sro_bias in metal 4. The core's digital pins, CG[1:0] among them, are metal 3 pins on its new bottom edge. T and G carry labels in the top cell, so that a bench can probe them on the extracted netlist (there they are `x3_t` and `x3_g`).
+The C_G pre-charge (`layout/precharge.tcl`, cell `sro_precharge`) sits under the pair, right of the tail. It has five device rows, each with a routing channel under it: the logic PMOS in a VDD n-well; the logic NMOS, the switches, S2 and the VG clamp; the CG[1] capacitors and the bootstrap MiM; the CG[0] capacitors, the replica tail and the divider, whose 58 bars run under the channels; and row G, with the generator and its switch in a VDD n-well, the bootstrap's two PMOS in an n-well of their own on the pumped node, and the divider's clamps. Row G came with the clamp's move into this cell: with the new gates in the first two rows the cell reached 17 um into the bias generator's VG spine, and the generator, 45 um of row P, was the largest piece that could leave it. VG runs in metal 2 from the tail's gate strap, above the cell, to sro_bias's VG spine, and S2 and the clamp reach it there. SUM and ENB cross to sro_bias in metal 4. The core's digital pins, CG[1:0] among them, are metal 3 pins on its new bottom edge. T and G carry labels in the top cell, so that a bench can probe them on the extracted netlist (there they are `x3_t` and `x3_g`).
 
 ## Results
 
@@ -134,7 +148,7 @@ The wide fingers took about 4% off I_crit at every corner (200.0, 219.8 and 199.
 
 I_crit on the extracted netlist is 32% above the schematic's 145 uA at tt (38% with the 5 um fingers). The layout adds tank loss (section Tuning bank), and the DAC was centred on the extracted figure: code 0 sits at 0.61 of the nominal I_crit and the step at 3.1%. On the schematic the same DAC gives code 0 at 16% below the schematic's I_crit at tt.
 
-The tap currents come from one DC sweep over the 32 codes in Gray order, so each point switches one group. In CI at commit ad849cb one sample in 30 had a point that needed gmin stepping land 180 uA off its neighbours, so the calibration measures outlying codes again by an operating point of their own (`cal_remeasured`), as described below; a real fault keeps its value there. Mismatch moved I_crit by 0.024 uA (sigma) over the 30 samples, so in CI a sample takes the tt run's I_crit and bank code (`benches/icrit_nominal.inc`) and measures only its 32 tap currents. That saves two AC analyses, about 13 s each, per sample. Code 0 and code 31 spread by about 4% (sigma) over the samples, which is the gain error of the reference, the PMOS mirror and the replica, as the 19 base units alone would give about 0.5%.
+The tap currents come from one DC sweep over the 32 codes in Gray order, so each point switches one group. In CI at commit ad849cb one sample in 30 had a point that needed gmin stepping land 180 uA off its neighbours, so the calibration measures outlying codes again by an operating point of their own (`cal_remeasured`), as described below; a real fault keeps its value there. Mismatch moved I_crit by 0.024 uA (sigma) over the 30 samples, so in CI a sample takes the tt run's I_crit and bank code (`benches/icrit_nominal.inc`) and measures only its 32 tap currents. That saves two AC analyses, about 13 s each, per sample. Code 0 and code 31 spread by about 4% (sigma) over the samples, which is the gain error of the reference, the PMOS mirror and the replica, as the base units alone would give about 0.5%.
 
 A rarer failure is a point that ngspice reports as converged but that breaks Kirchhoff's current law. On dac mismatch sample 30 at tt (the sign-off deck of commit 1fee9cf, run again with signoff's start-up file), the sweep went from code 12 into a state with VG, T and the divider near -0.9 V and the tail off, while 2.96 mA came out of VSS and went nowhere. The same deck gave that state for sweep indices 13 to 22 on this machine, three samples in 30 failed on the project's CI machine, and two runs of the dac bench here hit different samples, so which points are hit changes from run to run. On a true solution the sources to ground add up to what the rshunt resistors take, 0.11 uA on the extracted core. The calibration therefore measures every point that misses by more than 0.5 uA again, by a downward sweep after a reset and then by an operating point of its own, and stops the run with an ngspice error when a point still misses. The reset matters because ngspice starts each analysis from the solution the one before it left. In a second run of the same sample, sweep indices 24 to 28 read 25% low while the sources missed by only 1.4 uA, so the calibration also measures both codes of every step that differs from the mean step by more than the mean step again, by an operating point after a reset. This replaces the spike test of commit ad849cb. Operating points started from scratch at indices 10 to 23 of that sample all kept the law and matched the live sweep.
 
@@ -162,20 +176,26 @@ The area row is missed mainly by the bank (30,441 um2 against the 6,000 that the
 
 ### Quench-edge settling
 
-The extracted figures are from the CI run at commit 15874a0, now at the four corners of the locked limits, and the schematic figures from `signoff sim signoff/sro_core.toml settle --schematic` at commit 16219c0. The row is judged at the second edge, with CG = 3; the figure without C_G comes from the third edge, with CG = 0.
+The extracted figures come from `signoff sim` of the settle bench, with one `wrdata` line added to a copy of the deck for the waveforms, on `build/extracted/sro_core.spice` of commit 2d1495b (the netlist that `signoff extract signoff/sro_core.toml sro_core` wrote), at the four corners of the locked limits. The row is judged at the second edge, with CG = 3; the figure without C_G comes from the third edge, with CG = 0. The edge times are 50% crossings after the quench edge; S2 starts to conduct when its gate passes 0.5 V.
 
 | Figure | tt | ss, 0.70 V, 70 C | ff, 0.80 V, 0 C | ss, 0.70 V, 0 C |
 |---|---|---|---|---|
-| Settling with C_G, extracted (ns; row at most 100) | 18.9 | 30.3 | 14.3 | 89.3 |
-| Settling without C_G, extracted (ns) | 97.6 | 98.4 | 94.2 | 124.4 |
-| I_crit and calibrated code, extracted | 192.1 uA, 12 | 212.3 uA, 16 | 190.8 uA, 11 | 172.4 uA, 9 |
-| Settling with C_G, schematic (ns) | 11.9 | 16.5 | 9.4 | 42.7 |
-| Settling without C_G, schematic (ns) | 101.0 | 81.6 | 104.6 | 91.8 |
-| I_crit and calibrated code, schematic | 144.8 uA, 3 | 198.9 uA, 12 | 125.7 uA, 0 | |
+| Settling with C_G (ns; row at most 100) | 17.0 | 25.4 | 13.6 | 32.5 |
+| Settling without C_G (ns) | 97.1 | 95.5 | 94.3 | 115.6 |
+| I_crit and calibrated code | 191.9 uA, 11 | 211.9 uA, 15 | 190.7 uA, 10 | 172.1 uA, 8 |
+| SEL rises (ns) | 1.1 | 1.5 | 0.8 | 2.5 |
+| CL falls, the clamp lets go (ns) | 1.9 | 3.7 | 1.3 | 6.0 |
+| STOP falls, the PMOS output opens (ns) | 2.1 | 5.2 | 1.3 | 9.3 |
+| S2's gate at 0.5 V (ns) | 4.1 | 7.0 | 2.5 | 12.3 |
+| Before the change: settling with C_G, without (ns; CI at 15874a0) | 18.9, 97.6 | 30.3, 98.4 | 14.3, 94.2 | 89.3, 124.4 |
 
-C_G brings the settling from about 95 ns to 14 to 30 ns at the three corners of the specification table. At ss, 0.70 V, 0 C the clamp opens ahead of S2 (section Crossings), so the PMOS output has already raised VG when C_G lands and the tail overshoots. With the 95 um bank fingers that corner settled in 99.3 ns on one extraction and 100.6 ns on another of the same GDS (CI at commits d5cc15b and f3e1e24): Magic numbered the nets differently, and the calibrated I_crit moved by 0.6%, enough to move the crossing of the band's edge by a nanosecond. We therefore doubled SEL's NOR gate (drive 4, so its series PMOS are 6.72 um), which drives S2's bootstrap through X. In a copy of the extracted netlist with that NOR doubled the corner settled in 92.0 ns, and tripled in 88.3 ns, against 100.6 ns; doubling the inverter that drives S2's gate gave 101.5 ns. On the layout the corner now settles in 89.3 ns, and the other corners gained up to 1.6 ns. The clamp release of the settling issue is still the real mend. Without C_G the diode alone settles within the row at the three table corners, because the DAC and the PMOS mirror keep running while quenched and only VG has to be charged at the edge. At ss, 0.70 V, 0 C it takes 124.4 ns, so the row may now catch the `cg_open` patch (`tests/faults/cg_open.patch`, S2 cut from VG) at that corner. The patch has not been run on this layout, and it stays on the pending list until the settling issue enters it as a `[[fault]]`.
+Before this change the clamp opened on STOP, and S2's gate followed STOP through SEL, X and the bootstrap, so at ss, 0.70 V, 0 C the clamp let go at 14.4 ns and S2's gate passed 0.5 V only at 35.4 ns (the same probe on the extracted netlist of commit a8dc75e). The PMOS output had raised VG to 0.11 V by then, C_G added its full charge on top, and the tail overshot to 205 uA against 172 uA before the residual time constant brought it back. Each gate on that path is two to three times slower on the extracted netlist than on the schematic: adding the extracted capacitance of every net to the schematic moved STOP from 5.8 to 10.9 ns and S2's gate from 12.8 to 28.9 ns. We therefore shortened the path rather than sizing up its gates. SEL now takes QUENCH directly, and the clamp has a gate of its own, CL, two gates after QUENCH with a light load; on the schematic with the extracted net capacitances (outside CI) that gave 26.8 ns at ss, 0.70 V, 0 C against 95.8 ns. Deriving SEL from CL instead, one gate later, gave 82.2 ns there, because the PMOS output then charged VG for 7 ns before S2 closed: the settling is most sensitive to the time between STOP and S2's gate, which the table keeps within 3 ns.
 
-The landing was checked against the charge-sharing formula on the extracted netlist at tt (`tclsh tests/landing_extracted.test` on the build of commit 477d85d): V_pre 580.6 mV, V_d 505.4 mV, C_VG 1.063 pF and C_G 6.36 pF from C-V sweeps at 10 MHz give 497.5 mV, and the transient reads 503.7 mV, 6.2 mV apart against the 10 mV allowed. The build of commit 1fee9cf gave the same figures but for C_G, 6.37 pF. On the layout of commit 82830c3, C_VG was 1.070 pF, 0.2 pF above the schematic's, mostly the VG wiring under the pair, which is why R1 was raised from 139 to 144 um afterwards.
+The new gates, the clamp and the moved generator cost one more row in `sro_precharge` (row G, with the generator, the bootstrap's pfets and the divider's clamps), and the core grew from 77,031 to 80,803 um2. DRC and LVS pass on the new layout (`signoff run signoff/sro_core.toml --only drc,lvs`).
+
+Without C_G the diode alone settles within the row at the three table corners, because the DAC and the PMOS mirror keep running while quenched and only VG has to be charged at the edge. At ss, 0.70 V, 0 C it takes 115.6 ns, so the row catches the `cg_open` fault there (`tests/faults/cg_open.patch`, S2's source on a net of its own), which signoff plants in a copy and runs as a `[[fault]]` of `signoff/sro_core.toml`.
+
+The landing was checked against the charge-sharing formula on the extracted netlist at tt (`tclsh tests/landing_extracted.test` on the build of commit 2d1495b): V_pre 580.4 mV, V_d 505.4 mV, C_VG 1.066 pF and C_G 6.36 pF from C-V sweeps at 10 MHz give 497.1 mV, and the transient reads 501.6 mV, 4.5 mV apart against the 10 mV allowed. On the build of commit 477d85d, with the clamp on STOP, the same test read 497.5 and 503.7 mV. The build of commit 1fee9cf gave the same figures but for C_G, 6.37 pF. On the layout of commit 82830c3, C_VG was 1.070 pF, 0.2 pF above the schematic's, mostly the VG wiring under the pair, which is why R1 was raised from 139 to 144 um afterwards.
 
 
 ## Simulation cost
@@ -206,30 +226,27 @@ The oscillating time point is still 82% over. In a diagnostic copy of the same n
 
 ## Crossings
 
-We ran the settle bench outside CI at the same crossings, on the schematic (`tclsh benches/crossings.tcl -bench settle build/xschem/sro_core.spice`, commit 16219c0) and on the extracted netlist (`tclsh benches/crossings.tcl -bench settle`, benches of commit 6cc2265 on the netlist that `signoff extract signoff/sro_core.toml sro_core` wrote at commit 57ba8a4).
+We ran the settle bench outside CI at the same crossings on the extracted netlist (`tclsh benches/crossings.tcl -bench settle` on the netlist that `signoff extract signoff/sro_core.toml sro_core` wrote at commit 2d1495b, with the clamp released together with S2). The columns before the change are from the benches of commit 6cc2265 on the netlist of commit 57ba8a4, with the clamp on STOP.
 
-| Crossing | With C_G, schematic (ns) | Without, schematic (ns) | With C_G, extracted (ns) | Without, extracted (ns) | I_crit, extracted (uA) |
-|---|---|---|---|---|---|
-| ss, 0.70 V, 0 C, high passives | 42.7 | 91.8 | 100.3 | 115.3 | 180.7 |
-| ff, 0.70 V, 70 C, low passives | 11.8 | 83.5 | 17.8 | 70.7 | 260.9 |
-| ss, 0.70 V, 70 C, low passives | 16.9 | 88.3 | 32.3 | 81.1 | 266.6 |
-| ff, 0.80 V, 0 C, high passives | 9.2 | 102.9 | 14.5 | 103.4 | 173.9 |
-
-On the extracted netlist at ss, 0.70 V, 0 C the settling misses the 100 ns row by 0.3 ns. The waveforms of that run (VG, T, S2's gate and the tap current, from the same deck run once more with a wrdata line) show why: the lvt gates on the edge's path are slow there, so STOP opens the clamp and the PMOS output 18 ns after the edge, and S2's gate rises only 38 ns after it. By then the PMOS output has raised VG to 0.13 V, C_G adds its full charge on top, VG overshoots to 5.6 mV above V_d (the tail 27% above I_crit) and comes back through the residual time constant. The mend is to release the clamp together with S2, not ahead of it, when C_G is on. It is listed in `signoff/pending` under the crossings row.
-
-We tried that mend: the clamp moved into sro_precharge with its gate CL = STOP or not (SEL or CGN), from an OAI gate and an inverter. On the extracted netlist at this crossing the settling fell to 92.6 ns, with CL below 0.4 V 33.7 ns after the edge and S2 on at 38.6 ns, and DRC and LVS passed. But in the CI run of that layout every DC sweep of the extracted core needed gmin stepping at nearly every point (30 to 70 times a run, none before), a dac mismatch sample took 500 to 1150 s instead of about 130 s, and the run would not have ended within the hour. The schematic's sweeps needed none. Until the cause is found, the change is kept off main.
-
-
-We ran the dac bench outside CI on the extracted netlist at the same crossings (`tclsh benches/crossings.tcl -bench dac`, commit 215999f, on the netlist of `signoff extract signoff/sro_core.toml sro_core`).
-
-| Crossing | I_crit (uA) | Code 0 below I_crit (%) | Code 31 above I_crit (%) | Largest step (% of nominal) |
+| Crossing | With C_G (ns) | Without (ns) | I_crit (uA) | Before: with C_G, without (ns) |
 |---|---|---|---|---|
-| ss, 0.70 V, 0 C, high passives | 178.7 | 34.7 | 63.1 | 3.03 |
-| ff, 0.70 V, 70 C, low passives | 257.0 | 50.7 | 18.5 | 3.05 |
-| ss, 0.70 V, 70 C, low passives | 262.7 | 55.6 | 10.8 | 2.97 |
-| ff, 0.80 V, 0 C, high passives | 173.9 | 30.1 | 71.6 | 2.98 |
+| ss, 0.70 V, 0 C, high passives | 32.5 | 115.6 | 172.1 | 100.3, 115.3 |
+| ff, 0.70 V, 70 C, low passives | 17.8 | 75.8 | 246.1 | 17.8, 70.7 |
+| ss, 0.70 V, 70 C, low passives | 27.4 | 83.0 | 250.6 | 32.3, 81.1 |
+| ff, 0.80 V, 0 C, high passives | 13.2 | 106.4 | 167.5 | 14.5, 103.4 |
 
-Every DAC row holds at every crossing. The budget asks for code 31 above I_crit at ss, 0.70 V, 0 C plus three sigma of mismatch, which holds by a wide margin there. The hot crossings with low passives are the tightest: the bank tunes to a high code through its most resistive switches, I_crit rises to about 260 uA, and code 31 clears it by 11% at ss. With about 4% gain sigma, a sample three sigma low would miss there, outside the sign-off corners.
+The settling row now holds at every crossing, and ss, 0.70 V, 0 C, which had missed it by 0.3 ns, is a sign-off corner of the row (section Quench-edge settling). Without C_G the diode alone takes more than 100 ns at the two cold crossings with high passives, and less at the hot ones, where the higher I_crit gives it more current.
+
+We ran the dac bench outside CI on the extracted netlist at the same crossings (`tclsh benches/crossings.tcl -bench dac` on the netlist that `signoff extract signoff/sro_core.toml sro_core` wrote at commit 2d1495b, with the DAC's 20 base units and the clamp in `sro_precharge`).
+
+| Crossing | I_crit (uA) | Code 0 below I_crit (%) | Code 31 above I_crit (%) | Code 31 (uA) | Largest step (% of nominal) |
+|---|---|---|---|---|---|
+| ss, 0.70 V, 0 C, high passives | 172.1 | 28.8 | 70.3 | 293.1 | 3.12 |
+| ff, 0.70 V, 70 C, low passives | 246.1 | 46.0 | 25.5 | 308.9 | 3.13 |
+| ss, 0.70 V, 70 C, low passives | 250.6 | 51.0 | 18.3 | 296.6 | 3.08 |
+| ff, 0.80 V, 0 C, high passives | 167.5 | 23.9 | 81.2 | 303.6 | 3.08 |
+
+Every DAC row holds at every crossing. The highest I_crit of the four sign-off corners and the four crossings is the one with slow transistors, 70 C and low passives, where the bank tunes to a high code through its most resistive switches: 250.6 uA, against 262.7 uA with the 5 um bank fingers (commit 215999f). Code 31 clears it by 18.3%. Over the 30 mismatch samples of the CI run at commit a8dc75e code 31 spread by 3.68% (sigma), so three sigma is 11.0%, and the DAC now clears the highest I_crit by more than that (design review, finding 26). With 19 base units it cleared 262.7 uA by 10.8%. The 20th base unit raised code 31 by 2% and code 0 by 5% and left the step alone: code 0 still lies 23.9% or more below I_crit at every corner and crossing, and the largest step is 3.13% of nominal.
 
 We ran the tank bench once outside CI on the extracted netlist at the crossings that the ranges allow (`tclsh benches/crossings.tcl`, commit 88b9810, on the netlist of `signoff extract signoff/sro_core.toml sro_core`). IREF does not exist yet, so its crossing is left out.
 
@@ -247,11 +264,9 @@ The row holds at every crossing. The tank conductance at the tuned code is highe
 Everything not met or not built stands in `signoff/pending`. For this block:
 
 - the start-up, supply and model rows, until the ramp and its benches exist
-- the `cg_open` patch, which the settling row may now catch at ss, 0.70 V, 0 C but which is not entered as a `[[fault]]` yet (section Quench-edge settling)
-- the settling at ss, 0.70 V, 0 C, 89.3 ns against the 100 ns row since SEL's NOR was doubled, until the clamp is released together with S2
 - the oscillating time point of the extracted core, 0.109 CPU-s against the 0.06 budget, set by the supply nets' resistor mesh (section Simulation cost); the pair's 4 um fingers are the next structure to take, with a floorplan that keeps the C_G pre-charge's pocket
 - the tank's layout loss, 353 uS beyond the coil at the tuned code at tt against the bank's 71 uS budget (section Tuning bank); its place in the layout has not been found
 - the bank's switches, still 0.15 um long, keep only about 50 mV of overdrive at ss, 0.70 V, 0 C against the 100 mV rule for switches (design review, finding 4); the tank bench's crossing at that corner holds its row
-- the bank's loss at its worst code and at slow transistors with low passives, which raised I_crit to about 260 uA there and left the DAC 11% of range with the 5 um fingers; the crossings have not been run again
-- the area stretch row, now 77,031 um2
+- the bank's loss at its worst code and at slow transistors with low passives, which raises I_crit to 250.6 uA there (section Crossings); the DAC's code 31 now clears it by 18.3%, but the loss itself still costs average current
+- the area stretch row, now 80,803 um2
 - the CI time: `.ci/run` took 1,217 s of wall time and 89 CPU-minutes at commit d5cc15b and 1,489 s and 115 CPU-minutes at commit 15874a0, on a machine that ran every step about 15% slower that time (the same DRC took 81 s against 74 s); `make cost` prices a run with the planned quench bench at 103 CPU-minutes, over the 100 CPU-minutes that finding 8 allows

@@ -16,6 +16,7 @@ tclsh sizing/hand_sizing.tcl [-kit DIR] [-sizes FILE] [-set NAME=VALUE ...]
 - **Pair and tail.** gm/Id = 2 / (n kT/q (1 + sqrt(1 + 4 IC))), with IC = I_D / (I_spec W/L). The source of a pair device with gate and drain at VDD follows the same interpolation, V_S = V_X - n_s kT/q F(IC), where F is the EKV gate voltage in units of n kT/q taken from IC = 1. The tail saturates at 2 kT/q sqrt(IC + 1/4) + 3 kT/q.
 - **DAC.** A unit carries IREF / ref. The step at the tail is that current through the PMOS mirror (output over diode fingers) and the replica (48 tail fingers over the replica's), code 0 is the base units and code 31 adds 31 steps. The unit's threshold sigma is the kit's mismatch coefficient over sqrt(W L), and its current sigma takes the weak-inversion gm/Id of the coldest slow corner, the most a unit can have. The 15 to 16 carry then spreads by sqrt(31) unit sigmas of the step, and the 3-sigma step is compared with the 5% row. The gain errors of the reference, the PMOS mirror and the replica move every code together and are left to the mismatch run.
 - **C_G pre-charge.** At the falling QUENCH edge S2 joins C_G, held at V_pre, to VG, held at 0 by the clamp. Each side enters with its effective capacitance, the charge it gives or takes between its start and V_d over that span: C_VG = Q_VG / V_d and C_G = Q_G / (V_pre - V_d). Charge sharing lands VG at V_L = C_G V_pre / (C_G + C_VG), which is V_d + (Q_G - Q_VG) / (C_G + C_VG). The VG diode (XRT, with XRP as its cascode) then removes the rest with (C_G + C_VG) / g_m. The landing and the residual are judged at ss, 0.70 V, 70 C and ff, 0.80 V, 0 C and printed at tt and ss, 0.70 V, 0 C as well; V_pre's margin below VDD is judged at ss, 0.70 V, 0 C. The tap offset is V_pre R2 / (R1 + R2) - V_d, how far the generator's replica sits from the diode. The charges hold only for the C_G fingers and divider they were taken at, so the script stops when `layout/sizes.tcl` draws others.
+- **Replica ratio K.** For every K that leaves whole tail fingers in the replica (K of 4 or more dividing the tail's 48), the diode carries I_d = I_crit / K at the nominal I_crit, the DAC I_d times diode over output fingers, and the V_pre generator the DAC's current times generator over diode fingers while quenched. The standing current is IREF, the DAC and the diode while running and IREF, the DAC and the generator while quenched, averaged over T_on and the period. n U_T is the characterised diode current over its g_m, so g_m scales with I_d. VG then obeys C dV/dt = I_d (1 - exp(x)) with x = (V - V_d) / (n U_T), and with tau0 = C / g_m the time from x0 to the 10% band (exp(x) = 0.9 or 1.1) is tau0 (F(x1) - F(x0)), F(x) = x - ln|1 - exp(x)|. Without C_G, C is C_VG and x0 = -V_d / (n U_T); with C_G, C is C_G + C_VG and x0 is the landing error over n U_T. The tests compare the closed form with a step-by-step integration.
 - **Start-up.** The amplitude grows at (g_m/2 - G)/(2 C), with g_m per device from the pair model at half the tail current, G the coil and the bank loss budget, and C the tank at 403.5 MHz. The tail ramps linearly from the corner's I_crit to the end-of-ramp current in 300 ns and then holds, inside an active window of 400 ns. The growth is integrated in 50 ps steps until ln(200 mV / 1 mV). Where it is never reached the window length (1200 ns) is printed.
 
 ## Stated inputs
@@ -27,6 +28,7 @@ tclsh sizing/hand_sizing.tcl [-kit DIR] [-sizes FILE] [-set NAME=VALUE ...]
 | `dac_avt_mv_um` | 5.456 mV um | the PDK's threshold mismatch coefficient of `nfet_01v8_lvt` (`sw_mm_vth0` in the combined models' `models_global.spice`) |
 | `wiring_pf` | 0.10 pF | TANKP and TANKN routing and the fixed MiM bottom plates (0.0126 fF/um2 for metal3 to field), differential |
 | `pair_ff_per_um` | 1.1 fF/um | differential tank capacitance of the pair from the operating point below (1.04 to 1.10 fF/um) |
+| `precharge_code` | 15 | the DAC code at which `sizing/precharge_op.tcl` characterises the C_G figures, whose diode g_m the replica-ratio table scales; with the 20 base units code 15 carries the current that code 16 carried with 19 |
 | `ramp_end_ua` | 340 uA | just above the 338 uA that the end-of-ramp budget asks for at ss, 0.70 V, 0 C once the pair's output conductance is counted |
 | `ramp_ns`, `t_on_ns` | 300 ns, 400 ns | the ramp and active window the sizes are worked to; with 350 ns and 450 ns the average with the real ramp shape misses 125 uA at ss, 70 C |
 | `bias_branches_ua` | 10 uA | allowance for the DAC, diode, pre-charge replica, C_G recharge and logic, averaged over the period, none of which is sized yet |
