@@ -159,7 +159,7 @@ Findings 1 to 20 come from the first review of the plan. Findings 21 and 22 were
      - serious
      - **The DAC range budget named the corner with the lowest I_crit.** Code 31 sized to clear I_crit at ss, 0.70 V, 0 C (114 uA in the feasibility probe) plus three sigma comes to about 132 uA, which is 15% under the 155 uA of ss, 0.70 V, 70 C. The drawn DAC passes its rows, but at the crossing with slow transistors, 70 C and low passives I_crit is 263 uA. Code 31 clears it there by 11%, less than three sigma of the measured 4% gain spread.
      - Code 31 must clear the highest I_crit of the four corners and of the crossing runs, plus three sigma of the measured gain spread (architecture note, section Budgets).
-     - The DAC's base went from 19 to 20 units, so code 31 rose by 2% with the step unchanged. The dac bench's crossing runs (``tclsh benches/crossings.tcl -bench dac``, outside CI) were run again on the new layout: the highest I_crit of the four corners and the crossings is now 250.6 uA, with slow transistors, 70 C and low passives, and code 31 clears it by 18.3%, against 11.0% for three sigma of the gain spread that the 30 mismatch samples gave at code 31 (sro_core design note, section Crossings). This is a hand comparison of bench figures; no check in CI judges it.
+     - The DAC's base went from 19 to 20 units, so code 31 rose by 2% with the step unchanged. The dac bench's crossing runs (``tclsh benches/crossings.tcl -bench dac``, outside CI) were run again on the new layout: the highest I_crit of the four corners and the crossings is now 250.6 uA, with slow transistors, 70 C and low passives, and code 31 clears it by 18.3%, against 13.3% for three sigma of the gain spread that the 30 mismatch samples of the CI run at commit 8873dda gave at code 31 (sro_core design note, section Crossings). This is a hand comparison of bench figures; no check in CI judges it.
    * - 27
      - minor
      - **The instance cap could not be met by the cut that the plan named.** With every finger of the bank's switches deleted, 1,256 instances remain, over the cap of 1,200 before any switch is drawn back. Set-up costs about 95 ms for each switch finger and 26 ms for any other instance. Most of the cost of a time point goes into factoring the VSS resistor network, which the cap does not limit.

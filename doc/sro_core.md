@@ -131,20 +131,22 @@ With the 5 um fingers the extracted row read 0.157, 0.465 and 0.244 MHz at codes
 
 ### Critical-current DAC
 
-From the same CI run at commit 15874a0, on the extracted netlist. A mismatch sample takes the tt run's I_crit and bank code from `benches/icrit_nominal.inc`, now 191.84 uA at code 38 from `signoff sim signoff/sro_core.toml dac --corner tt` at the layout of commit 477d85d. The span figures are in percent of the I_crit that the run uses, the step in percent of that nominal.
+From the CI run at commit 8873dda, on the extracted netlist, with the DAC's 20 base units. A mismatch sample takes the tt run's I_crit and bank code from `benches/icrit_nominal.inc`, 191.84 uA at code 38 from `signoff sim signoff/sro_core.toml dac --corner tt` at the layout of commit 477d85d; the tt run of commit 8873dda read 191.68 uA, 0.08% off. The span figures are in percent of the I_crit that the run uses, the step in percent of that nominal.
 
 | Figure | tt | ss, 0.70 V, 70 C | ff, 0.80 V, 0 C | 30 samples at tt |
 |---|---|---|---|---|
-| I_crit (uA) | 192.1 | 212.3 | 190.8 | 191.84 (taken) |
-| Code 0 (uA) | 117.9 | 116.8 | 121.5 | 130.3 or less |
-| Code 31 (uA) | 294.0 | 290.9 | 297.8 | 281.3 or more |
-| Code 0 below I_crit (%; row at least 0) | 38.6 | 45.0 | 36.3 | 32.1 or more |
-| Code 31 above I_crit (%; row at least 0) | 53.0 | 37.0 | 56.1 | 46.6 or more |
-| Largest step (% of nominal; row at most 5) | 3.07 | 3.09 | 3.09 | 3.00 to 3.63 |
-| Calibrated ICRIT code | 12 | 16 | 11 | 9 to 14 |
+| I_crit (uA) | 191.7 | 211.6 | 190.4 | 191.84 (taken) |
+| Code 0 (uA) | 123.9 | 122.8 | 127.5 | 136.0 or less |
+| Code 31 (uA) | 299.8 | 296.6 | 303.6 | 273.6 or more |
+| Code 0 below I_crit (%; row at least 0) | 35.4 | 42.0 | 33.0 | 29.1 or more |
+| Code 31 above I_crit (%; row at least 0) | 56.4 | 40.1 | 59.4 | 42.6 or more |
+| Largest step (% of nominal; row at most 5) | 3.07 | 3.08 | 3.08 | 2.96 to 3.60 |
+| Calibrated ICRIT code | 11 | 15 | 10 | 8 to 15 |
 | Bank code | 38 | 16 | 68 | 38 |
 
-The wide fingers took about 4% off I_crit at every corner (200.0, 219.8 and 199.4 uA before), because the bank's loss fell (section Tuning bank). The DAC's currents follow IREF and did not move, so code 31 now clears I_crit by 5 to 7 points more and code 0 by about 2 points less. One mismatch sample needed a reset in the calibration, and 15 codes were measured again over the 30 samples.
+Against the CI run at commit 15874a0, with 19 base units and the clamp on STOP, code 0 rose by 5.1% at tt (117.9 uA before) and code 31 by 2.0% (294.0 uA), as the 20th unit gives, and I_crit stayed within 0.3%. Over the 30 samples code 31 spread by 4.42% (sigma) and code 0 by 4.99%, against 3.68% and 4.18% at commit a8dc75e; the samples draw other thresholds when the extraction numbers the devices otherwise, so we take the larger spread, 13.3% for three sigma, for the range check in section Crossings.
+
+The wide bank fingers of the cost issue took about 4% off I_crit at every corner (200.0, 219.8 and 199.4 uA before), because the bank's loss fell (section Tuning bank). In the run of commit 8873dda one mismatch sample and the tt run each needed a reset in the calibration, and 15 codes were measured again over the 30 samples.
 
 I_crit on the extracted netlist is 32% above the schematic's 145 uA at tt (38% with the 5 um fingers). The layout adds tank loss (section Tuning bank), and the DAC was centred on the extracted figure: code 0 sits at 0.61 of the nominal I_crit and the step at 3.1%. On the schematic the same DAC gives code 0 at 16% below the schematic's I_crit at tt.
 
@@ -154,11 +156,11 @@ A rarer failure is a point that ngspice reports as converged but that breaks Kir
 
 A false state can also keep the law. On dac mismatch sample 10 at tt (CI at commit f3e1e24) the sweep's cold first point at code 0, and an operating point of its own, both held VG at -0.79 V with the tail off, and the sample read a step of 66%. A point whose VG lies below -0.1 V is therefore treated as false as well. On that sample's deck the downward sweep, which reaches code 0 from code 1, then read 120.8 uA, and the step fell to 3.19%.
 
-The power-down current is 37.1 nA at tt (row at most 200 nA): 36.3 nA from VDD and 0.8 nA from the coil's tap (CI at commit 15874a0). It was 3.0 nA before the lvt gates on the quench edge's path (commit 215999f), and 32.7 nA before SEL's NOR was doubled.
+The power-down current is 33.0 nA at tt (row at most 200 nA): 32.2 nA from VDD and 0.8 nA from the coil's tap (CI at commit 8873dda). It was 3.0 nA before the lvt gates on the quench edge's path (commit 215999f), 32.7 nA before SEL's NOR was doubled and 37.1 nA after (commit 15874a0).
 
 | Figure | Value |
 |---|---|
-| sro_core area | 77,031 um2 with the bias generator and the C_G pre-charge (stretch row at most 40,000, missed); 72,500 with the 5 um fingers |
+| sro_core area | 80,803 um2 with the bias generator and the C_G pre-charge (stretch row at most 40,000, missed); 77,031 before row G of the settling issue, 72,500 with the 5 um bank fingers |
 | mirror_large area | 3,234 um2 |
 | capbank_large area | 30,441 um2 (27,509 with the 5 um fingers) |
 | DRC (Magic and KLayout), LVS, extraction | pass for sro_core and the nine primitive cells |
@@ -176,13 +178,13 @@ The area row is missed mainly by the bank (30,441 um2 against the 6,000 that the
 
 ### Quench-edge settling
 
-The extracted figures come from `signoff sim` of the settle bench, with one `wrdata` line added to a copy of the deck for the waveforms, on `build/extracted/sro_core.spice` of commit 2d1495b (the netlist that `signoff extract signoff/sro_core.toml sro_core` wrote), at the four corners of the locked limits. The row is judged at the second edge, with CG = 3; the figure without C_G comes from the third edge, with CG = 0. The edge times are 50% crossings after the quench edge; S2 starts to conduct when its gate passes 0.5 V.
+The settling figures are from the CI run at commit 8873dda, at the four corners of the locked limits. The edge times come from `signoff sim` of the settle bench with one `wrdata` line added to a copy of the deck, on the netlist that `signoff extract signoff/sro_core.toml sro_core` wrote at commit 2d1495b (same layout but for a label); that run gave the same settling figures within 0.2 ns. The row is judged at the second edge, with CG = 3; the figure without C_G comes from the third edge, with CG = 0. The edge times are 50% crossings after the quench edge; S2 starts to conduct when its gate passes 0.5 V.
 
 | Figure | tt | ss, 0.70 V, 70 C | ff, 0.80 V, 0 C | ss, 0.70 V, 0 C |
 |---|---|---|---|---|
-| Settling with C_G (ns; row at most 100) | 17.0 | 25.4 | 13.6 | 32.5 |
-| Settling without C_G (ns) | 97.1 | 95.5 | 94.3 | 115.6 |
-| I_crit and calibrated code | 191.9 uA, 11 | 211.9 uA, 15 | 190.7 uA, 10 | 172.1 uA, 8 |
+| Settling with C_G (ns; row at most 100) | 17.0 | 25.3 | 13.5 | 32.5 |
+| Settling without C_G (ns) | 97.0 | 95.4 | 94.1 | 115.4 |
+| I_crit and calibrated code | 191.7 uA, 11 | 211.6 uA, 15 | 190.4 uA, 10 | 171.8 uA, 8 |
 | SEL rises (ns) | 1.1 | 1.5 | 0.8 | 2.5 |
 | CL falls, the clamp lets go (ns) | 1.9 | 3.7 | 1.3 | 6.0 |
 | STOP falls, the PMOS output opens (ns) | 2.1 | 5.2 | 1.3 | 9.3 |
@@ -193,7 +195,7 @@ Before this change the clamp opened on STOP, and S2's gate followed STOP through
 
 The new gates, the clamp and the moved generator cost one more row in `sro_precharge` (row G, with the generator, the bootstrap's pfets and the divider's clamps), and the core grew from 77,031 to 80,803 um2. DRC and LVS pass on the new layout (`signoff run signoff/sro_core.toml --only drc,lvs`).
 
-Without C_G the diode alone settles within the row at the three table corners, because the DAC and the PMOS mirror keep running while quenched and only VG has to be charged at the edge. At ss, 0.70 V, 0 C it takes 115.6 ns, so the row catches the `cg_open` fault there (`tests/faults/cg_open.patch`, S2's source on a net of its own), which signoff plants in a copy and runs as a `[[fault]]` of `signoff/sro_core.toml`.
+Without C_G the diode alone settles within the row at the three table corners, because the DAC and the PMOS mirror keep running while quenched and only VG has to be charged at the edge. At ss, 0.70 V, 0 C it takes 115.4 ns, so the row catches the `cg_open` fault there (`tests/faults/cg_open.patch`, S2's source on a net of its own), which signoff plants in a copy and runs as a `[[fault]]` of `signoff/sro_core.toml`.
 
 The landing was checked against the charge-sharing formula on the extracted netlist at tt (`tclsh tests/landing_extracted.test` on the build of commit 2d1495b): V_pre 580.4 mV, V_d 505.4 mV, C_VG 1.066 pF and C_G 6.36 pF from C-V sweeps at 10 MHz give 497.1 mV, and the transient reads 501.6 mV, 4.5 mV apart against the 10 mV allowed. On the build of commit 477d85d, with the clamp on STOP, the same test read 497.5 and 503.7 mV. The build of commit 1fee9cf gave the same figures but for C_G, 6.37 pF. On the layout of commit 82830c3, C_VG was 1.070 pF, 0.2 pF above the schematic's, mostly the VG wiring under the pair, which is why R1 was raised from 139 to 144 um afterwards.
 
@@ -224,6 +226,20 @@ Most of the old set-up was ngspice's subcircuit and parameter expansion of the 7
 
 The oscillating time point is still 82% over. In a diagnostic copy of the same netlist with every VSS and VDD fragment renamed to its port (outside CI), the same deck took 0.040 CPU-s a point, with 3.7 ms of factoring an iteration instead of 22.2 ms. So the rest of the cost lies in the supply nets. signoff's reduction leaves VSS as 1,712 nodes, 1,015 of them device terminals, joined by 26,244 resistors, up to 82 at one node, and a factorisation of that mesh fills in heavily. The largest group of VSS terminals is the bodies of the 326 fingers of 4 um, 304 of them the pair's. Drawn as 38 fingers of 8 um a side, `ccpair_large` alone extracts with 2,417 VSS resistors instead of 4,817. But `layout/sro_core.tcl` places the bias generator right of the pair and the C_G pre-charge in the pocket under it, and with the shorter pair the script stops ("sro_precharge reaches the bias generator's VG spine"). We therefore left the pair as it is in this issue. From the pair's share of the VSS network we expect that change to take 10 to 20% off the time point, not the 45% needed, so the supply mesh as a whole has to shrink. The devices whose body or source reaches VSS are the lever there.
 
+### DC convergence
+
+`make stepping` counts the analyses of a sign-off run whose operating point needed gmin or source stepping (`benches/stepping.tcl`, which `.ci/run` runs after `make test`). Each such episode costs many extra solves of the extracted core.
+
+| CI run | Stepped analyses (episodes) | dac | settle | tank | powerdown | Mean wall time of a dac run, longest (s) |
+|---|---|---|---|---|---|---|
+| commit a8dc75e, clamp on STOP | 9 (12) | 6 | 2 | 0 | 1 | 85, 199 |
+| commit 2d1495b, clamp with S2 | 36 | 21 | 10 | 5 | 0 | 94, 267 |
+| commit 8873dda, the same layout | 52 (137) | 27 | 13 | 12 | 0 | 165, 848 |
+
+The run of commit 8873dda shared the machine with a second sign-off run for part of its time, so its wall times read high; its stepping counts do not depend on the load. Most of the stepping sits at ss, 0.70 V, 70 C, where every analysis of the dac, settle and tank runs stepped.
+
+We looked for the cause on the dac deck of that corner (the first DC sweep alone, 32 codes, outside CI). In the running state's operating point S2's gate sits at VDD, since the bootstrap has no DC equivalent, so S2 barely conducts, and T, the divider and the generator's source node float near 0.66 V, 0.19 V above VG, held by picoampere leakage. The netlist of commit a8dc75e has the same island at the same voltages, so it is not new, but the new netlist tips its conditioning. With a 10 or 100 Mohm resistor from T to VG added to the extracted netlist the sweep took no stepping at all (24 or more episodes without it), and a 0.42 um pfet from T to VG gated by CL, which conducts while running, halved the count. Other changes moved the count as well: moving the clamp's line to the end of the netlist, or adding 1 Gohm from N1, FOOT or PGS to a rail, took one tt dac run from 3 episodes to 1 or 2. A linear path of 10 nS from T to VG is thus enough, but 100 Mohm of xhigh_po would be 18 mm long, and we found no compact device that gives a linear path while running and none while quenched. The island stays open (section Open).
+
 ## Crossings
 
 We ran the settle bench outside CI at the same crossings on the extracted netlist (`tclsh benches/crossings.tcl -bench settle` on the netlist that `signoff extract signoff/sro_core.toml sro_core` wrote at commit 2d1495b, with the clamp released together with S2). The columns before the change are from the benches of commit 6cc2265 on the netlist of commit 57ba8a4, with the clamp on STOP.
@@ -246,7 +262,7 @@ We ran the dac bench outside CI on the extracted netlist at the same crossings (
 | ss, 0.70 V, 70 C, low passives | 250.6 | 51.0 | 18.3 | 296.6 | 3.08 |
 | ff, 0.80 V, 0 C, high passives | 167.5 | 23.9 | 81.2 | 303.6 | 3.08 |
 
-Every DAC row holds at every crossing. The highest I_crit of the four sign-off corners and the four crossings is the one with slow transistors, 70 C and low passives, where the bank tunes to a high code through its most resistive switches: 250.6 uA, against 262.7 uA with the 5 um bank fingers (commit 215999f). Code 31 clears it by 18.3%. Over the 30 mismatch samples of the CI run at commit a8dc75e code 31 spread by 3.68% (sigma), so three sigma is 11.0%, and the DAC now clears the highest I_crit by more than that (design review, finding 26). With 19 base units it cleared 262.7 uA by 10.8%. The 20th base unit raised code 31 by 2% and code 0 by 5% and left the step alone: code 0 still lies 23.9% or more below I_crit at every corner and crossing, and the largest step is 3.13% of nominal.
+Every DAC row holds at every crossing. The highest I_crit of the four sign-off corners and the four crossings is the one with slow transistors, 70 C and low passives, where the bank tunes to a high code through its most resistive switches: 250.6 uA, against 262.7 uA with the 5 um bank fingers (commit 215999f). Code 31 clears it by 18.3%. Code 31 spread by 4.42% (sigma) over the 30 mismatch samples of the CI run at commit 8873dda (3.68% at commit a8dc75e), so three sigma is 13.3%, and the DAC now clears the highest I_crit by more than that (design review, finding 26). With 19 base units it cleared 262.7 uA by 10.8%. The 20th base unit raised code 31 by 2% and code 0 by 5% and left the step alone: code 0 still lies 23.9% or more below I_crit at every corner and crossing (29.1% or more over the mismatch samples), and the largest step is 3.13% of nominal.
 
 We ran the tank bench once outside CI on the extracted netlist at the crossings that the ranges allow (`tclsh benches/crossings.tcl`, commit 88b9810, on the netlist of `signoff extract signoff/sro_core.toml sro_core`). IREF does not exist yet, so its crossing is left out.
 
@@ -264,9 +280,10 @@ The row holds at every crossing. The tank conductance at the tuned code is highe
 Everything not met or not built stands in `signoff/pending`. For this block:
 
 - the start-up, supply and model rows, until the ramp and its benches exist
+- gmin stepping in the extracted core's DC sweeps (section Simulation cost, DC convergence)
 - the oscillating time point of the extracted core, 0.109 CPU-s against the 0.06 budget, set by the supply nets' resistor mesh (section Simulation cost); the pair's 4 um fingers are the next structure to take, with a floorplan that keeps the C_G pre-charge's pocket
 - the tank's layout loss, 353 uS beyond the coil at the tuned code at tt against the bank's 71 uS budget (section Tuning bank); its place in the layout has not been found
 - the bank's switches, still 0.15 um long, keep only about 50 mV of overdrive at ss, 0.70 V, 0 C against the 100 mV rule for switches (design review, finding 4); the tank bench's crossing at that corner holds its row
 - the bank's loss at its worst code and at slow transistors with low passives, which raises I_crit to 250.6 uA there (section Crossings); the DAC's code 31 now clears it by 18.3%, but the loss itself still costs average current
 - the area stretch row, now 80,803 um2
-- the CI time: `.ci/run` took 1,217 s of wall time and 89 CPU-minutes at commit d5cc15b and 1,489 s and 115 CPU-minutes at commit 15874a0, on a machine that ran every step about 15% slower that time (the same DRC took 81 s against 74 s); `make cost` prices a run with the planned quench bench at 103 CPU-minutes, over the 100 CPU-minutes that finding 8 allows
+- the CI time: `.ci/run` took 2,787 s of wall time and 164 CPU-minutes at commit 8873dda on a clean clone, with a second sign-off run on the same machine for about 20 minutes of it, against 1,628 s and 116 CPU-minutes at commit a8dc75e; the `cg_open` fault adds about 700 s of wall time (a fresh extraction and the settle bench at four corners), and the gmin stepping of section DC convergence lengthened the dac and settle runs. `make cost` prices a run with the planned quench bench at 103 CPU-minutes, over the 100 CPU-minutes that finding 8 allows
