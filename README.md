@@ -68,6 +68,8 @@ The step row of the dac bench divides by the nominal I_crit, the tt figure of th
 
 The transient benches read the active window T_on (400 ns of the 1 us period) from `benches/operating.inc`. The settle bench starts quenched and gives three quench edges a period apart: C_G at code 3 for the first two, and CG = 0 from the middle of the second quench. `t_settle_ns` (the row) is judged after the second edge, so C_G has recharged in the 600 ns that operation gives it, and `t_settle_nocg_ns` after the third. Both come from `benches/settle.ngs`: the tap current is averaged over the 5 ns before each point of a 0.1 ns grid, and the figure is the last time after the edge at which that average lies outside 10% of I_crit, or the window's length when the band does not hold at the window's end. A bench sets `settle_ua` (the tap current in uA, in the transient's plot) and `settle_edge`, `settle_end` and `settle_ref_ua` (in the const plot) before sourcing it. Input it cannot judge stops the run with an ngspice error and leaves no figure.
 
+`benches/quench.ngs` computes the figures of the quench bench, which does not exist yet: from the differential tank voltage `quench_vdiff` and the block's supply current `quench_isupply` (VDD pin and coil tap) of a transient, and `quench_edge`, `quench_on` and `quench_period` in the const plot, it leaves `t_swing_ns` (the first time the swing reaches 200 mV after the edge, interpolated, or 1200 when it does not before the next edge), `swing_mv` (the largest swing inside T_on), `i_avg_ua` (the mean current from the edge to the next edge) and `residual_uv` (the largest swing in the 5 ns before the next edge). It stops with an ngspice error on input it cannot judge; `tests/bench_quench.test` runs it on piecewise-linear stand-ins.
+
 A bench moves to another code by setting `bank_code` and sourcing `benches/bank.ngs`. It measures the resonance at the present code by setting `res_guess` (in Hz, 0 for the wide sweep) and sourcing `benches/resonance.ngs`, which leaves `res_mhz` and the tank conductance `res_g` (in S). The scripts are found through ngspice's sourcepath, which signoff sets to the project root, and the tests set it the same way. Note that the codes are stepped with `alter`, so a core must read its code from the BANK nets, and the `bank` parameter only follows at the next reset.
 
 ## Simulation cost

@@ -6,6 +6,16 @@
 tclsh sizing/hand_sizing.tcl [-kit DIR] [-sizes FILE] [-set NAME=VALUE ...]
 ```
 
+The script holds the stated inputs, the kit readers, the report and the command line, and sources one file per subsystem, each adding its procedures to the `sizing` namespace; `sizing::run` calls them in report order, so the report stays one:
+
+| File | Sections of the report |
+|---|---|
+| `devices.tcl` | the EKV device model that the other parts use |
+| `tank_bank.tcl` | hand numbers, loss budget, bank range, fixed tank, bank loss |
+| `ramp.tcl` | end of ramp, start-up and average current, pair and tail |
+| `dac.tcl` | critical-current DAC |
+| `cg_precharge.tcl` | C_G pre-charge, replica ratio K |
+
 `-kit` defaults to `$PDK_ROOT/sky130A/libs.tech/ngspice`. The drawn pair, tail, fixed tank, bank, DAC, C_G and divider sizes are read from `-sizes`, by default `layout/sizes.tcl`, the file the layout and the schematics are built from, so the budgets always speak of what is drawn. Every input in the `defaults` list of the script can be overridden with `-set`, limits included. Each output line has the form `name = value unit`, and a budget line adds the comparison, the limit and `pass` or `miss`. Lines starting with `#` are section headings. The script exits with 0 when it ran, whatever the verdicts, and with 1 and a message on stderr for a missing kit directory or file, a parameter that is missing or not a plain SPICE number, a MiM subcircuit whose capacitance expressions differ from the ones the script computes, a missing stated input, C_G or divider sizes other than those the C_G charges were taken at, or a bad option.
 
 ## Models
