@@ -570,7 +570,9 @@ proc bias::draw {name anchors} {
     set exit [expr {$pm_x2 + 0.6}]
 
     # STOP up to the output's source switch, 1.83 um in from the ring, clear of the VDD riser
-    # (also metal 3, 0.6 um in); the replicas start under the riser's elbow.
+    # (also metal 3, 0.6 um in); the replicas start under the riser's elbow. The elbow sits
+    # where the VG clamp's gate was before the clamp moved into sro_precharge, so that the
+    # replicas and everything below them keep their places.
     set vg_x [lindex [dict get $pmos vg] 0]
     bq::vline m2 $vg_x [expr {$vg_bottom - 0.15}] [expr {[lindex [dict get $pmos vg] 1] + 0.25}] 0.5
     set edge [expr {$vg_x - 0.25}]

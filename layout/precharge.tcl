@@ -293,7 +293,7 @@ proc precharge::draw {name anchors} {
     set well_top [expr {$inner_y2 - 1.5}]
     set tap_y [expr {$well_top - 0.6}]
     set p_top [expr {$tap_y - 2.0}]
-    set x [precharge::device_row [expr {$x0 + 1.0}] $p_top [list \
+    set row_p [list \
         [list $plvt 0.84 0.35 1 {QB QUENCH VDD}] \
         [list $plvt 1.68 0.35 1 {MCGN C1 VDD}] \
         [list $plvt 1.68 0.35 1 {CGN C0 MCGN}] \
@@ -309,12 +309,13 @@ proc precharge::draw {name anchors} {
         [list $plvt 3.36 0.35 2 {RUN QUENCH MRUN}] \
         [list $plvt 3.36 0.35 1 {CL RUN VDD}] \
         [list $plvt 3.36 0.35 2 {X SEL VDD}] \
-        [list $plvt 3.36 0.35 2 {D1 X VDD}]]]
+        [list $plvt 3.36 0.35 2 {D1 X VDD}]]
+    set x [precharge::device_row [expr {$x0 + 1.0}] $p_top $row_p]
     set vdd_right [expr {$x + 0.3}]
     precharge::tap_stripe ntap [expr {$x0 - 0.2}] [expr {$vdd_right - 0.4}] $tap_y VDD
 
     set right $vdd_right
-    set p_bottom [expr {$p_top - 3.36 - 1.0}]
+    set p_bottom [expr {$p_top - [tcl::mathfunc::max {*}[lmap entry $row_p { lindex $entry 1 }]] - 1.0}]
     bq::rect nwell [expr {$x0 - 0.6}] [expr {$p_bottom + 0.3}] $vdd_right $well_top
     set y [precharge::channel [expr {$p_bottom - 0.3}]]
 
