@@ -2,7 +2,7 @@
 
 bayquench is the quench-biased super-regenerative oscillator core (`sro_core`) of a near-threshold MICS receiver (402 to 405 MHz) on SKY130 at 0.75 V, and the Magic Tcl library of layout primitives it is drawn with. The receiver follows *A Near-Threshold, 0.16 nJ/b OOK-Transmitter With 0.18 nJ/b Noise-Cancelling Super-Regenerative Receiver for the Medical Implant Communications Service*.
 
-The core is a cross-coupled `nfet_01v8_lvt` pair on an off-chip coil (18.5 nH, Q of 30 at 403 MHz, centre tap on VDD), a tail device, a fixed tank of `cap_mim_m3_1` capacitors, a 7-bit switched MiM tuning bank and the first part of the quench bias generator: a 5-bit critical-current DAC fed from IREF that sets the tail through a replica of the pair and the tail. The ramp and the pre-charged gate capacitor C_G follow in later issues.
+The core is a cross-coupled `nfet_01v8_lvt` pair on an off-chip coil (18.5 nH, Q of 30 at 403 MHz, centre tap on VDD), a tail device, a fixed tank of `cap_mim_m3_1` capacitors, a 7-bit switched MiM tuning bank and the quench bias generator without its ramp: a 5-bit critical-current DAC fed from IREF that sets the tail through a replica of the pair and the tail, and the pre-charged gate capacitor C_G, which lands the tail's gate at each falling edge of QUENCH. The ramp follows in a later issue.
 
 ## Ports
 
@@ -18,7 +18,7 @@ The core is a cross-coupled `nfet_01v8_lvt` pair on an off-chip coil (18.5 nH, Q
 | ICRIT[4:0] | digital input | critical-current DAC code; the tail current rises with the code |
 | BANK[6:0] | digital input | tuning bank code; a higher code adds capacitance and lowers the resonance |
 
-Digital inputs swing from VSS to VDD. A reference left on while EN is 0 sinks its current through the block's IREF clamp.
+Digital inputs swing from VSS to VDD. A reference left on while EN is 0 sinks its current through the block's IREF clamp. After EN rises, or after power-up, the reference charges the IREF line from VSS, so the tail takes several microseconds to come up, and quench edges meet the settling row only after that.
 
 ## Set-up on a fresh machine
 

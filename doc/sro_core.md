@@ -1,6 +1,6 @@
 # sro_core: pair, tail, tank, tuning bank, critical-current DAC and C_G pre-charge
 
-The core holds the cross-coupled pair, the tail device, the whole tank (a fixed part of anti-parallel MiM units and a 7-bit switched MiM bank) and the first part of the quench bias generator, the 5-bit critical-current DAC, which drives the tail's gate on the internal net VG. VDD feeds the bias generator, the logic and the bank's bias, because the coil's centre tap takes the supply to the drains off chip. The ramp and C_G come in later issues.
+The core holds the cross-coupled pair, the tail device, the whole tank (a fixed part of anti-parallel MiM units and a 7-bit switched MiM bank) and the first part of the quench bias generator, the 5-bit critical-current DAC, which drives the tail's gate on the internal net VG. VDD feeds the bias generator, the logic and the bank's bias, because the coil's centre tap takes the supply to the drains off chip. The core also holds the second part, the pre-charged gate capacitor C_G with its generator and switches (section C_G pre-charge). The ramp comes in a later issue.
 
 ## Sizes
 
@@ -148,7 +148,7 @@ Against the CI run at commit 15874a0, with 19 base units and the clamp on STOP, 
 
 The wide bank fingers of the cost issue took about 4% off I_crit at every corner (200.0, 219.8 and 199.4 uA before), because the bank's loss fell (section Tuning bank). In the run of commit 8873dda one mismatch sample and the tt run each needed a reset in the calibration, and 15 codes were measured again over the 30 samples.
 
-I_crit on the extracted netlist is 32% above the schematic's 145 uA at tt (38% with the 5 um fingers). The layout adds tank loss (section Tuning bank), and the DAC was centred on the extracted figure: code 0 sits at 0.61 of the nominal I_crit and the step at 3.1%. On the schematic the same DAC gives code 0 at 16% below the schematic's I_crit at tt.
+I_crit on the extracted netlist is 32% above the schematic's 145 uA at tt (38% with the 5 um fingers). The layout adds tank loss (section Tuning bank), and the DAC was centred on the extracted figure: code 0 sits at 0.65 of the nominal I_crit and the step at 3.1% (table above). On the schematic the same DAC gives code 0 at 12.0% below the schematic's I_crit at tt. At ff, 0.80 V, 0 C on the schematic, code 0 lies 4.4% above I_crit (130.6 against 125.1 uA), so the DAC row fails there, and it is listed in `signoff/pending` (`signoff sim signoff/sro_core.toml dac --corner CORNER --schematic --samples 0` at commit 33e80c4).
 
 The tap currents come from one DC sweep over the 32 codes in Gray order, so each point switches one group. In CI at commit ad849cb one sample in 30 had a point that needed gmin stepping land 180 uA off its neighbours, so the calibration measures outlying codes again by an operating point of their own (`cal_remeasured`), as described below; a real fault keeps its value there. Mismatch moved I_crit by 0.024 uA (sigma) over the 30 samples, so in CI a sample takes the tt run's I_crit and bank code (`benches/icrit_nominal.inc`) and measures only its 32 tap currents. That saves two AC analyses, about 13 s each, per sample. Code 0 and code 31 spread by about 4% (sigma) over the samples, which is the gain error of the reference, the PMOS mirror and the replica, as the base units alone would give about 0.5%.
 
@@ -280,6 +280,7 @@ The row holds at every crossing. The tank conductance at the tuned code is highe
 Everything not met or not built stands in `signoff/pending`. For this block:
 
 - the start-up, supply and model rows, until the ramp and its benches exist
+- the DAC row on the schematic at ff, 0.80 V, 0 C, and the rest of the table on the schematic (section Critical-current DAC)
 - gmin stepping in the extracted core's DC sweeps (section Simulation cost, DC convergence)
 - the oscillating time point of the extracted core, 0.109 CPU-s against the 0.06 budget, set by the supply nets' resistor mesh (section Simulation cost); the pair's 4 um fingers are the next structure to take, with a floorplan that keeps the C_G pre-charge's pocket
 - the tank's layout loss, 353 uS beyond the coil at the tuned code at tt against the bank's 71 uS budget (section Tuning bank); its place in the layout has not been found
